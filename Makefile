@@ -1,0 +1,35 @@
+PYTHON311 ?= python3.11
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all venv views netlists layouts signoff test clean
+
+all: signoff
+
+venv: $(VENV)/.installed
+
+# hdl21 and ihp-hdl21 pin their own pydantic, so they get a venv of their own
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON311) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlists: venv
+	$(PYTHON) -m farbias.build netlist
+
+layouts: venv
+	$(PYTHON) -m farbias.build gds
+
+views: netlists layouts
+
+signoff: views
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: views
+	$(PYTHON) -m pytest tests
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+* npn_pair_4x4x8: current ratios of detector, replica and generator at one base voltage
+.param re = 5.7k
+
+Vdd vdd 0 {vdd}
+Vb vb 0 0.9
+Vd vdd cd 0
+Vr vdd cr 0
+Vg vdd cg 0
+Xdut cd vb cr vb cg vb ed0 ed1 ed2 ed3 er0 er1 er2 er3
++ eg0 eg1 eg2 eg3 eg4 eg5 eg6 eg7 0 npn_pair_4x4x8
+Red0 ed0 0 {re}
+Red1 ed1 0 {re}
+Red2 ed2 0 {re}
+Red3 ed3 0 {re}
+Rer0 er0 0 {re}
+Rer1 er1 0 {re}
+Rer2 er2 0 {re}
+Rer3 er3 0 {re}
+Reg0 eg0 0 {re}
+Reg1 eg1 0 {re}
+Reg2 eg2 0 {re}
+Reg3 eg3 0 {re}
+Reg4 eg4 0 {re}
+Reg5 eg5 0 {re}
+Reg6 eg6 0 {re}
+Reg7 eg7 0 {re}
+
+.control
+op
+let replica_to_detector = i(vr) / i(vd)
+let generator_to_detector = i(vg) / i(vd)
+let detector_ua = i(vd) * 1e6
+print replica_to_detector generator_to_detector detector_ua
+.endc
+.end

@@ -1,0 +1,41 @@
+"""Write the netlists and layouts of the primitive cells into build/."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .cells import PRIMITIVES
+from .primitives import NpnArray
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m farbias.build")
+    parser.add_argument("view", choices=["netlist", "gds"])
+    parser.add_argument("cells", nargs="*", help="cell names, all primitives by default")
+    parser.add_argument("--out", default="build", type=Path)
+    args = parser.parse_args(argv)
+
+    cells = [c for c in PRIMITIVES if not args.cells or c.name in args.cells]
+    unknown = set(args.cells) - {c.name for c in cells}
+    if unknown:
+        parser.error(f"unknown cells: {', '.join(sorted(unknown))}")
+
+    for cell in cells:
+        if args.view == "netlist":
+            from .circuits import primitives as circuits
+
+            generator = circuits.npn_array if isinstance(cell, NpnArray) else circuits.rppd_array
+            path = args.out / "netlist" / f"{cell.name}.spice"
+            circuits.write(generator(cell), path)
+        else:
+            from .layout import npn_array, rppd_array
+
+            generator = npn_array if isinstance(cell, NpnArray) else rppd_array
+            path = args.out / "gds" / f"{cell.name}.gds"
+            generator.draw(cell, path)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+"""Schematics of the layout primitives (Hdl21 with ihp-hdl21)."""
+
+import hdl21 as h
+from ihp_hdl21.pdk_data import IhpHbtParams, IhpResParams
+from ihp_hdl21.primitives.prim_dicts import bjts, ress
+
+NPN = bjts["npn13G2"]
+RPPD = ress["rppd"]
+UNIT_NPN = IhpHbtParams(Nx=1, Ny=1, m=1)
+
+
+def _module(name, ports):
+    module = h.Module(name=name)
+    for port in ports:
+        module.add(h.Port(), name=port)
+    return module
+
+
+def npn_array(params):
+    params.check()
+    module = _module(params.name, params.ports())
+    net = lambda name: getattr(module, name)
+    vss = net("VSS")
+    for group, count in params.groups.items():
+        for index in range(count):
+            device = NPN(UNIT_NPN)(c=net(f"C_{group}"), b=net(f"B_{group}"), e=net(f"E_{group}{index}"), bn=vss)
+            module.add(device, name=f"q{group}{index}")
+    for index in range(2 * params.rows):
+        module.add(NPN(UNIT_NPN)(c=vss, b=vss, e=vss, bn=vss), name=f"qdummy{index}")
+    return module
+
+
+def rppd_array(params):
+    params.check()
+    module = _module(params.name, params.ports())
+    net = lambda name: getattr(module, name)
+    vss = net("VSS")
+    unit = RPPD(IhpResParams(w=params.w_um * h.prefix.MICRO, l=params.l_um * h.prefix.MICRO, m=1))
+    for index in range(params.units):
+        if params.series:
+            ends = net(f"T{index}"), net(f"T{index + 1}")
+        else:
+            ends = net(f"P{index}"), net(f"N{index}")
+        module.add(unit(p=ends[0], n=ends[1], b=vss), name=f"r{index}")
+    for index in range(2):
+        module.add(unit(p=vss, n=vss, b=vss), name=f"rdummy{index}")
+    return module
+
+
+def write(module, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as stream:
+        h.netlist(module, stream, fmt="spice")

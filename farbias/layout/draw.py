@@ -1,0 +1,120 @@
+"""Drawing helpers on klayout.db: rectangles, vias, port labels and substrate rings, in um."""
+
+import klayout.db as db
+
+from ..kit import load_pcells
+
+LAYERS = {
+    "Activ": (1, 0),
+    "Cont": (6, 0),
+    "pSD": (14, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+}
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+VIA_SIZE = 0.19
+VIA_PAD = 0.29
+WIRE = 0.3
+RING_WIDTH = 1.0
+RING_METAL_INSET = 0.08
+PSD_OVER_ACTIV = 0.03
+CONTACT_SIZE = 0.16
+CONTACT_PITCH = 0.4
+
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Canvas:
+    def __init__(self, name):
+        self.library = load_pcells()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self._pcells = {}
+
+    def layer(self, name, datatype=None):
+        number, drawing = LAYERS[name]
+        return self.layout.layer(number, drawing if datatype is None else datatype)
+
+    def rect(self, name, x1, y1, x2, y2, datatype=None):
+        x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layer(name, datatype)).insert(box)
+        return box
+
+    def wire_h(self, name, x1, x2, y, width=WIRE):
+        return self.rect(name, x1, y - width / 2, x2, y + width / 2)
+
+    def wire_v(self, name, x, y1, y2, width=WIRE):
+        return self.rect(name, x - width / 2, y1, x + width / 2, y2)
+
+    def via(self, lower, x, y):
+        """A single via between Metal<lower> and Metal<lower+1>, with square pads on both."""
+        half = VIA_SIZE / 2
+        pad = VIA_PAD / 2
+        x, y = snap(x), snap(y)
+        self.rect(f"Via{lower}", x - half, y - half, x + half, y + half)
+        self.rect(f"Metal{lower}", x - pad, y - pad, x + pad, y + pad)
+        self.rect(f"Metal{lower + 1}", x - pad, y - pad, x + pad, y + pad)
+
+    def label(self, metal, name, box):
+        """Port label: a pin shape and a text on the metal's label layer, in the top cell."""
+        self.top.shapes(self.layer(metal, PIN_DATATYPE)).insert(box)
+        text = db.DText(name, db.DTrans(box.center().x, box.center().y))
+        self.top.shapes(self.layer(metal, TEXT_DATATYPE)).insert(text)
+
+    def pcell(self, device, params, x, y, rotation=0):
+        key = (device, tuple(sorted(params.items())))
+        if key not in self._pcells:
+            cell = self.layout.create_cell(device, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"the kit's PCell {device} was not created")
+            self._pcells[key] = cell
+        cell = self._pcells[key]
+        trans = db.DCplxTrans(1, rotation, False, snap(x), snap(y))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def substrate_ring(self, x1, y1, x2, y2):
+        """Closed ptap ring whose outer edge is the given box: Activ, pSD, one line of contacts, Metal1."""
+        x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
+        width = RING_WIDTH
+        outer = db.DBox(x1, y1, x2, y2)
+        inner = db.DBox(x1 + width, y1 + width, x2 - width, y2 - width)
+        ring = db.Region(outer.to_itype(self.layout.dbu)) - db.Region(inner.to_itype(self.layout.dbu))
+        self.top.shapes(self.layer("Activ")).insert(ring)
+        self.top.shapes(self.layer("pSD")).insert(ring.sized(int(PSD_OVER_ACTIV / self.layout.dbu)))
+        metal = ring.sized(-int(RING_METAL_INSET / self.layout.dbu))
+        self.top.shapes(self.layer("Metal1")).insert(metal)
+
+        # Contacts on the centre line, the corner squares only from the horizontal sides
+        centre = width / 2
+        for y in (y1 + centre, y2 - centre):
+            self._contact_line(x1 + centre, x2 - centre, y, horizontal=True)
+        for x in (x1 + centre, x2 - centre):
+            self._contact_line(y1 + width + CONTACT_PITCH, y2 - width - CONTACT_PITCH, x, horizontal=False)
+        return db.DBox(x1 + RING_METAL_INSET, y1 + width, x1 + width - RING_METAL_INSET, y2 - width)
+
+    def _contact_line(self, start, stop, across, horizontal):
+        half = CONTACT_SIZE / 2
+        count = int((stop - start) / CONTACT_PITCH) + 1
+        first = start + ((stop - start) - (count - 1) * CONTACT_PITCH) / 2
+        for index in range(count):
+            along = snap(first + index * CONTACT_PITCH)
+            x, y = (along, across) if horizontal else (across, along)
+            self.rect("Cont", x - half, y - half, x + half, y + half)
+
+    def write(self, path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))

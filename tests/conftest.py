@@ -1,0 +1,22 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+
+
+@pytest.fixture(scope="session")
+def gds_dir(tmp_path_factory):
+    """Every primitive cell drawn once into a folder of the session's own."""
+    from farbias.cells import PRIMITIVES
+    from farbias.layout import npn_array, rppd_array
+    from farbias.primitives import NpnArray
+
+    folder = tmp_path_factory.mktemp("gds")
+    for cell in PRIMITIVES:
+        generator = npn_array if isinstance(cell, NpnArray) else rppd_array
+        generator.draw(cell, folder / f"{cell.name}.gds")
+    return folder

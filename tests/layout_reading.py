@@ -1,0 +1,90 @@
+"""Reads units, port labels and rows back from a generated GDS."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+EMITTER_WINDOW = (33, 0)
+POLY_RESISTOR = (128, 0)
+METAL1_TEXT = (8, 25)
+METAL2_TEXT = (10, 25)
+
+
+class LayoutReadError(RuntimeError):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutReadError(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutReadError(f"{path} is not a readable layout: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutReadError(f"{path} has {len(tops)} top cells, one is expected")
+    return layout, tops[0]
+
+
+def boxes(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    region = db.Region(top.begin_shapes_rec(index)).merged()
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+
+
+def labels(layout, top, layer):
+    """Port texts placed in the top cell itself."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    found = []
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            text = shape.dtext
+            found.append((text.string, text.x, text.y))
+    return found
+
+
+def npn_units(path):
+    """Every npn13G2 unit as (x, y, emitter port or None), from its emitter window."""
+    layout, top = load(path)
+    ports = labels(layout, top, METAL2_TEXT)
+    units = []
+    for window in boxes(layout, top, EMITTER_WINDOW):
+        centre = window.center()
+        names = [n for n, x, y in ports if n.startswith("E_") and abs(x - centre.x) < 1 and abs(y - centre.y) < 1]
+        if len(names) > 1:
+            raise LayoutReadError(f"unit at {centre} has emitter labels {names}")
+        units.append((round(centre.x, 3), round(centre.y, 3), names[0] if names else None))
+    if not units:
+        raise LayoutReadError(f"{path} holds no npn13G2 unit")
+    return units
+
+
+def rppd_units(path):
+    """Every rppd unit as (x, y, port labels on its heads), from its PolyRes body."""
+    layout, top = load(path)
+    ports = labels(layout, top, METAL1_TEXT)
+    units = []
+    for body in boxes(layout, top, POLY_RESISTOR):
+        near = [
+            n for n, x, y in ports
+            if body.left - 1 <= x <= body.right + 1 and body.bottom - 1 <= y <= body.top + 1 and n != "VSS"
+        ]
+        units.append((round(body.center().x, 3), round(body.center().y, 3), sorted(near)))
+    if not units:
+        raise LayoutReadError(f"{path} holds no rppd unit")
+    return units
+
+
+def rows(units):
+    """Units grouped by row, bottom up, each row left to right."""
+    by_y = {}
+    for unit in units:
+        by_y.setdefault(unit[1], []).append(unit)
+    return [sorted(by_y[y]) for y in sorted(by_y)]

@@ -1,0 +1,35 @@
+# farbias
+
+farbias is the bias side of a W-band direct-detection imager on IHP SG13G2. Its central block, `detector_bias`, holds a square-law HBT detector pair with its replica and a trimmed current reference that biases the pair and feeds three HBT stage taps of the LNA. The project is a Python library of layout primitives and the blocks built from them. Schematics are written with Hdl21 and ihp-hdl21, layouts with klayout.db placing the kit's SG13_dev PCells, and every view is built into `build/` and never committed.
+
+So far the library has two primitives, each drawn at three sizes:
+
+| Cell | Primitive | Contents |
+| --- | --- | --- |
+| npn_core_1x8 | npn_array | reference core pair, Q1 (1 unit) centred in eight Q2 units, 3 by 3 |
+| npn_pair_4x4x8 | npn_array | detector (4), replica (4) and generator (8) units, 2 rows of 8 |
+| npn_quad_2x2 | npn_array | two groups of 2 in a cross-coupled quad |
+| rppd_ladder_8 | rppd_array | 8 trim-ladder units (2 um by 6.7 um) in series, a port at every joint |
+| rppd_ladder_16 | rppd_array | the same with 16 units |
+| rppd_emitter_16 | rppd_array | 16 separate 5.7 kohm emitter resistors (1 um by 21.9 um) |
+
+Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. Each cell sits inside a closed substrate-tap ring that carries the VSS port. doc/primitives.rst describes the generators and their sign-off figures.
+
+## Commands
+
+On a fresh machine with the kit under `$PDK_ROOT`:
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds every netlist and layout into build/ and runs `signoff run` on each configuration |
+| `make test` | runs pytest, then the sign-off runs, as CI does |
+
+The first call makes a venv in `.venv` on Python 3.11 with hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, numpy and pytest. CI runs `.ci/run`, which calls `make test`, prints signoff/pending and its own wall time.
+
+## Sign-off
+
+The project needs the machine's `signoff` command (`signoff help` describes it). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock.
+
+| Configuration | Cells | Checks |
+| --- | --- | --- |
+| signoff/primitives.toml | the six primitive cells | drc, lvs, pex, spec (array ratios and string linearity after extraction) |
