@@ -24,12 +24,15 @@ layouts: venv
 
 views: netlists layouts
 
+# Every configuration runs even after one fails, and the target fails if any did
+RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
 signoff: views
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@$(RUN_SIGNOFF)
 
 test: views
 	$(PYTHON) -m pytest tests
-	$(MAKE) --no-print-directory signoff
+	@$(RUN_SIGNOFF)
 
 clean:
 	rm -rf build

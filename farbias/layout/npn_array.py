@@ -19,7 +19,7 @@ TRACK_PITCH = 0.6
 CHANNEL_MARGIN = 0.5
 BUS_PITCH = 0.9
 # Keeps the substrate ring's Activ well clear of each unit's own substrate tie
-RING_CLEARANCE = 2.5
+RING_CLEARANCE = 1.0
 
 
 def _track_names(params, grid, channel):

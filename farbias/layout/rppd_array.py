@@ -11,7 +11,7 @@ BLOCK_MARGIN_X, BLOCK_MARGIN_Y = 0.2, 0.61
 
 # SalBlock of neighbouring units stays 0.5 um apart, over the 0.42 um minimum
 GAP = 0.9
-RING_CLEARANCE = 1.5
+RING_CLEARANCE = 0.6
 
 
 def draw(params, path):

@@ -1,0 +1,41 @@
+"""Runs a bench deck on a stand-in cell in plain ngspice and reads back its printed figures."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).parent.parent
+STANDINS = Path(__file__).parent / "cases" / "standins"
+FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_bench(bench, standin, params, folder, vdd=1.2):
+    """Title line of the bench first, then parameters, the stand-in and the rest of the bench."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    cell = (STANDINS / f"{standin}.sp").read_text() if standin else ""
+    lines = [deck[0], f".param vdd={vdd}"]
+    lines += [f".param {name}={value!r}" for name, value in params.items()]
+    lines += [cell] + deck[1:]
+    path = Path(folder) / f"{bench}.sp"
+    path.write_text("\n".join(lines) + "\n")
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run(
+        ["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True, timeout=120
+    )
+    output = run.stdout + run.stderr
+    if run.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"ngspice failed on {bench}:\n{output[-2000:]}")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise BenchError(f"{bench} printed no figure:\n{output[-2000:]}")
+    return figures

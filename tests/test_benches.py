@@ -1,0 +1,125 @@
+import math
+import tomllib
+
+import pytest
+
+from bench_running import ROOT, BenchError, run_bench
+
+ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]}
+BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+VT_27C = BOLTZMANN_OVER_Q * 300.15
+
+LADDER_UNIT = 900.0
+EMITTER_UNIT = 5700.0
+
+
+def ladder_error_pct(segments):
+    """Hand value of the ladder figure: worst joint error against an even division, in units."""
+    total = sum(segments)
+    unit = total / len(segments)
+    joints = [sum(segments[:k]) for k in range(1, len(segments))]
+    return max(abs(v - k * unit) / unit * 100 for k, v in enumerate(joints, start=1))
+
+
+LADDERS = [("ladder8", "rppd_ladder_8", 8), ("ladder16", "rppd_ladder_16", 16)]
+
+
+def ladder_params(segments):
+    return {f"r{k}": value for k, value in enumerate(segments, start=1)}
+
+
+def segment_for_error(count, position, target_pct):
+    """Segments all equal but one, whose excess gives the target figure (bisection on the hand value)."""
+    low, high = 0.0, 0.1
+    for _ in range(60):
+        middle = (low + high) / 2
+        segments = [LADDER_UNIT] * count
+        segments[position] = LADDER_UNIT * (1 + middle)
+        if ladder_error_pct(segments) < target_pct:
+            low = middle
+        else:
+            high = middle
+    return segments
+
+
+@pytest.mark.parametrize("bench,cell,count", LADDERS, ids=[b for b, _, _ in LADDERS])
+def test_ladder_even_string(tmp_path, bench, cell, count):
+    figures = run_bench(bench, cell, ladder_params([LADDER_UNIT] * count), tmp_path)
+    assert figures["unit_ohm"] == pytest.approx(LADDER_UNIT, rel=1e-6)
+    assert figures["segment_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bench,cell,count", LADDERS, ids=[b for b, _, _ in LADDERS])
+@pytest.mark.parametrize("end", ["low", "high"])
+@pytest.mark.parametrize("offset", [+0.005, -0.005], ids=["past", "inside"])
+def test_ladder_worst_joint_at_either_end(tmp_path, bench, cell, count, end, offset):
+    limit = ROWS[f"{bench}_linearity"]["max"]
+    segments = segment_for_error(count, 0 if end == "low" else count - 1, limit + offset)
+    figures = run_bench(bench, cell, ladder_params(segments), tmp_path)
+    assert figures["segment_error_pct"] == pytest.approx(ladder_error_pct(segments), rel=1e-4)
+    assert (figures["segment_error_pct"] > limit) == (offset > 0)
+
+
+def emitter_params(odd_unit, scale):
+    units = [EMITTER_UNIT] * 16
+    units[odd_unit] *= scale
+    return {f"r{k}": value for k, value in enumerate(units)}, units
+
+
+@pytest.mark.parametrize("odd_unit", [0, 15], ids=["first", "last"])
+@pytest.mark.parametrize("scale", [1.0051, 0.9949, 1.0049, 0.9951], ids=["high_past", "low_past", "high_inside", "low_inside"])
+def test_emitter_spread_high_or_low(tmp_path, odd_unit, scale):
+    limit = ROWS["emitter_spread"]["max"]
+    params, units = emitter_params(odd_unit, scale)
+    figures = run_bench("emitter16", "rppd_emitter_16", params, tmp_path)
+    mean = sum(units) / 16
+    expected = (max(units) - min(units)) / mean * 100
+    assert figures["spread_pct"] == pytest.approx(expected, rel=1e-4)
+    assert figures["unit_kohm"] == pytest.approx(mean / 1000, rel=1e-6)
+    assert (figures["spread_pct"] > limit) == (abs(scale - 1) > 0.005)
+
+
+def test_core_delta_vbe_against_hand_value(tmp_path):
+    # Ideal units with n = 1: Q2 carries the same current in eight units, so VT ln 8
+    figures = run_bench("npn_core", "npn_core_1x8", {}, tmp_path)
+    assert figures["delta_vbe_mv"] == pytest.approx(VT_27C * math.log(8) * 1000, rel=1e-3)
+
+
+def degenerated_current(area, base_volts=0.9, emitter_ohm=5700.0, saturation=1e-17, beta=100):
+    """Collector current of one ideal unit with its emitter resistor, by bisection."""
+    low, high = 0.0, base_volts / emitter_ohm
+    for _ in range(100):
+        current = (low + high) / 2
+        vbe = VT_27C * math.log(current / (area * saturation))
+        if vbe + current * (1 + 1 / beta) * emitter_ohm > base_volts:
+            high = current
+        else:
+            low = current
+    return current
+
+
+@pytest.mark.parametrize("replica_area,generator_area", [(2, 1), (1, 2)])
+def test_pair_ratios_keep_their_sense(tmp_path, replica_area, generator_area):
+    params = {"replica_area": replica_area, "generator_area": generator_area}
+    figures = run_bench("npn_pair", "npn_pair_4x4x8", params, tmp_path)
+    unit = degenerated_current(1)
+    assert figures["replica_to_detector"] == pytest.approx(degenerated_current(replica_area) / unit, rel=1e-3)
+    assert figures["generator_to_detector"] == pytest.approx(2 * degenerated_current(generator_area) / unit, rel=1e-3)
+    assert figures["detector_ua"] == pytest.approx(4 * unit * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("b_area", [2, 0.5])
+def test_quad_ratio_keeps_its_sense(tmp_path, b_area):
+    figures = run_bench("npn_quad", "npn_quad_2x2", {"b_area": b_area}, tmp_path)
+    assert figures["b_to_a"] == pytest.approx(degenerated_current(b_area) / degenerated_current(1), rel=1e-3)
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(BenchError, match="unknown subckt"):
+        run_bench("npn_core", None, {}, tmp_path)
+
+
+def test_garbled_cell_fails(tmp_path):
+    # A ladder whose segments have no value
+    with pytest.raises(BenchError, match="Undefined parameter"):
+        run_bench("ladder8", "rppd_ladder_8", {}, tmp_path)
