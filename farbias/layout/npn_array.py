@@ -65,23 +65,27 @@ def draw(params, path):
             y += UNIT_TOP - UNIT_BOTTOM
     array_top = y
 
-    # Units
+    # Units, noting how far right each track must reach
     emitter_count = {g: 0 for g in params.groups}
+    track_end = {}
+
+    def riser(x, y_bar, channel, net):
+        _stub(canvas, x, y_bar, track_y[(channel, net)])
+        track_end[(channel, net)] = max(track_end.get((channel, net), x), x)
+
     for r, row in enumerate(grid):
         for c, group in enumerate(row):
             x = round(c * PITCH_X, 3)
             yc = row_y[r]
             canvas.pcell("npn13G2", {"Nx": 1}, x, yc)
-            y_up = track_y[(r + 1, f"C_{group}" if group else "VSS")]
-            y_down = track_y[(r, f"B_{group}" if group else "VSS")]
             if group is None:
                 # Dummy: collector, base and emitter all on one riser to VSS
-                _stub(canvas, x, yc + COLLECTOR_Y, y_up)
-                _stub(canvas, x, yc + BASE_Y, y_down)
+                riser(x, yc + COLLECTOR_Y, r + 1, "VSS")
+                riser(x, yc + BASE_Y, r, "VSS")
                 canvas.wire_v("Metal2", x, yc + BASE_Y, yc + COLLECTOR_Y)
                 continue
-            _stub(canvas, x + COLLECTOR_STUB_X, yc + COLLECTOR_Y, y_up)
-            _stub(canvas, x + BASE_STUB_X, yc + BASE_Y, y_down)
+            riser(x + COLLECTOR_STUB_X, yc + COLLECTOR_Y, r + 1, f"C_{group}")
+            riser(x + BASE_STUB_X, yc + BASE_Y, r, f"B_{group}")
             x1, y1, x2, y2 = EMITTER_PIN
             index = emitter_count[group]
             emitter_count[group] += 1
@@ -96,9 +100,7 @@ def draw(params, path):
     right_end = (columns - 1) * PITCH_X + UNIT_RIGHT
 
     for (k, net), yt in track_y.items():
-        x_end = right_end if net == "VSS" else max(
-            (c * PITCH_X + (COLLECTOR_STUB_X if net.startswith("C") else BASE_STUB_X)
-             for c in range(columns)), default=0)
+        x_end = track_end[(k, net)] + WIRE / 2
         if net == "VSS":
             x_start = ring_left + 0.5
             canvas.wire_h("Metal3", x_start - 0.3, x_end, yt)
@@ -107,7 +109,7 @@ def draw(params, path):
             canvas.wire_h("Metal2", x_start, x_start + 0.6, yt)
             continue
         xb = bus_x[net]
-        canvas.wire_h("Metal3", xb - WIRE / 2, x_end + WIRE / 2, yt)
+        canvas.wire_h("Metal3", xb - WIRE / 2, x_end, yt)
         canvas.rect("Via2", xb - VIA_SIZE / 2, yt - VIA_SIZE / 2, xb + VIA_SIZE / 2, yt + VIA_SIZE / 2)
 
     for net, xb in bus_x.items():
