@@ -1,7 +1,7 @@
 """Parameter sets of the layout primitives, shared by the schematic and layout generators."""
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .kit import KIT, KitError
 from .placement import PlacementError, common_centroid

@@ -25,8 +25,6 @@ RING_METAL_INSET = 0.08
 PSD_OVER_ACTIV = 0.03
 CONTACT_SIZE = 0.16
 CONTACT_PITCH = 0.4
-
-
 GRID = 0.005
 
 
@@ -36,7 +34,7 @@ def snap(value):
 
 class Canvas:
     def __init__(self, name):
-        self.library = load_pcells()
+        load_pcells()
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
@@ -74,7 +72,7 @@ class Canvas:
         text = db.DText(name, db.DTrans(box.center().x, box.center().y))
         self.top.shapes(self.layer(metal, TEXT_DATATYPE)).insert(text)
 
-    def pcell(self, device, params, x, y, rotation=0):
+    def pcell(self, device, params, x, y):
         key = (device, tuple(sorted(params.items())))
         if key not in self._pcells:
             cell = self.layout.create_cell(device, "SG13_dev", params)
@@ -82,7 +80,7 @@ class Canvas:
                 raise RuntimeError(f"the kit's PCell {device} was not created")
             self._pcells[key] = cell
         cell = self._pcells[key]
-        trans = db.DCplxTrans(1, rotation, False, snap(x), snap(y))
+        trans = db.DCplxTrans(1, 0, False, snap(x), snap(y))
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell
 
