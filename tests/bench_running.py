@@ -14,12 +14,32 @@ class BenchError(RuntimeError):
     pass
 
 
-def run_bench(bench, standin, params, folder, vdd=1.2):
-    """Title line of the bench first, then parameters, the stand-in and the rest of the bench."""
+def standin(name):
+    return (STANDINS / f"{name}.sp").read_text()
+
+
+def ladder_standin(segments):
+    """Ideal series string in place of rppd_ladder_N, one resistor a segment."""
+    count = len(segments)
+    ports = " ".join(f"T{k}" for k in range(count + 1))
+    lines = [f"* Ideal stand-in for rppd_ladder_{count}", f".subckt rppd_ladder_{count} {ports} VSS"]
+    lines += [f"R{k} T{k - 1} T{k} {value!r}" for k, value in enumerate(segments, start=1)]
+    return "\n".join(lines + [".ends"])
+
+
+def emitter_standin(units):
+    """Ideal separate resistors in place of rppd_emitter_16."""
+    ports = " ".join(f"P{k} N{k}" for k in range(len(units)))
+    lines = ["* Ideal stand-in for rppd_emitter_16", f".subckt rppd_emitter_16 {ports} VSS"]
+    lines += [f"R{k} P{k} N{k} {value!r}" for k, value in enumerate(units)]
+    return "\n".join(lines + [".ends"])
+
+
+def run_bench(bench, cell, folder, params=None, vdd=1.2):
+    """Title line of the bench first, then parameters, the stand-in cell and the rest of the bench."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    cell = (STANDINS / f"{standin}.sp").read_text() if standin else ""
     lines = [deck[0], f".param vdd={vdd}"]
-    lines += [f".param {name}={value!r}" for name, value in params.items()]
+    lines += [f".param {name}={value!r}" for name, value in (params or {}).items()]
     lines += [cell] + deck[1:]
     path = Path(folder) / f"{bench}.sp"
     path.write_text("\n".join(lines) + "\n")

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from bench_running import ROOT, BenchError, run_bench
+from bench_running import ROOT, BenchError, emitter_standin, ladder_standin, run_bench, standin
 
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]}
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
@@ -21,11 +21,7 @@ def ladder_error_pct(segments):
     return max(abs(v - k * unit) / unit * 100 for k, v in enumerate(joints, start=1))
 
 
-LADDERS = [("ladder8", "rppd_ladder_8", 8), ("ladder16", "rppd_ladder_16", 16)]
-
-
-def ladder_params(segments):
-    return {f"r{k}": value for k, value in enumerate(segments, start=1)}
+LADDERS = [("ladder8", 8), ("ladder16", 16)]
 
 
 def segment_for_error(count, position, target_pct):
@@ -42,36 +38,33 @@ def segment_for_error(count, position, target_pct):
     return segments
 
 
-@pytest.mark.parametrize("bench,cell,count", LADDERS, ids=[b for b, _, _ in LADDERS])
-def test_ladder_even_string(tmp_path, bench, cell, count):
-    figures = run_bench(bench, cell, ladder_params([LADDER_UNIT] * count), tmp_path)
+@pytest.mark.parametrize("bench,count", LADDERS, ids=[b for b, _ in LADDERS])
+def test_ladder_even_string(tmp_path, bench, count):
+    figures = run_bench(bench, ladder_standin([LADDER_UNIT] * count), tmp_path)
     assert figures["unit_ohm"] == pytest.approx(LADDER_UNIT, rel=1e-6)
     assert figures["segment_error_pct"] == pytest.approx(0, abs=1e-6)
 
 
-@pytest.mark.parametrize("bench,cell,count", LADDERS, ids=[b for b, _, _ in LADDERS])
+@pytest.mark.parametrize("bench,count", LADDERS, ids=[b for b, _ in LADDERS])
 @pytest.mark.parametrize("end", ["low", "high"])
 @pytest.mark.parametrize("offset", [+0.005, -0.005], ids=["past", "inside"])
-def test_ladder_worst_joint_at_either_end(tmp_path, bench, cell, count, end, offset):
+def test_ladder_worst_joint_at_either_end(tmp_path, bench, count, end, offset):
     limit = ROWS[f"{bench}_linearity"]["max"]
     segments = segment_for_error(count, 0 if end == "low" else count - 1, limit + offset)
-    figures = run_bench(bench, cell, ladder_params(segments), tmp_path)
+    figures = run_bench(bench, ladder_standin(segments), tmp_path)
     assert figures["segment_error_pct"] == pytest.approx(ladder_error_pct(segments), rel=1e-4)
     assert (figures["segment_error_pct"] > limit) == (offset > 0)
 
 
-def emitter_params(odd_unit, scale):
-    units = [EMITTER_UNIT] * 16
-    units[odd_unit] *= scale
-    return {f"r{k}": value for k, value in enumerate(units)}, units
 
 
 @pytest.mark.parametrize("odd_unit", [0, 15], ids=["first", "last"])
 @pytest.mark.parametrize("scale", [1.0051, 0.9949, 1.0049, 0.9951], ids=["high_past", "low_past", "high_inside", "low_inside"])
 def test_emitter_spread_high_or_low(tmp_path, odd_unit, scale):
     limit = ROWS["emitter_spread"]["max"]
-    params, units = emitter_params(odd_unit, scale)
-    figures = run_bench("emitter16", "rppd_emitter_16", params, tmp_path)
+    units = [EMITTER_UNIT] * 16
+    units[odd_unit] *= scale
+    figures = run_bench("emitter16", emitter_standin(units), tmp_path)
     mean = sum(units) / 16
     expected = (max(units) - min(units)) / mean * 100
     assert figures["spread_pct"] == pytest.approx(expected, rel=1e-4)
@@ -81,7 +74,7 @@ def test_emitter_spread_high_or_low(tmp_path, odd_unit, scale):
 
 def test_core_delta_vbe_against_hand_value(tmp_path):
     # Ideal units with n = 1: Q2 carries the same current in eight units, so VT ln 8
-    figures = run_bench("npn_core", "npn_core_1x8", {}, tmp_path)
+    figures = run_bench("npn_core", standin("npn_core_1x8"), tmp_path)
     assert figures["delta_vbe_mv"] == pytest.approx(VT_27C * math.log(8) * 1000, rel=1e-3)
 
 
@@ -101,7 +94,7 @@ def degenerated_current(area, base_volts=0.9, emitter_ohm=5700.0, saturation=1e-
 @pytest.mark.parametrize("replica_area,generator_area", [(2, 1), (1, 2)])
 def test_pair_ratios_keep_their_sense(tmp_path, replica_area, generator_area):
     params = {"replica_area": replica_area, "generator_area": generator_area}
-    figures = run_bench("npn_pair", "npn_pair_4x4x8", params, tmp_path)
+    figures = run_bench("npn_pair", standin("npn_pair_4x4x8"), tmp_path, params)
     unit = degenerated_current(1)
     assert figures["replica_to_detector"] == pytest.approx(degenerated_current(replica_area) / unit, rel=1e-3)
     assert figures["generator_to_detector"] == pytest.approx(2 * degenerated_current(generator_area) / unit, rel=1e-3)
@@ -110,16 +103,24 @@ def test_pair_ratios_keep_their_sense(tmp_path, replica_area, generator_area):
 
 @pytest.mark.parametrize("b_area", [2, 0.5])
 def test_quad_ratio_keeps_its_sense(tmp_path, b_area):
-    figures = run_bench("npn_quad", "npn_quad_2x2", {"b_area": b_area}, tmp_path)
+    figures = run_bench("npn_quad", standin("npn_quad_2x2"), tmp_path, {"b_area": b_area})
     assert figures["b_to_a"] == pytest.approx(degenerated_current(b_area) / degenerated_current(1), rel=1e-3)
 
 
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(BenchError, match="unknown subckt"):
-        run_bench("npn_core", None, {}, tmp_path)
+        run_bench("npn_core", "", tmp_path)
 
 
 def test_garbled_cell_fails(tmp_path):
-    # A ladder whose segments have no value
+    # A ladder whose first segment names a parameter that nothing defines
+    cell = ladder_standin([LADDER_UNIT] * 8).replace(f"R1 T0 T1 {LADDER_UNIT!r}", "R1 T0 T1 {r1}")
     with pytest.raises(BenchError, match="Undefined parameter"):
-        run_bench("ladder8", "rppd_ladder_8", {}, tmp_path)
+        run_bench("ladder8", cell, tmp_path)
+
+
+def test_valueless_segment_fails_the_row(tmp_path):
+    # ngspice runs a resistor with no value without an error, so here the row's limit must catch it
+    cell = ladder_standin([LADDER_UNIT] * 8).replace(f"R1 T0 T1 {LADDER_UNIT!r}", "R1 T0 T1")
+    figures = run_bench("ladder8", cell, tmp_path)
+    assert figures["segment_error_pct"] > ROWS["ladder8_linearity"]["max"]
