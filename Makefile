@@ -1,7 +1,7 @@
 PYTHON311 ?= python3.11
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/detector_bias.toml
 
 .PHONY: all venv views netlists layouts signoff test clean
 
@@ -30,9 +30,11 @@ RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $$config || sta
 signoff: views
 	@$(RUN_SIGNOFF)
 
+# Sign-off runs even when pytest fails, and the target still fails at the end
 test: views
-	$(PYTHON) -m pytest tests
-	@$(RUN_SIGNOFF)
+	@status=0; $(PYTHON) -m pytest tests || status=1; \
+	( $(RUN_SIGNOFF) ) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

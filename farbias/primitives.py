@@ -73,6 +73,10 @@ class RppdArray:
             raise ParameterError(f"{self.name}: rppd length {self.l_um} um is under the kit's {RPPD_MIN_L_UM} um")
         return self
 
+    def grid(self):
+        """One row of unit indices with a dummy (None) at both ends."""
+        return [[None] + list(range(self.units)) + [None]]
+
     def ports(self):
         if self.series:
             names = [f"T{index}" for index in range(self.units + 1)]

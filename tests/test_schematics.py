@@ -3,9 +3,10 @@ import io
 import hdl21 as h
 import pytest
 
-from farbias.cells import by_name
+from farbias.cells import PRIMITIVES, by_name
 from farbias.circuits import primitives as circuits
-from farbias.primitives import NpnArray
+from farbias.primitives import NpnArray, RppdArray
+from layout_reading import npn_units, rppd_units
 
 
 def netlist(module):
@@ -42,3 +43,21 @@ def test_separate_units_keep_their_ends():
 def test_schematic_refuses_bad_parameters():
     with pytest.raises(ValueError):
         circuits.npn_array(NpnArray("bad", {"A": 1, "B": 1}, rows=1))
+
+
+def dummy_lines(text, terminals):
+    line = "+ " + " ".join(["VSS"] * terminals)
+    return sum(1 for row in text.splitlines() if row.strip() == line)
+
+
+@pytest.mark.parametrize("cell", [c for c in PRIMITIVES if isinstance(c, (NpnArray, RppdArray))], ids=lambda c: c.name)
+def test_schematic_dummies_match_the_layout(gds_dir, cell):
+    if isinstance(cell, NpnArray):
+        text = netlist(circuits.npn_array(cell))
+        drawn = sum(1 for _, _, port in npn_units(gds_dir / f"{cell.name}.gds") if port is None)
+        listed = dummy_lines(text, 4)
+    else:
+        text = netlist(circuits.rppd_array(cell))
+        drawn = sum(1 for _, _, names in rppd_units(gds_dir / f"{cell.name}.gds") if not names)
+        listed = dummy_lines(text, 3)
+    assert listed == drawn == sum(row.count(None) for row in cell.grid())

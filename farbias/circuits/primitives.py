@@ -16,6 +16,11 @@ def _module(name, ports):
     return module
 
 
+def _dummy_count(params):
+    """Dummies as the layout places them."""
+    return sum(row.count(None) for row in params.grid())
+
+
 def npn_array(params):
     params.check()
     module = _module(params.name, params.ports())
@@ -25,7 +30,7 @@ def npn_array(params):
         for index in range(count):
             device = NPN(UNIT_NPN)(c=net(f"C_{group}"), b=net(f"B_{group}"), e=net(f"E_{group}{index}"), bn=vss)
             module.add(device, name=f"q{group}{index}")
-    for index in range(2 * params.rows):
+    for index in range(_dummy_count(params)):
         module.add(NPN(UNIT_NPN)(c=vss, b=vss, e=vss, bn=vss), name=f"qdummy{index}")
     return module
 
@@ -42,7 +47,7 @@ def rppd_array(params):
         else:
             ends = net(f"P{index}"), net(f"N{index}")
         module.add(unit(p=ends[0], n=ends[1], b=vss), name=f"r{index}")
-    for index in range(2):
+    for index in range(_dummy_count(params)):
         module.add(unit(p=vss, n=vss, b=vss), name=f"rdummy{index}")
     return module
 

@@ -18,7 +18,8 @@ def draw(params, path):
     params.check()
     w, l = params.w_um, params.l_um
     pitch = round(w + GAP, 3)
-    count = params.units + 2
+    row = params.grid()[0]
+    count = len(row)
     canvas = Canvas(params.name)
     pcell = {"w": f"{w}u", "l": f"{l}u"}
 
@@ -36,7 +37,7 @@ def draw(params, path):
     ring_top = l + BLOCK_MARGIN_Y + RING_CLEARANCE + RING_WIDTH
 
     # Dummies: both heads down to the ring
-    for index in (0, count - 1):
+    for index in (i for i, unit in enumerate(row) if unit is None):
         for top in (True, False):
             box = head(index, top)
             if top:

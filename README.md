@@ -24,12 +24,15 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 | `make` | builds every netlist and layout into build/ and runs `signoff run` on each configuration |
 | `make test` | runs pytest, then the sign-off runs, as CI does |
 
-The first call makes a venv in `.venv` on Python 3.11 with hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, numpy and pytest. CI runs `.ci/run`, which calls `make test`, prints signoff/pending and its own wall time.
+The first call makes a venv in `.venv` on Python 3.11 with hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, numpy, psutil (which the kit's PCell library asks for) and pytest. CI runs `.ci/run`, which installs make and Python 3.11 where they are missing, makes the venv, calls `make test`, prints signoff/pending and its own wall time.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (`signoff help` describes it). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock.
+The project needs the machine's `signoff` command (`signoff help` describes it). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock. `make` and `make test` run both configurations.
 
-| Configuration | Cells | Checks |
-| --- | --- | --- |
-| signoff/primitives.toml | the six primitive cells | drc, lvs, pex, spec (array ratios and string linearity after extraction) |
+| Configuration | Cells | Checks | Verdict now |
+| --- | --- | --- | --- |
+| signoff/primitives.toml | the primitive cells | drc, lvs, pex, spec (array ratios and string linearity after extraction, and their mismatch), faults | PASS |
+| signoff/detector_bias.toml | detector_bias, with no layout or bench yet | every row of the block's specification | OPEN |
+
+The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. The detector_bias configuration ends in SIGNOFF OPEN, and that is not signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
