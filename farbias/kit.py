@@ -43,3 +43,69 @@ def load_pcells(name=KIT):
     if library is None:
         raise KitError("the kit's PCell library SG13_dev did not register")
     return library
+
+
+# Rule values the rings were checked with in DRC. The kit's own value is read and must agree.
+CHECKED_RULES = {
+    "Act_b": 0.21,
+    "Cnt_a": 0.16,
+    "Cnt_b": 0.18,
+    "Cnt_c": 0.07,
+    "M1_b": 0.18,
+    "M1_c1": 0.05,
+    "M1_d": 0.09,
+    "NW_e": 0.24,
+    "pSD_b": 0.31,
+    "pSD_c1": 0.03,
+    "pSD_d": 0.18,
+    "nmos_minW": 0.15,
+    "nmos_minL": 0.13,
+    "pmos_minW": 0.15,
+    "pmos_minL": 0.13,
+    "rppd_minW": 0.5,
+    "rppd_minL": 0.5,
+}
+_rules = {}
+
+
+def tech_file(name=KIT):
+    return kit_root(name) / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+
+
+def _um(value):
+    """A techParams entry in um: either a number or a string such as '0.15u'."""
+    if isinstance(value, (int, float)):
+        return float(value)
+    text = str(value).strip()
+    if text.endswith("u"):
+        text = text[:-1]
+    return float(text)
+
+
+def read_rules(path):
+    """The checked rules as the given technology file states them."""
+    import json
+
+    try:
+        params = json.loads(Path(path).read_text())["techParams"]
+    except (OSError, ValueError, KeyError) as error:
+        raise KitError(f"cannot read the kit's technology data {path}: {error}") from None
+    rules = {}
+    for key, expected in CHECKED_RULES.items():
+        if key not in params:
+            raise KitError(f"{path} has no rule {key}")
+        try:
+            value = _um(params[key])
+        except ValueError:
+            raise KitError(f"{path} gives rule {key} as {params[key]!r}, not a length") from None
+        if abs(value - expected) > 1e-9:
+            raise KitError(f"{path} gives {key} = {value} um, the rings were checked with {expected} um")
+        rules[key] = value
+    return rules
+
+
+def rules(name=KIT):
+    """Kit rule values in um, read once from the PCells' technology data."""
+    if name not in _rules:
+        _rules[name] = read_rules(tech_file(name))
+    return _rules[name]

@@ -1,4 +1,4 @@
-"""Drawing helpers on klayout.db: rectangles, vias, port labels and substrate rings, in um."""
+"""Drawing helpers on klayout.db: rectangles, vias and port labels, in um."""
 
 import klayout.db as db
 
@@ -6,8 +6,12 @@ from ..kit import load_pcells
 
 LAYERS = {
     "Activ": (1, 0),
+    "GatPoly": (5, 0),
     "Cont": (6, 0),
     "pSD": (14, 0),
+    "NWell": (31, 0),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "Metal3": (30, 0),
@@ -20,11 +24,6 @@ TEXT_DATATYPE = 25
 VIA_SIZE = 0.19
 VIA_PAD = 0.29
 WIRE = 0.3
-RING_WIDTH = 1.0
-RING_METAL_INSET = 0.08
-PSD_OVER_ACTIV = 0.03
-CONTACT_SIZE = 0.16
-CONTACT_PITCH = 0.4
 GRID = 0.005
 
 
@@ -83,35 +82,6 @@ class Canvas:
         trans = db.DCplxTrans(1, 0, False, snap(x), snap(y))
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell
-
-    def substrate_ring(self, x1, y1, x2, y2):
-        """Closed ptap ring whose outer edge is the given box: Activ, pSD, one line of contacts, Metal1."""
-        x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
-        width = RING_WIDTH
-        outer = db.DBox(x1, y1, x2, y2)
-        inner = db.DBox(x1 + width, y1 + width, x2 - width, y2 - width)
-        ring = db.Region(outer.to_itype(self.layout.dbu)) - db.Region(inner.to_itype(self.layout.dbu))
-        self.top.shapes(self.layer("Activ")).insert(ring)
-        self.top.shapes(self.layer("pSD")).insert(ring.sized(int(PSD_OVER_ACTIV / self.layout.dbu)))
-        metal = ring.sized(-int(RING_METAL_INSET / self.layout.dbu))
-        self.top.shapes(self.layer("Metal1")).insert(metal)
-
-        # Contacts on the centre line, the corner squares only from the horizontal sides
-        centre = width / 2
-        for y in (y1 + centre, y2 - centre):
-            self._contact_line(x1 + centre, x2 - centre, y, horizontal=True)
-        for x in (x1 + centre, x2 - centre):
-            self._contact_line(y1 + width + CONTACT_PITCH, y2 - width - CONTACT_PITCH, x, horizontal=False)
-        return db.DBox(x1 + RING_METAL_INSET, y1 + width, x1 + width - RING_METAL_INSET, y2 - width)
-
-    def _contact_line(self, start, stop, across, horizontal):
-        half = CONTACT_SIZE / 2
-        count = int((stop - start) / CONTACT_PITCH) + 1
-        first = start + ((stop - start) - (count - 1) * CONTACT_PITCH) / 2
-        for index in range(count):
-            along = snap(first + index * CONTACT_PITCH)
-            x, y = (along, across) if horizontal else (across, along)
-            self.rect("Cont", x - half, y - half, x + half, y + half)
 
     def write(self, path):
         path.parent.mkdir(parents=True, exist_ok=True)

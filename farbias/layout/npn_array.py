@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from . import guard_ring
 from .draw import VIA_SIZE, WIRE, Canvas
 
 # npn13G2 PCell (Nx = 1), relative to its origin
@@ -20,6 +21,7 @@ CHANNEL_MARGIN = 0.5
 BUS_PITCH = 0.9
 # Keeps the substrate ring's Activ well clear of each unit's own substrate tie
 RING_CLEARANCE = 1.0
+RING_WIDTH = guard_ring.WIDTH
 
 
 def _track_names(params, grid, channel):
@@ -96,13 +98,13 @@ def draw(params, path):
     array_left = UNIT_LEFT
     bus_x = {net: round(array_left - 1.5 - i * BUS_PITCH, 3) for i, net in enumerate(group_nets)}
     ring_inner_left = min(bus_x.values()) - 1.0
-    ring_left = round(min(ring_inner_left, array_left - RING_CLEARANCE) - 1.0, 3)
+    ring_left = round(min(ring_inner_left, array_left - RING_CLEARANCE) - RING_WIDTH, 3)
     right_end = (columns - 1) * PITCH_X + UNIT_RIGHT
 
     for (k, net), yt in track_y.items():
         x_end = track_end[(k, net)] + WIRE / 2
         if net == "VSS":
-            x_start = ring_left + 0.5
+            x_start = ring_left + RING_WIDTH / 2
             canvas.wire_h("Metal3", x_start - 0.3, x_end, yt)
             canvas.via(1, x_start, yt)
             canvas.via(2, x_start + 0.6, yt)
@@ -120,11 +122,12 @@ def draw(params, path):
         canvas.label("Metal2", net, box)
 
     # Substrate ring, the VSS port
-    ring_bottom = round(-RING_CLEARANCE - 1.0, 3)
-    ring_top = round(array_top + RING_CLEARANCE + 1.0, 3)
-    ring_right = round(right_end + RING_CLEARANCE + 1.0, 3)
-    side = canvas.substrate_ring(ring_left, ring_bottom, ring_right, ring_top)
-    canvas.label("Metal1", "VSS", side)
+    ring_bottom = round(-RING_CLEARANCE - RING_WIDTH, 3)
+    ring_top = round(array_top + RING_CLEARANCE + RING_WIDTH, 3)
+    ring_right = round(right_end + RING_CLEARANCE + RING_WIDTH, 3)
+    outer = db.DBox(ring_left, ring_bottom, ring_right, ring_top)
+    ring = guard_ring.draw(canvas, "substrate", outer, RING_WIDTH)
+    canvas.label("Metal1", "VSS", ring.port)
 
     canvas.write(path)
     return canvas

@@ -2,7 +2,8 @@
 
 import klayout.db as db
 
-from .draw import RING_WIDTH, Canvas
+from . import guard_ring
+from .draw import Canvas
 
 # rppd PCell, relative to its origin: body from 0 to l, heads beyond
 HEAD_INSET = 0.02
@@ -12,6 +13,7 @@ BLOCK_MARGIN_X, BLOCK_MARGIN_Y = 0.2, 0.61
 # SalBlock of neighbouring units stays 0.5 um apart, over the 0.42 um minimum
 GAP = 0.9
 RING_CLEARANCE = 0.6
+RING_WIDTH = guard_ring.WIDTH
 
 
 def draw(params, path):
@@ -58,9 +60,8 @@ def draw(params, path):
             canvas.label("Metal1", f"P{unit}", head(unit + 1, top=True))
             canvas.label("Metal1", f"N{unit}", head(unit + 1, top=False))
 
-    side = canvas.substrate_ring(
-        round(ring_left, 3), round(ring_bottom, 3), round(ring_right, 3), round(ring_top, 3)
-    )
-    canvas.label("Metal1", "VSS", side)
+    outer = db.DBox(round(ring_left, 3), round(ring_bottom, 3), round(ring_right, 3), round(ring_top, 3))
+    ring = guard_ring.draw(canvas, "substrate", outer, RING_WIDTH)
+    canvas.label("Metal1", "VSS", ring.port)
     canvas.write(path)
     return canvas
