@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .cells import PRIMITIVES
-from .primitives import NpnArray
+from .primitives import GuardRingCell, NpnArray, RppdArray
 
 
 def main(argv=None):
@@ -24,13 +24,17 @@ def main(argv=None):
         if args.view == "netlist":
             from .circuits import primitives as circuits
 
-            generator = circuits.npn_array if isinstance(cell, NpnArray) else circuits.rppd_array
+            generator = {
+                NpnArray: circuits.npn_array,
+                RppdArray: circuits.rppd_array,
+                GuardRingCell: circuits.guard_ring_cell,
+            }[type(cell)]
             path = args.out / "netlist" / f"{cell.name}.spice"
             circuits.write(generator(cell), path)
         else:
-            from .layout import npn_array, rppd_array
+            from .layout import npn_array, ring_cell, rppd_array
 
-            generator = npn_array if isinstance(cell, NpnArray) else rppd_array
+            generator = {NpnArray: npn_array, RppdArray: rppd_array, GuardRingCell: ring_cell}[type(cell)]
             path = args.out / "gds" / f"{cell.name}.gds"
             generator.draw(cell, path)
         print(f"wrote {path}")

@@ -1,6 +1,6 @@
 """The sized primitive cells that sign-off checks."""
 
-from .primitives import NpnArray, RppdArray
+from .primitives import GuardRingCell, NpnArray, RppdArray
 
 # Ladder unit of the trim: about 880 ohm, 0.43 % sigma
 LADDER_W_UM, LADDER_L_UM = 2.0, 6.7
@@ -14,6 +14,13 @@ PRIMITIVES = [
     RppdArray("rppd_ladder_8", 8, LADDER_W_UM, LADDER_L_UM, series=True),
     RppdArray("rppd_ladder_16", 16, LADDER_W_UM, LADDER_L_UM, series=True),
     RppdArray("rppd_emitter_16", 16, EMITTER_W_UM, EMITTER_L_UM, series=False),
+    # Rings at their narrowest wall and space, at 1 um, and at two stretched aspect ratios
+    GuardRingCell("ring_substrate_small", "substrate", "nmos", 1.0, 0.5, space_x_um=0.34, space_y_um=0.34, width_um=0.42),
+    GuardRingCell("ring_substrate_medium", "substrate", "nmos", 4.0, 1.0, fingers=4),
+    GuardRingCell("ring_substrate_tall", "substrate", "rppd", 1.0, 10.0, space_x_um=0.6, space_y_um=0.6, width_um=0.5),
+    GuardRingCell("ring_well_small", "well", "pmos", 1.0, 0.5, space_x_um=0.21, space_y_um=0.21, width_um=0.42),
+    GuardRingCell("ring_well_medium", "well", "pmos", 4.0, 1.0, fingers=4),
+    GuardRingCell("ring_well_wide", "well", "pmos", 8.0, 0.5, fingers=8, space_x_um=2.0, space_y_um=0.5, width_um=0.5),
 ]
 
 

@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass
 
-from .kit import KIT, KitError
+from .kit import KIT, KitError, rules
 from .placement import PlacementError, common_centroid
 
 # Kit minimum of the rppd body (PCell Wmin and Lmin)
@@ -79,3 +79,67 @@ class RppdArray:
         else:
             names = [f"{end}{index}" for index in range(self.units) for end in ("P", "N")]
         return names + ["VSS"]
+
+
+# Devices that each ring kind may enclose, and the port the ring carries
+RING_DEVICES = {"substrate": ("nmos", "rppd"), "well": ("pmos",)}
+RING_PORTS = {"substrate": "VSS", "well": "VDD"}
+# The kit's PCells draw fingers under 0.3 um without contacts unless they sit on a 10 nm grid
+FINGER_GRID_UM = 0.01
+
+
+@dataclass(frozen=True)
+class GuardRingCell:
+    name: str
+    ring: str
+    device: str
+    w_um: float
+    l_um: float
+    fingers: int = 1
+    space_x_um: float = 1.0
+    space_y_um: float = 1.0
+    width_um: float = 1.0
+    kit: str = KIT
+
+    def check(self):
+        from .layout.guard_ring import minimum_space, minimum_width
+
+        _check_kit(self.kit)
+        if self.ring not in RING_DEVICES:
+            raise ParameterError(f"{self.name}: unknown ring kind {self.ring!r}, use substrate or well")
+        if self.device not in ("nmos", "pmos", "rppd"):
+            raise ParameterError(f"{self.name}: unknown device {self.device!r}")
+        if self.device not in RING_DEVICES[self.ring]:
+            kind = "well" if self.device == "pmos" else "substrate"
+            raise ParameterError(f"{self.name}: {self.device} belongs in a {kind} ring, not a {self.ring} ring")
+
+        kit_rules = rules(self.kit)
+        min_w, min_l = kit_rules[f"{self.device}_minW"], kit_rules[f"{self.device}_minL"]
+        if self.fingers < 1 or (self.device == "rppd" and self.fingers != 1):
+            raise ParameterError(f"{self.name}: {self.fingers} fingers, a {self.device} takes 1 or more (rppd exactly 1)")
+        finger = self.w_um / self.fingers
+        if finger < min_w - 1e-9:
+            what = "width" if self.device == "rppd" else "finger width"
+            raise ParameterError(f"{self.name}: {self.device} {what} {finger:g} um is under the kit's {min_w:g} um")
+        if self.l_um < min_l - 1e-9:
+            raise ParameterError(f"{self.name}: {self.device} length {self.l_um:g} um is under the kit's {min_l:g} um")
+        if self.device != "rppd" and abs(finger / FINGER_GRID_UM - round(finger / FINGER_GRID_UM)) > 1e-6:
+            raise ParameterError(f"{self.name}: finger width {finger:g} um is not a multiple of 10 nm")
+
+        width = minimum_width()
+        if self.width_um < width - 1e-9:
+            raise ParameterError(f"{self.name}: ring width {self.width_um:g} um is under the minimum {width:g} um")
+        space = minimum_space(self.ring)
+        for axis, value in (("x", self.space_x_um), ("y", self.space_y_um)):
+            if value < space - 1e-9:
+                raise ParameterError(
+                    f"{self.name}: space {value:g} um in {axis} to the {self.ring} ring is under the minimum {space:g} um"
+                )
+        return self
+
+    def supply(self):
+        return RING_PORTS[self.ring]
+
+    def ports(self):
+        terminals = ["P", "N"] if self.device == "rppd" else ["D", "G", "S"]
+        return terminals + [self.supply()]

@@ -12,11 +12,11 @@ sys.path.insert(0, str(HERE.parent))
 def gds_dir(tmp_path_factory):
     """Every primitive cell drawn once into a folder of the session's own."""
     from farbias.cells import PRIMITIVES
-    from farbias.layout import npn_array, rppd_array
-    from farbias.primitives import NpnArray
+    from farbias.layout import npn_array, ring_cell, rppd_array
+    from farbias.primitives import GuardRingCell, NpnArray, RppdArray
 
+    generators = {NpnArray: npn_array, RppdArray: rppd_array, GuardRingCell: ring_cell}
     folder = tmp_path_factory.mktemp("gds")
     for cell in PRIMITIVES:
-        generator = npn_array if isinstance(cell, NpnArray) else rppd_array
-        generator.draw(cell, folder / f"{cell.name}.gds")
+        generators[type(cell)].draw(cell, folder / f"{cell.name}.gds")
     return folder

@@ -1,11 +1,16 @@
 """Schematics of the layout primitives (Hdl21 with ihp-hdl21)."""
 
 import hdl21 as h
-from ihp_hdl21.pdk_data import IhpHbtParams, IhpResParams
-from ihp_hdl21.primitives.prim_dicts import bjts, ress
+from hdl21.primitives import MosFamily, MosType, MosVth
+from ihp_hdl21.pdk_data import IhpHbtParams, IhpMosParams, IhpResParams
+from ihp_hdl21.primitives.prim_dicts import bjts, ress, xtors
 
 NPN = bjts["npn13G2"]
 RPPD = ress["rppd"]
+MOS = {
+    "nmos": xtors[("LV_NMOS", MosType.NMOS, MosVth.STD, MosFamily.CORE)],
+    "pmos": xtors[("LV_PMOS", MosType.PMOS, MosVth.STD, MosFamily.CORE)],
+}
 UNIT_NPN = IhpHbtParams(Nx=1, Ny=1, m=1)
 
 
@@ -44,6 +49,23 @@ def rppd_array(params):
         module.add(unit(p=ends[0], n=ends[1], b=vss), name=f"r{index}")
     for index in range(2):
         module.add(unit(p=vss, n=vss, b=vss), name=f"rdummy{index}")
+    return module
+
+
+def guard_ring_cell(params):
+    """The enclosed device alone: inside a cell the ring is only the supply net, which is its bulk."""
+    params.check()
+    module = _module(params.name, params.ports())
+    net = lambda name: getattr(module, name)
+    supply = net(params.supply())
+    w, l = params.w_um * h.prefix.MICRO, params.l_um * h.prefix.MICRO
+    if params.device == "rppd":
+        device = RPPD(IhpResParams(w=w, l=l, m=1))(p=net("P"), n=net("N"), b=supply)
+        module.add(device, name="r0")
+    else:
+        sizes = IhpMosParams(w=w, l=l, ng=params.fingers, m=1)
+        device = MOS[params.device](sizes)(d=net("D"), g=net("G"), s=net("S"), b=supply)
+        module.add(device, name="m0")
     return module
 
 
