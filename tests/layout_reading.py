@@ -88,3 +88,30 @@ def rows(units):
     for unit in units:
         by_y.setdefault(unit[1], []).append(unit)
     return [sorted(by_y[y]) for y in sorted(by_y)]
+
+
+def region(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def ring_loop(layout, top, layer):
+    """The outermost merged polygon on a layer, which must enclose every other one in its single hole.
+
+    Returns the loop as a region and the bounding box of its hole, in um. Wiring tied into the
+    ring (a dummy's Metal1 strip) makes the hole's outline other than a rectangle.
+    """
+    polygons = list(region(layout, top, layer).each())
+    if not polygons:
+        raise LayoutReadError(f"no shapes on layer {layer}")
+    outer = max(polygons, key=lambda p: p.bbox().area())
+    if outer.holes() != 1:
+        raise LayoutReadError(f"the outermost shape on layer {layer} has {outer.holes()} holes, a closed ring has 1")
+    hole = db.Polygon(list(outer.each_point_hole(0)))
+    hole_region = db.Region(hole)
+    for polygon in polygons:
+        if polygon is not outer and not (db.Region(polygon) - hole_region).is_empty():
+            raise LayoutReadError(f"a shape at {polygon.bbox().to_dtype(layout.dbu)} on layer {layer} lies outside the ring")
+    return db.Region(outer), hole.bbox().to_dtype(layout.dbu)

@@ -5,19 +5,20 @@ import pytest
 
 from farbias.kit import KitError, kit_root
 from farbias.placement import PlacementError, centroid, common_centroid
-from farbias.primitives import NpnArray, ParameterError, RppdArray
+from farbias.primitives import GuardRingCell, NpnArray, ParameterError, RppdArray
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "parameters.toml").read_text())
+KINDS = {"npn": NpnArray, "rppd": RppdArray, "ring": GuardRingCell}
 
 
 def build(kind, case):
     fields = {k: v for k, v in case.items() if k not in ("accepted", "refused")}
-    return NpnArray(**fields) if kind == "npn" else RppdArray(**fields)
+    return KINDS[kind](**fields)
 
 
 @pytest.mark.parametrize(
     "kind,case",
-    [(kind, case) for kind in ("npn", "rppd") for case in CASES[kind]],
+    [(kind, case) for kind in KINDS for case in CASES[kind]],
     ids=lambda value: value if isinstance(value, str) else value["name"],
 )
 def test_parameter_limits(kind, case):
@@ -30,7 +31,7 @@ def test_parameter_limits(kind, case):
 
 
 def test_every_case_says_what_it_expects():
-    for kind in ("npn", "rppd"):
+    for kind in KINDS:
         for case in CASES[kind]:
             assert ("accepted" in case) != ("refused" in case), case["name"]
 

@@ -91,3 +91,194 @@ w_um = 2.0
 l_um = 6.7
 kit = "nokit"
 refused = "unknown kit 'nokit'"
+
+[[ring]]
+name = "substrate_at_every_minimum"
+ring = "substrate"
+device = "nmos"
+w_um = 0.15
+l_um = 0.13
+space_x_um = 0.34
+space_y_um = 0.34
+width_um = 0.42
+accepted = true
+
+[[ring]]
+name = "well_at_every_minimum"
+ring = "well"
+device = "pmos"
+w_um = 0.15
+l_um = 0.13
+space_x_um = 0.21
+space_y_um = 0.21
+width_um = 0.42
+accepted = true
+
+[[ring]]
+name = "rppd_at_its_minimum"
+ring = "substrate"
+device = "rppd"
+w_um = 0.5
+l_um = 0.5
+accepted = true
+
+[[ring]]
+name = "unknown_ring_kind"
+ring = "deep"
+device = "nmos"
+w_um = 1.0
+l_um = 0.5
+refused = "unknown ring kind 'deep'"
+
+[[ring]]
+name = "unknown_device"
+ring = "substrate"
+device = "npn13G2"
+w_um = 1.0
+l_um = 0.5
+refused = "unknown device 'npn13G2'"
+
+[[ring]]
+name = "pmos_in_substrate_ring"
+ring = "substrate"
+device = "pmos"
+w_um = 1.0
+l_um = 0.5
+refused = "pmos belongs in a well ring"
+
+[[ring]]
+name = "nmos_in_well_ring"
+ring = "well"
+device = "nmos"
+w_um = 1.0
+l_um = 0.5
+refused = "nmos belongs in a substrate ring"
+
+[[ring]]
+name = "rppd_in_well_ring"
+ring = "well"
+device = "rppd"
+w_um = 1.0
+l_um = 10.0
+refused = "rppd belongs in a substrate ring"
+
+[[ring]]
+name = "finger_under_minimum"
+ring = "substrate"
+device = "nmos"
+w_um = 0.14
+l_um = 0.5
+refused = "finger width 0.14 um is under the kit's 0.15 um"
+
+[[ring]]
+name = "split_finger_under_minimum"
+ring = "well"
+device = "pmos"
+w_um = 0.29
+l_um = 0.5
+fingers = 2
+refused = "finger width 0.145 um is under the kit's 0.15 um"
+
+[[ring]]
+name = "mos_length_under_minimum"
+ring = "well"
+device = "pmos"
+w_um = 1.0
+l_um = 0.12
+refused = "length 0.12 um is under the kit's 0.13 um"
+
+[[ring]]
+name = "rppd_width_under_minimum"
+ring = "substrate"
+device = "rppd"
+w_um = 0.49
+l_um = 10.0
+refused = "width 0.49 um is under the kit's 0.5 um"
+
+[[ring]]
+name = "rppd_length_under_minimum"
+ring = "substrate"
+device = "rppd"
+w_um = 1.0
+l_um = 0.49
+refused = "length 0.49 um is under the kit's 0.5 um"
+
+[[ring]]
+name = "zero_fingers"
+ring = "substrate"
+device = "nmos"
+w_um = 1.0
+l_um = 0.5
+fingers = 0
+refused = "0 fingers"
+
+[[ring]]
+name = "split_rppd"
+ring = "substrate"
+device = "rppd"
+w_um = 1.0
+l_um = 10.0
+fingers = 2
+refused = "rppd exactly 1"
+
+[[ring]]
+name = "finger_off_grid"
+ring = "substrate"
+device = "nmos"
+w_um = 0.305
+l_um = 0.5
+refused = "not a multiple of 10 nm"
+
+[[ring]]
+name = "wall_under_minimum"
+ring = "substrate"
+device = "nmos"
+w_um = 1.0
+l_um = 0.5
+width_um = 0.415
+refused = "ring width 0.415 um is under the minimum 0.42 um"
+
+[[ring]]
+name = "substrate_space_x_under_minimum"
+ring = "substrate"
+device = "nmos"
+w_um = 1.0
+l_um = 0.5
+space_x_um = 0.335
+refused = "space 0.335 um in x to the substrate ring is under the minimum 0.34 um"
+
+[[ring]]
+name = "substrate_space_y_under_minimum"
+ring = "substrate"
+device = "rppd"
+w_um = 1.0
+l_um = 10.0
+space_y_um = 0.335
+refused = "in y to the substrate ring is under the minimum 0.34 um"
+
+[[ring]]
+name = "well_space_under_minimum"
+ring = "well"
+device = "pmos"
+w_um = 1.0
+l_um = 0.5
+space_x_um = 0.205
+refused = "space 0.205 um in x to the well ring is under the minimum 0.21 um"
+
+[[ring]]
+name = "well_space_in_substrate_ring"
+ring = "substrate"
+device = "nmos"
+w_um = 1.0
+l_um = 0.5
+space_y_um = 0.21
+refused = "under the minimum 0.34 um"
+
+[[ring]]
+name = "unknown_kit"
+ring = "substrate"
+device = "nmos"
+w_um = 1.0
+l_um = 0.5
+kit = "nokit"
+refused = "unknown kit 'nokit'"
