@@ -1,7 +1,7 @@
 Layout primitives
 =================
 
-The detector pair and the reference core are built from two primitives, a common-centroid array of npn13G2 units and a row of equal rppd units. Each primitive takes one parameter object (``farbias/primitives.py``), and both its schematic generator (Hdl21 with ihp-hdl21) and its layout generator (klayout.db placing SG13_dev PCells) read that same object. ``python -m farbias.build netlist`` and ``python -m farbias.build gds`` write every cell into ``build/netlist`` and ``build/gds``.
+The detector pair and the reference core are built from two primitives, a common-centroid array of npn13G2 units and a row of equal rppd units, and every cell sits inside a guard ring drawn by a third. Each primitive takes one parameter object (``farbias/primitives.py``), and both its schematic generator (Hdl21 with ihp-hdl21) and its layout generator (klayout.db placing SG13_dev PCells) read that same object. ``python -m farbias.build netlist`` and ``python -m farbias.build gds`` write every cell into ``build/netlist`` and ``build/gds``.
 
 npn array
 ---------
@@ -34,6 +34,98 @@ rppd array
 
 The units stand side by side with a pitch of w + 0.9 um, which keeps the SalBlock of neighbours 0.5 um apart (the kit asks 0.42 um). A dummy unit closes each end, both heads tied to the substrate ring. In a series string the heads are joined in turn at the top and the bottom, and every joint carries a port (T0 to TN), which is the form of the trim ladder. Separate units keep both ends as ports (P<index> at the top, N<index> at the bottom). The ring sits 0.6 um outside the units' EXTBlock.
 
+Guard ring
+----------
+
+Every primitive draws its ring with one generator (``farbias/layout/guard_ring.py``), which takes the ring's kind, its outer edge and its wall width. A substrate ring is a closed loop of Activ under pSD, with one line of contacts along the middle of the wall and a Metal1 loop set 0.08 um inside both edges of the Activ. A well ring is the same loop without pSD, as the kit's own ntap1 is drawn (it has no nSD either), in an NWell that covers the ring and everything inside it and reaches NW.e past the ring's outer edge. The pmos inside a well ring therefore shares its NWell with the ring, and the ring is its bulk.
+
+Contacts sit at a pitch of 0.4 um. The horizontal sides carry the corner contacts, and each vertical side starts one pitch clear of the corner squares. The ring is drawn as plain shapes because a ring built from four ntap1 or ptap1 PCells left Metal1 notches at the corners (M1.b). Inside a cell, LVS sees the ring only as its net, so it shows up as the VSS or VDD port and not as a device.
+
+The rule values are read once from the technology data of the kit's PCells (``libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json``, the ``techParams`` that the PCells themselves read). The code also keeps each value that the rings were checked with in DRC, and a kit that states another value stops the generator with an error instead of drawing an unchecked ring.
+
+.. list-table:: Rules the ring is drawn with
+   :header-rows: 1
+
+   * - Kit rule
+     - Value (um)
+     - Use
+   * - Cnt.a, Cnt.b
+     - 0.16, 0.18
+     - contact size, and the space that the 0.4 um pitch must leave
+   * - Cnt.c, M1.c1
+     - 0.07, 0.05
+     - Activ and Metal1 endcap enclosure of a contact, which with the 0.08 um Metal1 inset give the least wall of 0.16 + 2 (0.05 + 0.08) = 0.42 um
+   * - pSD.c1
+     - 0.03
+     - pSD beyond the Activ of a substrate ring, on both edges
+   * - NW.e
+     - 0.24
+     - NWell beyond the outer edge of a well ring's Activ
+   * - pSD.b, pSD.d
+     - 0.31, 0.18
+     - least space from a device to a substrate ring, 0.31 + 0.03 = 0.34 um, so that the ring's pSD keeps pSD.b to an rppd's pSD and pSD.d to n+ Activ
+   * - Act.b
+     - 0.21
+     - least space from a device to a well ring
+   * - M1.d
+     - 0.09
+     - least area of a ring cell's gate strap
+
+The device's space to the ring is measured from its drawn extent (every shape of the device and its straps except NWell) to the inner edge of the ring's Activ, separately in x and y.
+
+Ring cells
+~~~~~~~~~~
+
+Sign-off refuses a cell whose schematic holds no device, so each ring is checked around one small device: an nmos or an rppd in a substrate ring, a pmos in a well ring. The nmos bulk is the substrate and the pmos bulk its NWell, both on the ring's net. The MOS PCells join nothing, so the cell adds the straps. A GatPoly strap 0.10 to 0.50 um above the Activ joins the gates, with one contact per finger 0.32 um above the Activ under a Metal1 strap 0.26 um high, long enough for M1.d at one finger. The source columns run down to a Metal1 strap 0.2 to 0.5 um below the Activ. A single drain column is the D port itself, and several drains are joined by a Metal2 strap through one Via1 per column.
+
+.. list-table:: Ring cells
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Ring outside (um)
+     - Wall (um)
+     - Space x, y (um)
+     - Ports
+   * - ring_substrate_small
+     - nmos 1/0.5, 1 finger
+     - 2.70 by 3.52
+     - 0.42
+     - 0.34, 0.34
+     - D, G, S, VSS
+   * - ring_substrate_medium
+     - nmos 4/1, 4 fingers
+     - 9.82 by 6.00
+     - 1.0
+     - 1.0, 1.0
+     - D, G, S, VSS
+   * - ring_substrate_tall
+     - rppd 1 by 10
+     - 3.60 by 13.42
+     - 0.5
+     - 0.6, 0.6
+     - P, N, VSS
+   * - ring_well_small
+     - pmos 1/0.5, 1 finger
+     - 2.80 by 3.26
+     - 0.42
+     - 0.21, 0.21
+     - D, G, S, VDD
+   * - ring_well_medium
+     - pmos 4/1, 4 fingers
+     - 10.18 by 6.00
+     - 1.0
+     - 1.0, 1.0
+     - D, G, S, VDD
+   * - ring_well_wide
+     - pmos 8/0.5, 8 fingers
+     - 12.70 by 4.00
+     - 0.5
+     - 2.0, 0.5
+     - D, G, S, VDD
+
+The two small cells hold the least wall and the least space of their kind, and the other four stretch the ring's corners to a 1 um wall and to aspect ratios of about 3.7 and 3.2. No cell draws a MOS finger under 0.5 um wide or long, so those sizes are accepted by the parameters but have not been through DRC. The VSS or VDD label sits on the ring's left side. ``tests/test_guard_ring.py`` reads the layouts back. In every primitive cell it checks that Activ and Metal1 each form one loop with one hole around everything else, with contacts on all four sides, and the implant or well of the ring's kind. In the ring cells it also checks the device's space on all four sides and the port labels.
+
 Parameters
 ----------
 
@@ -50,13 +142,21 @@ Parameters
      - under 1
    * - rppd w, l
      - under the kit's 0.5 um
+   * - ring kind, device
+     - a kind other than substrate or well, a device other than nmos, pmos or rppd, a pmos in a substrate ring, an nmos or rppd in a well ring
+   * - ring device w, l
+     - a finger under the kit's 0.15 um or a length under 0.13 um (MOS), under 0.5 um (rppd), a MOS finger off the 10 nm grid, no fingers, or an rppd of more than one
+   * - ring wall
+     - under 0.42 um
+   * - ring space
+     - under 0.34 um (substrate) or 0.21 um (well), in x or y
    * - kit
      - anything but ihp-sg13g2
 
 Cells and sign-off figures
 --------------------------
 
-The six cells of signoff/primitives.toml are listed in the README. Each array has its own bench, run on Magic's RC extraction at the three corners of the primitives' specification (tt, ss_wcs, ff_bcs). The rows are the project's own and are set so that one unit lost or shorted in the layout falls well outside its band. All figures below come from the sign-off run of ``make test`` on 2026-12-20.
+The cells of signoff/primitives.toml are listed in the README. Each array has its own bench, run on Magic's RC extraction at the three corners of the primitives' specification (tt, ss_wcs, ff_bcs). The rows are the project's own and are set so that one unit lost or shorted in the layout falls well outside its band. All figures below come from the sign-off run of ``make test`` on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +213,24 @@ The six cells of signoff/primitives.toml are listed in the README. Each array ha
      - 614
    * - rppd_emitter_16
      - 975
+
+.. list-table:: Ring cell areas, from the sign-off run of ``signoff run signoff/primitives.toml --only drc,lvs,pex,spec`` on 2026-12-20, in which every ring cell passed drc and lvs
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+   * - ring_substrate_small
+     - 9.88
+   * - ring_substrate_medium
+     - 59.87
+   * - ring_substrate_tall
+     - 49.34
+   * - ring_well_small
+     - 12.27
+   * - ring_well_medium
+     - 69.08
+   * - ring_well_wide
+     - 59.05
 
 Notes for the sizing code
 -------------------------

@@ -2,7 +2,7 @@
 
 farbias is the bias side of a W-band direct-detection imager on IHP SG13G2. Its central block, `detector_bias`, holds a square-law HBT detector pair with its replica and a trimmed current reference that biases the pair and feeds three HBT stage taps of the LNA. The project is a Python library of layout primitives and the blocks built from them. Schematics are written with Hdl21 and ihp-hdl21, layouts with klayout.db placing the kit's SG13_dev PCells, and every view is built into `build/` and never committed.
 
-So far the library has two primitives, each drawn at three sizes:
+So far the library has three primitives, each drawn at three sizes (the guard ring at three sizes of each kind):
 
 | Cell | Primitive | Contents |
 | --- | --- | --- |
@@ -12,8 +12,14 @@ So far the library has two primitives, each drawn at three sizes:
 | rppd_ladder_8 | rppd_array | 8 trim-ladder units (2 um by 6.7 um) in series, a port at every joint |
 | rppd_ladder_16 | rppd_array | the same with 16 units |
 | rppd_emitter_16 | rppd_array | 16 separate 5.7 kohm emitter resistors (1 um by 21.9 um) |
+| ring_substrate_small | guard_ring | nmos 1 um by 0.5 um in a substrate ring with the least wall (0.42 um) and space (0.34 um) |
+| ring_substrate_medium | guard_ring | four-finger nmos 4 um by 1 um in a 1 um substrate ring |
+| ring_substrate_tall | guard_ring | rppd 1 um by 10 um in a tall substrate ring |
+| ring_well_small | guard_ring | pmos 1 um by 0.5 um in a well ring with the least wall (0.42 um) and space (0.21 um) |
+| ring_well_medium | guard_ring | four-finger pmos 4 um by 1 um in a 1 um well ring |
+| ring_well_wide | guard_ring | eight-finger pmos 8 um by 0.5 um in a wide well ring |
 
-Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. Each cell sits inside a closed substrate-tap ring that carries the VSS port. doc/primitives.rst describes the generators and their sign-off figures.
+Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. Each array sits inside a closed substrate-tap ring that carries the VSS port. A ring cell holds one small device inside a substrate ring (VSS) or an NWell closed by an ntap ring (VDD), with the device's terminals as the other ports. doc/primitives.rst describes the generators and their sign-off figures.
 
 ## Commands
 
@@ -32,4 +38,4 @@ The project needs the machine's `signoff` command (`signoff help` describes it).
 
 | Configuration | Cells | Checks |
 | --- | --- | --- |
-| signoff/primitives.toml | the six primitive cells | drc, lvs, pex, spec (array ratios and string linearity after extraction) |
+| signoff/primitives.toml | the twelve primitive cells | drc, lvs, pex, spec (array ratios and string linearity after extraction, cell areas) |
