@@ -1,0 +1,1 @@
+"""Checks that the project writes for what sign-off does not judge."""

@@ -1,0 +1,492 @@
+"""Layout check of matched devices: end dummies, dummy ties and guard rings, read from GDS layers alone.
+
+We flatten each top cell, find the devices, taps and wiring on the kit's drawing layers, and
+join them into nets with klayout.db. Then every row of like devices must end in a dummy at
+both sides, every dummy must sit on the net of its ring, and every group of like devices must
+lie inside one closed ring of the right kind.
+
+A device is an npn13G2 (one TRANS shape holding emitter windows), a MOS finger (GatPoly over
+Activ, pmos where pSD covers it, else nmos) or an rppd body (PolyRes, with the GatPoly heads
+touching it as its terminals). A dummy is a device whose terminals are all on one net. A ring
+is a closed tap loop with a hole: ptap is Activ under pSD outside NWell, ntap is Activ inside
+NWell without pSD. The loop must carry contacts to a Metal1 loop that also runs round the
+devices.
+
+Usage: python -m farbias.checks.layout GDS [GDS ...]
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSDBlock": (7, 21),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "TRANS": (26, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "EmWind": (33, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "PolyRes": (128, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+}
+METAL_STACK = [
+    "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+    "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2",
+]
+TEXT_DATATYPE = 25
+REQUIRED = ("Activ", "Cont", "Metal1")
+DEVICE_LAYERS = ("EmWind", "GatPoly", "PolyRes")
+
+# The npn13G2 PCell draws its own substrate tie from 0.2 to 0.7 um outside TRANS. No tap that
+# close to TRANS counts towards a ring, so a unit's tie never passes for a guard ring.
+NPN_TIE_REACH_UM = 0.7
+
+SUBSTRATE, WELL = "substrate", "well"
+RING_KIND = {"npn13G2": SUBSTRATE, "nmos": SUBSTRATE, "rppd": SUBSTRATE, "pmos": WELL}
+
+
+class LayoutCheckError(RuntimeError):
+    pass
+
+
+@dataclass
+class Finding:
+    cell: str
+    rule: str
+    x: float
+    y: float
+    message: str
+
+    def __str__(self):
+        return f"{self.cell} {self.rule} ({self.x:.3f}, {self.y:.3f}) um: {self.message}"
+
+
+@dataclass
+class Device:
+    kind: str
+    size: tuple
+    box: db.Box
+    footprint: db.Region
+    terminals: dict
+    gate: db.Region = None
+
+    @property
+    def centre(self):
+        return self.box.center()
+
+    @property
+    def nets(self):
+        return {net for nets in self.terminals.values() for net in nets}
+
+    @property
+    def dummy(self):
+        return len(self.nets) == 1 and all(self.terminals.values())
+
+    def signature(self):
+        return tuple(sorted((name, tuple(sorted(set(nets)))) for name, nets in self.terminals.items()))
+
+
+@dataclass
+class Ring:
+    kind: str
+    loop: db.Polygon
+    holes: list
+    metal: list
+    net: int
+    well: db.Region = None
+
+
+class Extraction:
+    """Flat layers, derived device and tap layers, and the nets that join them."""
+
+    def __init__(self, layout, cell):
+        self.dbu = layout.dbu
+        self.cell_name = cell.name
+        self.raw = {}
+        for name, (layer, datatype) in LAYERS.items():
+            index = layout.find_layer(layer, datatype)
+            region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+            self.raw[name] = region.merged()
+
+        missing = [name for name in REQUIRED if self.raw[name].is_empty()]
+        if missing:
+            names = ", ".join(f"{n} ({LAYERS[n][0]}/{LAYERS[n][1]})" for n in missing)
+            raise LayoutCheckError(f"cell {cell.name} has no shapes on {names}, which the check needs")
+        if all(self.raw[name].is_empty() for name in DEVICE_LAYERS):
+            names = ", ".join(f"{n} ({LAYERS[n][0]}/{LAYERS[n][1]})" for n in DEVICE_LAYERS)
+            raise LayoutCheckError(f"cell {cell.name} has no shapes on any device layer ({names})")
+
+        raw = self.raw
+        # Devices
+        self.trans = raw["TRANS"]
+        self.emitter = raw["EmWind"] & raw["TRANS"]
+        self.collector = (raw["Activ"] & raw["TRANS"]) - raw["nSDBlock"]
+        self.base = (raw["nSDBlock"] & raw["TRANS"]) - raw["EmWind"]
+        self.resistor = raw["PolyRes"]
+        self.poly = raw["GatPoly"] - raw["PolyRes"]
+        self.gate = (raw["GatPoly"] & raw["Activ"]) - raw["PolyRes"] - raw["TRANS"]
+
+        # Diffusion and taps
+        diffusion = raw["Activ"] - raw["GatPoly"] - raw["TRANS"]
+        self.pactive = (raw["Activ"] & raw["pSD"]) - raw["TRANS"]
+        self.nactive = raw["Activ"] - raw["pSD"] - raw["TRANS"]
+        self.ptap = (diffusion & raw["pSD"]) - raw["NWell"]
+        self.psd = diffusion & raw["pSD"] & raw["NWell"]
+        self.ntap = (diffusion - raw["pSD"]) & raw["NWell"]
+        self.nsd = (diffusion - raw["pSD"]) - raw["NWell"]
+
+        self._connect(layout, cell)
+
+    def _connect(self, layout, cell):
+        l2n = db.LayoutToNetlist(cell.name, self.dbu)
+        self.l2n = l2n
+        registered = {}
+
+        def register(name, region):
+            l2n.register(region, name)
+            l2n.connect(region)
+            registered[name] = region
+            return region
+
+        for name in METAL_STACK:
+            register(name, self.raw[name])
+        cont = register("Cont", self.raw["Cont"])
+        for name in ("ptap", "psd", "ntap", "nsd", "poly", "collector", "base"):
+            l2n.connect(register(name, getattr(self, name)), cont)
+        l2n.connect(register("emitter", self.emitter), registered["Metal1"])
+        for lower, via, upper in zip(METAL_STACK[0::2], METAL_STACK[1::2], METAL_STACK[2::2]):
+            l2n.connect(registered[lower], registered[via])
+            l2n.connect(registered[via], registered[upper])
+        l2n.connect(cont, registered["Metal1"])
+
+        # Port labels name the nets in the messages
+        for name in METAL_STACK[0::2]:
+            layer, _ = LAYERS[name]
+            index = layout.find_layer(layer, TEXT_DATATYPE)
+            if index is None:
+                continue
+            texts = db.Texts(cell.begin_shapes_rec(index))
+            l2n.register(texts, f"{name}_text")
+            l2n.connect(registered[name], texts)
+
+        l2n.extract_netlist()
+        self.layers = registered
+        self.names = {}
+
+    def net(self, layer, polygon):
+        """Net id of the shape of a registered layer that holds the given polygon."""
+        region = self.layers[layer]
+        net = self.l2n.probe_net(region, inner_point(polygon))
+        if net is None:
+            raise LayoutCheckError(f"{self.cell_name}: no net found on {layer} at {polygon.bbox().center()}")
+        self.names[net.cluster_id] = net.expanded_name()
+        return net.cluster_id
+
+    def net_name(self, net):
+        name = self.names.get(net, "")
+        return name if name and not name.startswith("$") else "an unlabelled net"
+
+
+def inner_point(polygon):
+    """A point strictly inside a polygon, as the vertex mean of one convex piece."""
+    points = list(polygon.decompose_convex()[0].each_point())
+    x = sum(p.x for p in points) / len(points)
+    y = sum(p.y for p in points) / len(points)
+    return db.Point(round(x), round(y))
+
+
+def polygons(region):
+    return list(region.merged().each())
+
+
+def region_of(polygon):
+    return db.Region(polygon)
+
+
+# Devices
+
+
+def npn_devices(ext):
+    reach = round(NPN_TIE_REACH_UM / ext.dbu)
+    found = []
+    for body in polygons(ext.trans):
+        area = region_of(body)
+        emitters = polygons(ext.emitter & area)
+        if not emitters:
+            continue
+        windows = db.Region()
+        for window in emitters:
+            windows.insert(window)
+        box = windows.bbox()
+        terminals = {
+            "C": [ext.net("collector", p) for p in polygons(ext.collector & area)],
+            "B": [ext.net("base", p) for p in polygons(ext.base & area)],
+            "E": [ext.net("emitter", p) for p in emitters],
+        }
+        found.append(Device(
+            kind="npn13G2",
+            size=(len(emitters), box.width(), box.height()),
+            box=box,
+            footprint=area.sized(reach),
+            terminals=terminals,
+        ))
+    return found
+
+
+def mos_devices(ext):
+    found = []
+    for finger in polygons(ext.gate):
+        gate = region_of(finger)
+        ptype = (gate - ext.raw["pSD"]).is_empty()
+        kind = "pmos" if ptype else "nmos"
+        active = ext.pactive if ptype else ext.nactive
+        island = active.interacting(gate)
+        sides = []
+        for piece in polygons((island - ext.raw["GatPoly"]).interacting(gate.sized(1))):
+            layer = "psd" if ptype else "nsd"
+            if ptype and not (region_of(piece) - ext.raw["NWell"]).is_empty():
+                layer = "ptap"
+            if not ptype and not (region_of(piece) & ext.raw["NWell"]).is_empty():
+                layer = "ntap"
+            sides.append(ext.net(layer, piece))
+        box = finger.bbox()
+        found.append(Device(
+            kind=kind,
+            size=(box.width(), box.height()),
+            box=box,
+            footprint=island.merged(),
+            terminals={"G": [ext.net("poly", poly) for poly in polygons(ext.poly & gate)][:1], "SD": sides},
+            gate=gate,
+        ))
+    return found
+
+
+def rppd_devices(ext):
+    found = []
+    for body in polygons(ext.resistor):
+        area = region_of(body)
+        heads = polygons(ext.poly.interacting(area.sized(1)))
+        box = body.bbox()
+        footprint = area.dup()
+        for head in heads:
+            footprint.insert(head)
+        found.append(Device(
+            kind="rppd",
+            size=(box.width(), box.height()),
+            box=box,
+            footprint=footprint.merged(),
+            terminals={"heads": [ext.net("poly", head) for head in heads]},
+        ))
+    return found
+
+
+# Rings
+
+
+def rings(ext):
+    metal_loops = [m for m in polygons(ext.raw["Metal1"]) if m.holes()]
+    npn_ties = ext.trans.interacting(ext.emitter).sized(round(NPN_TIE_REACH_UM / ext.dbu))
+    found = []
+    for kind, taps, layer in ((SUBSTRATE, ext.ptap - npn_ties, "ptap"), (WELL, ext.ntap, "ntap")):
+        for loop in polygons(taps):
+            if not loop.holes():
+                continue
+            contacts = ext.raw["Cont"] & region_of(loop)
+            if contacts.is_empty():
+                continue
+            metal = [m for m in metal_loops if not (region_of(m) & contacts).is_empty()]
+            if not metal:
+                continue
+            holes = [db.Region(db.Polygon(list(loop.each_point_hole(i)))) for i in range(loop.holes())]
+            well = ext.raw["NWell"].interacting(region_of(loop)) if kind == WELL else None
+            found.append(Ring(kind, loop, holes, metal, ext.net(layer, loop), well))
+    return found
+
+
+def enclosing(device, ring_list):
+    """Keys (ring index, hole index) of every closed loop of the right kind round a device."""
+    keys = []
+    for ring_index, ring in enumerate(ring_list):
+        if ring.kind != RING_KIND[device.kind]:
+            continue
+        if ring.kind == WELL and not (device.gate - ring.well).is_empty():
+            continue
+        wound = any(
+            (device.footprint - hull(metal)).is_empty() and not (device.footprint - region_of(metal)).is_empty()
+            for metal in ring.metal
+        )
+        if not wound:
+            continue
+        for hole_index, hole in enumerate(ring.holes):
+            if (device.footprint - hole).is_empty():
+                keys.append((ring_index, hole_index))
+    return keys
+
+
+def hull(polygon):
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
+def rows_of(group):
+    """Rows of like devices, each with the names of its two ends.
+
+    Devices whose centres lie within half a body height of the next one up form a row along x.
+    Where every such row holds one device, the group stands as a column and is read along y.
+    """
+    def lines(across, reach):
+        found = []
+        for device in sorted(group, key=across):
+            if found and across(device) - across(found[-1][-1]) <= reach:
+                found[-1].append(device)
+            else:
+                found.append([device])
+        return found
+
+    body = group[0].box
+    along_x = lines(lambda d: d.centre.y, body.height() / 2)
+    if any(len(line) > 1 for line in along_x):
+        return [(("left", "right"), sorted(line, key=lambda d: d.centre.x)) for line in along_x]
+    along_y = lines(lambda d: d.centre.x, body.width() / 2)
+    return [(("bottom", "top"), sorted(line, key=lambda d: d.centre.y)) for line in along_y]
+
+
+# Rules
+
+
+def check_cell(layout, cell):
+    ext = Extraction(layout, cell)
+    devices = npn_devices(ext) + mos_devices(ext) + rppd_devices(ext)
+    if not devices:
+        raise LayoutCheckError(f"cell {cell.name} holds no npn13G2, MOS or rppd device")
+    ring_list = rings(ext)
+    findings = []
+
+    def finding(rule, device, message):
+        findings.append(Finding(cell.name, rule, device.centre.x * ext.dbu, device.centre.y * ext.dbu, message))
+
+    loops = {id(d): enclosing(d, ring_list) for d in devices}
+
+    # Rows of like devices end in dummies
+    groups = {}
+    for device in devices:
+        groups.setdefault((device.kind, device.size), []).append(device)
+    for (kind, _), group in groups.items():
+        for ends, row in rows_of(group):
+            working = {d.signature() for d in row if not d.dummy}
+            if len(working) < 2:
+                continue
+            for side, device in zip(ends, (row[0], row[-1])):
+                if not device.dummy:
+                    nets = ", ".join(sorted({ext.net_name(n) for n in device.nets}))
+                    finding(
+                        "missing_dummy", device,
+                        f"{side} end of a row of {len(row)} {kind} is a working device on {nets}, not a dummy",
+                    )
+
+    # Dummies sit on the net of their ring
+    for device in devices:
+        if not device.dummy or not loops[id(device)]:
+            continue
+        inner, _ = min(loops[id(device)], key=lambda key: ring_list[key[0]].holes[key[1]].area())
+        ring = ring_list[inner]
+        net = next(iter(device.nets))
+        if net != ring.net:
+            finding(
+                "dummy_off_ring", device,
+                f"{device.kind} dummy is on {ext.net_name(net)}, its {ring.kind} ring is on {ext.net_name(ring.net)}",
+            )
+
+    # Every group of like devices inside one closed loop
+    for (kind, _), group in groups.items():
+        ring_kind = RING_KIND[kind]
+        outside = [d for d in group if not loops[id(d)]]
+        for device in outside:
+            finding("open_guard_ring", device, f"{kind} is not inside a closed {ring_kind} ring")
+        if outside:
+            continue
+        shared = set.intersection(*(set(loops[id(d)]) for d in group))
+        if not shared:
+            device = group[0]
+            finding("open_guard_ring", device, f"the {len(group)} like {kind} devices are not all inside one {ring_kind} ring")
+    return findings
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutCheckError(f"no GDS at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutCheckError(f"{path} is not a readable GDS: {error}") from None
+    if not layout.top_cells():
+        raise LayoutCheckError(f"{path} holds no cell")
+
+    # With a PCell library loaded, KLayout redraws that library's cells on reading and drops
+    # the shapes stored in the file, so the check refuses to run in such a process.
+    rebuilt = sorted({cell.name for cell in layout.each_cell() if cell.library() is not None})
+    if rebuilt:
+        raise LayoutCheckError(
+            f"{path}: cells {', '.join(rebuilt)} were redrawn by a loaded PCell library, "
+            "so run the check in a process of its own"
+        )
+    return layout
+
+
+def check_file(path):
+    layout = load(path)
+    findings = []
+    for cell in layout.top_cells():
+        cell.flatten(True)
+        findings += check_cell(layout, cell)
+    return findings
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m farbias.checks.layout",
+        description="Flag rows without end dummies, dummies off their ring's net and devices outside a closed guard ring.",
+    )
+    parser.add_argument("gds", nargs="+", type=Path)
+    args = parser.parse_args(argv)
+
+    count = 0
+    failed = False
+    for path in args.gds:
+        try:
+            findings = check_file(path)
+        except LayoutCheckError as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for item in findings:
+            print(item)
+        count += len(findings)
+    layouts = f"{len(args.gds)} layout{'' if len(args.gds) == 1 else 's'}"
+    found = f"{count} finding{'' if count == 1 else 's'}"
+    print(f"layout check: {layouts}, {found}{', not every layout was read' if failed else ''}")
+    if failed:
+        return 2
+    return 1 if count else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
