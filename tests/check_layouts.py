@@ -1,0 +1,187 @@
+"""Small layouts for the layout check: MOS rows, npn units and tap rings drawn as plain shapes."""
+
+import klayout.db as db
+
+from farbias.kit import load_pcells
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+VIA1 = (19, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+# SG13_dev MOS with ng = 1, w = 1u, l = 1u: S/D columns 1.38 um apart, Activ 1.68 um wide
+MOS_PITCH = 1.38
+MOS_W = 1.0
+COLUMN_X = 0.15
+GATE_X1, GATE_X2 = 0.34, 1.34
+COLUMN_HALF = 0.08
+
+RING_WIDTH = 1.0
+METAL_INSET = 0.08
+CONTACT = 0.16
+CONTACT_PITCH = 0.4
+NWELL_OVER_RING = 0.24
+PSD_OVER_RING = 0.03
+
+
+class Sketch:
+    def __init__(self, name="sketch"):
+        load_pcells()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self._pcells = {}
+
+    def shapes(self, layer):
+        return self.top.shapes(self.layout.layer(*layer))
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def region(self, layer, region):
+        self.shapes(layer).insert(region)
+
+    def text(self, name, x, y):
+        self.shapes(METAL1_TEXT).insert(db.DText(name, db.DTrans(x, y)))
+
+    def pcell(self, device, params, x, y, rotation=0):
+        key = (device, tuple(sorted(params.items())))
+        if key not in self._pcells:
+            self._pcells[key] = self.layout.create_cell(device, "SG13_dev", params)
+        trans = db.DCplxTrans(1, rotation, False, x, y)
+        self.top.insert(db.DCellInstArray(self._pcells[key].cell_index(), trans))
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def ring_region(sketch, x1, y1, x2, y2, width, gap=None, gap_y=None):
+    """Loop of width um with its outer edge on the box; a gap cuts the right side at gap_y.
+
+    The right side is drawn as two pieces that meet at gap_y, so gap = 0 leaves them abutting.
+    """
+    dbu = sketch.layout.dbu
+    region = db.Region()
+    for box in (
+        db.DBox(x1, y1, x2 - width, y1 + width),
+        db.DBox(x1, y2 - width, x2 - width, y2),
+        db.DBox(x1, y1, x1 + width, y2),
+    ):
+        region.insert(box.to_itype(dbu))
+    if gap is None:
+        region.insert(db.DBox(x2 - width, y1, x2, y2).to_itype(dbu))
+    else:
+        middle = (y1 + y2) / 2 if gap_y is None else gap_y
+        region.insert(db.DBox(x2 - width, y1, x2, middle - gap / 2).to_itype(dbu))
+        region.insert(db.DBox(x2 - width, middle + gap / 2, x2, y2).to_itype(dbu))
+    return region
+
+
+def tap_ring(sketch, x1, y1, x2, y2, kind, activ_gap=None, metal_gap=None, well=True, label=None, width=RING_WIDTH):
+    """A ptap or ntap ring of plain shapes: Activ, one line of contacts, Metal1, pSD or NWell."""
+    dbu = sketch.layout.dbu
+    activ = ring_region(sketch, x1, y1, x2, y2, width, activ_gap)
+    inset = METAL_INSET
+    metal = ring_region(sketch, x1 + inset, y1 + inset, x2 - inset, y2 - inset, width - 2 * inset, metal_gap)
+    sketch.region(ACTIV, activ)
+    sketch.region(METAL1, metal)
+    if kind == "ptap":
+        sketch.region(PSD, activ.sized(round(PSD_OVER_RING / dbu)))
+    elif well:
+        grow = NWELL_OVER_RING
+        sketch.box(NWELL, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+    # Contacts on the centre line where Activ and Metal1 both remain
+    both = activ & metal
+    centre = width / 2
+    half = CONTACT / 2
+    points = []
+    for along in _steps(x1 + centre, x2 - centre):
+        points += [(along, y1 + centre), (along, y2 - centre)]
+    for along in _steps(y1 + width + CONTACT_PITCH, y2 - width - CONTACT_PITCH):
+        points += [(x1 + centre, along), (x2 - centre, along)]
+    for x, y in points:
+        contact = db.Region(db.DBox(x - half, y - half, x + half, y + half).to_itype(dbu))
+        if (contact - both).is_empty():
+            sketch.region(CONT, contact)
+    if label:
+        sketch.text(label, x1 + centre, (y1 + y2) / 2)
+
+
+def _steps(start, stop):
+    count = int((stop - start) / CONTACT_PITCH + 1e-9) + 1
+    return [round(start + index * CONTACT_PITCH, 3) for index in range(count)]
+
+
+def mos_row(sketch, kind, roles, x0=0.0, y0=0.0, ring_bottom=None, ring_top=None):
+    """A row of ng = 1 fingers sharing S/D columns; roles name each finger, "dummy" ties it to the ring.
+
+    A column beside a dummy runs down to the ring's bottom side and a dummy gate runs up to its
+    top side. Other columns and gates carry labels of their own.
+    """
+    params = {"w": f"{MOS_W}u", "l": "1u", "ng": "1"}
+    top = y0 + MOS_W
+    for index, role in enumerate(roles):
+        x = x0 + index * MOS_PITCH
+        sketch.pcell(kind, params, x, y0)
+
+        # Gate pad above Activ, contact and Metal1
+        gx1, gx2 = x + GATE_X1, x + GATE_X2
+        sketch.box(GATPOLY, gx1, top, gx2, top + 0.50)
+        cx = (gx1 + gx2) / 2
+        sketch.box(CONT, cx - 0.08, top + 0.24, cx + 0.08, top + 0.40)
+        sketch.box(METAL1, cx - 0.2, top + 0.19, cx + 0.2, top + 0.45)
+        if role == "dummy":
+            sketch.box(METAL1, cx - 0.2, top + 0.19, cx + 0.2, ring_top - RING_WIDTH / 2)
+        else:
+            sketch.text(f"G{role}", cx, top + 0.32)
+
+    for column in range(len(roles) + 1):
+        x = x0 + COLUMN_X + column * MOS_PITCH
+        beside = [roles[i] for i in (column - 1, column) if 0 <= i < len(roles)]
+        if "dummy" in beside:
+            sketch.box(METAL1, x - COLUMN_HALF, ring_bottom + RING_WIDTH / 2, x + COLUMN_HALF, y0 + MOS_W)
+        else:
+            sketch.text(f"SD{column}", x, y0 + MOS_W / 2)
+
+
+def mos_in_ring(sketch, kind, roles, clearance=1.5, **ring):
+    """A MOS row inside a tap ring clearance um from its Activ, returning the ring box."""
+    width = len(roles) * MOS_PITCH + 0.3
+    x1, y1 = -clearance - RING_WIDTH, -clearance - RING_WIDTH
+    x2 = width + clearance + RING_WIDTH
+    y2 = MOS_W + 0.5 + clearance + RING_WIDTH
+    mos_row(sketch, kind, roles, ring_bottom=y1, ring_top=y2)
+    tap = "ntap" if kind == "pmos" else "ptap"
+    tap_ring(sketch, x1, y1, x2, y2, ring.pop("tap", tap), **ring)
+    return x1, y1, x2, y2
+
+
+# rppd w = 1u, l = 4u turned by 90 degrees: body from x - 4 to x, heads' Metal1 beyond both ends
+RPPD_PITCH = 1.9
+RPPD_HEAD_NEAR, RPPD_HEAD_FAR = 0.13, 0.43
+
+
+def rppd_stack(sketch, roles, x0=4.0, clearance=1.5):
+    """A column of rppd bodies lying along x inside a ptap ring; a dummy's heads run to the ring."""
+    top = (len(roles) - 1) * RPPD_PITCH + 1.0
+    x1 = x0 - 4.0 - RPPD_HEAD_FAR - clearance - RING_WIDTH
+    x2 = x0 + RPPD_HEAD_FAR + clearance + RING_WIDTH
+    y1, y2 = -clearance - RING_WIDTH, top + clearance + RING_WIDTH
+    for index, role in enumerate(roles):
+        y = index * RPPD_PITCH
+        sketch.pcell("rppd", {"w": "1u", "l": "4u"}, x0, y, rotation=90)
+        heads = [(x0 - 4.0 - RPPD_HEAD_FAR, x0 - 4.0 - RPPD_HEAD_NEAR), (x0 + RPPD_HEAD_NEAR, x0 + RPPD_HEAD_FAR)]
+        for side, (hx1, hx2) in zip(("N", "P"), heads):
+            if role == "dummy":
+                edge = x1 + RING_WIDTH / 2 if side == "N" else x2 - RING_WIDTH / 2
+                sketch.box(METAL1, min(edge, hx1), y + 0.02, max(edge, hx2), y + 0.98)
+            else:
+                sketch.text(f"{side}{role}", (hx1 + hx2) / 2, y + 0.5)
+    tap_ring(sketch, x1, y1, x2, y2, "ptap", label="VSS")

@@ -1,0 +1,439 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from check_layouts import (
+    CONT,
+    METAL1,
+    METAL2,
+    MOS_PITCH,
+    NWELL,
+    PSD,
+    RING_WIDTH,
+    VIA1,
+    Sketch,
+    mos_in_ring,
+    mos_row,
+    rppd_stack,
+    tap_ring,
+)
+from layout_reading import npn_units, rows
+
+ROOT = Path(__file__).parent.parent
+FAULTS = Path(__file__).parent / "faults"
+CLEAN = ["npn_core_1x8", "npn_pair_4x4x8", "npn_quad_2x2", "rppd_ladder_8", "rppd_ladder_16", "rppd_emitter_16"]
+FINDING = re.compile(r"(\S+) (\w+) \((-?\d+\.\d+), (-?\d+\.\d+)\) um: (.+)")
+SUMMARY = re.compile(r"layout check: \d+ layouts?, \d+ findings?(, not every layout was read)?")
+
+
+@dataclass
+class Finding:
+    cell: str
+    rule: str
+    x: float
+    y: float
+    message: str
+
+
+@dataclass
+class Run:
+    status: int
+    findings: list
+    errors: str
+
+
+def check(*paths):
+    """Run the command in a process of its own, since the tests load the kit's PCell library."""
+    result = subprocess.run(
+        [sys.executable, "-m", "farbias.checks.layout", *map(str, paths)],
+        cwd=ROOT, capture_output=True, text=True, timeout=300,
+    )
+    lines = result.stdout.splitlines()
+    assert lines and SUMMARY.fullmatch(lines[-1]), result.stdout + result.stderr
+    findings = []
+    for line in lines[:-1]:
+        match = FINDING.fullmatch(line)
+        assert match, f"unparsed line: {line}"
+        cell, rule, x, y, message = match.groups()
+        findings.append(Finding(cell, rule, float(x), float(y), message))
+    return Run(result.returncode, findings, result.stderr)
+
+
+def findings_of(path):
+    run = check(path)
+    assert run.status == (1 if run.findings else 0), run.errors
+    return run.findings
+
+
+def rules(findings):
+    return sorted({f.rule for f in findings})
+
+
+# Clean cells
+
+
+@pytest.mark.parametrize("name", CLEAN)
+def test_clean_cell_passes(gds_dir, name):
+    assert findings_of(gds_dir / f"{name}.gds") == []
+
+
+def test_command_passes_every_clean_cell(gds_dir):
+    run = check(*sorted(gds_dir.glob("*.gds")))
+    assert run.status == 0
+    assert run.findings == []
+
+
+# Planted faults on a copy of the project
+
+
+def generate(tmp_path, patch, cell="npn_core_1x8"):
+    """Copy farbias/, apply one patch from tests/faults, and run the copy's generator."""
+    shutil.copytree(ROOT / "farbias", tmp_path / "farbias", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        applied = subprocess.run(
+            ["patch", "-p1", "--batch", "--forward", "-i", str(FAULTS / f"{patch}.patch")],
+            cwd=tmp_path, capture_output=True, text=True,
+        )
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    env = dict(os.environ, PYTHONPATH=str(tmp_path))
+    source = subprocess.run(
+        [sys.executable, "-c", "import farbias.layout.npn_array as m; print(m.__file__)"],
+        cwd=tmp_path, env=env, capture_output=True, text=True,
+    )
+    assert Path(source.stdout.strip()).is_relative_to(tmp_path), source.stdout + source.stderr
+    built = subprocess.run(
+        [sys.executable, "-m", "farbias.build", "gds", cell, "--out", str(tmp_path / "build")],
+        cwd=tmp_path, env=env, capture_output=True, text=True, timeout=600,
+    )
+    assert built.returncode == 0, built.stdout + built.stderr
+    return tmp_path / "build" / "gds" / f"{cell}.gds"
+
+
+@pytest.fixture(scope="module")
+def core_rows(gds_dir):
+    return rows(npn_units(gds_dir / "npn_core_1x8.gds"))
+
+
+def test_unpatched_copy_passes(tmp_path):
+    assert findings_of(generate(tmp_path, None)) == []
+
+
+@pytest.mark.parametrize("patch,end", [("dummy_removed_left", 0), ("dummy_removed_right", -1)])
+def test_dummy_removed(tmp_path, core_rows, patch, end):
+    findings = findings_of(generate(tmp_path, patch))
+    assert rules(findings) == ["missing_dummy"]
+    assert len(findings) == 1
+    # The row's new end unit is the working unit next to the removed dummy
+    x, y, port = core_rows[0][1 if end == 0 else -2]
+    assert port
+    assert (findings[0].x, findings[0].y) == pytest.approx((x, y), abs=0.001)
+    assert ("left" if end == 0 else "right") in findings[0].message
+
+
+@pytest.mark.parametrize("patch,net", [("dummy_floating", "an unlabelled net"), ("dummy_on_collector", "C_Q2")])
+def test_dummy_off_ring(tmp_path, core_rows, patch, net):
+    findings = findings_of(generate(tmp_path, patch))
+    assert rules(findings) == ["dummy_off_ring"]
+    assert len(findings) == 1
+    x, y, port = core_rows[0][0]
+    assert port is None
+    assert (findings[0].x, findings[0].y) == pytest.approx((x, y), abs=0.001)
+    assert f"dummy is on {net}," in findings[0].message
+
+
+@pytest.mark.parametrize("patch", ["ring_cut", "ring_deleted"])
+def test_ring_open_or_deleted(tmp_path, core_rows, patch):
+    findings = findings_of(generate(tmp_path, patch))
+    assert rules(findings) == ["open_guard_ring"]
+    units = sum(len(row) for row in core_rows)
+    assert len(findings) == units
+
+
+def test_every_patch_says_it_is_a_test_bug():
+    patches = sorted(FAULTS.glob("*.patch"))
+    assert len(patches) == 6
+    for patch in patches:
+        assert patch.read_text().startswith("Deliberate test bug"), patch.name
+
+
+# Missing, garbled or bare input
+
+
+def refused(path, message):
+    run = check(path)
+    assert run.status == 2
+    assert run.findings == []
+    assert re.search(message, run.errors), run.errors
+
+
+def test_missing_gds(tmp_path):
+    refused(tmp_path / "nothing.gds", "no GDS at")
+
+
+def test_missing_gds_beside_a_clean_one(gds_dir, tmp_path):
+    run = check(gds_dir / "npn_quad_2x2.gds", tmp_path / "nothing.gds")
+    assert run.status == 2
+    assert "no GDS at" in run.errors
+
+
+def test_garbled_gds(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(bytes(range(256)) * 8)
+    refused(path, "not a readable GDS")
+
+
+def test_truncated_gds(gds_dir, tmp_path):
+    data = (gds_dir / "npn_quad_2x2.gds").read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(data[: len(data) // 2])
+    refused(path, "not a readable GDS")
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    refused(path, "not a readable GDS|holds no cell")
+
+
+def test_gds_without_the_layers(tmp_path):
+    sketch = Sketch("metal2_only")
+    sketch.box((10, 0), 0, 0, 5, 5)
+    refused(sketch.write(tmp_path / "metal2_only.gds"), r"Activ \(1/0\), Cont \(6/0\), Metal1 \(8/0\)")
+
+
+def test_gds_with_activ_stripped(gds_dir, tmp_path):
+    # Read and written in a process without the PCell library, so the units lose Activ too
+    source, path = gds_dir / "npn_quad_2x2.gds", tmp_path / "no_activ.gds"
+    script = (
+        "import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); "
+        "layout.clear_layer(layout.find_layer(1, 0)); layout.write(sys.argv[2])"
+    )
+    subprocess.run([sys.executable, "-c", script, str(source), str(path)], check=True)
+    refused(path, r"no shapes on Activ \(1/0\)")
+
+
+def test_gds_without_devices(tmp_path):
+    sketch = Sketch("ring_only")
+    tap_ring(sketch, 0, 0, 10, 10, "ptap")
+    refused(sketch.write(tmp_path / "ring_only.gds"), "no shapes on any device layer")
+
+
+def test_refused_with_the_pcell_library_loaded(gds_dir):
+    from farbias.checks.layout import LayoutCheckError, check_file
+    from farbias.kit import load_pcells
+
+    load_pcells()
+    with pytest.raises(LayoutCheckError, match="redrawn by a loaded PCell library"):
+        check_file(gds_dir / "npn_quad_2x2.gds")
+
+
+# MOS rows and rings drawn here
+
+
+ROW = ["dummy", "A", "B", "dummy"]
+
+
+def sketch_check(tmp_path, name, draw):
+    sketch = Sketch(name)
+    draw(sketch)
+    return findings_of(sketch.write(tmp_path / f"{name}.gds"))
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_mos_row_in_its_ring_passes(tmp_path, kind):
+    assert sketch_check(tmp_path, kind, lambda s: mos_in_ring(s, kind, ROW)) == []
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("gap,flagged", [(0.0, False), (0.005, True)])
+def test_ring_gap_at_the_limit(tmp_path, kind, gap, flagged):
+    # Both pieces of the right side meet at gap = 0; one grid step apart opens the ring
+    findings = sketch_check(tmp_path, f"{kind}_gap", lambda s: mos_in_ring(s, kind, ROW, activ_gap=gap, metal_gap=gap))
+    if flagged:
+        assert rules(findings) == ["open_guard_ring"]
+        assert len(findings) == len(ROW)
+    else:
+        assert findings == []
+
+
+@pytest.mark.parametrize("gap", [0.005, 0.3])
+@pytest.mark.parametrize("layer", ["activ_gap", "metal_gap"])
+def test_ring_open_on_one_layer_only(tmp_path, layer, gap):
+    findings = sketch_check(tmp_path, layer, lambda s: mos_in_ring(s, "nmos", ROW, **{layer: gap}))
+    assert rules(findings) == ["open_guard_ring"]
+    assert len(findings) == len(ROW)
+
+
+@pytest.mark.parametrize("gap,flagged", [(0.0, False), (0.005, True)])
+def test_ring_open_where_psd_is_cut(tmp_path, gap, flagged):
+    # Without pSD the Activ of the ring is n+ diffusion, not a substrate tap
+    def draw(sketch):
+        x1, y1, x2, y2 = mos_in_ring(sketch, "nmos", ROW)
+        middle = (y1 + y2) / 2
+        shapes = sketch.shapes(PSD)
+        cut = db.Region(db.DBox(x2 - 1.5, middle - gap / 2, x2 + 0.5, middle + gap / 2).to_itype(0.001))
+        kept = db.Region(shapes) - cut
+        shapes.clear()
+        shapes.insert(kept)
+
+    findings = sketch_check(tmp_path, "psd_cut", draw)
+    assert rules(findings) == (["open_guard_ring"] if flagged else [])
+
+
+def test_pmos_in_a_substrate_ring(tmp_path):
+    findings = sketch_check(tmp_path, "pmos_ptap", lambda s: mos_in_ring(s, "pmos", ROW, tap="ptap"))
+    assert rules(findings) == ["open_guard_ring"]
+    assert "well ring" in findings[0].message
+
+
+def test_nmos_in_a_well_ring(tmp_path):
+    findings = sketch_check(tmp_path, "nmos_ntap", lambda s: mos_in_ring(s, "nmos", ROW, tap="ntap"))
+    assert rules(findings) == ["open_guard_ring"]
+    assert "substrate ring" in findings[0].message
+
+
+def test_pmos_well_not_closed_by_the_ring(tmp_path):
+    # NWell over the row and the left half of the ring only: the right half is n+ in substrate
+    def draw(sketch):
+        x1, y1, x2, y2 = mos_in_ring(sketch, "pmos", ROW, well=False)
+        sketch.box(NWELL, x1 - 0.24, y1 - 0.24, (x1 + x2) / 2, y2 + 0.24)
+
+    findings = sketch_check(tmp_path, "pmos_half_well", draw)
+    assert rules(findings) == ["open_guard_ring"]
+
+
+def test_pmos_in_a_well_of_its_own(tmp_path):
+    # The ring sits in an NWell band of its own, apart from the NWell the PCells draw
+    def draw(sketch):
+        x1, y1, x2, y2 = mos_in_ring(sketch, "pmos", ROW, well=False)
+        band = db.Region(db.DBox(x1 - 0.24, y1 - 0.24, x2 + 0.24, y2 + 0.24).to_itype(0.001))
+        band -= db.Region(db.DBox(x1 + 1.24, y1 + 1.24, x2 - 1.24, y2 - 1.24).to_itype(0.001))
+        sketch.region(NWELL, band)
+
+    findings = sketch_check(tmp_path, "pmos_own_well", draw)
+    assert rules(findings) == ["open_guard_ring"]
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("roles,ends", [
+    (["A", "B", "dummy"], ["left"]),
+    (["dummy", "A", "B"], ["right"]),
+    (["A", "B"], ["left", "right"]),
+])
+def test_mos_dummy_at_one_end_only(tmp_path, kind, roles, ends):
+    findings = sketch_check(tmp_path, f"{kind}_ends", lambda s: mos_in_ring(s, kind, roles))
+    assert rules(findings) == ["missing_dummy"]
+    assert sorted(f.message.split()[0] for f in findings) == sorted(ends)
+
+
+@pytest.mark.parametrize("roles,ends", [
+    (["dummy", "A", "B", "dummy"], []),
+    (["A", "B", "dummy"], ["bottom"]),
+    (["dummy", "A", "B"], ["top"]),
+])
+def test_rppd_column_read_along_y(tmp_path, roles, ends):
+    findings = sketch_check(tmp_path, "stack", lambda s: rppd_stack(s, roles))
+    assert sorted(f.message.split()[0] for f in findings) == ends
+    assert rules(findings) == (["missing_dummy"] if ends else [])
+
+
+@pytest.mark.parametrize("offset,ends", [(0.49, ["left", "right"]), (0.51, [])])
+def test_row_takes_units_within_half_a_body(tmp_path, offset, ends):
+    # Two unwired fingers 1 um wide, the second shifted up: within half its 1 um width it still
+    # shares the row, past that each stands alone and needs no dummy
+    def draw(sketch):
+        for x, y in ((0.0, 0.0), (3.0, offset)):
+            sketch.pcell("nmos", {"w": "1u", "l": "1u", "ng": "1"}, x, y)
+        tap_ring(sketch, -2.5, -2.5, 7.5, 4.5, "ptap")
+
+    findings = sketch_check(tmp_path, "offset", draw)
+    assert sorted(f.message.split()[0] for f in findings) == ends
+
+
+# npn13G2 Nx = 1 at the origin: TRANS from -2.45 to 2.45 in x and -2.43 to 2.88 in y, its own
+# substrate tie reaching 0.7 um further out
+NPN_TIE = (-3.15, -3.13, 3.15, 3.58)
+
+
+def test_npn_own_tie_is_no_guard_ring(tmp_path):
+    # Contacts and a Metal1 loop drawn on the unit's tie make it look like a ring
+    def draw(sketch):
+        sketch.pcell("npn13G2", {"Nx": 1}, 0, 0)
+        x1, y1, x2, y2 = NPN_TIE
+        for x, y in ((x1 + 0.25, 0), (x2 - 0.25, 0), (0, y1 + 0.25), (0, y2 - 0.25)):
+            sketch.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        loop = db.Region(db.DBox(x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08).to_itype(0.001))
+        loop -= db.Region(db.DBox(x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42).to_itype(0.001))
+        sketch.region(METAL1, loop)
+
+    findings = sketch_check(tmp_path, "npn_tie", draw)
+    assert rules(findings) == ["open_guard_ring"]
+    assert (findings[0].x, findings[0].y) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("gap", [0.0, 0.005, 1.0])
+def test_npn_guard_ring_beside_its_tie(tmp_path, gap):
+    # A guard ring whose Activ touches the tie still closes round the unit
+    def draw(sketch):
+        sketch.pcell("npn13G2", {"Nx": 1}, 0, 0)
+        x1, y1, x2, y2 = NPN_TIE
+        reach = gap + RING_WIDTH
+        tap_ring(sketch, x1 - reach, y1 - reach, x2 + reach, y2 + reach, "ptap")
+
+    assert sketch_check(tmp_path, "npn_ring", draw) == []
+
+
+def test_one_device_needs_no_dummy(tmp_path):
+    assert sketch_check(tmp_path, "lone", lambda s: mos_in_ring(s, "nmos", ["A"])) == []
+
+
+def test_dummy_in_mid_row_off_the_ring(tmp_path):
+    # The middle finger has gate, source and drain on one labelled net that is not the ring's
+    def draw(sketch):
+        mos_in_ring(sketch, "nmos", ["dummy", "A", "X", "A", "dummy"], label="VSS")
+        x = 2 * MOS_PITCH
+        sketch.box(METAL1, x + 0.07, 1.0, x + 1.61, 1.45)
+        sketch.box(METAL1, x + 0.07, 0.0, x + 0.23, 1.45)
+        sketch.box(METAL1, x + 1.45, 0.0, x + 1.61, 1.45)
+
+    findings = sketch_check(tmp_path, "mid_dummy", draw)
+    assert rules(findings) == ["dummy_off_ring"]
+    assert findings[0].x == pytest.approx(2 * MOS_PITCH + 0.84)
+
+
+@pytest.mark.parametrize("outer_first", [True, False])
+@pytest.mark.parametrize("dummy_ring", ["inner", "outer"])
+def test_dummy_judged_by_its_innermost_ring(tmp_path, outer_first, dummy_ring):
+    # Two nested substrate rings on different nets, drawn in either order. The inner ring is
+    # wider and holds more Activ than the outer one. The dummies' gates and columns end on two
+    # Metal1 bars inside the inner ring, and the bars reach one ring.
+    def draw(sketch):
+        mos_row(sketch, "nmos", ROW, ring_bottom=-1.5, ring_top=3.3)
+        rings = [(-3.5, -3.5, 9.5, 5.0, "INNER", 2.0), (-5.0, -5.0, 11.0, 6.5, "OUTER", 0.5)]
+        for x1, y1, x2, y2, label, width in (rings[::-1] if outer_first else rings):
+            tap_ring(sketch, x1, y1, x2, y2, "ptap", label=label, width=width)
+        right = len(ROW) * MOS_PITCH + 0.3
+        sketch.box(METAL1, -1.1, -1.1, right, -0.9)
+        sketch.box(METAL1, -1.1, 2.7, right, 2.9)
+        sketch.box(METAL1, -1.1, -1.1, -0.9, 2.9)
+        if dummy_ring == "inner":
+            sketch.box(METAL1, -1.1, -2.5, -0.9, -0.9)
+        else:
+            for y in (-1.0, -4.75):
+                sketch.box(VIA1, -1.095, y - 0.095, -0.905, y + 0.095)
+            sketch.box(METAL2, -1.15, -4.9, -0.85, -0.85)
+
+    findings = sketch_check(tmp_path, f"nested_{dummy_ring}", draw)
+    if dummy_ring == "inner":
+        assert findings == []
+    else:
+        assert rules(findings) == ["dummy_off_ring"]
+        assert len(findings) == 2
+        assert all("its substrate ring is on INNER" in f.message for f in findings)
