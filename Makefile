@@ -3,7 +3,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all venv views netlists layouts signoff test clean
+.PHONY: all venv views netlists layouts check-layout signoff test clean
 
 all: signoff
 
@@ -24,6 +24,12 @@ layouts: venv
 
 views: netlists layouts
 
+# Dummies and guard rings of every cell in build/gds, read from the GDS alone
+CHECK_LAYOUT = $(PYTHON) -m farbias.checks.layout build/gds/*.gds
+
+check-layout: layouts
+	$(CHECK_LAYOUT)
+
 # Every configuration runs even after one fails, and the target fails if any did
 RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -32,6 +38,7 @@ signoff: views
 
 test: views
 	$(PYTHON) -m pytest tests
+	$(CHECK_LAYOUT)
 	@$(RUN_SIGNOFF)
 
 clean:

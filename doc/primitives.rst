@@ -53,6 +53,57 @@ Parameters
    * - kit
      - anything but ihp-sg13g2
 
+Layout check
+------------
+
+The layout check looks for the faults that LVS cannot see in a matched array: a row without a dummy at each end, a dummy that is not on its ring's net, and a device outside a closed guard ring. It reads nothing but the GDS. Each top cell is flattened, the devices, taps and wiring are found on the kit's drawing layers, and klayout.db joins them into nets through Cont, the vias and Metal1 to TopMetal2. Port labels (datatype 25) only name the nets in the messages. The generator's parameters are never read, so a patch that drops a ring from the generator also drops it from what the check sees. ``make check-layout`` runs it over ``build/gds``, and ``make test`` runs it on every primitive cell::
+
+    python -m farbias.checks.layout build/gds/*.gds
+
+Every finding is one line with the cell, the rule and the place in um, for example ``npn_core_1x8 dummy_off_ring (0.000, 4.930) um: npn13G2 dummy is on C_Q2, its substrate ring is on VSS``. The command exits with 1 on any finding and with 2 when a file is missing or unreadable, has no shapes on Activ, Cont or Metal1, or holds no device at all. It also refuses to run in a process that has loaded the kit's PCell library, because KLayout then redraws the PCells on reading and the shapes stored in the file are lost.
+
+.. list-table:: What the check takes as a device
+   :header-rows: 1
+
+   * - Device
+     - Found from
+     - Terminals
+   * - npn13G2
+     - one TRANS (26/0) shape holding emitter windows (33/0)
+     - C: Activ inside TRANS outside the nSD block (7/21). B: nSD block inside TRANS. E: the emitter window, joined to the Metal1 over it.
+   * - nmos, pmos
+     - one finger, GatPoly (5/0) over Activ (1/0), pmos where pSD (14/0) covers it
+     - G: the GatPoly. S and D: the diffusion on either side of the finger.
+   * - rppd
+     - one PolyRes (128/0) body
+     - the two GatPoly heads touching the body
+
+Devices of one kind and one body size are like devices. A dummy is a device whose terminals all lie on one net. A ring is a closed loop of tap diffusion with a hole: ptap (Activ under pSD, outside NWell) for a substrate ring, ntap (Activ inside NWell, without pSD) for a well ring. The loop must carry at least one contact to a Metal1 loop, and both loops must run round the device. The npn13G2 PCell draws its own substrate tie from 0.2 to 0.7 um outside TRANS. No tap within 0.7 um of TRANS counts towards a ring, and an npn is enclosed only when the hole holds its TRANS grown by 0.7 um. A unit's own tie is therefore never taken as a guard ring, even with contacts and Metal1 drawn on it, while a guard ring that touches the tie still closes round the unit.
+
+.. list-table:: Rules
+   :header-rows: 1
+
+   * - Rule
+     - Flags
+   * - missing_dummy
+     - a row of like devices whose end device on either side is not a dummy. A row is a set of like devices whose centres lie within half a body height of each other in y, read left to right. A group that stands one device per row is read as a column, bottom to top. Rows with fewer than two distinct working devices are skipped, where fingers with the same gate, source and drain nets count as one device.
+   * - dummy_off_ring
+     - a dummy whose net is not the net of the innermost ring of its kind round it (a floating dummy, or one hung on a signal net)
+   * - open_guard_ring
+     - a device that is not inside a closed ring of its kind (substrate for npn13G2, nmos and rppd, well for pmos), a pmos whose NWell is not the NWell of its ring, and a group of like devices that does not share one hole of one ring
+
+A ring with a gap in Activ, pSD, NWell or Metal1 is open, down to a gap of one 5 nm grid step. The tests in ``tests/test_layout_check.py`` apply the patches in ``tests/faults`` to a copy of the project (a dummy removed at either end, a dummy floating, a dummy on C_Q2, a 3 um cut through the ring, the ring deleted) and check that each plant is flagged at its place. They also draw small MOS, rppd and npn layouts of their own for the well ring and the limits.
+
+The check does not catch everything, and some of its limits are on the safe side.
+
+* All like devices of a cell form one group and must share one ring, so the check suits cells that hold one array, as the primitives do. A block with two arrays in rings of their own is flagged and must be checked cell by cell.
+* A row is not split at a gap, so two arrays side by side at one height are read as one row.
+* A single device, or the fingers of one device, needs no dummy. A unit inside a row need not be a dummy, so a unit in mid-row with two of its terminals on VSS and one floating passes as a working device.
+* A dummy must be a like device, so a dummy of another size does not count and its row is flagged.
+* The substrate, the wells and butted taps are not conductors here, so a dummy tied to its ring only through them is flagged as off the ring.
+* Contact count, ring width and spacing are left to DRC, and agreement with the schematic is left to LVS.
+* Only npn13G2, nmos, pmos and rppd are recognised. rhigh also draws PolyRes and is taken as an rppd, and every other device is ignored.
+
 Cells and sign-off figures
 --------------------------
 
