@@ -86,19 +86,19 @@ Devices of one kind and one body size are like devices. A dummy is a device whos
    * - Rule
      - Flags
    * - missing_dummy
-     - a row of like devices whose end device on either side is not a dummy. A row is a set of like devices whose centres lie within half a body height of each other in y, read left to right. A group that stands one device per row is read as a column, bottom to top. Rows with fewer than two distinct working devices are skipped, where fingers with the same gate, source and drain nets count as one device.
+     - a row of like devices whose end device on either side is not a dummy. A row is a set of like devices whose centres lie within half a body height of each other in y, read left to right and split wherever two neighbours stand more than 1.5 times the row's closest pitch apart. A group that stands one device per row is read as a column, bottom to top. Rows with fewer than two distinct working devices are skipped, where fingers with the same gate, source and drain nets count as one device.
    * - dummy_off_ring
      - a dummy whose net is not the net of the innermost ring of its kind round it (a floating dummy, or one hung on a signal net)
    * - open_guard_ring
      - a device that is not inside a closed ring of its kind (substrate for npn13G2, nmos and rppd, well for pmos), a pmos whose NWell is not the NWell of its ring, and a group of like devices that does not share one hole of one ring
 
-A ring with a gap in Activ, pSD, NWell or Metal1 is open, down to a gap of one 5 nm grid step. The tests in ``tests/test_layout_check.py`` apply the patches in ``tests/faults`` to a copy of the project (a dummy removed at either end, a dummy floating, a dummy on C_Q2, a 3 um cut through the ring, the ring deleted) and check that each plant is flagged at its place. They also draw small MOS, rppd and npn layouts of their own for the well ring and the limits.
+A gap of one 5 nm grid step in the Activ, pSD or Metal1 of a ring opens it, and so does an NWell that leaves part of an ntap ring uncovered. The tests in ``tests/test_layout_check.py`` apply the patches in ``tests/faults`` to a copy of the project (a dummy removed at either end, a dummy floating, a dummy on C_Q2, a 3 um cut through the ring, the ring deleted) and check that each plant is flagged at its place. They also draw small MOS, rppd and npn layouts of their own for the well ring and the limits.
 
 The check does not catch everything, and some of its limits are on the safe side.
 
 * All like devices of a cell form one group and must share one ring, so the check suits cells that hold one array, as the primitives do. A block with two arrays in rings of their own is flagged and must be checked cell by cell.
-* A row is not split at a gap, so two arrays side by side at one height are read as one row.
-* A single device, or the fingers of one device, needs no dummy. A unit inside a row need not be a dummy, so a unit in mid-row with two of its terminals on VSS and one floating passes as a working device.
+* A wide gap in a row starts a new row that needs dummies of its own, so an array with a routing gap in mid-row is flagged unless the gap has dummies on both sides.
+* A single device, or the fingers of one device, needs no dummy. A unit inside a row need not be a dummy, so a unit in mid-row with one terminal on VSS and another floating passes as a working device. This case is kept in the tests as a known miss.
 * A dummy must be a like device, so a dummy of another size does not count and its row is flagged.
 * The substrate, the wells and butted taps are not conductors here, so a dummy tied to its ring only through them is flagged as off the ring.
 * Contact count, ring width and spacing are left to DRC, and agreement with the schematic is left to LVS.

@@ -169,7 +169,10 @@ RPPD_HEAD_NEAR, RPPD_HEAD_FAR = 0.13, 0.43
 
 
 def rppd_stack(sketch, roles, x0=4.0, clearance=1.5):
-    """A column of rppd bodies lying along x inside a ptap ring; a dummy's heads run to the ring."""
+    """A column of rppd bodies lying along x inside a ptap ring; a dummy's heads run to the ring.
+
+    A "half" unit has only its left head on the ring and its right head floating.
+    """
     top = (len(roles) - 1) * RPPD_PITCH + 1.0
     x1 = x0 - 4.0 - RPPD_HEAD_FAR - clearance - RING_WIDTH
     x2 = x0 + RPPD_HEAD_FAR + clearance + RING_WIDTH
@@ -179,9 +182,9 @@ def rppd_stack(sketch, roles, x0=4.0, clearance=1.5):
         sketch.pcell("rppd", {"w": "1u", "l": "4u"}, x0, y, rotation=90)
         heads = [(x0 - 4.0 - RPPD_HEAD_FAR, x0 - 4.0 - RPPD_HEAD_NEAR), (x0 + RPPD_HEAD_NEAR, x0 + RPPD_HEAD_FAR)]
         for side, (hx1, hx2) in zip(("N", "P"), heads):
-            if role == "dummy":
+            if role == "dummy" or (role == "half" and side == "N"):
                 edge = x1 + RING_WIDTH / 2 if side == "N" else x2 - RING_WIDTH / 2
                 sketch.box(METAL1, min(edge, hx1), y + 0.02, max(edge, hx2), y + 0.98)
-            else:
+            elif role != "half":
                 sketch.text(f"{side}{role}", (hx1 + hx2) / 2, y + 0.5)
     tap_ring(sketch, x1, y1, x2, y2, "ptap", label="VSS")

@@ -390,6 +390,25 @@ def test_npn_guard_ring_beside_its_tie(tmp_path, gap):
     assert sketch_check(tmp_path, "npn_ring", draw) == []
 
 
+@pytest.mark.parametrize("start,ends", [(4.80, []), (4.86, ["left", "right"])])
+def test_row_split_past_one_and_a_half_pitches(tmp_path, start, ends):
+    # Two rows of three fingers at one height, each missing its dummy at the inner end. The
+    # closest pitch is 1.38 um, so the rows part once the inner fingers are over 2.07 um apart.
+    def draw(sketch):
+        mos_row(sketch, "nmos", ["dummy", "A", "B"], ring_bottom=-2.5, ring_top=4.0)
+        mos_row(sketch, "nmos", ["C", "D", "dummy"], x0=start, ring_bottom=-2.5, ring_top=4.0)
+        tap_ring(sketch, -2.5, -2.5, start + 3 * MOS_PITCH + 2.8, 4.0, "ptap")
+
+    findings = sketch_check(tmp_path, "two_rows", draw)
+    assert sorted(f.message.split()[0] for f in findings) == ends
+
+
+@pytest.mark.xfail(strict=False, reason="a unit in mid-row with one head on VSS and one floating is read as a working device")
+def test_half_tied_dummy_in_mid_row(tmp_path):
+    findings = sketch_check(tmp_path, "half_tied", lambda s: rppd_stack(s, ["dummy", "A", "half", "B", "dummy"]))
+    assert rules(findings) == ["dummy_off_ring"]
+
+
 def test_one_device_needs_no_dummy(tmp_path):
     assert sketch_check(tmp_path, "lone", lambda s: mos_in_ring(s, "nmos", ["A"])) == []
 

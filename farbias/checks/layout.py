@@ -58,6 +58,9 @@ DEVICE_LAYERS = ("EmWind", "GatPoly", "PolyRes")
 # close to TRANS counts towards a ring, so a unit's tie never passes for a guard ring.
 NPN_TIE_REACH_UM = 0.7
 
+# Neighbours further apart than this many times a row's closest pitch start a new row
+ROW_SPLIT = 1.5
+
 SUBSTRATE, WELL = "substrate", "well"
 RING_KIND = {"npn13G2": SUBSTRATE, "nmos": SUBSTRATE, "rppd": SUBSTRATE, "pmos": WELL}
 
@@ -349,6 +352,7 @@ def rows_of(group):
 
     Devices whose centres lie within half a body height of the next one up form a row along x.
     Where every such row holds one device, the group stands as a column and is read along y.
+    A row is split wherever neighbours stand more than ROW_SPLIT times its closest pitch apart.
     """
     def lines(across, reach):
         found = []
@@ -359,12 +363,26 @@ def rows_of(group):
                 found.append([device])
         return found
 
+    def split(line, along):
+        line = sorted(line, key=along)
+        steps = [along(b) - along(a) for a, b in zip(line, line[1:])]
+        if not steps:
+            return [line]
+        limit = ROW_SPLIT * min(steps)
+        parts = [[line[0]]]
+        for step, device in zip(steps, line[1:]):
+            if step > limit:
+                parts.append([])
+            parts[-1].append(device)
+        return parts
+
     body = group[0].box
     along_x = lines(lambda d: d.centre.y, body.height() / 2)
     if any(len(line) > 1 for line in along_x):
-        return [(("left", "right"), sorted(line, key=lambda d: d.centre.x)) for line in along_x]
-    along_y = lines(lambda d: d.centre.x, body.width() / 2)
-    return [(("bottom", "top"), sorted(line, key=lambda d: d.centre.y)) for line in along_y]
+        ends, along, found = ("left", "right"), (lambda d: d.centre.x), along_x
+    else:
+        ends, along, found = ("bottom", "top"), (lambda d: d.centre.y), lines(lambda d: d.centre.x, body.width() / 2)
+    return [(ends, part) for line in found for part in split(line, along)]
 
 
 # Rules
