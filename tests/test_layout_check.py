@@ -158,7 +158,7 @@ def test_ring_open_or_deleted(tmp_path, core_rows, patch):
 
 def test_every_patch_says_it_is_a_test_bug():
     patches = sorted(FAULTS.glob("*.patch"))
-    assert len(patches) == 6
+    assert len(patches) == 9
     for patch in patches:
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
 
