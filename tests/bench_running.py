@@ -35,6 +35,12 @@ def emitter_standin(units):
     return "\n".join(lines + [".ends"])
 
 
+def rppd_standin(sheet_ohm):
+    """Ideal resistor in place of the kit's rppd: sheet_ohm a square of the drawn size, no heads."""
+    lines = ["* Ideal stand-in for rppd", ".subckt rppd 1 2 bn w=1u l=1u", f"R1 1 2 {{{sheet_ohm!r} * l / w}}"]
+    return "\n".join(lines + [".ends"])
+
+
 def run_bench(bench, cell, folder, params=None, vdd=1.2):
     """Title line of the bench first, then parameters, the stand-in cell and the rest of the bench."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()

@@ -3,7 +3,8 @@ import tomllib
 
 import pytest
 
-from bench_running import ROOT, BenchError, emitter_standin, ladder_standin, run_bench, standin
+from bench_running import ROOT, BenchError, emitter_standin, ladder_standin, rppd_standin, run_bench, standin
+from farbias.cells import EMITTER_L_UM, EMITTER_W_UM
 
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]}
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
@@ -11,6 +12,10 @@ VT_27C = BOLTZMANN_OVER_Q * 300.15
 
 LADDER_UNIT = 900.0
 EMITTER_UNIT = 5700.0
+
+# The pair and quad benches take kit rppd units as emitter resistors; the plain run gets 260 ohm a square
+SHEET_OHM = 260.0
+EMITTER_OHM = SHEET_OHM * EMITTER_L_UM / EMITTER_W_UM
 
 
 def ladder_error_pct(segments):
@@ -78,7 +83,7 @@ def test_core_delta_vbe_against_hand_value(tmp_path):
     assert figures["delta_vbe_mv"] == pytest.approx(VT_27C * math.log(8) * 1000, rel=1e-3)
 
 
-def degenerated_current(area, base_volts=0.9, emitter_ohm=5700.0, saturation=1e-17, beta=100):
+def degenerated_current(area, base_volts=0.9, emitter_ohm=EMITTER_OHM, saturation=1e-17, beta=100):
     """Collector current of one ideal unit with its emitter resistor, by bisection."""
     low, high = 0.0, base_volts / emitter_ohm
     for _ in range(100):
@@ -94,7 +99,8 @@ def degenerated_current(area, base_volts=0.9, emitter_ohm=5700.0, saturation=1e-
 @pytest.mark.parametrize("replica_area,generator_area", [(2, 1), (1, 2)])
 def test_pair_ratios_keep_their_sense(tmp_path, replica_area, generator_area):
     params = {"replica_area": replica_area, "generator_area": generator_area}
-    figures = run_bench("npn_pair", standin("npn_pair_4x4x8"), tmp_path, params)
+    cells = standin("npn_pair_4x4x8") + "\n" + rppd_standin(SHEET_OHM)
+    figures = run_bench("npn_pair", cells, tmp_path, params)
     unit = degenerated_current(1)
     assert figures["replica_to_detector"] == pytest.approx(degenerated_current(replica_area) / unit, rel=1e-3)
     assert figures["generator_to_detector"] == pytest.approx(2 * degenerated_current(generator_area) / unit, rel=1e-3)
@@ -103,13 +109,20 @@ def test_pair_ratios_keep_their_sense(tmp_path, replica_area, generator_area):
 
 @pytest.mark.parametrize("b_area", [2, 0.5])
 def test_quad_ratio_keeps_its_sense(tmp_path, b_area):
-    figures = run_bench("npn_quad", standin("npn_quad_2x2"), tmp_path, {"b_area": b_area})
+    cells = standin("npn_quad_2x2") + "\n" + rppd_standin(SHEET_OHM)
+    figures = run_bench("npn_quad", cells, tmp_path, {"b_area": b_area})
     assert figures["b_to_a"] == pytest.approx(degenerated_current(b_area) / degenerated_current(1), rel=1e-3)
 
 
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(BenchError, match="unknown subckt"):
         run_bench("npn_core", "", tmp_path)
+
+
+@pytest.mark.parametrize("bench,cell", [("npn_pair", "npn_pair_4x4x8"), ("npn_quad", "npn_quad_2x2")])
+def test_missing_emitter_resistor_fails(tmp_path, bench, cell):
+    with pytest.raises(BenchError, match="unknown subckt.* rppd "):
+        run_bench(bench, standin(cell), tmp_path, {"replica_area": 1, "generator_area": 1, "b_area": 1})
 
 
 def test_garbled_cell_fails(tmp_path):
