@@ -56,7 +56,7 @@ Parameters
 Cells and sign-off figures
 --------------------------
 
-The six cells of signoff/primitives.toml are listed in the README. Each array has its own bench, run on Magic's RC extraction at the three corners of the primitives' specification (tt, ss_wcs, ff_bcs). The rows are the project's own and are set so that one unit lost or shorted in the layout falls well outside its band. All figures below come from the sign-off run of ``make test`` on 2026-12-20.
+The six cells of signoff/primitives.toml are listed in the README. Each array has its own bench, run on Magic's RC extraction at the three corners of the primitives' specification (tt, ss_wcs, ff_bcs). The rows are the project's own and are set so that one unit lost or shorted in the layout falls well outside its band. The pair and quad benches put one kit rppd unit of the emitter-resistor size (1 um by 21.9 um) in every emitter, so the detector current follows the resistor corners. At nominal every unit is equal, so the ratio rows read exactly 1.000 and 2.000, and only their mismatch twins (next section) see how the units are drawn. All figures below come from the run of ``signoff run signoff/primitives.toml --only spec`` on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +93,8 @@ The six cells of signoff/primitives.toml are listed in the README. Each array ha
      - 5.70 kohm
      - 5.13 to 6.26 kohm
    * - detector current at 0.9 V on the bases, four units
-     - 103.6 uA
-     - 98.7 to 107.5 uA
+     - 103.7 uA
+     - 91.3 to 117.4 uA
 
 .. list-table:: Cell areas from the same run
    :header-rows: 1
@@ -114,9 +114,121 @@ The six cells of signoff/primitives.toml are listed in the README. Each array ha
    * - rppd_emitter_16
      - 975
 
+Mismatch
+--------
+
+Every ratio, ΔVBE, linearity and spread row has a twin that runs the same bench over 50 samples at tt with the kit's mismatch models (fixed seeds 1 to 50) and bounds the sigma of the figure. Each bound is a hand estimate from the kit's own mismatch parameters plus a margin for the sampling error. ``farbias/mismatch.py`` computes the estimates, and ``tests/test_mismatch.py`` checks each formula at one point against a hand-worked number and each twin row's bound against its estimate.
+
+The kit draws these parameters per instance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Mismatch model
+   * - npn13G2
+     - ``qarea = agauss(1, 0.1, 1)``, a 10 % sigma on the area (IS, the currents and the resistances) of each instance, whatever Nx
+   * - rppd (R3_CMC)
+     - ``smm_rsh = 1.5`` % um, ``smm_w = smm_l = 0.01`` um\ :sup:`1.5`, scaled as smm_rsh/sqrt(WL) on the sheet, smm_w/sqrt(L) on the width and smm_l/sqrt(W) on the length (W and L in um)
+
+The two heads of an rppd unit (35 ohm um over W each) take no mismatch, so each term is diluted by the body's share of the resistance. A wider unit has less resistance, so the width term enters with a minus sign.
+
+.. list-table:: rppd units
+   :header-rows: 1
+
+   * - Unit
+     - Sheet
+     - Width
+     - Length
+     - Body share
+     - Sigma of one unit
+   * - ladder, 2 um by 6.7 um
+     - 0.410 %
+     - −0.193 %
+     - 0.106 %
+     - 0.961
+     - 0.447 %
+   * - emitter, 1 um by 21.9 um
+     - 0.321 %
+     - −0.214 %
+     - 0.046 %
+     - 0.988
+     - 0.383 %
+
+Hand estimates
+~~~~~~~~~~~~~~
+
+*Core ΔVBE.* At fixed currents a change of area moves VBE by n VT ΔA/A, with n the kit's nf of 1.018. Q2 sums eight independent units, so σ(ΔVBE) = n VT · 10 % · sqrt(1 + 1/8) = 26.3 mV · 0.106 = 2.79 mV.
+
+*npn ratios.* Each unit carries its own emitter resistor, which passes only the share f = n VT / (n VT + I R_E) of an area change to the collector current, and passes the share 1 − f of the resistor's own mismatch with the opposite sign. The nominal run gives 25.9 uA a unit at 0.9 V on the bases, so I R_E = 25.9 uA · 5.70 kohm = 147.7 mV, f = 0.151, and one unit's current has a sigma of sqrt((0.151 · 10 %)² + (0.849 · 0.383 %)²) = 1.55 %. A group of n units averages its units, so a ratio of groups of n1 and n2 units has a relative sigma of 1.55 % · sqrt(1/n1 + 1/n2). The quad's units sit at the same base voltage over the same resistor, so they carry the same current.
+
+*Ladder linearity.* The error at joint k of an N-unit string is the sum of the first k unit errors less k/N of the total, a Brownian bridge with sigma σ_u sqrt(k(N − k)/N). The figure is its largest magnitude, whose sigma over samples is sqrt(π²/12 − (π/2) ln²2) · sqrt(N) · σ_u = 0.260 sqrt(N) σ_u (the Kolmogorov distribution). In ``tests/test_mismatch.py``, 40000 drawn strings of ideal Gaussian units land within 1 % of this at 8 and 16 units.
+
+*Emitter spread.* The figure is the range of 16 units. The range of 16 standard normal draws has a sigma of 0.750 (d3 of the control-chart tables), so the figure's sigma is 0.750 σ_u.
+
+Margin
+~~~~~~
+
+The sigma of 50 samples scatters about the true sigma. For a Gaussian figure, 99 % of sample sets fall within −25 % and +26 % of it (chi-square with 49 degrees of freedom). The worst-joint and range figures have longer tails. ``tests/test_mismatch.py`` draws 4000 sets of 50 ideal 16-unit strings and puts the 99 % interval at −28 % to +32 % for the worst joint and −26 % to +28 % for the range. Each bound is therefore the hand value plus 35 %, which leaves a few percent for what the estimates leave out: the unit's own emitter resistance (28.5 ohm at Nx = 1, 0.7 mV at 26 uA), its self-heating and the wiring. A sampled sigma that lies more than 35 % from its hand value in either direction means that the estimate or the bench is wrong, and is explained before any number moves.
+
+.. list-table:: Twin rows, from the run of ``signoff run signoff/primitives.toml --only spec`` on 2026-12-20
+   :header-rows: 1
+
+   * - Row
+     - Hand sigma
+     - Bound
+     - Sampled sigma, 50 samples
+     - Sampled over hand
+   * - core_delta_vbe_sigma
+     - 2.79 mV
+     - 3.77 mV
+     - 3.28 mV
+     - +17.5 %
+   * - pair_replica_ratio_sigma
+     - 0.0109
+     - 0.0148
+     - 0.0120
+     - +9.3 %
+   * - pair_generator_ratio_sigma
+     - 0.0190
+     - 0.0256
+     - 0.0194
+     - +2.2 %
+   * - quad_ratio_sigma
+     - 0.0155
+     - 0.0209
+     - 0.0156
+     - +0.6 %
+   * - ladder8_linearity_sigma
+     - 0.329 %
+     - 0.444 %
+     - 0.332 %
+     - +0.9 %
+   * - ladder16_linearity_sigma
+     - 0.466 %
+     - 0.628 %
+     - 0.443 %
+     - −4.8 %
+   * - emitter_spread_sigma
+     - 0.287 %
+     - 0.388 %
+     - 0.273 %
+     - −5.1 %
+
+Every sampled sigma lies within the margin. The core's +17.5 % is the largest, so the same bench was run over 300 samples with ``signoff sim signoff/primitives.toml npn_core --samples 300`` on 2026-12-20, which gave 2.83 mV, 1 % over the estimate. The same 300-sample runs gave 0.0119 and 0.0201 for the pair ratios (+8 % and +6 %), 0.0159 for the quad (+3 %), 0.355 % and 0.476 % for the ladders (+8 % and +2 %) and 0.271 % for the spread (−6 %). The npn ratios sit a few percent over their estimates at 300 samples too, which is the size we expect from the emitter resistance and self-heating left out above, though we have not separated the two.
+
+The pair and quad benches hold 20 kit rppd units of their own, and sign-off notes them as kit devices in no layout. They stand for the emitter resistors that the detector block will draw from rppd_emitter_16.
+
+The mean of the kit's rppd draws
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's rppd mismatch model draws ``nsmm_rsh``, ``nsmm_w`` and ``nsmm_l`` from ``gauss(1, 1, 1)``, which has a mean of 1 and a sigma of 1, where a mean of 0 would leave the nominal unit in place. Every sampled unit is therefore shifted by one sigma of each term, about +0.31 % on the ladder unit (0.410 − 0.193 + 0.106 % times 0.961) and +0.15 % on the emitter unit. The same runs confirm it: over the 50 samples of ladder8 the mean unit reads 905.1 ohm against 902.2 ohm at nominal (+0.31 %), over those of ladder16 905.2 ohm (+0.32 %), and over those of emitter16 5.706 kohm against 5.697 kohm (+0.15 %).
+
+Ratios, linearity and spread are differences of like units, so a shift common to every unit cancels to first order, and none of the twins above moves. A unit value read over samples reads high by the shift. Our unit rows (ladder_unit, emitter_unit) and pair_detector_current run only at nominal, where the kit's model leaves mismatch off and draws nothing, so they read true. A later row that judges an absolute resistance, or a current set by one, over samples must allow for the shift (about −0.13 % on the detector current through f).
+
 Notes for the sizing code
 -------------------------
 
 The 1:8 pair gives 55.1 mV of ΔVBE at 4 uA, against 53.8 mV for VT ln 8 at 27 C, because the npn13G2 model has an emission coefficient of about 1.025 at this current. R0 for a 4 uA PTAT branch is therefore about 13.8 kohm rather than the 13.4 kohm of the first hand estimate, and the sizing code should take ΔVBE from simulation. The ladder unit reads 902 ohm at tt with its wiring, a little above the 880 ohm of the estimate, and the trim range and step are to be recomputed with it.
 
-The bench arithmetic (ratios, worst joint, spread) is tested in ``tests/test_benches.py`` on ideal stand-in cells, where each figure is compared with its hand value: VT ln 8 for the core, the degenerated current of an ideal unit for the ratios, and the joint errors of a string with one odd segment.
+The bench arithmetic (ratios, worst joint, spread) is tested in ``tests/test_benches.py`` on ideal stand-in cells, where each figure is compared with its hand value: VT ln 8 for the core, the degenerated current of an ideal unit for the ratios, and the joint errors of a string with one odd segment. In that plain run an ideal resistor of 260 ohm a square of the drawn size stands in for the kit's rppd, so each emitter resistor is 5.69 kohm.

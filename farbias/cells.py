@@ -2,7 +2,7 @@
 
 from .primitives import NpnArray, RppdArray
 
-# Ladder unit of the trim: about 880 ohm, 0.43 % sigma
+# Ladder unit of the trim: about 880 ohm, 0.45 % sigma
 LADDER_W_UM, LADDER_L_UM = 2.0, 6.7
 # Emitter resistor of one detector-pair unit, 5.7 kohm
 EMITTER_W_UM, EMITTER_L_UM = 1.0, 21.9

@@ -1,0 +1,99 @@
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from farbias import mismatch
+from farbias.cells import LADDER_L_UM, LADDER_W_UM
+
+CONFIG = Path(__file__).parent.parent / "signoff" / "primitives.toml"
+ROWS = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
+
+
+def test_ladder_unit_sigma_by_hand():
+    # 1.5/sqrt(13.4) = 0.4098, 1/(sqrt(6.7) 2) = 0.1932, 1/(sqrt(2) 6.7) = 0.1055, body 865.8 of 900.8 ohm
+    assert mismatch.rppd_sigma_pct(LADDER_W_UM, LADDER_L_UM) == pytest.approx(0.4652 * 0.9611, rel=2e-3)
+
+
+def test_ladder_unit_shift_by_hand():
+    # The width term lowers the resistance, the other two raise it
+    assert mismatch.rppd_shift_pct(LADDER_W_UM, LADDER_L_UM) == pytest.approx((0.4098 - 0.1932 + 0.1055) * 0.9611, rel=2e-3)
+
+
+def test_degenerated_unit_by_hand():
+    # n VT = 1.018 * 25.865 mV = 26.33 mV against 25.9 uA * 5696 ohm = 147.5 mV
+    share = 26.33 / (26.33 + 147.5)
+    assert mismatch.degeneration(25.9e-6, 5696) == pytest.approx(share, rel=2e-3)
+    expected = math.hypot(share * 10, (1 - share) * 0.383)
+    assert mismatch.degenerated_unit_sigma_pct(25.9e-6, 5696, 0.383) == pytest.approx(expected, rel=2e-3)
+    assert expected == pytest.approx(1.548, rel=2e-3)
+
+
+def test_group_ratio_by_hand():
+    # 2 * 1.548 % * sqrt(1/8 + 1/4)
+    assert mismatch.group_ratio_sigma(2, 8, 4, 1.548) == pytest.approx(0.01896, rel=2e-3)
+
+
+def test_delta_vbe_by_hand():
+    # 26.33 mV * 0.1 * sqrt(1 + 1/8)
+    assert mismatch.delta_vbe_sigma_mv(1, 8) == pytest.approx(2.793, rel=2e-3)
+
+
+def test_ladder_error_by_hand():
+    # 0.2603 * sqrt(8) * 0.447 %
+    assert mismatch.ladder_error_sigma_pct(8, 0.447) == pytest.approx(0.3291, rel=2e-3)
+
+
+@pytest.mark.parametrize("units", [8, 16])
+def test_ladder_error_against_drawn_strings(units):
+    # The bench's own arithmetic on strings of ideal Gaussian units
+    draws = np.random.default_rng(5).normal(1, 0.01, size=(40000, units))
+    joints = np.cumsum(draws, axis=1)
+    unit = joints[:, -1:] / units
+    errors = np.abs(joints[:, :-1] - unit * np.arange(1, units)) / unit * 100
+    assert errors.max(axis=1).std() == pytest.approx(mismatch.ladder_error_sigma_pct(units, 1.0), rel=0.02)
+
+
+def test_range_of_two_by_hand():
+    # |x1 - x2| is half-normal with sigma sqrt(2): sqrt(2 (1 - 2/pi))
+    assert mismatch.range_sigma(2) == pytest.approx(math.sqrt(2 * (1 - 2 / math.pi)), rel=1e-3)
+
+
+def test_range_of_sixteen_against_table():
+    assert mismatch.range_sigma(16) == pytest.approx(0.750, rel=2e-3)
+
+
+def test_bound_adds_the_margin():
+    assert mismatch.bound(1.0) == 1.35
+    assert mismatch.bound(0.0109437) == 0.0148
+
+
+@pytest.mark.parametrize("name", list(mismatch.twin_estimates()))
+def test_twin_row_follows_its_estimate(name):
+    nominal, twin = ROWS[name], ROWS[f"{name}_sigma"]
+    assert twin["figure"] == nominal["figure"]
+    assert twin["cell"] == nominal["cell"]
+    assert twin["samples"] == 50
+    assert twin["statistic"] == "sigma"
+    assert twin["max"] == mismatch.bound(mismatch.twin_estimates()[name])
+
+
+def worst_joints(draws):
+    units = draws.shape[1]
+    joints = np.cumsum(draws, axis=1)
+    return np.abs(joints[:, :-1] - joints[:, -1:] * np.arange(1, units) / units).max(axis=1)
+
+
+def ranges(draws):
+    return draws.max(axis=1) - draws.min(axis=1)
+
+
+@pytest.mark.parametrize("figure", [worst_joints, ranges], ids=["worst_joint", "range"])
+def test_margin_covers_the_sampling_error(figure):
+    # 4000 sets of 50 samples of a 16-unit figure: 99 % of their sigmas lie inside the margin
+    values = figure(np.random.default_rng(3).standard_normal((200000, 16)))
+    sigmas = values.reshape(4000, 50).std(axis=1, ddof=1) / values.std()
+    low, high = np.percentile(sigmas, [0.5, 99.5])
+    assert 1 - mismatch.SAMPLING_MARGIN < low and high < 1 + mismatch.SAMPLING_MARGIN
