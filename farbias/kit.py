@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -36,8 +37,15 @@ def load_pcells(name=KIT):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
 
-    # The kit's module registers SG13_dev as a side effect of the import
-    import sg13g2_pycell_lib  # noqa: F401
+    # The kit's module registers SG13_dev as a side effect of the import. It writes preprocessed
+    # modules under fixed names in the temp folder and deletes them, so two builds at once (the
+    # sign-off's faults run in parallel) remove each other's files. Each import gets its own folder.
+    with tempfile.TemporaryDirectory(prefix="farbias-pcells-") as private:
+        shared, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

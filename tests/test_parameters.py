@@ -63,3 +63,14 @@ def test_kit_needs_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitError, match="PDK_ROOT"):
         kit_root()
+
+
+def test_pcell_imports_at_once_do_not_collide(tmp_path):
+    # The kit's library once shared fixed temp file names, so parallel builds broke each other
+    import subprocess
+    import sys
+
+    code = "from farbias.kit import load_pcells; load_pcells()"
+    runs = [subprocess.Popen([sys.executable, "-c", code], stderr=subprocess.PIPE, text=True) for _ in range(8)]
+    errors = [run.communicate()[1] for run in runs]
+    assert all(run.returncode == 0 for run in runs), "\n".join(errors)
