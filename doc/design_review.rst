@@ -63,7 +63,7 @@ First review
      - minor
      - The layout check works from the GDS layers and its own rule, and the planted fault patches the generator source.
      - Tests of the check with the ring removed, with no ring entry and with a missing or garbled GDS.
-     - not built (check:open_guard_ring, fault:guard_ring_deleted)
+     - check built (``python -m farbias.checks.layout``); its tests plant a deleted and a cut ring on the npn arrays. The detector pair's own ring fault waits for that layout (fault:guard_ring_deleted)
    * - 9
      - At 0.5 um width a ladder unit has 2.3 % sigma, so about 10 % of parts break the 2 % step at the 15 to 16 carry.
      - minor
@@ -111,3 +111,35 @@ All four cases hold for the plan as written. Cases 2 and 3 follow from the plan'
      - On the extracted netlist the settling bench also steps a small current into A and into X, and holds the overshoot at each loop's own node to 15 %.
      - detector_bias:spec:settling
      - not built
+
+Faults planted on the primitives
+--------------------------------
+
+After the npn and rppd arrays first signed off clean, six faults were planted on copies of the project. Three of them passed pytest, drc, lvs and spec alike. LVS drops shorted dummies on both sides, so a dummy's wiring was never compared, and the ratio rows read exactly 1.000 and 2.000 at every corner because every emitter resistor was ideal and no row had samples. The fixes are the layout check, which reads dummies and rings from the GDS, and the mismatch twins of the ratio, delta-VBE, linearity and spread rows, with kit rppd units as the emitter resistors of the pair and quad benches. Each plant is now a fault entry of signoff/primitives.toml and a patch under tests/faults, and the sign-off run of ``make test`` on 2026-12-20 caught all six.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Planted on a copy
+     - Let through before
+     - Named in its fault entry
+   * - a dummy's C, B and E tied together but floating
+     - pytest, drc, lvs and spec
+     - the layout check (dummy on an unlabelled net)
+   * - a dummy hung on C_Q2 instead of VSS
+     - pytest, drc, lvs and spec
+     - the layout check (dummy on C_Q2)
+   * - a 3 um cut through the substrate ring (Activ and Metal1)
+     - pytest, drc, lvs and spec
+     - the layout check (units outside a closed substrate ring)
+   * - the last Q2 unit of the 1:8 core dropped
+     - drc (spec stopped on an error)
+     - lvs
+   * - E_D0 and E_R0 labels swapped
+     - drc and spec
+     - lvs
+   * - one ladder unit 1.5 % short
+     - drc
+     - spec:ladder8_linearity (1.30 % against 0.5 %)
+

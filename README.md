@@ -19,7 +19,7 @@ So far the library has three primitives, each drawn at three sizes (the guard ri
 | ring_well_medium | guard_ring | four-finger pmos 4 um by 1 um in a 1 um well ring |
 | ring_well_wide | guard_ring | eight-finger pmos 8 um by 0.5 um in a wide well ring |
 
-Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. Each array sits inside a closed substrate-tap ring that carries the VSS port. A ring cell holds one small device inside a substrate ring (VSS) or an NWell closed by an ntap ring (VDD), with the device's terminals as the other ports. doc/primitives.rst describes the generators and their sign-off figures.
+Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. Each array sits inside a closed substrate-tap ring that carries the VSS port. A ring cell holds one small device inside a substrate ring (VSS) or an NWell closed by an ntap ring (VDD), with the device's terminals as the other ports. The layout check reads each GDS alone and flags a row without a dummy at each end, a dummy off its ring's net, and a device outside one closed ring of the right kind. doc/primitives.rst describes the generators, the check and their sign-off figures.
 
 ## Commands
 
@@ -28,7 +28,8 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 | Command | What it does |
 | --- | --- |
 | `make` | builds every netlist and layout into build/ and runs `signoff run` on each configuration |
-| `make test` | runs pytest, then the sign-off runs, as CI does |
+| `make check-layout` | runs the layout check (`python -m farbias.checks.layout GDS ...`) on every cell in build/gds; it exits non-zero on any finding |
+| `make test` | runs pytest, the layout check and the sign-off runs, as CI does, and fails at the end if any of them failed |
 
 The first call makes a venv in `.venv` on Python 3.11 with hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, numpy, psutil (which the kit's PCell library asks for) and pytest. CI runs `.ci/run`, which installs make and Python 3.11 where they are missing, makes the venv, calls `make test`, prints signoff/pending and its own wall time.
 
