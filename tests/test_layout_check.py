@@ -24,22 +24,15 @@ from check_layouts import (
     rppd_stack,
     tap_ring,
 )
+from farbias.cells import PRIMITIVES
+from farbias.checks.layout import Finding
 from layout_reading import npn_units, rows
 
 ROOT = Path(__file__).parent.parent
 FAULTS = Path(__file__).parent / "faults"
-CLEAN = ["npn_core_1x8", "npn_pair_4x4x8", "npn_quad_2x2", "rppd_ladder_8", "rppd_ladder_16", "rppd_emitter_16"]
+CLEAN = [cell.name for cell in PRIMITIVES]
 FINDING = re.compile(r"(\S+) (\w+) \((-?\d+\.\d+), (-?\d+\.\d+)\) um: (.+)")
 SUMMARY = re.compile(r"layout check: \d+ layouts?, \d+ findings?(, not every layout was read)?")
-
-
-@dataclass
-class Finding:
-    cell: str
-    rule: str
-    x: float
-    y: float
-    message: str
 
 
 @dataclass
