@@ -207,7 +207,7 @@ The check does not catch everything, and some of its limits are on the safe side
 Cells and sign-off figures
 --------------------------
 
-The cells of signoff/primitives.toml are listed in the README. Each array has its own bench, run on Magic's RC extraction at the three corners of the primitives' specification (tt, ss_wcs, ff_bcs). The rows are the project's own and are set so that one unit lost or shorted in the layout falls well outside its band. The pair and quad benches put one kit rppd unit of the emitter-resistor size (1 um by 21.9 um) in every emitter, so the detector current follows the resistor corners. At nominal every unit is equal, so the ratio rows read exactly 1.000 and 2.000, and only their mismatch twins (next section) see how the units are drawn. All figures below come from the run of ``signoff run signoff/primitives.toml --only spec`` on 2026-12-20.
+The cells of signoff/primitives.toml are listed in the README. Each array has its own bench, run on Magic's RC extraction at the three corners of the primitives' specification (tt, ss_wcs, ff_bcs). The rows are the project's own and are set so that one unit lost or shorted in the layout falls well outside its band. The pair and quad benches put one kit rppd unit of the emitter-resistor size (1 um by 21.9 um) in every emitter, so the detector current follows the resistor corners. At nominal every unit is equal, so the ratio rows read exactly 1.000 and 2.000, and only their mismatch twins (next section) see how the units are drawn. All figures below come from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,7 @@ The cells of signoff/primitives.toml are listed in the README. Each array has it
    * - rppd_emitter_16
      - 975
 
-.. list-table:: Ring cell areas, from the sign-off run of ``signoff run signoff/primitives.toml --only drc,lvs,pex,spec`` on 2026-12-20, in which every ring cell passed drc and lvs
+.. list-table:: Ring cell areas, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone on 2026-12-20, in which every ring cell passed drc and lvs
    :header-rows: 1
 
    * - Cell
@@ -340,7 +340,7 @@ Margin
 
 The sigma of 50 samples scatters about the true sigma. For a Gaussian figure, 99 % of sample sets fall within −25 % and +26 % of it (chi-square with 49 degrees of freedom). The worst-joint and range figures have longer tails. ``tests/test_mismatch.py`` draws 4000 sets of 50 ideal 16-unit strings and puts the 99 % interval at −28 % to +32 % for the worst joint and −26 % to +28 % for the range. Each bound is therefore the hand value plus 35 %, which leaves a few percent for what the estimates leave out: the unit's own emitter resistance (28.5 ohm at Nx = 1, 0.7 mV at 26 uA), its self-heating and the wiring. A sampled sigma that lies more than 35 % from its hand value in either direction means that the estimate or the bench is wrong, and is explained before any number moves.
 
-.. list-table:: Twin rows, from the run of ``signoff run signoff/primitives.toml --only spec`` on 2026-12-20
+.. list-table:: Twin rows, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone on 2026-12-20
    :header-rows: 1
 
    * - Row
