@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .cells import PRIMITIVES
-from .primitives import GuardRingCell, NpnArray, RppdArray
+from .primitives import CentroidPair, GuardRingCell, NpnArray, PmosMirror, RppdArray
 
 
 def main(argv=None):
@@ -28,6 +28,8 @@ def main(argv=None):
                 NpnArray: circuits.npn_array,
                 RppdArray: circuits.rppd_array,
                 GuardRingCell: circuits.guard_ring_cell,
+                PmosMirror: circuits.mos_array,
+                CentroidPair: circuits.mos_array,
             }[type(cell)]
             path = args.out / "netlist" / f"{cell.name}.spice"
             circuits.write(generator(cell), path)

@@ -1,6 +1,6 @@
 """The sized primitive cells that sign-off checks."""
 
-from .primitives import GuardRingCell, NpnArray, RppdArray
+from .primitives import CentroidPair, GuardRingCell, NpnArray, PmosMirror, RppdArray
 
 # Ladder unit of the trim: about 880 ohm, 0.45 % sigma
 LADDER_W_UM, LADDER_L_UM = 2.0, 6.7
@@ -21,6 +21,20 @@ PRIMITIVES = [
     GuardRingCell("ring_well_small", "well", "pmos", 1.0, 0.5, space_x_um=0.21, space_y_um=0.21, width_um=0.42),
     GuardRingCell("ring_well_medium", "well", "pmos", 4.0, 1.0, fingers=4),
     GuardRingCell("ring_well_wide", "well", "pmos", 8.0, 0.5, fingers=8, space_x_um=2.0, space_y_um=0.5, width_um=0.5),
+    # Mirror units sized for 2 I/gm under 0.12 V at their unit current (5, 17.5 and 5 uA)
+    PmosMirror(name="pmos_mirror_core", groups={"M1": 2, "M2": 2, "M3": 1}, w_um=40.0, l_um=2.0, fingers=4),
+    PmosMirror(
+        name="pmos_mirror_fanout",
+        # Stage taps of 2 units each until the noise study sets k
+        groups={"OUT": 1, "DET": 4, "REP": 4, "TAP1": 2, "TAP2": 2, "TAP3": 2},
+        w_um=80.0,
+        l_um=1.0,
+        fingers=4,
+    ),
+    PmosMirror(name="pmos_mirror_2row", groups={"REF": 2, "A": 4, "B": 2}, w_um=20.0, l_um=1.0, fingers=2, rows=2),
+    CentroidPair(name="pair_ota1_nmos", device="nmos", groups={"A": 4, "B": 4}, w_um=4.0, l_um=1.0, fingers=2, rows=2),
+    CentroidPair(name="pair_ota3_nmos", device="nmos", groups={"A": 2, "B": 2}, w_um=2.0, l_um=4.0, fingers=2, rows=2),
+    CentroidPair(name="pair_ota2_pmos", device="pmos", groups={"A": 4, "B": 4}, w_um=8.0, l_um=1.0, fingers=4, rows=2),
 ]
 
 

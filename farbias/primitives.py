@@ -147,3 +147,103 @@ class GuardRingCell:
     def ports(self):
         terminals = ["P", "N"] if self.device == "rppd" else ["D", "G", "S"]
         return terminals + [self.supply()]
+
+
+@dataclass(frozen=True, kw_only=True)
+class MosArray:
+    """Units of one MOS size in common-centroid rows, sources joined, a dummy finger at both row ends.
+
+    Every unit has an even number of fingers, so both its outer columns are sources and
+    neighbouring units share them.
+    """
+
+    name: str
+    device: str
+    groups: dict
+    w_um: float
+    l_um: float
+    fingers: int
+    rows: int = 1
+    kit: str = KIT
+
+    def check(self):
+        _check_kit(self.kit)
+        if self.device not in ("nmos", "pmos"):
+            raise ParameterError(f"{self.name}: unknown device {self.device!r}, use nmos or pmos")
+        if not self.groups:
+            raise ParameterError(f"{self.name}: no groups")
+        for group in self.groups:
+            if not _NAME.match(group):
+                raise ParameterError(f"{self.name}: group name {group!r} is not a plain identifier")
+        if self.fingers < 2 or self.fingers % 2:
+            raise ParameterError(f"{self.name}: {self.fingers} fingers, a unit needs an even number of at least 2")
+
+        kit_rules = rules(self.kit)
+        finger = self.finger_um()
+        min_w, min_l = kit_rules[f"{self.device}_minW"], kit_rules[f"{self.device}_minL"]
+        if finger < min_w - 1e-9:
+            raise ParameterError(f"{self.name}: finger width {finger:g} um is under the kit's {min_w:g} um")
+        if self.l_um < min_l - 1e-9:
+            raise ParameterError(f"{self.name}: length {self.l_um:g} um is under the kit's {min_l:g} um")
+        if abs(finger / FINGER_GRID_UM - round(finger / FINGER_GRID_UM)) > 1e-6:
+            raise ParameterError(f"{self.name}: finger width {finger:g} um is not a multiple of 10 nm")
+        try:
+            common_centroid(self.groups, self.rows)
+        except PlacementError as error:
+            raise ParameterError(f"{self.name}: {error}") from None
+        return self
+
+    def finger_um(self):
+        return self.w_um / self.fingers
+
+    def grid(self):
+        """Placement of the units with a dummy (None) at both ends of every row."""
+        return [[None] + row + [None] for row in common_centroid(self.groups, self.rows)]
+
+    def ring(self):
+        return "well" if self.device == "pmos" else "substrate"
+
+    def supply(self):
+        return RING_PORTS[self.ring()]
+
+
+@dataclass(frozen=True, kw_only=True)
+class PmosMirror(MosArray):
+    """A PMOS current mirror: one gate line, sources on VDD, a drain port per group."""
+
+    device: str = "pmos"
+
+    def check(self):
+        if self.device != "pmos":
+            raise ParameterError(f"{self.name}: a mirror is drawn in pmos, not {self.device}")
+        return super().check()
+
+    def gate(self, group):
+        return "G"
+
+    def source(self):
+        return "VDD"
+
+    def ports(self):
+        return ["G"] + [f"D_{group}" for group in self.groups] + ["VDD"]
+
+
+@dataclass(frozen=True, kw_only=True)
+class CentroidPair(MosArray):
+    """A differential pair: halves A and B, a gate and drain port each, sources on the tail S."""
+
+    def check(self):
+        if set(self.groups) != {"A", "B"} or self.groups["A"] != self.groups["B"]:
+            raise ParameterError(f"{self.name}: a pair has halves A and B of equal unit counts, got {self.groups}")
+        if self.rows < 2:
+            raise ParameterError(f"{self.name}: a two-dimensional common centroid needs at least 2 rows")
+        return super().check()
+
+    def gate(self, group):
+        return f"G_{group}"
+
+    def source(self):
+        return "S"
+
+    def ports(self):
+        return ["G_A", "G_B", "D_A", "D_B", "S", self.supply()]

@@ -74,6 +74,26 @@ def guard_ring_cell(params):
     return module
 
 
+def mos_array(params):
+    params.check()
+    module = _module(params.name, params.ports())
+    net = lambda name: getattr(module, name)
+    supply = net(params.supply())
+    device = MOS[params.device]
+    w, l = params.w_um * h.prefix.MICRO, params.l_um * h.prefix.MICRO
+    unit = device(IhpMosParams(w=w, l=l, ng=params.fingers, m=1))
+    for group, count in params.groups.items():
+        for index in range(count):
+            terminals = dict(d=net(f"D_{group}"), g=net(params.gate(group)), s=net(params.source()), b=supply)
+            module.add(unit(**terminals), name=f"m{group}{index}")
+
+    # Dummies are single fingers of the unit's finger width
+    dummy = device(IhpMosParams(w=params.finger_um() * h.prefix.MICRO, l=l, ng=1, m=1))
+    for index in range(_dummy_count(params)):
+        module.add(dummy(d=supply, g=supply, s=supply, b=supply), name=f"mdummy{index}")
+    return module
+
+
 def write(module, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w") as stream:
