@@ -34,9 +34,15 @@ def main(argv=None):
             path = args.out / "netlist" / f"{cell.name}.spice"
             circuits.write(generator(cell), path)
         else:
-            from .layout import npn_array, ring_cell, rppd_array
+            from .layout import mos_array, npn_array, ring_cell, rppd_array
 
-            generator = {NpnArray: npn_array, RppdArray: rppd_array, GuardRingCell: ring_cell}[type(cell)]
+            generator = {
+                NpnArray: npn_array,
+                RppdArray: rppd_array,
+                GuardRingCell: ring_cell,
+                PmosMirror: mos_array,
+                CentroidPair: mos_array,
+            }[type(cell)]
             path = args.out / "gds" / f"{cell.name}.gds"
             generator.draw(cell, path)
         print(f"wrote {path}")

@@ -11,7 +11,7 @@ from farbias.cells import PRIMITIVES, by_name
 from farbias.circuits import primitives as circuits
 from farbias.layout import guard_ring, ring_cell
 from farbias.layout.draw import Canvas
-from farbias.primitives import GuardRingCell, ParameterError
+from farbias.primitives import GuardRingCell, MosArray, ParameterError
 from layout_reading import LayoutReadError, labels, load, region, ring_loop
 
 ACTIV = (1, 0)
@@ -28,9 +28,24 @@ METAL1_TEXT = (8, 25)
 METAL2_TEXT = (10, 25)
 DEVICE_LAYERS = (ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, SALBLOCK, EXTBLOCK)
 
+
+
+def ring_kind(cell):
+    if isinstance(cell, GuardRingCell):
+        return cell.ring
+    if isinstance(cell, MosArray):
+        return cell.ring()
+    return "substrate"
+
+
+def supply(cell):
+    return cell.supply() if isinstance(cell, (GuardRingCell, MosArray)) else "VSS"
+
+
 RING_CELLS = [c for c in PRIMITIVES if isinstance(c, GuardRingCell)]
-SUBSTRATE_CELLS = [c for c in PRIMITIVES if not isinstance(c, GuardRingCell) or c.ring == "substrate"]
-WELL_CELLS = [c for c in RING_CELLS if c.ring == "well"]
+MOS_CELLS = [c for c in PRIMITIVES if isinstance(c, MosArray)]
+SUBSTRATE_CELLS = [c for c in PRIMITIVES if ring_kind(c) == "substrate"]
+WELL_CELLS = [c for c in PRIMITIVES if ring_kind(c) == "well"]
 TOLERANCE_UM = 0.001
 
 
@@ -150,13 +165,12 @@ def test_small_substrate_ring_by_hand(gds_dir):
 def test_supply_port_is_on_the_ring(gds_dir, cell):
     layout, top, _, _ = read(gds_dir, cell)
     metal, _ = ring_loop(layout, top, METAL1)
-    supply = cell.supply() if isinstance(cell, GuardRingCell) else "VSS"
-    found = [(x, y) for name, x, y in labels(layout, top, METAL1_TEXT) if name == supply]
+    found = [(x, y) for name, x, y in labels(layout, top, METAL1_TEXT) if name == supply(cell)]
     assert len(found) == 1
     assert on(layout, metal, *found[0])
 
 
-@pytest.mark.parametrize("cell", RING_CELLS, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", RING_CELLS + MOS_CELLS, ids=lambda c: c.name)
 def test_every_port_is_labelled_on_metal(gds_dir, cell):
     layout, top, _, hole = read(gds_dir, cell)
     named = []
@@ -164,7 +178,7 @@ def test_every_port_is_labelled_on_metal(gds_dir, cell):
         shapes = region(layout, top, layer)
         for name, x, y in labels(layout, top, text):
             assert on(layout, shapes, x, y), name
-            if name != cell.supply():
+            if name != supply(cell):
                 assert hole.contains(db.DPoint(x, y)), name
             named.append(name)
     assert sorted(named) == sorted(cell.ports())
