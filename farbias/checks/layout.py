@@ -1,9 +1,10 @@
-"""Layout check of matched devices: end dummies, dummy ties and guard rings, read from GDS layers alone.
+"""Layout check of matched devices: end dummies, dummy ties, guard rings and MOS centroids, read from GDS layers alone.
 
 We flatten each top cell, find the devices, taps and wiring on the kit's drawing layers, and
 join them into nets with klayout.db. Then every row of like devices must end in a dummy at
-both sides, every dummy must sit on the net of its ring, and every group of like devices must
-lie inside one closed ring of the right kind.
+both sides, every dummy must sit on the net of its ring, every group of like devices must
+lie inside one closed ring of the right kind, and like MOS fingers that share their nets must
+share one centroid with every other such set.
 
 A device is an npn13G2 (one TRANS shape holding emitter windows), a MOS finger (GatPoly over
 Activ, pmos where pSD covers it, else nmos) or an rppd body (PolyRes, with the GatPoly heads
@@ -16,6 +17,7 @@ Usage: python -m farbias.checks.layout GDS [GDS ...]
 """
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -61,6 +63,10 @@ NPN_TIE_REACH_UM = 0.7
 # Neighbours further apart than this many times a row's closest pitch start a new row
 ROW_SPLIT = 1.5
 
+# Like MOS fingers on different nets must centre within this distance of each other
+CENTROID_TOLERANCE_UM = 0.005
+MOS_KINDS = ("nmos", "pmos")
+
 SUBSTRATE, WELL = "substrate", "well"
 RING_KIND = {"npn13G2": SUBSTRATE, "nmos": SUBSTRATE, "rppd": SUBSTRATE, "pmos": WELL}
 
@@ -93,6 +99,11 @@ class Device:
     @property
     def centre(self):
         return self.box.center()
+
+    @property
+    def exact_centre(self):
+        """Centre of the box in dbu, without rounding to the grid."""
+        return ((self.box.left + self.box.right) / 2, (self.box.bottom + self.box.top) / 2)
 
     @property
     def nets(self):
@@ -385,6 +396,36 @@ def rows_of(group):
     return [(ends, part) for line in found for part in split(line, along)]
 
 
+def centroid_spread(groups):
+    """The two groups whose centroids lie farthest apart, as (key, key, distance).
+
+    Groups map a sortable key to (x, y) points. Fewer than two groups give None. Pairs are
+    taken in key order, so the answer does not depend on the order of the groups.
+    """
+    centroids = {}
+    for key, points in groups.items():
+        points = list(points)
+        if not points:
+            raise LayoutCheckError(f"group {key} holds no device")
+        for point in points:
+            finite = len(point) == 2 and all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) for value in point
+            )
+            if not finite:
+                raise LayoutCheckError(f"group {key} holds {point!r}, which is not a point of two finite coordinates")
+        centroids[key] = (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+    if len(centroids) < 2:
+        return None
+    keys = sorted(centroids)
+    worst = None
+    for index, first in enumerate(keys):
+        for second in keys[index + 1:]:
+            distance = math.dist(centroids[first], centroids[second])
+            if worst is None or distance > worst[2]:
+                worst = (first, second, distance)
+    return worst
+
+
 # Rules
 
 
@@ -430,6 +471,35 @@ def check_cell(layout, cell):
                 "dummy_off_ring", device,
                 f"{device.kind} dummy is on {ext.net_name(net)}, its {ring.kind} ring is on {ext.net_name(ring.net)}",
             )
+
+    # Like MOS fingers on the same nets share one centroid with every other such set. Dummies
+    # and sets of one finger are left out, and so are npn13G2 and rppd units, whose own emitter
+    # or head nets make every unit a set of one.
+    tolerance = CENTROID_TOLERANCE_UM / ext.dbu
+    for (kind, _), group in groups.items():
+        if kind not in MOS_KINDS:
+            continue
+        by_nets = {}
+        for device in group:
+            if not device.dummy:
+                by_nets.setdefault(device.signature(), []).append(device)
+        by_nets = {key: fingers for key, fingers in by_nets.items() if len(fingers) > 1}
+        working = [device for fingers in by_nets.values() for device in fingers]
+        spread = centroid_spread({key: [d.exact_centre for d in fingers] for key, fingers in by_nets.items()})
+        if spread is None or spread[2] <= tolerance + 1e-6:
+            continue
+        first, second, distance = spread
+
+        def nets(signature):
+            return ", ".join(sorted({ext.net_name(net) for _, found in signature for net in found}))
+
+        x = sum(d.exact_centre[0] for d in working) / len(working)
+        y = sum(d.exact_centre[1] for d in working) / len(working)
+        findings.append(Finding(
+            cell.name, "off_centroid", x * ext.dbu, y * ext.dbu,
+            f"{kind} fingers on {nets(first)} and on {nets(second)} centre {distance * ext.dbu:.3f} um apart, "
+            f"over the {CENTROID_TOLERANCE_UM} um allowed",
+        ))
 
     # Every group of like devices inside one closed loop
     for (kind, _), group in groups.items():
@@ -481,7 +551,10 @@ def check_file(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m farbias.checks.layout",
-        description="Flag rows without end dummies, dummies off their ring's net and devices outside a closed guard ring.",
+        description=(
+            "Flag rows without end dummies, dummies off their ring's net, devices outside a closed guard ring "
+            "and like MOS fingers whose sets do not share one centroid."
+        ),
     )
     parser.add_argument("gds", nargs="+", type=Path)
     args = parser.parse_args(argv)
