@@ -188,3 +188,92 @@ def rppd_stack(sketch, roles, x0=4.0, clearance=1.5):
             elif role != "half":
                 sketch.text(f"{side}{role}", (hx1 + hx2) / 2, y + 0.5)
     tap_ring(sketch, x1, y1, x2, y2, "ptap", label="VSS")
+
+
+# Matched rows: ng = 1 fingers on Activ of their own, wired by set through Metal2 risers to
+# Metal3 bars, the bars of one net joined by a Metal2 bus left of the rows
+MATCHED_PITCH = 2.6
+MATCHED_ROW_PITCH = 9.0
+METAL2_TEXT = (10, 25)
+METAL3 = (30, 0)
+VIA2 = (29, 0)
+BAR_PITCH = 0.6
+BUS_PITCH = 0.8
+
+
+def _via(sketch, layer, x, y):
+    sketch.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def matched_rows(sketch, rows, kind="nmos", shifts=None):
+    """Rows of fingers named by set ("dummy" ties one to the ring); shifts move a finger by (dx, dy)."""
+    shifts = shifts or {}
+    params = {"w": f"{MOS_W}u", "l": "1u", "ng": "1"}
+    sets = sorted({role for row in rows for role in row if role != "dummy"})
+    nets = [f"{terminal}_{name}" for name in sets for terminal in ("G", "D")] + ["S"]
+    bus_x = {net: -2.0 - index * BUS_PITCH for index, net in enumerate(nets)}
+    ring_left = min(bus_x.values()) - 1.5 - RING_WIDTH
+    ring_right = max(len(row) for row in rows) * MATCHED_PITCH + 1.5 + RING_WIDTH
+    ring_bottom = -1.2 - BAR_PITCH * (len(sets) + 1) - 1.0 - RING_WIDTH
+    ring_top = (len(rows) - 1) * MATCHED_ROW_PITCH + 2.2 + BAR_PITCH * len(sets) + 1.0 + RING_WIDTH
+    bars = {}
+
+    for r, row in enumerate(rows):
+        y0 = r * MATCHED_ROW_PITCH
+        gate_bar = {name: y0 + 2.2 + index * BAR_PITCH for index, name in enumerate(sets)}
+        drain_bar = {name: y0 - 1.2 - index * BAR_PITCH for index, name in enumerate(sets)}
+        source_bar = y0 - 1.2 - len(sets) * BAR_PITCH
+        working = [i for i, role in enumerate(row) if role != "dummy"]
+        for index, role in enumerate(row):
+            dx, dy = shifts.get((r, index), (0.0, 0.0))
+            x, y = index * MATCHED_PITCH + dx, y0 + dy
+            sketch.pcell(kind, params, x, y)
+            sketch.box(GATPOLY, x + GATE_X1, y + MOS_W, x + GATE_X2, y + MOS_W + 0.5)
+            sketch.box(CONT, x + 0.76, y + 1.24, x + 0.92, y + 1.40)
+            sketch.box(METAL1, x + 0.64, y + 1.19, x + 1.04, y + 1.45)
+            columns = (x + COLUMN_X, x + 1.53) if role == "dummy" else (x + COLUMN_X,)
+            for column in columns:
+                sketch.box(METAL1, column - COLUMN_HALF, y - 0.5, column + COLUMN_HALF, y + MOS_W)
+            if role == "dummy":
+                left = index < working[0] if working else True
+                outer, inner = (x + COLUMN_X, x + 1.53) if left else (x + 1.53, x + COLUMN_X)
+                sketch.box(METAL1, outer - COLUMN_HALF, y + MOS_W, outer + COLUMN_HALF, y + 1.45)
+                sketch.box(METAL1, min(outer - COLUMN_HALF, x + 0.64), y + 1.19, max(outer + COLUMN_HALF, x + 1.04), y + 1.45)
+                wall = ring_left + RING_WIDTH / 2 if left else ring_right - RING_WIDTH / 2
+                sketch.box(METAL1, wall, y - 0.5, inner + (COLUMN_HALF if left else -COLUMN_HALF), y - 0.2)
+                continue
+
+            # Gate and drain risers to the bars of the finger's set
+            _via(sketch, VIA1, x + 0.84, y + 1.32)
+            sketch.box(METAL2, x + 0.69, y + 1.2, x + 0.99, gate_bar[role] + 0.115)
+            _via(sketch, VIA2, x + 0.84, gate_bar[role])
+            sketch.box(METAL1, x + 1.385, y + 0.355, x + 1.675, y + 0.645)
+            _via(sketch, VIA1, x + 1.53, y + 0.5)
+            sketch.box(METAL2, x + 1.38, drain_bar[role] - 0.115, x + 1.68, y + 0.645)
+            _via(sketch, VIA2, x + 1.53, drain_bar[role])
+
+        # Sources on a Metal1 bar, which one riser takes to the row's source bar
+        if working:
+            first, last = working[0] * MATCHED_PITCH, working[-1] * MATCHED_PITCH
+            sketch.box(METAL1, first + 0.07, y0 - 0.5, last + 0.23, y0 - 0.2)
+            _via(sketch, VIA1, first + 0.15, y0 - 0.35)
+            sketch.box(METAL2, first, source_bar - 0.115, first + 0.3, y0 - 0.2)
+            _via(sketch, VIA2, first + 0.15, source_bar)
+            right = last + 1.7
+            for name in sets:
+                bars.setdefault(f"G_{name}", []).append((gate_bar[name], right))
+                bars.setdefault(f"D_{name}", []).append((drain_bar[name], right))
+            bars.setdefault("S", []).append((source_bar, right))
+
+    # Bars run left to their net's bus
+    for net, found in bars.items():
+        x = bus_x[net]
+        for y, right in found:
+            sketch.box(METAL3, x - 0.15, y - 0.15, right, y + 0.15)
+            _via(sketch, VIA2, x, y)
+        ys = [y for y, _ in found]
+        sketch.box(METAL2, x - 0.15, min(ys) - 0.5, x + 0.15, max(ys) + 0.5)
+        sketch.shapes(METAL2_TEXT).insert(db.DText(net, db.DTrans(x, max(ys))))
+
+    supply = "VDD" if kind == "pmos" else "VSS"
+    tap_ring(sketch, ring_left, ring_bottom, ring_right, ring_top, "ntap" if kind == "pmos" else "ptap", label=supply)

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+ACTIV = (1, 0)
+GATE_POLY = (5, 0)
 EMITTER_WINDOW = (33, 0)
 POLY_RESISTOR = (128, 0)
 METAL1_TEXT = (8, 25)
@@ -80,6 +82,38 @@ def rppd_units(path):
     if not units:
         raise LayoutReadError(f"{path} holds no rppd unit")
     return units
+
+
+def mos_instances(path):
+    """Every MOS PCell instance in the top cell as (x, y, fingers), its fingers counted as GatPoly over Activ."""
+    layout, top = load(path)
+    activ, gate = (layout.find_layer(*layer) for layer in (ACTIV, GATE_POLY))
+    found = []
+    for instance in top.each_inst():
+        cell = instance.cell
+        if activ is None or gate is None:
+            break
+        fingers = (db.Region(cell.begin_shapes_rec(gate)) & db.Region(cell.begin_shapes_rec(activ))).merged()
+        if fingers.is_empty():
+            continue
+        origin = instance.dcplx_trans.disp
+        found.append((round(origin.x, 3), round(origin.y, 3), fingers.count()))
+    if not found:
+        raise LayoutReadError(f"{path} holds no MOS PCell")
+    return found
+
+
+def mos_fingers(path):
+    """Centres of every MOS finger (GatPoly over Activ) in the flattened layout, in um."""
+    layout, top = load(path)
+    fingers = region(layout, top, GATE_POLY) & region(layout, top, ACTIV)
+    if fingers.is_empty():
+        raise LayoutReadError(f"{path} holds no MOS finger")
+    centres = []
+    for polygon in fingers.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        centres.append((round((box.left + box.right) / 2, 4), round((box.bottom + box.top) / 2, 4)))
+    return sorted(centres, key=lambda c: (c[1], c[0]))
 
 
 def rows(units):

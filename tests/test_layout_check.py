@@ -19,14 +19,15 @@ from check_layouts import (
     RING_WIDTH,
     VIA1,
     Sketch,
+    matched_rows,
     mos_in_ring,
     mos_row,
     rppd_stack,
     tap_ring,
 )
 from farbias.cells import PRIMITIVES
-from farbias.checks.layout import Finding
-from layout_reading import npn_units, rows
+from farbias.checks.layout import Finding, LayoutCheckError, centroid_spread
+from layout_reading import mos_fingers, npn_units, rows
 
 ROOT = Path(__file__).parent.parent
 FAULTS = Path(__file__).parent / "faults"
@@ -149,9 +150,36 @@ def test_ring_open_or_deleted(tmp_path, core_rows, patch):
     assert len(findings) == units
 
 
+def test_mirror_dummy_removed(tmp_path, gds_dir):
+    findings = findings_of(generate(tmp_path, "mirror_dummy_removed", "pmos_mirror_core"))
+    assert rules(findings) == ["missing_dummy"]
+    assert len(findings) == 1
+    # The row's new end is the first finger of the first unit: five units of four fingers and the right dummy
+    fingers = mos_fingers(gds_dir / "pmos_mirror_core.gds")
+    assert (findings[0].x, findings[0].y) == pytest.approx(fingers[1], abs=0.001)
+    assert findings[0].message == "left end of a row of 21 pmos is a working device on D_M1, G, VDD, not a dummy"
+
+
+def test_pair_unit_off_centre(tmp_path, gds_dir):
+    findings = findings_of(generate(tmp_path, "pair_unit_off_centre", "pair_ota1_nmos"))
+    assert rules(findings) == ["off_centroid"]
+    assert len(findings) == 1
+    message = findings[0].message
+    assert "D_A, G_A, S" in message and "D_B, G_B, S" in message
+    # Units of two 1.38 um fingers: an A unit moves one unit right and a B unit one unit left, so
+    # halves of four units move a quarter unit each, 1.38 um apart in all
+    assert "centre 1.38 um apart" in message
+    # Placed at the centre of the working fingers, which the swap leaves where it was
+    by_row = rows(mos_fingers(gds_dir / "pair_ota1_nmos.gds"))
+    working = [finger for row in by_row for finger in row[1:-1]]
+    x = sum(f[0] for f in working) / len(working)
+    y = sum(f[1] for f in working) / len(working)
+    assert (findings[0].x, findings[0].y) == pytest.approx((x, y), abs=0.001)
+
+
 def test_every_patch_says_it_is_a_test_bug():
     patches = sorted(FAULTS.glob("*.patch"))
-    assert len(patches) == 9
+    assert len(patches) == 11
     for patch in patches:
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
 
@@ -449,3 +477,99 @@ def test_dummy_judged_by_its_innermost_ring(tmp_path, outer_first, dummy_ring):
         assert rules(findings) == ["dummy_off_ring"]
         assert len(findings) == 2
         assert all("its substrate ring is on INNER" in f.message for f in findings)
+
+
+# Centroids of like MOS fingers
+
+
+def centroid_check(tmp_path, name, rows, **options):
+    return sketch_check(tmp_path, name, lambda s: matched_rows(s, rows, **options))
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("rows", [
+    [["dummy", "A", "B", "B", "A", "dummy"]],
+    [["dummy", "A", "B", "dummy"], ["dummy", "B", "A", "dummy"]],
+], ids=["abba", "ab_over_ba"])
+def test_centred_sets_pass(tmp_path, kind, rows):
+    assert centroid_check(tmp_path, f"centred_{kind}", rows, kind=kind) == []
+
+
+@pytest.mark.parametrize("roles", [
+    ["dummy", "B", "A", "B", "B", "A", "B", "dummy"],
+    ["dummy", "A", "B", "A", "A", "B", "A", "dummy"],
+], ids=["a2_b4", "a4_b2"])
+def test_unequal_sets_centred_pass(tmp_path, roles):
+    assert centroid_check(tmp_path, "unequal_centred", [roles]) == []
+
+
+@pytest.mark.parametrize("roles", [
+    ["dummy", "A", "A", "B", "B", "B", "B", "dummy"],
+    ["dummy", "B", "B", "B", "B", "A", "A", "dummy"],
+], ids=["a_first", "b_first"])
+def test_unequal_sets_apart_in_either_order(tmp_path, roles):
+    # Two fingers centred 1.5 pitches from the row's first finger, four centred 4.5: 3 pitches of 2.6 um
+    findings = centroid_check(tmp_path, "unequal_apart", [roles])
+    assert rules(findings) == ["off_centroid"]
+    assert len(findings) == 1
+    message = findings[0].message
+    assert "D_A, G_A, S" in message and "D_B, G_B, S" in message
+    assert "centre 7.8 um apart" in message
+
+
+def test_rows_stacked_alike_are_apart(tmp_path):
+    findings = centroid_check(tmp_path, "stacked", [["dummy", "A", "B", "dummy"], ["dummy", "A", "B", "dummy"]])
+    assert rules(findings) == ["off_centroid"]
+    assert "centre 2.6 um apart" in findings[0].message
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("shift,flagged", [(0.010, False), (0.011, True)])
+def test_centroid_tolerance(tmp_path, axis, shift, flagged):
+    # One of the two A fingers moves, so set A moves by half the shift: 5 nm is the limit, 5.5 nm is past it
+    move = (shift, 0.0) if axis == "x" else (0.0, shift)
+    rows = [["dummy", "A", "B", "dummy"], ["dummy", "B", "A", "dummy"]]
+    findings = centroid_check(tmp_path, f"shift_{axis}", rows, shifts={(1, 2): move})
+    if flagged:
+        assert rules(findings) == ["off_centroid"]
+        assert "centre 0.0055 um apart, over the 0.005 um allowed" in findings[0].message
+    else:
+        assert findings == []
+
+
+def test_single_finger_sets_are_not_compared(tmp_path):
+    assert centroid_check(tmp_path, "singles", [["dummy", "A", "B", "C", "dummy"]]) == []
+
+
+def test_spread_picks_the_farthest_pair_in_any_order():
+    points = {"a": [(0.0, 0.0)], "b": [(3.0, 4.0)], "c": [(1.0, 1.0)]}
+    for order in (["a", "b", "c"], ["c", "b", "a"], ["b", "c", "a"]):
+        assert centroid_spread({key: points[key] for key in order}) == ("a", "b", 5.0)
+
+
+def test_spread_of_unequal_sets_in_either_order():
+    # Centroids at x = 1 and x = 2
+    small, large = [(0.0, 0.0), (2.0, 0.0)], [(0.0, 0.0), (1.0, 0.0), (2.0, 0.0), (5.0, 0.0)]
+    assert centroid_spread({"a": small, "b": large}) == ("a", "b", 1.0)
+    assert centroid_spread({"b": large, "a": small}) == ("a", "b", 1.0)
+    assert centroid_spread({"a": large, "b": small}) == ("a", "b", 1.0)
+
+
+def test_spread_of_one_set_is_none():
+    assert centroid_spread({"a": [(0.0, 0.0), (1.0, 0.0)]}) is None
+    assert centroid_spread({}) is None
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(0.0, float("nan"))],
+    [(float("inf"), 0.0)],
+    [(0.0,)],
+    [(0.0, 0.0, 0.0)],
+    [("0", 0.0)],
+    [(True, 0.0)],
+    [None],
+], ids=["empty", "nan", "inf", "one", "three", "text", "bool", "none"])
+def test_spread_refuses_garbled_points(points):
+    with pytest.raises(LayoutCheckError):
+        centroid_spread({"a": [(0.0, 0.0)], "b": points})

@@ -5,8 +5,8 @@ import pytest
 
 from farbias.cells import PRIMITIVES, by_name
 from farbias.circuits import primitives as circuits
-from farbias.primitives import NpnArray, RppdArray
-from layout_reading import npn_units, rppd_units
+from farbias.primitives import MosArray, NpnArray, RppdArray
+from layout_reading import mos_instances, npn_units, rows, rppd_units
 
 
 def netlist(module):
@@ -45,8 +45,8 @@ def test_schematic_refuses_bad_parameters():
         circuits.npn_array(NpnArray("bad", {"A": 1, "B": 1}, rows=1))
 
 
-def dummy_lines(text, terminals):
-    line = "+ " + " ".join(["VSS"] * terminals)
+def dummy_lines(text, terminals, supply="VSS"):
+    line = "+ " + " ".join([supply] * terminals)
     return sum(1 for row in text.splitlines() if row.strip() == line)
 
 
@@ -61,3 +61,21 @@ def test_schematic_dummies_match_the_layout(gds_dir, cell):
         drawn = sum(1 for _, _, names in rppd_units(gds_dir / f"{cell.name}.gds") if not names)
         listed = dummy_lines(text, 3)
     assert listed == drawn == sum(row.count(None) for row in cell.grid())
+
+
+@pytest.mark.parametrize("cell", [c for c in PRIMITIVES if isinstance(c, MosArray)], ids=lambda c: c.name)
+def test_mos_dummies_match_the_layout(gds_dir, cell):
+    text = netlist(circuits.mos_array(cell))
+    placed = mos_instances(gds_dir / f"{cell.name}.gds")
+    drawn = sum(1 for _, _, fingers in placed if fingers == 1)
+    assert dummy_lines(text, 4, cell.supply()) == drawn == sum(row.count(None) for row in cell.grid())
+    assert len(instances(text, f"sg13_lv_{cell.device}")) == len(placed)
+
+
+@pytest.mark.parametrize("cell", [c for c in PRIMITIVES if isinstance(c, MosArray)], ids=lambda c: c.name)
+def test_mos_rows_end_in_single_fingers(gds_dir, cell):
+    placed = rows(mos_instances(gds_dir / f"{cell.name}.gds"))
+    assert len(placed) == cell.rows
+    for row in placed:
+        counts = [fingers for _, _, fingers in row]
+        assert counts == [1] + [cell.fingers] * (len(counts) - 2) + [1]

@@ -408,7 +408,7 @@ def centroid_spread(groups):
         if not points:
             raise LayoutCheckError(f"group {key} holds no device")
         for point in points:
-            finite = len(point) == 2 and all(
+            finite = isinstance(point, (tuple, list)) and len(point) == 2 and all(
                 isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) for value in point
             )
             if not finite:
@@ -497,8 +497,8 @@ def check_cell(layout, cell):
         y = sum(d.exact_centre[1] for d in working) / len(working)
         findings.append(Finding(
             cell.name, "off_centroid", x * ext.dbu, y * ext.dbu,
-            f"{kind} fingers on {nets(first)} and on {nets(second)} centre {distance * ext.dbu:.3f} um apart, "
-            f"over the {CENTROID_TOLERANCE_UM} um allowed",
+            f"{kind} fingers on {nets(first)} and on {nets(second)} centre {distance * ext.dbu:.4g} um apart, "
+            f"over the {CENTROID_TOLERANCE_UM:g} um allowed",
         ))
 
     # Every group of like devices inside one closed loop
