@@ -34,6 +34,110 @@ rppd array
 
 The units stand side by side with a pitch of w + 0.9 um, which keeps the SalBlock of neighbours 0.5 um apart (the kit asks 0.42 um). A dummy unit closes each end, both heads tied to the substrate ring. In a series string the heads are joined in turn at the top and the bottom, and every joint carries a port (T0 to TN), which is the form of the trim ladder. Separate units keep both ends as ports (P<index> at the top, N<index> at the bottom). The ring sits 0.6 um outside the units' EXTBlock.
 
+MOS arrays
+----------
+
+The PMOS current mirror and the common-centroid differential pair share one layout generator (``farbias/layout/mos_array.py``). In a mirror (``PmosMirror``) every unit has its gate on G and its source on VDD, and each group has its own drain port. In a pair (``CentroidPair``) the halves A and B have their own gate and drain and share the tail S. A unit is one SG13_dev ``pmos`` or ``nmos`` PCell with an even number of fingers, and the units are placed on the same point-symmetric grid as the npn array, so every group centres on the middle of the array. The fan-out mirror, for example, is one row of 15 units::
+
+    DET REP TAP1 TAP2 TAP3 DET REP OUT REP DET TAP3 TAP2 TAP1 REP DET
+
+and the pair of OTA1 is two rows, ``A B A B`` over ``B A B A``.
+
+Units in a row abut. Unit i stands at x = i·ng·p, where p = L + 0.38 um is the finger pitch, so neighbours share their outer source column and the gates of the units keep one pitch along the row. As each PCell is placed, the generator reads back its Activ, its source and drain columns and its gates and stops with an error if they are not where it assumes them: the Activ from 0 to ng·p + 0.3 um, the columns centred at 0.15 + k·p and the gates starting at 0.34 + k·p. Fingers under 0.3 um wide are refused this way, because the PCell then widens its Activ round the contacts.
+
+Every unit is strapped and wired alike, so the extraction sees the same wiring on every unit.
+
+.. list-table:: Straps and risers of one unit
+   :header-rows: 1
+
+   * - Net
+     - Strap
+     - Riser (Metal2)
+   * - gate
+     - GatPoly 0.10 to 0.50 um above the Activ, a contact on each finger, Metal1 0.19 to 0.45 um above the Activ (the ring cells' recipe in ``farbias/layout/mos_strap.py``)
+     - from a Via1 on the Metal1 strap at the unit's middle column, up to the channel above the row
+   * - source
+     - every source column down to a Metal1 strap 0.2 to 0.5 um below the Activ, which runs along the whole row
+     - from a Via1 on the strap at the unit's left column, down to the channel below
+   * - drain
+     - a Via1 with a Metal1 pad on every drain column at half the finger height, and a Metal2 strap across them
+     - from the Metal2 strap at the unit's middle column, down to the channel below
+
+The risers end on Metal3 tracks in the channels between the rows. A channel holds, from the bottom, the gate tracks of the row below it, the drain tracks of the row above it and that row's source track. The gate tracks lie below the drain tracks, so a gate riser from below and a drain riser from above at the same x never meet. Alternate rows take their gate and drain tracks in reverse order, which evens out the riser lengths of the groups. Each net's tracks end on a Metal2 bus left of the array, and the bus carries the port label. The source track is wide, because every unit's current flows along it: 2 um in a mirror and 1 um for a pair's tail. A mirror's VDD tracks end on both walls of the ring through grids of Via1 and Via2.
+
+A single dummy finger, of the unit's finger width and length, closes each end of every row, with its gate strap joined to its outer column. In a mirror the dummy shares the row's outer source column, so its gate, source, drain and bulk are all on VDD and the gate pitch stays p. In a pair the outer columns are the tail S, so each dummy has an Activ of its own 0.21 um (Act.b) from the row's, and its gate and both columns are tied in Metal1 to the nearer wall of the ring. Its gate then stands p + 0.51 um from the row's first gate, 1.37 pitches at L = 1 um. The layout check reads gates up to 1.5 pitches apart as one row, so the generator refuses a pair whose gate is shorter than 0.64 um.
+
+A pmos array sits in a well ring on VDD and an nmos pair in a substrate ring on VSS, both drawn by the guard ring generator with a 1 um wall, 1 um clear of everything inside.
+
+.. list-table:: MOS array ports
+   :header-rows: 1
+
+   * - Port
+     - Mirror
+     - Pair
+   * - G, or G_A and G_B
+     - joined gates of every unit
+     - gates of half A and half B
+   * - D_<group>
+     - joined drains of a group
+     - D_A and D_B, drains of each half
+   * - S
+     -
+     - joined sources, the tail
+   * - VDD or VSS
+     - the well ring (VDD), sources, bulk and dummies
+     - the ring: the bulk and the dummies, VDD round a pmos pair and VSS round an nmos pair
+
+Magic extracts one device a finger, and LVS drops the dummies because all their terminals are on one net. ``tests/test_mos_array.py`` runs ``signoff extract`` on every MOS cell and checks the count of working fingers and dummies, and it checks that the PCells are drawn as the generator assumes, that each row keeps one pitch, and that the wiring of every unit is the same within its row band. In Magic's plain LVS extraction one dummy of each cell takes the whole diffusion of the supply net, the ring's included, as its source junction (172 pm² and 698 um of perimeter in pmos_mirror_core). The RC extraction that sign-off simulates gives that dummy as = 0, and no working finger carries more than the area of its own columns (in pmos_mirror_core 1.9 pm² and 10.38 um on each side of a finger). The fingers at the ends of a pair's rows get the whole 0.34 um end column as their source, against half a shared 0.38 um column for the others. Each half holds the same number of row ends, so both get the same.
+
+.. list-table:: MOS cells, from ``signoff run signoff/primitives.toml --only drc,lvs,pex`` on 2026-12-20, in which every cell passed drc, lvs and pex
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Unit (W/L, fingers)
+     - Rows
+     - Size (um)
+     - Area (um2)
+   * - pmos_mirror_core
+     - M1 2, M2 2, M3 1
+     - 40/2, 4
+     - 1
+     - 61.32 by 21.58
+     - 1323
+   * - pmos_mirror_fanout
+     - OUT 1, DET 4, REP 4, TAP1 to TAP3 2 each
+     - 80/1, 4
+     - 1
+     - 97.22 by 33.38
+     - 3245
+   * - pmos_mirror_2row
+     - REF 2, A 4, B 2
+     - 20/1, 2
+     - 2
+     - 22.76 by 37.98
+     - 864
+   * - pair_ota1_nmos
+     - A 4, B 4
+     - 4/1, 2
+     - 2
+     - 24.78 by 19.56
+     - 485
+   * - pair_ota3_nmos
+     - A 2, B 2
+     - 2/4, 2
+     - 2
+     - 37.26 by 17.56
+     - 654
+   * - pair_ota2_pmos
+     - A 4, B 4
+     - 8/1, 4
+     - 2
+     - 36.42 by 19.98
+     - 728
+
+The stage taps of the fan-out mirror are two units each until the noise study sets k.
+
 Guard ring
 ----------
 
@@ -156,7 +260,7 @@ Parameters
 Layout check
 ------------
 
-The layout check looks for the faults that LVS cannot see in a matched array: a row without a dummy at each end, a dummy that is not on its ring's net, and a device outside a closed guard ring. It reads nothing but the GDS. Each top cell is flattened, the devices, taps and wiring are found on the kit's drawing layers, and klayout.db joins them into nets through Cont, the vias and Metal1 to TopMetal2. Port labels (datatype 25) only name the nets in the messages. The generator's parameters are never read, so a patch that drops a ring from the generator also drops it from what the check sees. ``make check-layout`` runs it over ``build/gds``, and ``make test`` runs it on every primitive cell::
+The layout check looks for the faults that LVS cannot see in a matched array: a row without a dummy at each end, a dummy that is not on its ring's net, a device outside a closed guard ring, and MOS groups that do not share one centroid. It reads nothing but the GDS. Each top cell is flattened, the devices, taps and wiring are found on the kit's drawing layers, and klayout.db joins them into nets through Cont, the vias and Metal1 to TopMetal2. Port labels (datatype 25) only name the nets in the messages. The generator's parameters are never read, so a patch that drops a ring from the generator also drops it from what the check sees. ``make check-layout`` runs it over ``build/gds``, and ``make test`` runs it on every primitive cell::
 
     python -m farbias.checks.layout build/gds/*.gds
 
@@ -191,12 +295,17 @@ Devices of one kind and one body size are like devices. A dummy is a device whos
      - a dummy whose net is not the net of the innermost ring of its kind round it (a floating dummy, or one hung on a signal net)
    * - open_guard_ring
      - a device that is not inside a closed ring of its kind (substrate for npn13G2, nmos and rppd, well for pmos), a pmos whose NWell is not the NWell of its ring, and a group of like devices that does not share one hole of one ring
+   * - off_centroid
+     - like MOS fingers whose sets do not share one centroid. The working fingers of one kind and size are sorted into sets by their nets (gate and both sides, which in an array means gate and drain, since the sources are common). Every set of two fingers or more is compared, and the two set centroids farthest apart must lie within 5 nm of each other. The finding sits at the centre of the compared fingers and names both sets and their distance.
 
-A gap of one 5 nm grid step in the Activ, pSD or Metal1 of a ring opens it, and so does an NWell that leaves part of an ntap ring uncovered. The tests in ``tests/test_layout_check.py`` apply the patches in ``tests/faults`` to a copy of the project (a dummy removed at either end, a dummy floating, a dummy on C_Q2, a 3 um cut through the ring, the ring deleted) and check that each plant is flagged at its place. They also draw small MOS, rppd and npn layouts of their own for the well ring and the limits.
+In the MOS arrays every finger is a device, so a row of the fan-out mirror is 62 like pmos fingers: 60 working fingers and a dummy finger at each end. A mirror's dummy shares the row's outer source column and stands one pitch from its neighbour. A pair's dummy has its own Activ and stands 1.37 pitches away at L = 1 um, which is still within the 1.5 pitches of one row. The halves of a pair are two sets of eight fingers in pair_ota1_nmos, and the six groups of the fan-out mirror are six sets of 4 to 16 fingers, each centred on the middle of the row to the nanometre.
+
+A gap of one 5 nm grid step in the Activ, pSD or Metal1 of a ring opens it, and so does an NWell that leaves part of an ntap ring uncovered. The tests in ``tests/test_layout_check.py`` apply the patches in ``tests/faults`` to a copy of the project (a dummy removed at either end, a dummy floating, a dummy on C_Q2, a 3 um cut through the ring, the ring deleted, the left dummies of the mirror generator's rows left out, two units of a pair's bottom row swapped) and check that each plant is flagged at its place. Swapping the first two units of pair_ota1_nmos moves its halves 1.38 um apart, a quarter unit each. The tests also draw small MOS, rppd and npn layouts of their own for the well ring and the limits, and wired MOS rows for the centroid rule: halves of two and four fingers in either order, and one finger of a two-finger set moved by 10 nm (its set moves 5 nm, the limit) and by 11 nm (5.5 nm, flagged), along x and along y.
 
 The check does not catch everything, and some of its limits are on the safe side.
 
-* All like devices of a cell form one group and must share one ring, so the check suits cells that hold one array, as the primitives do. A block with two arrays in rings of their own is flagged and must be checked cell by cell.
+* All like devices of a cell form one group, which must share one ring and whose MOS sets must share one centroid, so the check suits cells that hold one array, as the primitives do. A block with two arrays in rings of their own, or with two MOS arrays of one finger size, is flagged and must be checked cell by cell.
+* The centroid rule compares positions only. It does not see the orientation of the fingers (source on the left or on the right) or differences in the wiring, which the unit tests of the generator and the extraction cover. A set of one finger is never compared, and npn13G2 and rppd units are not compared at all, because each unit has emitter or head nets of its own and so forms a set of one. The npn arrays' centroids are checked from their emitter labels in ``tests/test_layout_readback.py``.
 * A wide gap in a row starts a new row that needs dummies of its own, so an array with a routing gap in mid-row is flagged unless the gap has dummies on both sides.
 * A single device, or the fingers of one device, needs no dummy. A unit inside a row need not be a dummy, so a unit in mid-row with one terminal on VSS and another floating passes as a working device. This case is kept in the tests as a known miss.
 * A dummy must be a like device, so a dummy of another size does not count and its row is flagged.

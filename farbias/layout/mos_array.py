@@ -1,10 +1,4 @@
-"""Layout of a MOS array: common-centroid rows of abutting units, a dummy finger at each row end, in a guard ring.
-
-Every unit is one SG13_dev PCell with an even number of fingers, so its outer columns are sources
-and neighbours share them, which keeps one gate pitch along the row. Every unit gets the same
-straps and risers, and Metal3 tracks in the channels between rows carry each net to a Metal2 bus
-left of the array.
-"""
+"""Layout of a MOS array: common-centroid rows of abutting units with dummy ends, in a guard ring."""
 
 import math
 
