@@ -184,6 +184,34 @@ def test_every_patch_says_it_is_a_test_bug():
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
 
 
+CUT_RING = """
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cells()[0]
+box = top.dbbox()
+middle = box.center().y
+cut = db.Region(db.DBox(box.right - 1.5, middle - 1.5, box.right + 0.5, middle + 1.5).to_itype(layout.dbu))
+for number in (1, 6, 8):
+    shapes = top.shapes(layout.find_layer(number, 0))
+    kept = db.Region(shapes) - cut
+    shapes.clear()
+    shapes.insert(kept)
+layout.write(sys.argv[2])
+"""
+
+
+@pytest.mark.parametrize("name,kind", [("pmos_mirror_2row", "well"), ("pair_ota3_nmos", "substrate"), ("pair_ota2_pmos", "well")])
+def test_mos_cell_with_its_ring_cut(gds_dir, tmp_path, name, kind):
+    # A 3 um cut through the Activ, contacts and Metal1 of the ring's right wall, in the top cell only
+    path = tmp_path / f"{name}_cut.gds"
+    subprocess.run([sys.executable, "-c", CUT_RING, str(gds_dir / f"{name}.gds"), str(path)], check=True)
+    findings = findings_of(path)
+    assert rules(findings) == ["open_guard_ring"]
+    assert len(findings) == len(mos_fingers(gds_dir / f"{name}.gds"))
+    assert all(f"is not inside a closed {kind} ring" in f.message for f in findings)
+
+
 # Missing, garbled or bare input
 
 

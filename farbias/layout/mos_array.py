@@ -213,7 +213,7 @@ def draw(params, path):
             land(r, source_net, x0 + COLUMN_X, source_y)
 
         # Dummies: a single finger with its gate on its outer column
-        straps = []
+        ends = []
         for side, x in (("left", -offset), ("right", units * unit_width + offset - pitch)):
             dummy = _place(canvas, params.device, 1, width, length, x, y0)
             gate = mos_strap.gate_strap(canvas, dummy)
@@ -222,15 +222,15 @@ def draw(params, path):
             canvas.rect("Metal1", min(outer.left, gate.left), gate.bottom, max(outer.right, gate.right), gate.top)
             for column in (outer, inner):
                 canvas.rect("Metal1", column.left, y0 + mos_strap.SOURCE_STRAP[0], column.right, column.bottom)
-            straps.append((side, outer, inner))
+            ends.append((side, outer, inner))
 
         # Source strap along the row, under the dummies too where they share its net
         bottom, top = (y0 + edge for edge in mos_strap.SOURCE_STRAP)
         if shared:
-            canvas.rect("Metal1", straps[0][1].left, bottom, straps[1][1].right, top)
+            canvas.rect("Metal1", ends[0][1].left, bottom, ends[1][1].right, top)
         else:
             canvas.rect("Metal1", 0, bottom, row_right, top)
-            for side, outer, inner in straps:
+            for side, outer, inner in ends:
                 dummy_ties.append((side, min(outer.left, inner.left), max(outer.right, inner.right), bottom, top))
 
     # Buses left of the array, one per port net but the supply
@@ -247,10 +247,10 @@ def draw(params, path):
         edge -= bus_width[net] + BUS_SPACE
 
     for (channel, net), y in plan.track_y.items():
-        half = plan.track_width[net] / 2
-        right = track_end[(channel, net)] + WIRE / 2
         if net == supply:
             continue
+        half = plan.track_width[net] / 2
+        right = track_end[(channel, net)] + WIRE / 2
         left = bus_x[net] - bus_width[net] / 2
         canvas.rect("Metal3", left, y - half, right, y + half)
         overlap = db.DBox(left, y - half, bus_x[net] + bus_width[net] / 2, y + half)
