@@ -63,7 +63,7 @@ Every unit is strapped and wired alike, so the extraction sees the same wiring o
      - a Via1 with a Metal1 pad on every drain column at half the finger height, and a Metal2 strap across them
      - from the Metal2 strap at the unit's middle column, down to the channel below
 
-The risers end on Metal3 tracks in the channels between the rows. A channel holds, from the bottom, the gate tracks of the row below it, the drain tracks of the row above it and that row's source track. The gate tracks lie below the drain tracks, so a gate riser from below and a drain riser from above at the same x never meet. Alternate rows take their gate and drain tracks in reverse order, which evens out the riser lengths of the groups. Each net's tracks end on a Metal2 bus left of the array, and the bus carries the port label. The source track is wide, because every unit's current flows along it: 2 um in a mirror and 1 um for a pair's tail. A mirror's VDD tracks end on both walls of the ring through grids of Via1 and Via2.
+The risers end on Metal3 tracks in the channels between the rows. A channel holds, from the bottom, the gate tracks of the row below it, the drain tracks of the row above it and that row's source track. The gate tracks lie below the drain tracks, so a gate riser from below and a drain riser from above at the same x never meet. Alternate rows take their gate and drain tracks in reverse order, which evens out the riser lengths of the groups. Each net's tracks end on a Metal2 bus left of the array, and the bus carries the port label. The source track is 2 um wide in a mirror and 1 um wide for a pair's tail, because every unit's current flows along it. A mirror's VDD tracks end on both walls of the ring through grids of Via1 and Via2.
 
 A single dummy finger, of the unit's finger width and length, closes each end of every row, with its gate strap joined to its outer column. In a mirror the dummy shares the row's outer source column, so its gate, source, drain and bulk are all on VDD and the gate pitch stays p. In a pair the outer columns are the tail S, so each dummy has an Activ of its own 0.21 um (Act.b) from the row's, and its gate and both columns are tied in Metal1 to the nearer wall of the ring. Its gate then stands p + 0.51 um from the row's first gate, 1.37 pitches at L = 1 um. The layout check reads gates up to 1.5 pitches apart as one row, so the generator refuses a pair whose gate is shorter than 0.64 um.
 
@@ -88,9 +88,7 @@ A pmos array sits in a well ring on VDD and an nmos pair in a substrate ring on 
      - the well ring (VDD), sources, bulk and dummies
      - the ring: the bulk and the dummies, VDD round a pmos pair and VSS round an nmos pair
 
-Magic extracts one device a finger, and LVS drops the dummies because all their terminals are on one net. ``tests/test_mos_array.py`` runs ``signoff extract`` on every MOS cell and checks the count of working fingers and dummies, and it checks that the PCells are drawn as the generator assumes, that each row keeps one pitch, and that the wiring of every unit is the same within its row band. In Magic's plain LVS extraction one dummy of each cell takes the whole diffusion of the supply net, the ring's included, as its source junction (172 pm² and 698 um of perimeter in pmos_mirror_core). The RC extraction that sign-off simulates gives that dummy as = 0, and no working finger carries more than the area of its own columns (in pmos_mirror_core 1.9 pm² and 10.38 um on each side of a finger). The fingers at the ends of a pair's rows get the whole 0.34 um end column as their source, against half a shared 0.38 um column for the others. Each half holds the same number of row ends, so both get the same.
-
-.. list-table:: MOS cells, from ``signoff run signoff/primitives.toml --only drc,lvs,pex`` on 2026-12-20, in which every cell passed drc, lvs and pex
+.. list-table:: MOS cells, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone on 2026-12-20, in which every cell passed drc, lvs and pex
    :header-rows: 1
 
    * - Cell
@@ -135,6 +133,8 @@ Magic extracts one device a finger, and LVS drops the dummies because all their 
      - 2
      - 36.42 by 19.98
      - 728
+
+Magic extracts one device a finger, and LVS drops the dummies because all their terminals are on one net. ``tests/test_mos_array.py`` runs ``signoff extract`` on every MOS cell and checks the count of working fingers and dummies, and it checks that the PCells are drawn as the generator assumes, that each row keeps one pitch, and that the wiring of every unit is the same within its row band. In Magic's plain LVS extraction of the same run, one dummy of each cell takes the whole diffusion of the supply net, the ring's included, as its source junction (from 81 pm² and 258 um of perimeter in pair_ota1_nmos to 347 pm² and 2021 um in pmos_mirror_fanout). The RC extraction that sign-off simulates gives that dummy as = 0, and no working finger carries more than the area of its own columns (in pmos_mirror_core 1.9 pm² and 10.38 um on each side of a finger). In a pair the working sources are on S, so they cannot take the supply's junction. In a mirror they could, but there source and bulk are both on VDD and the junction carries no bias. The fingers at the ends of a pair's rows get the whole 0.34 um end column as their source, against half a shared 0.38 um column for the others. Each half holds the same number of row ends, so both get the same.
 
 The stage taps of the fan-out mirror are two units each until the noise study sets k.
 
