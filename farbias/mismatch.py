@@ -1,6 +1,9 @@
 """Hand estimates of the sampled sigmas, from the kit's own mismatch parameters."""
 
 import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +20,9 @@ RPPD_WIDTH_GROWTH_UM = 0.012
 RPPD_SMM_RSH = 1.5
 RPPD_SMM_W = 0.01
 RPPD_SMM_L = 0.01
+
+# MOS instances in sg13g2_moslv_mod_mismatch.lib: delvto and factuo over sqrt(m w l), dw and dl absolute
+MOS_MISMATCH_LIB = Path("libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib")
 
 # Sampled sigma over 50 samples: hand value plus this share
 SAMPLING_MARGIN = 0.35
@@ -107,6 +113,75 @@ def spread_sigma_pct(count, unit_sigma_pct):
     return range_sigma(count) * unit_sigma_pct
 
 
+@dataclass(frozen=True)
+class MosMismatch:
+    """One device's mismatch parameters as the kit states them, in V, 1, m and m."""
+
+    delvto: float
+    factuo: float
+    dw: float
+    dl: float
+
+
+class MismatchError(ValueError):
+    pass
+
+
+def read_mos_mismatch(path, device):
+    """The four mismatch parameters of sg13_lv_nmos or sg13_lv_pmos from the kit's lib file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MismatchError(f"cannot read {path}: {error}") from None
+    values = {}
+    for name in ("delvto", "factuo", "dw", "dl"):
+        key = f"sg13g2_lv_{device}_{name}_mm"
+        match = re.search(rf"^\s*\.param\s+{key}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise MismatchError(f"{path} has no parameter {key}")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise MismatchError(f"{path} gives {key} as {match.group(1)!r}, not a number") from None
+    return MosMismatch(**values)
+
+
+def kit_mos_mismatch(device):
+    from .kit import kit_root
+
+    return read_mos_mismatch(kit_root() / MOS_MISMATCH_LIB, device)
+
+
+def mos_threshold_sigma_mv(params, w_um, l_um):
+    """Sigma of delvto for one instance, w the total width."""
+    return params.delvto / math.sqrt(w_um * l_um) * 1000
+
+
+def mos_beta_sigma_pct(params, w_um, l_um):
+    """Sigma of the current factor of one instance, from factuo, w and l as W/L."""
+    mobility = params.factuo / math.sqrt(w_um * l_um)
+    width = params.dw * 1e6 / w_um
+    length = params.dl * 1e6 / l_um
+    return 100 * math.sqrt(mobility**2 + width**2 + length**2)
+
+
+def mos_unit_sigma_mv(params, w_um, l_um, gm_over_id):
+    """Gate-referred sigma of one instance at fixed current: delvto, and the current factor over g_m/I_D."""
+    beta = mos_beta_sigma_pct(params, w_um, l_um) / 100 / gm_over_id * 1000
+    return math.hypot(mos_threshold_sigma_mv(params, w_um, l_um), beta)
+
+
+def mirror_ratio_sigma(ratio, units_out, units_master, unit_sigma_mv, gm_over_id):
+    """Sigma of an output's current over the master's, each group the mean of its units."""
+    relative = gm_over_id * unit_sigma_mv / 1000 * math.sqrt(1 / units_out + 1 / units_master)
+    return ratio * relative
+
+
+def pair_offset_sigma_mv(units_per_half, unit_sigma_mv):
+    """Sigma of the input offset of a pair whose halves each average their units."""
+    return unit_sigma_mv * math.sqrt(2 / units_per_half)
+
+
 def bound(hand):
     """Bound of a twin row: the hand value plus the sampling margin, to three figures."""
     value = hand * (1 + SAMPLING_MARGIN)
@@ -115,6 +190,51 @@ def bound(hand):
 
 # Collector current of one unit at 0.9 V on the bases, from the nominal tt run of npn_pair
 PAIR_UNIT_CURRENT_A = 103.7e-6 / 4
+
+# From the nominal tt runs of the mirror benches on the schematic (signoff sim ... --schematic):
+# 2 I_D/g_m of the master in mV, and each output's ratio, normalised to its unit counts
+MIRROR_BENCHES = {
+    "mirror_core": ("pmos_mirror_core", 107.71, {"M2": 1.0066, "M3": 1.0245}),
+    "mirror_fanout": (
+        "pmos_mirror_fanout",
+        105.15,
+        {"DET": 1.0163, "REP": 1.0163, "TAP1": 0.99239, "TAP2": 0.99239, "TAP3": 0.99239},
+    ),
+    "mirror_2row": ("pmos_mirror_2row", 107.9, {"A": 1.018, "B": 1.018}),
+}
+
+# g_m/I_D of one half at balance, in 1/V, from the nominal tt runs of the pair benches on the schematic
+PAIR_BENCHES = {
+    "pair_ota1": ("pair_ota1_nmos", 24.153),
+    "pair_ota3": ("pair_ota3_nmos", 14.631),
+    "pair_ota2": ("pair_ota2_pmos", 21.224),
+}
+
+
+def mirror_estimates():
+    from .cells import by_name
+
+    estimates = {}
+    for bench, (cell_name, vsat_mv, ratios) in MIRROR_BENCHES.items():
+        cell = by_name(cell_name)
+        gm_over_id = 2 / (vsat_mv / 1000)
+        unit = mos_unit_sigma_mv(kit_mos_mismatch(cell.device), cell.w_um, cell.l_um, gm_over_id)
+        master, *outputs = cell.groups
+        for group in outputs:
+            sigma = mirror_ratio_sigma(ratios[group], cell.groups[group], cell.groups[master], unit, gm_over_id)
+            estimates[f"{bench}_{group.lower()}_ratio"] = sigma
+    return estimates
+
+
+def pair_estimates():
+    from .cells import by_name
+
+    estimates = {}
+    for bench, (cell_name, gm_over_id) in PAIR_BENCHES.items():
+        cell = by_name(cell_name)
+        unit = mos_unit_sigma_mv(kit_mos_mismatch(cell.device), cell.w_um, cell.l_um, gm_over_id)
+        estimates[f"{bench}_offset"] = pair_offset_sigma_mv(cell.groups["A"], unit)
+    return estimates
 
 
 def twin_estimates():
@@ -134,4 +254,6 @@ def twin_estimates():
         "ladder8_linearity": ladder_error_sigma_pct(8, ladder_sigma),
         "ladder16_linearity": ladder_error_sigma_pct(16, ladder_sigma),
         "emitter_spread": spread_sigma_pct(16, emitter_sigma),
+        **mirror_estimates(),
+        **pair_estimates(),
     }

@@ -65,3 +65,36 @@ def run_bench(bench, cell, folder, params=None, vdd=1.2):
     if not figures:
         raise BenchError(f"{bench} printed no figure:\n{output[-2000:]}")
     return figures
+
+
+def mirror_standin(cell, unit_w, scales=None, kp=100e-6):
+    """Square-law PMOS in place of a mirror cell, one device a group, its width scaled by scales[group]."""
+    from farbias.cells import by_name
+
+    params = by_name(cell)
+    scales = scales or {}
+    lines = [
+        f"* Square-law stand-in for {cell}",
+        f".model unit_{cell} pmos (level=1 vto=-0.4 kp={kp!r})",
+        f".subckt {cell} " + " ".join(params.ports()),
+    ]
+    for group, count in params.groups.items():
+        width = count * unit_w * scales.get(group, 1.0)
+        lines.append(f"M{group} D_{group} G VDD VDD unit_{cell} w={width!r} l=1e-6")
+    return "\n".join(lines + [".ends"])
+
+
+def pair_standin(cell, device, b_shift=0.0, b_scale=1.0, kp=100e-6, width=16e-6):
+    """Square-law halves in place of a pair cell; half B has its threshold moved by b_shift and kp scaled by b_scale."""
+    polarity = 1 if device == "nmos" else -1
+    bulk = "VSS" if device == "nmos" else "VDD"
+    vto = 0.4 * polarity
+    lines = [
+        f"* Square-law stand-in for {cell}",
+        f".model half_a_{cell} {device} (level=1 vto={vto!r} kp={kp!r})",
+        f".model half_b_{cell} {device} (level=1 vto={vto + b_shift!r} kp={kp * b_scale!r})",
+        f".subckt {cell} G_A G_B D_A D_B S {bulk}",
+        f"MA D_A G_A S {bulk} half_a_{cell} w={width!r} l=1e-6",
+        f"MB D_B G_B S {bulk} half_b_{cell} w={width!r} l=1e-6",
+    ]
+    return "\n".join(lines + [".ends"])

@@ -3,7 +3,17 @@ import tomllib
 
 import pytest
 
-from bench_running import ROOT, BenchError, emitter_standin, ladder_standin, rppd_standin, run_bench, standin
+from bench_running import (
+    ROOT,
+    BenchError,
+    emitter_standin,
+    ladder_standin,
+    mirror_standin,
+    pair_standin,
+    rppd_standin,
+    run_bench,
+    standin,
+)
 from farbias.cells import EMITTER_L_UM, EMITTER_W_UM
 
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]}
@@ -137,3 +147,132 @@ def test_valueless_segment_fails_the_row(tmp_path):
     cell = ladder_standin([LADDER_UNIT] * 8).replace(f"R1 T0 T1 {LADDER_UNIT!r}", "R1 T0 T1")
     figures = run_bench("ladder8", cell, tmp_path)
     assert figures["segment_error_pct"] > ROWS["ladder8_linearity"]["max"]
+
+
+# Square-law stand-ins for the MOS benches: level 1 without channel-length modulation or body effect
+KP = 100e-6
+MIRRORS = {
+    "mirror_core": ("pmos_mirror_core", 5e-6, {"M2": 1.02, "M3": 0.97}),
+    "mirror_fanout": ("pmos_mirror_fanout", 17.5e-6, {"DET": 1.03, "REP": 0.96, "TAP1": 1.01, "TAP2": 0.98, "TAP3": 1.05}),
+    "mirror_2row": ("pmos_mirror_2row", 5e-6, {"A": 0.97, "B": 1.02}),
+}
+PAIRS = {
+    "pair_ota1": ("pair_ota1_nmos", "nmos", 10e-6),
+    "pair_ota3": ("pair_ota3_nmos", "nmos", 4e-6),
+    "pair_ota2": ("pair_ota2_pmos", "pmos", 10e-6),
+}
+
+
+def overdrive(current, width, length=1e-6):
+    return math.sqrt(2 * current / (KP * width / length))
+
+
+def width_for_overdrive(current, volts, length=1e-6):
+    return 2 * current * length / (KP * volts**2)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+def test_mirror_ratios_keep_their_groups(tmp_path, bench):
+    # Every output gets its own width error, so a swapped or mislabelled output shows
+    cell, unit_current, scales = MIRRORS[bench]
+    figures = run_bench(bench, mirror_standin(cell, 10e-6, scales), tmp_path)
+    for group, scale in scales.items():
+        assert figures[f"{group.lower()}_ratio"] == pytest.approx(scale, rel=1e-5)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+def test_mirror_saturation_voltage_by_hand(tmp_path, bench):
+    # Square law: 2 I_D/g_m is the overdrive sqrt(2 I/(kp W/L)) of one unit
+    cell, unit_current, _ = MIRRORS[bench]
+    figures = run_bench(bench, mirror_standin(cell, 10e-6), tmp_path)
+    assert figures["vsat_mv"] == pytest.approx(overdrive(unit_current, 10e-6) * 1000, rel=1e-4)
+
+
+MIRROR_ROWS = [name for name in ROWS if name.startswith("mirror_") and name.endswith("_ratio")]
+
+
+@pytest.mark.parametrize("row", MIRROR_ROWS)
+@pytest.mark.parametrize("edge", ["min", "max"])
+@pytest.mark.parametrize("offset", [0.0005, -0.0005], ids=["past", "inside"])
+def test_mirror_ratio_at_its_band_edges(tmp_path, row, edge, offset):
+    bench, group = ROWS[row]["figure"].split(".")
+    group = group.removesuffix("_ratio").upper()
+    cell = MIRRORS[bench][0]
+    limit = ROWS[row][edge]
+    scale = limit + offset if edge == "max" else limit - offset
+    figures = run_bench(bench, mirror_standin(cell, 10e-6, {group: scale}), tmp_path)
+    value = figures[f"{group.lower()}_ratio"]
+    assert value == pytest.approx(scale, rel=1e-5)
+    outside = value > ROWS[row]["max"] or value < ROWS[row]["min"]
+    assert outside == (offset > 0)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+@pytest.mark.parametrize("target", [0.1205, 0.1195], ids=["past", "inside"])
+def test_mirror_saturation_voltage_at_its_limit(tmp_path, bench, target):
+    cell, unit_current, _ = MIRRORS[bench]
+    figures = run_bench(bench, mirror_standin(cell, width_for_overdrive(unit_current, target)), tmp_path)
+    assert figures["vsat_mv"] == pytest.approx(target * 1000, rel=1e-4)
+    assert (figures["vsat_mv"] > ROWS[f"{bench}_vsat"]["max"]) == (target > 0.12)
+
+
+def test_mirror_with_an_open_group_fails_its_row(tmp_path):
+    cell = "\n".join(line for line in mirror_standin("pmos_mirror_core", 10e-6).splitlines() if not line.startswith("MM3"))
+    figures = run_bench("mirror_core", cell, tmp_path)
+    assert figures["m3_ratio"] < ROWS["mirror_core_m3_ratio"]["min"]
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS) + list(PAIRS))
+def test_missing_mos_cell_fails(tmp_path, bench):
+    with pytest.raises(BenchError, match="unknown subckt"):
+        run_bench(bench, "", tmp_path)
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+@pytest.mark.parametrize("shift", [0.3e-3, -0.3e-3], ids=["b_high", "b_low"])
+def test_pair_offset_is_the_threshold_difference(tmp_path, bench, shift):
+    # Equal currents need V_GA - V_TA = V_GB - V_TB, so the offset is V_TA - V_TB, for either polarity
+    cell, device, _ = PAIRS[bench]
+    figures = run_bench(bench, pair_standin(cell, device, b_shift=shift), tmp_path)
+    assert figures["offset_mv"] == pytest.approx(-shift * 1000, rel=1e-4)
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+@pytest.mark.parametrize("scale", [1.02, 0.98])
+def test_pair_offset_from_the_current_factor(tmp_path, bench, scale):
+    # Half B with kp scaled: each half carries I/2, so the gates differ by the two overdrives
+    cell, device, tail = PAIRS[bench]
+    figures = run_bench(bench, pair_standin(cell, device, b_scale=scale), tmp_path)
+    width = 16e-6
+    difference = overdrive(tail / 2, width) - overdrive(tail / 2, width * scale)
+    polarity = 1 if device == "nmos" else -1
+    assert figures["offset_mv"] == pytest.approx(polarity * difference * 1000, rel=1e-3)
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+def test_pair_transconductance_by_hand(tmp_path, bench):
+    cell, device, tail = PAIRS[bench]
+    figures = run_bench(bench, pair_standin(cell, device), tmp_path)
+    assert figures["gm_over_id"] == pytest.approx(2 / overdrive(tail / 2, 16e-6), rel=1e-3)
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+@pytest.mark.parametrize("sign", [1, -1], ids=["positive", "negative"])
+@pytest.mark.parametrize("margin", [0.005e-3, -0.005e-3], ids=["past", "inside"])
+def test_pair_offset_at_its_limits(tmp_path, bench, sign, margin):
+    cell, device, _ = PAIRS[bench]
+    row = ROWS[f"{bench}_offset"]
+    shift = -sign * (row["max"] / 1000 + margin)
+    figures = run_bench(bench, pair_standin(cell, device, b_shift=shift), tmp_path)
+    value = figures["offset_mv"]
+    assert value == pytest.approx(-shift * 1000, rel=1e-4)
+    assert (value > row["max"] or value < row["min"]) == (margin > 0)
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+def test_pair_with_an_open_half_fails(tmp_path, bench):
+    # All the tail current flows in half A whatever the input, so the search cannot settle
+    cell, device, _ = PAIRS[bench]
+    lines = pair_standin(cell, device).splitlines()
+    with pytest.raises(BenchError, match="did not settle"):
+        run_bench(bench, "\n".join(line for line in lines if not line.startswith("MB")), tmp_path)

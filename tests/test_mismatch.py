@@ -65,6 +65,62 @@ def test_range_of_sixteen_against_table():
     assert mismatch.range_sigma(16) == pytest.approx(0.750, rel=2e-3)
 
 
+@pytest.mark.parametrize(
+    "device,delvto,factuo",
+    [("nmos", 3.9e-3, 0.005), ("pmos", 2.2e-3, 0.0033)],
+)
+def test_kit_mos_mismatch_as_read(device, delvto, factuo):
+    # sg13g2_moslv_mismatch.lib as installed: 4 nm on w and 2 nm on l for both devices
+    params = mismatch.kit_mos_mismatch(device)
+    assert (params.delvto, params.factuo) == (delvto, factuo)
+    assert (params.dw, params.dl) == (4e-9, 2e-9)
+
+
+def test_missing_mismatch_lib_fails(tmp_path):
+    with pytest.raises(mismatch.MismatchError, match="cannot read"):
+        mismatch.read_mos_mismatch(tmp_path / "nokit.lib", "nmos")
+
+
+def test_mismatch_lib_without_a_parameter_fails(tmp_path):
+    lib = tmp_path / "mismatch.lib"
+    lib.write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n.param sg13g2_lv_nmos_factuo_mm = 0.005\n")
+    with pytest.raises(mismatch.MismatchError, match="no parameter sg13g2_lv_nmos_dw_mm"):
+        mismatch.read_mos_mismatch(lib, "nmos")
+
+
+def test_garbled_mismatch_parameter_fails(tmp_path):
+    lines = ["delvto_mm = 0.0039", "factuo_mm = 0.005x", "dw_mm = 4e-9", "dl_mm = 2e-9"]
+    lib = tmp_path / "mismatch.lib"
+    lib.write_text("".join(f".param sg13g2_lv_pmos_{line}\n" for line in lines))
+    with pytest.raises(mismatch.MismatchError, match="not a number"):
+        mismatch.read_mos_mismatch(lib, "pmos")
+
+
+def test_mos_unit_by_hand():
+    # OTA1 unit, nmos 4 um by 1 um at g_m/I_D = 24.15/V: delvto 3.9 mV/sqrt(4) = 1.95 mV, current factor
+    # sqrt(0.25^2 + 0.1^2 + 0.2^2) = 0.3354 % over 24.15/V = 0.1389 mV
+    nmos = mismatch.kit_mos_mismatch("nmos")
+    assert mismatch.mos_threshold_sigma_mv(nmos, 4.0, 1.0) == pytest.approx(1.95, rel=1e-3)
+    assert mismatch.mos_beta_sigma_pct(nmos, 4.0, 1.0) == pytest.approx(0.3354, rel=1e-3)
+    assert mismatch.mos_unit_sigma_mv(nmos, 4.0, 1.0, 24.15) == pytest.approx(1.9549, rel=1e-3)
+
+
+def test_pair_offset_by_hand():
+    # Four units a half: 1.9549 mV * sqrt(2/4)
+    assert mismatch.pair_offset_sigma_mv(4, 1.9549) == pytest.approx(1.3823, rel=1e-3)
+
+
+def test_mirror_ratio_by_hand():
+    # Core M3 over M1, pmos 40 um by 2 um at 2 I/g_m = 107.71 mV: delvto 2.2 mV/sqrt(80) = 0.2460 mV, current factor
+    # sqrt(0.0369^2 + 0.01^2 + 0.1^2) = 0.1071 % over 18.568/V = 0.0577 mV, so 0.2526 mV a unit;
+    # 1.0245 * 18.568/V * 0.2526 mV * sqrt(1 + 1/2)
+    pmos = mismatch.kit_mos_mismatch("pmos")
+    gm_over_id = 2 / 0.10771
+    unit = mismatch.mos_unit_sigma_mv(pmos, 40.0, 2.0, gm_over_id)
+    assert unit == pytest.approx(0.2526, rel=1e-3)
+    assert mismatch.mirror_ratio_sigma(1.0245, 1, 2, unit, gm_over_id) == pytest.approx(0.005886, rel=2e-3)
+
+
 def test_bound_adds_the_margin():
     assert mismatch.bound(1.0) == 1.35
     assert mismatch.bound(0.0109437) == 0.0148
