@@ -283,6 +283,136 @@ The cells of signoff/primitives.toml are listed in the README. Each array has it
    * - ring_well_wide
      - 59.05
 
+MOS mirror and pair benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures in this part are schematic figures. The layouts of the six MOS cells are not built yet, so none of their rows has run on an extraction, and ``signoff run`` reports them as errors on the missing GDS until the layouts exist. Each figure comes from ``signoff sim signoff/primitives.toml BENCH --schematic`` on 2026-12-20, at the three corners for the nominal rows and over 50 samples at tt for the twins.
+
+A mirror bench feeds the first group of the cell, its master, the group's nominal current with the gate and drain joined. Every other drain is held by a voltage source at the voltage it sees in the design, and the figure is the output's current over the master's, divided by the ratio of their unit counts. An ideal copy reads 1.
+
+.. list-table:: Mirror benches
+   :header-rows: 1
+
+   * - Cell
+     - Master
+     - Output drains
+     - Reason
+   * - pmos_mirror_core
+     - M1, 2 units at 10 uA
+     - M2 at 0.70 V, M3 at 0.25 V
+     - M2 sits on node B, which is the VBE of one npn13G2 unit at 4 uA (0.702 V at tt). M3 feeds the trim ladder, whose top is V_T, 0.25 V at code 16.
+   * - pmos_mirror_fanout
+     - M_out (OUT), 1 unit at 17.5 uA
+     - DET and REP at VDD − 0.6 V, TAP1 to TAP3 at 0.85 V
+     - The detector and replica taps feed node X, one VSG of the servo's diode reference below the rail. A stage tap drives the LNA's diode-connected unit, and the calibration reads TAP1 at 0.85 V.
+   * - pmos_mirror_2row
+     - REF, 2 units at 10 uA
+     - A and B at 0.6 V
+     - No node of the design uses this cell, so both outputs sit where the detector taps sit.
+
+The diode-connected master sits at a source-drain voltage of one VSG, 0.40 V in the core and 0.415 V in the fan-out at tt. An output at another voltage is off by its channel-length modulation. The taps at 0.85 V run at 0.35 V and read about 0.8 % low at tt, while M3 at 0.95 V reads 2.5 % high even with L = 2 um. Each band covers the simulated figure at all three corners and leaves 1 % either side for the wiring. At a g_m/I_D of about 19 per volt, 1 % is about 0.5 mV of source drop between an output group and its master, which is what the VDD strap of the layout may lose. A lost unit moves a ratio by 25 % or more, and a dummy finger joined to a group by 6 % or more, so both fall far outside.
+
+The saturation voltage is taken as 2 I_D/g_m of the master at its own current. In strong inversion it is the overdrive V_GS − V_T, and in weak inversion it falls to about 2 n U_T. Device names change after extraction, so g_m is found by moving the master current by ±1 % and reading its gate. Our units sit in moderate inversion at about 0.105 V. In a one-off DC sweep of one fan-out unit at its diode gate voltage (tt, not kept as a bench), the unit kept 92 % of its current at 0.105 V of source-drain voltage and 99.2 % at the taps' 0.35 V, compared with the diode's 0.415 V.
+
+A pair bench drives the two gates from a common-mode source with half a differential input each, feeds the joined sources from an ideal tail current and holds both drains at one voltage. The offset is the differential input (gate A minus gate B) at which the drain currents are equal. The control section finds it with a chord search. The currents at 0 and 1 mV give the slope, and six more steps follow with that slope. A run whose last step is still above 1 nV prints an error and gives no figure.
+
+.. list-table:: Pair benches
+   :header-rows: 1
+
+   * - Cell
+     - Tail
+     - Inputs
+     - Drains
+     - Reason
+   * - pair_ota1_nmos
+     - 10 uA
+     - 0.70 V
+     - VDD − 0.45 V
+     - OTA1 holds nodes A and B equal. Its drains sit one VSG of the PMOS mirror load below the rail.
+   * - pair_ota3_nmos
+     - 4 uA
+     - 0.6 V
+     - VDD − 0.45 V
+     - OTA3 senses node X, and its tail stays at a few microamperes.
+   * - pair_ota2_pmos
+     - 10 uA
+     - 0.25 V
+     - 0.45 V
+     - OTA2 senses V_T, which spans 0.19 to 0.33 V over codes and corners. Its drains sit one VGS of an NMOS load above VSS.
+
+The design does not fix the OTA1 and OTA2 tail currents yet, so 10 uA is our choice until the OTAs are sized. The offset from mismatch hardly depends on it, because the threshold term gives 98 % or more of its variance (next section). On the schematic the two halves are identical, so the offset reads zero. After extraction only the wiring can move it, chiefly unequal resistance in the two sources, which gives the half current times the difference. The bound of 0.1 mV is under a fifth of the smallest sampled sigma (OTA2) and allows 20 ohm of unequal source wiring at 5 uA a side. The stretch row g_m/I_D is the slope of the search over the half current.
+
+.. list-table:: Mirror and pair rows on the schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_wcs
+     - ff_bcs
+   * - mirror_core_m2_ratio
+     - 0.990 to 1.025
+     - 1.0066
+     - 1.0034
+     - 1.0103
+   * - mirror_core_m3_ratio
+     - 1.010 to 1.040
+     - 1.0245
+     - 1.0213
+     - 1.0282
+   * - mirror_fanout_det_ratio, mirror_fanout_rep_ratio
+     - 1.000 to 1.035
+     - 1.0163
+     - 1.0116
+     - 1.0218
+   * - mirror_fanout_tap1_ratio to mirror_fanout_tap3_ratio
+     - 0.975 to 1.010
+     - 0.9924
+     - 0.9876
+     - 0.9979
+   * - mirror_2row_a_ratio, mirror_2row_b_ratio
+     - 1.000 to 1.035
+     - 1.0180
+     - 1.0131
+     - 1.0238
+   * - mirror_core_vsat
+     - at most 120 mV
+     - 107.7 mV
+     - 108.6 mV
+     - 106.8 mV
+   * - mirror_fanout_vsat
+     - at most 120 mV
+     - 105.2 mV
+     - 105.7 mV
+     - 104.6 mV
+   * - mirror_2row_vsat
+     - at most 120 mV
+     - 107.9 mV
+     - 108.6 mV
+     - 107.1 mV
+   * - pair_ota1_offset, pair_ota3_offset, pair_ota2_offset
+     - −0.1 to 0.1 mV
+     - 0
+     - 0
+     - 0
+   * - pair_ota1_gm_over_id (stretch)
+     -
+     - 24.15 /V
+     - 24.10 /V
+     - 24.34 /V
+   * - pair_ota3_gm_over_id (stretch)
+     -
+     - 14.63 /V
+     - 14.43 /V
+     - 14.86 /V
+   * - pair_ota2_gm_over_id (stretch)
+     -
+     - 21.22 /V
+     - 21.23 /V
+     - 21.23 /V
+
+The benches' own arithmetic is tested in ``tests/test_benches.py`` on square-law stand-ins (level 1, no channel-length modulation or body effect). Each output of a mirror gets its own width error and must read it back, the saturation voltage must equal the overdrive sqrt(2 I/(k' W/L)), and the offset must equal the threshold difference of the halves for either polarity, or the difference of the two overdrives when the current factors differ. Every ratio, saturation-voltage and offset limit is tried just inside and just past each edge.
+
 Mismatch
 --------
 
@@ -387,6 +517,197 @@ The sigma of 50 samples scatters about the true sigma. For a Gaussian figure, 99
 Every sampled sigma lies within the margin. The core's +17.5 % is the largest, so the same bench was run over 300 samples with ``signoff sim signoff/primitives.toml npn_core --samples 300`` on 2026-12-20, which gave 2.83 mV, 1 % over the estimate. The same 300-sample runs gave 0.0119 and 0.0201 for the pair ratios (+8 % and +6 %), 0.0159 for the quad (+3 %), 0.355 % and 0.476 % for the ladders (+8 % and +2 %) and 0.271 % for the spread (−6 %). The npn ratios sit a few percent over their estimates at 300 samples too, which is the size we expect from the emitter resistance and self-heating left out above, though we have not separated the two.
 
 The pair and quad benches hold 20 kit rppd units of their own, and sign-off notes them as kit devices in no layout. They stand for the emitter resistors that the detector block will draw from rppd_emitter_16.
+
+MOS mirrors and pairs
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit draws four parameters for every sg13_lv_nmos and sg13_lv_pmos instance (``sg13g2_moslv_mismatch.lib``, used by ``sg13g2_moslv_mod_mismatch.lib``). delvto and factuo are scaled by 1/sqrt(m W L), with W the instance's total width over all fingers and W and L in um. The width and the length get an absolute sigma of their own. ``farbias/mismatch.py`` reads the four values from the kit's file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - sg13_lv_nmos
+     - sg13_lv_pmos
+     - Drawn as
+   * - delvto, threshold shift
+     - 3.9 mV um
+     - 2.2 mV um
+     - ``agauss(0, ...)``
+   * - factuo, mobility factor
+     - 0.5 % um
+     - 0.33 % um
+     - ``agauss(1, ...)``
+   * - w, total width
+     - 4 nm
+     - 4 nm
+     - ``agauss(w, ...)``
+   * - l, length
+     - 2 nm
+     - 2 nm
+     - ``agauss(l, ...)``
+
+Unlike the rppd draws below, every one of these is centred on its nominal value, so the sampled units carry no mean shift. We read delvto back from four OTA3 units (``@n...[delvto]``) over seeds 1 to 1000 in a one-off run. Each sample sigma came to 0.99 to 1.04 times 3.9 mV/sqrt(8), and each mean lay within 0.07 sigma of zero.
+
+Every unit in a cell is one instance, so its gate-referred sigma at a fixed current is
+
+    σ_u² = σ_VT² + (σ_β / (g_m/I_D))²,  σ_VT = A_VT / sqrt(W L),  σ_β² = (A_factuo / sqrt(W L))² + (σ_W / W)² + (σ_L / L)²
+
+where β is taken as factuo · W/L. A group of n units carries the mean of its units, so
+
+* a mirror output of n_out units over a master of n_m units has σ = r · (g_m/I_D) · σ_u · sqrt(1/n_out + 1/n_m), with r its nominal figure,
+* a pair with n units a half has an offset sigma of σ_u · sqrt(2/n).
+
+g_m/I_D comes from the nominal tt runs on the schematic of the previous section, 2/vsat for the mirrors and the printed g_m/I_D for the pairs. Because the estimates take a number from a run, the estimate and its row must be renewed together whenever the unit or the bench changes. The hand-worked numbers in ``tests/test_mismatch.py`` check each formula at one point, and each twin row's bound against its estimate.
+
+.. list-table:: One unit of each cell
+   :header-rows: 1
+
+   * - Cell
+     - Unit
+     - g_m/I_D
+     - σ_VT
+     - σ_β
+     - σ_u
+   * - pmos_mirror_core
+     - 40 um / 2 um, 4 fingers
+     - 18.6 /V
+     - 0.246 mV
+     - 0.107 %
+     - 0.253 mV (0.47 % of the current)
+   * - pmos_mirror_fanout
+     - 80 um / 1 um, 4 fingers
+     - 19.0 /V
+     - 0.246 mV
+     - 0.203 %
+     - 0.268 mV (0.51 %)
+   * - pmos_mirror_2row
+     - 20 um / 1 um, 2 fingers
+     - 18.5 /V
+     - 0.492 mV
+     - 0.214 %
+     - 0.505 mV (0.94 %)
+   * - pair_ota1_nmos
+     - 4 um / 1 um, 2 fingers
+     - 24.2 /V
+     - 1.95 mV
+     - 0.335 %
+     - 1.95 mV
+   * - pair_ota3_nmos
+     - 2 um / 4 um, 2 fingers
+     - 14.6 /V
+     - 1.38 mV
+     - 0.272 %
+     - 1.39 mV
+   * - pair_ota2_pmos
+     - 8 um / 1 um, 4 fingers
+     - 21.2 /V
+     - 0.778 mV
+     - 0.237 %
+     - 0.786 mV
+
+The threshold term dominates the pairs, and in the mirrors the length term (2 nm on 1 um) adds a little. The W/L form of β is a simplification. In a one-off run on the kit's model we moved delvto, factuo, w and l of one unit at a time at its bench current and read the gate shift. This gave a σ_u within 1 % of the table for five of the units. For the fan-out unit it gave 6 % less, because its current follows L only about half as strongly as 1/L.
+
+.. list-table:: MOS twin rows on the schematic, ``signoff sim signoff/primitives.toml BENCH --schematic --corner tt --samples 50`` and ``--samples 1000`` on 2026-12-20
+   :header-rows: 1
+
+   * - Row
+     - Hand sigma
+     - Bound
+     - 50 samples
+     - Over hand
+     - 1000 samples
+     - Over hand
+   * - mirror_core_m2_ratio_sigma
+     - 0.00472
+     - 0.00637
+     - 0.00590
+     - +25.0 %
+     - 0.00468
+     - −0.8 %
+   * - mirror_core_m3_ratio_sigma
+     - 0.00589
+     - 0.00795
+     - 0.00763
+     - +29.7 %
+     - 0.00613
+     - +4.1 %
+   * - mirror_fanout_det_ratio_sigma
+     - 0.00580
+     - 0.00783
+     - 0.00572
+     - −1.4 %
+     - 0.00546
+     - −5.8 %
+   * - mirror_fanout_rep_ratio_sigma
+     - 0.00580
+     - 0.00783
+     - 0.00520
+     - −10.2 %
+     - 0.00544
+     - −6.2 %
+   * - mirror_fanout_tap1_ratio_sigma
+     - 0.00620
+     - 0.00837
+     - 0.00574
+     - −7.4 %
+     - 0.00579
+     - −6.7 %
+   * - mirror_fanout_tap2_ratio_sigma
+     - 0.00620
+     - 0.00837
+     - 0.00531
+     - −14.3 %
+     - 0.00570
+     - −8.1 %
+   * - mirror_fanout_tap3_ratio_sigma
+     - 0.00620
+     - 0.00837
+     - 0.00636
+     - +2.5 %
+     - 0.00594
+     - −4.2 %
+   * - mirror_2row_a_ratio_sigma
+     - 0.00826
+     - 0.0111
+     - 0.01056
+     - +27.9 %
+     - 0.00842
+     - +2.0 %
+   * - mirror_2row_b_ratio_sigma
+     - 0.00954
+     - 0.0129
+     - 0.00943
+     - −1.1 %
+     - 0.00937
+     - −1.7 %
+   * - pair_ota1_offset_sigma
+     - 1.38 mV
+     - 1.87 mV
+     - 1.56 mV
+     - +13.0 %
+     - 1.40 mV
+     - +1.4 %
+   * - pair_ota3_offset_sigma
+     - 1.39 mV
+     - 1.88 mV
+     - 1.68 mV
+     - +20.8 %
+     - 1.39 mV
+     - +0.2 %
+   * - pair_ota2_offset_sigma
+     - 0.556 mV
+     - 0.75 mV
+     - 0.625 mV
+     - +12.4 %
+     - 0.568 mV
+     - +2.2 %
+
+Every 50-sample sigma lies within the margin, but three mirror rows come close to it: core M2 (+25 %), core M3 (+30 %) and 2row A (+28 %). Before moving anything we ran the same benches over 1000 samples, where all three land within 5 % of the hand value. The three excursions are one event, not three. Every bench runs with the seeds 1 to 50, and the kit draws the instances' parameters in netlist order, so the first units of every cell get the same normal draws. The masters of the core and 2row cells are their first two units, and over the 50 samples the core's M2 ratio and the 2row's A ratio correlate at 0.90. These seeds happen to spread the first two units widely. The covariance of the core's M2 and M3 ratios, which is the variance of their shared master, comes to 2.4 times its hand value. The fan-out rows stay 4 to 8 % under the hand value at 1000 samples, as the one-off sensitivity run predicts.
+
+The pairs follow the same pattern. Over 1000 samples OTA3 had a mean offset of 0.13 mV, three standard errors from zero. The same mean (0.09 sigma of a unit between the halves) shows in the delvto values read back over seeds 1 to 1000, so it comes from those draws and not from the cell.
+
+After extraction the device order and names change, so the extracted twins will draw other numbers from the same seeds, and a row near its bound on the schematic may land either side of it there.
 
 The mean of the kit's rppd draws
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
