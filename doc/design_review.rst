@@ -117,6 +117,8 @@ Faults planted on the primitives
 
 After the npn and rppd arrays first signed off clean, six faults were planted on copies of the project. Three of them passed pytest, drc, lvs and spec alike. LVS drops shorted dummies on both sides, so a dummy's wiring was never compared, and the ratio rows read exactly 1.000 and 2.000 at every corner because every emitter resistor was ideal and no row had samples. The fixes are the layout check, which reads dummies and rings from the GDS, and the mismatch twins of the ratio, delta-VBE, linearity and spread rows, with kit rppd units as the emitter resistors of the pair and quad benches. Each plant is now a fault entry of signoff/primitives.toml and a patch under tests/faults, and the sign-off run of ``make test`` on 2026-12-20 caught all six.
 
+The MOS mirror and pair added two more. LVS drops the all-VDD dummies of a mirror whether or not they are drawn, and extraction has no gradient model, so a pair whose halves no longer share a centroid still reads an offset of a few nanovolts. Both are therefore left to the layout check, which reads the dummies and the finger centroids from the GDS. Each patched copy passed drc, lvs and spec in ``signoff run signoff/primitives.toml --only drc,lvs,spec`` on 2026-12-20 (on Magic's extraction, before klayout-pex became the signed-off one), and the fault entries of the sign-off run on the same day caught both.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
@@ -142,4 +144,10 @@ After the npn and rppd arrays first signed off clean, six faults were planted on
    * - one ladder unit 1.5 % short
      - drc
      - spec:ladder8_linearity (1.30 % against 0.5 %)
+   * - the left dummy finger of every PMOS mirror row removed
+     - drc, lvs and spec
+     - the layout check (left end of a row of 21 pmos on pmos_mirror_core is a working device)
+   * - two units of the bottom row of every pair swapped, so A and B no longer share a centroid
+     - drc, lvs and spec
+     - the layout check (centres 1.38 um apart on pair_ota1_nmos, 0.005 um allowed)
 

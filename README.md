@@ -2,7 +2,7 @@
 
 farbias is the bias side of a W-band direct-detection imager on IHP SG13G2. Its central block, `detector_bias`, holds a square-law HBT detector pair with its replica and a trimmed current reference that biases the pair and feeds three HBT stage taps of the LNA. The project is a Python library of layout primitives and the blocks built from them. Schematics are written with Hdl21 and ihp-hdl21, layouts with klayout.db placing the kit's SG13_dev PCells, and every view is built into `build/` and never committed.
 
-So far the library has three primitives, each drawn at three sizes (the guard ring at three sizes of each kind):
+So far the library has five primitives, each drawn at three sizes (the guard ring at three sizes of each kind):
 
 | Cell | Primitive | Contents |
 | --- | --- | --- |
@@ -18,8 +18,14 @@ So far the library has three primitives, each drawn at three sizes (the guard ri
 | ring_well_small | guard_ring | pmos 1 um by 0.5 um in a well ring with the least wall (0.42 um) and space (0.21 um) |
 | ring_well_medium | guard_ring | four-finger pmos 4 um by 1 um in a 1 um well ring |
 | ring_well_wide | guard_ring | eight-finger pmos 8 um by 0.5 um in a wide well ring |
+| pmos_mirror_core | pmos_mirror | reference core M1, M2 (2 units each) and M3 (1 unit), 40 um by 2 um units, one row |
+| pmos_mirror_fanout | pmos_mirror | M_out (1 unit), detector and replica taps (4 each) and three stage taps (2 each), 80 um by 1 um units, one row |
+| pmos_mirror_2row | pmos_mirror | groups of 2, 4 and 2 units of 20 um by 1 um in two rows |
+| pair_ota1_nmos | common_centroid_pair | OTA1 input pair, 4 nmos units a side (4 um by 1 um), two rows |
+| pair_ota3_nmos | common_centroid_pair | OTA3 input pair, 2 nmos units a side (2 um by 4 um), two rows |
+| pair_ota2_pmos | common_centroid_pair | OTA2 input pair, 4 pmos units a side (8 um by 1 um), two rows |
 
-Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. Each array sits inside a closed substrate-tap ring that carries the VSS port. A ring cell holds one small device inside a substrate ring (VSS) or an NWell closed by an ntap ring (VDD), with the device's terminals as the other ports. The layout check reads each GDS alone and flags a row without a dummy at each end, a dummy off its ring's net, and a device outside one closed ring of the right kind. doc/primitives.rst describes the generators, the check and their sign-off figures.
+Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. The MOS mirrors and pairs place units of several fingers in common-centroid rows that end in a dummy finger tied to the ring's supply, a well ring (VDD) round pmos and a substrate ring (VSS) round nmos. Each array sits inside a closed substrate-tap ring that carries the VSS port. A ring cell holds one small device inside a substrate ring (VSS) or an NWell closed by an ntap ring (VDD), with the device's terminals as the other ports. The layout check reads each GDS alone and flags a row without a dummy at each end, a dummy off its ring's net, a device outside one closed ring of the right kind, and like MOS fingers on the same nets whose centroid is off the array's. doc/primitives.rst describes the generators, the check and their sign-off figures.
 
 ## Commands
 
@@ -39,7 +45,7 @@ The project needs the machine's `signoff` command (`signoff help` describes it).
 
 | Configuration | Cells | Checks | Verdict now |
 | --- | --- | --- | --- |
-| signoff/primitives.toml | the twelve primitive cells | drc, lvs, pex, spec (array ratios and string linearity after extraction, and their mismatch), faults | PASS |
+| signoff/primitives.toml | the eighteen primitive cells | drc, lvs, pex, spec (array ratios, string linearity, mirror ratios and pair offsets after extraction, and their mismatch), faults | PASS |
 | signoff/detector_bias.toml | detector_bias, with no layout or bench yet | every row of the block's specification | OPEN |
 
 The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. The detector_bias configuration ends in SIGNOFF OPEN, and that is not signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
