@@ -1,9 +1,14 @@
 PYTHON311 ?= python3.11
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
+KPEX_VENV ?= .venv-kpex
+# The first python3.12 that runs, on PATH or among pyenv's versions
+PYTHON312 ?= $(firstword $(foreach candidate,python3.12 $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12),$(shell $(candidate) -c 'import venv; print("$(candidate)")' 2>/dev/null)))
+KPEX_VERSION := 0.6.12
+KPEX_JOBS ?= 3
 CONFIGS := signoff/primitives.toml signoff/detector_bias.toml
 
-.PHONY: all venv views netlists layouts check-layout signoff test clean
+.PHONY: all venv venv-kpex views netlists layouts extract compare-extraction check-layout signoff test clean
 
 all: signoff
 
@@ -16,6 +21,15 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# klayout-pex needs Python 3.12 and its own klayout, so it gets a third venv
+venv-kpex: $(KPEX_VENV)/.installed
+
+$(KPEX_VENV)/.installed:
+	@test -n "$(PYTHON312)" || { echo "no python3.12 found on PATH or under PYENV_ROOT; set PYTHON312" >&2; exit 1; }
+	$(PYTHON312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION)
+	touch $@
+
 netlists: venv
 	$(PYTHON) -m farbias.build netlist
 
@@ -23,6 +37,17 @@ layouts: venv
 	$(PYTHON) -m farbias.build gds
 
 views: netlists layouts
+
+# klayout-pex (2.5D) on every cell of the primitives, the netlists that sign-off simulates
+extract: views venv-kpex
+	$(PYTHON) -m farbias.kpex signoff/primitives.toml --jobs $(KPEX_JOBS) --kpex $(KPEX_VENV)/bin/kpex
+
+# Magic's extraction from signoff beside klayout-pex's, cell by cell
+COMPARE = signoff extract signoff/primitives.toml -D extraction= --out build/magic/log --to build/magic && \
+	$(PYTHON) -m farbias.extraction compare signoff/primitives.toml --magic build/magic --kpex build/kpex
+
+compare-extraction: extract
+	$(COMPARE)
 
 # Dummies and guard rings of every cell in build/gds, read from the GDS alone
 CHECK_LAYOUT = $(PYTHON) -m farbias.checks.layout build/gds/*.gds
@@ -33,13 +58,14 @@ check-layout: layouts
 # Every configuration runs even after one fails, and the target fails if any did
 RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-signoff: views
+signoff: extract
 	@$(RUN_SIGNOFF)
 
-# The layout check and sign-off run even when pytest fails, and the target still fails at the end
-test: views
+# The layout check, the comparison and sign-off run even when pytest fails, and the target still fails at the end
+test: extract
 	@status=0; $(PYTHON) -m pytest tests || status=1; \
 	$(CHECK_LAYOUT) || status=1; \
+	( $(COMPARE) ) || status=1; \
 	( $(RUN_SIGNOFF) ) || status=1; \
 	exit $$status
 

@@ -27,19 +27,21 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds every netlist and layout into build/ and runs `signoff run` on each configuration |
+| `make` | builds every netlist and layout into build/, extracts the primitives with klayout-pex and runs `signoff run` on each configuration |
+| `make extract` | runs klayout-pex (2.5D engine) on every cell of signoff/primitives.toml into build/kpex, three cells at a time |
+| `make compare-extraction` | extracts the same cells with signoff's Magic flow into build/magic and prints both side by side (devices, wiring capacitance, series resistance of the worst port) |
 | `make check-layout` | runs the layout check (`python -m farbias.checks.layout GDS ...`) on every cell in build/gds; it exits non-zero on any finding |
-| `make test` | runs pytest, the layout check and the sign-off runs, as CI does, and fails at the end if any of them failed |
+| `make test` | runs pytest, the layout check, the extraction comparison and the sign-off runs, as CI does, and fails at the end if any of them failed |
 
-The first call makes a venv in `.venv` on Python 3.11 with hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, numpy, psutil (which the kit's PCell library asks for) and pytest. CI runs `.ci/run`, which installs make and Python 3.11 where they are missing, makes the venv, calls `make test`, prints signoff/pending and its own wall time.
+The first call makes a venv in `.venv` on Python 3.11 with hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, numpy, psutil (which the kit's PCell library asks for) and pytest. klayout-pex needs Python 3.12 and a klayout of its own, so `make venv-kpex` installs klayout-pex 0.6.12 from PyPI into a second venv, `.venv-kpex`, using the first `python3.12` it finds on PATH or under `$PYENV_ROOT/versions` (or the one given as `PYTHON312=...`). CI runs `.ci/run`, which installs make and Python 3.11 where they are missing, looks for Python 3.12 in the same places and then asks apt for it, and stops with a message starting with `CI:` when it finds none. It then makes both venvs, calls `make test`, and prints signoff/pending and its own wall time.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (`signoff help` describes it). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock. `make` and `make test` run both configurations.
+The project needs the machine's `signoff` command (`signoff help` describes it) and klayout-pex, installed as above. Sign-off simulates klayout-pex's netlists of the primitives and checks each against the schematic and against Magic's extraction, which signoff runs itself. doc/primitives.rst (section Extraction) describes the flow and compares the two extractions. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock. `make` and `make test` run both configurations.
 
 | Configuration | Cells | Checks | Verdict now |
 | --- | --- | --- | --- |
-| signoff/primitives.toml | the twelve primitive cells | drc, lvs, pex, spec (array ratios and string linearity after extraction, and their mismatch), faults | PASS |
+| signoff/primitives.toml | the twelve primitive cells | drc, lvs, pex (klayout-pex's netlist, Magic's for the two cells in signoff/pending), spec (array ratios and string linearity after extraction, and their mismatch), faults | PASS |
 | signoff/detector_bias.toml | detector_bias, with no layout or bench yet | every row of the block's specification | OPEN |
 
 The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. The detector_bias configuration ends in SIGNOFF OPEN, and that is not signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
