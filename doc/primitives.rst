@@ -395,6 +395,129 @@ The kit's rppd mismatch model draws ``nsmm_rsh``, ``nsmm_w`` and ``nsmm_l`` from
 
 Ratios, linearity and spread are differences of like units, so a shift common to every unit cancels to first order, and none of the twins above moves. A unit value read over samples reads high by the shift. Our unit rows (ladder_unit, emitter_unit) and pair_detector_current run only at nominal, where the kit's model leaves mismatch off and draws nothing, so they read true. A later row that judges an absolute resistance, or a current set by one, over samples must allow for the shift (about −0.13 % on the detector current through f).
 
+Extraction
+----------
+
+Sign-off simulates the netlists that klayout-pex 0.6.12 extracts with its 2.5D engine, and signoff's own Magic extraction stays beside them as the cross-check. ``make extract`` runs ``python -m farbias.kpex signoff/primitives.toml``, which extracts every cell that the configuration lists into ``build/kpex/CELL.spice``, three cells at a time and 10 to 15 s a cell. The configuration hands these files to signoff with ``extracted``, and signoff checks each against the schematic and against Magic's capacitance, of which it must hold at least half, before any bench uses it.
+
+klayout-pex runs its copy of the kit's LVS deck first, and the deck's netlist reader drops X calls to kit devices. ``farbias.kpex`` therefore writes the schematic for it from ours. An rppd becomes an R line and an npn13G2 a Q line with le = 0.9 um and we = 0.07 um, the emitter that the deck extracts from the PCell (the npn13G2 model reads only Nx, so the simulation does not see them). A MOS device of ng fingers becomes ng devices of w/ng, because the deck extracts one device a finger and does not combine them. Cells with an npn13G2 go through CC mode, which extracts no resistance, because RC mode refuses the emitter window (33/0) that its technology data lacks. Magic gives the npn13G2 wiring no resistance either. Every other cell goes through RC mode.
+
+The netlist that klayout-pex writes is changed in two ways. Its header is rewritten in the schematic's port order, which the benches use. A cell without a substrate tap (a pmos in its well ring) has kpex's substrate net sub! as an extra port, which carries only capacitance and is tied to ground, as signoff does with Magic's untied substrate. Note that klayout-pex exits with 0 and still writes a netlist when its own LVS fails. We keep such a netlist, and a port list that differs from the schematic's, and only print the mismatch, because signoff's lvs judges the netlist and the planted faults must reach that check.
+
+Signoff refuses klayout-pex's netlists of rppd_emitter_16 and ring_substrate_tall, so these two cells sign off on Magic's extraction and stand in signoff/pending with a 'tool:' reason. Magic draws each rppd body as a net of its own, tied to nothing but ground through 1e15 ohm, and puts the body's capacitance on it. Signoff counts that capacitance, although it loads no port. In rppd_emitter_16 it is 64.7 of Magic's 70.7 fF. klayout-pex draws no body net and leaves that capacitance to the rppd model. On the nets that reach a port or a device, klayout-pex finds more than Magic in both cells (15.9 against 6.0 fF, and 0.50 against 0.41 fF), so we take the fault to lie in signoff's comparison.
+
+The planted fault ladder_unit_short (one ladder unit 1.5 % short) is now caught by lvs on rppd_ladder_8, where on Magic's netlist the linearity row caught it. klayout-pex keeps every ladder unit a device of its own between wiring resistors, so lvs compares each unit and finds L = 6.6 um against 6.7 um. Signoff simulates no netlist that fails lvs, so the linearity row gets no value on the faulted copy.
+
+One difference reaches a sign-off figure. Magic's netlist sets postsim=1 on every rppd, which takes 4.5 ohm um / w a head out of the model's head resistance. We take that share for the contacts, which the extraction draws. klayout-pex writes no postsim, so its netlist counts the contacts in the model and again in its own wiring (1.3 ohm a head on the ladder unit). The ladder unit reads 904.3 ohm on klayout-pex's netlist, 902.2 ohm on Magic's, and 899.8 ohm on klayout-pex's with postsim=1 added by hand (``signoff sim signoff/primitives.toml ladder8 --corner tt`` on 2026-12-20). We leave the netlist as written, because postsim=1 also takes part of the body's capacitance out of the model, and klayout-pex does not extract it. Ratios, linearity and spread do not move.
+
+Comparison
+~~~~~~~~~~
+
+``make compare-extraction``, which ``make test`` also runs, extracts the cells with Magic (``signoff extract`` into ``build/magic``) and prints both extractions cell by cell with ``python -m farbias.extraction compare`` (``--ports`` lists every port). The figures are these:
+
+* Devices: the device instances in the netlist, one for each MOS finger, dummies included.
+* Wiring capacitance: the sum of every capacitor, to ground and between nets. The part on floating nets, those that reach no port, no device terminal and no ground through resistors under 1 Gohm, is given in parentheses.
+* Series resistance of a port: the largest two-point resistance from the port's node to a device terminal on its net, found by a DC solve of the wiring resistors with the port grounded and 1 A into each terminal in turn. Resistors of 1 Gohm or more count as open. klayout-pex puts the port's node at the centre of its label. A dash means that the netlist holds no wiring resistance.
+
+``tests/test_kpex.py`` checks the resistance against a hand value. A Metal1 wire 0.5 um wide runs 400 um from an rppd head to its label, which is 799.5 squares, or 87.9 ohm at the 0.110 ohm a square of the kit's typical ITF. klayout-pex's netlist gives 90.7 ohm, of which 2.8 ohm are the head's contacts. The wiring totals in the table equal signoff's own wiring_fF figures, in the same run, of the netlists it signed off on (klayout-pex's for ten cells and Magic's for two).
+
+.. list-table:: Magic against klayout-pex, from the extraction comparison of ``make test`` in ``bash .ci/run`` on a clean clone of commit 0616dd7 with an empty HOME, 2026-12-20
+   :header-rows: 1
+
+   * - Cell
+     - Devices, Magic and klayout-pex
+     - Wiring, Magic (fF)
+     - Wiring, klayout-pex (fF)
+     - Series resistance, Magic (ohm)
+     - Series resistance, klayout-pex (ohm)
+     - Signed off on
+   * - npn_core_1x8
+     - 15, 15
+     - 51.90
+     - 38.88
+     - ``-``
+     - ``-``
+     - klayout-pex
+   * - npn_pair_4x4x8
+     - 20, 20
+     - 136.61
+     - 92.96
+     - ``-``
+     - ``-``
+     - klayout-pex
+   * - npn_quad_2x2
+     - 8, 8
+     - 31.18
+     - 22.65
+     - ``-``
+     - ``-``
+     - klayout-pex
+   * - rppd_ladder_8
+     - 10, 10
+     - 24.05 (18.40)
+     - 13.45
+     - T0 and T8 2.5, joints 3.0, VSS 29.4
+     - T0 and T8 1.3, joints 1.8, VSS 2.9
+     - klayout-pex
+   * - rppd_ladder_16
+     - 18, 18
+     - 44.16 (32.81)
+     - 23.32
+     - T0 and T16 2.5, joints 3.0, VSS 29.4
+     - T0 and T16 1.3, joints 1.8, VSS 4.4
+     - klayout-pex
+   * - rppd_emitter_16
+     - 18, 18
+     - 70.73 (64.72)
+     - 15.89
+     - every P and N 5.0, VSS 14.9
+     - every P and N 2.8, VSS 4.5
+     - Magic
+   * - ring_substrate_small
+     - 1, 1
+     - 0.60
+     - 0.42
+     - D 5.7, G 15.0, S 6.1, VSS 84.6
+     - D 5.7, G 26.5, S 6.1, VSS 0.0
+     - klayout-pex
+   * - ring_substrate_medium
+     - 4, 4
+     - 3.06
+     - 2.25
+     - D 15.1, G 4.0, S 7.1, VSS 43.6
+     - D 15.1, G 17.4, S 7.2, VSS 0.0
+     - klayout-pex
+   * - ring_substrate_tall
+     - 1, 1
+     - 2.49 (2.08)
+     - 0.50
+     - P 5.0, N 5.0, VSS 26.6
+     - P 2.8, N 2.8, VSS 0.0
+     - Magic
+   * - ring_well_small
+     - 1, 1
+     - 0.94
+     - 0.80
+     - D 5.7, G 15.0, S 6.1, VDD 1.9
+     - D 5.7, G 26.5, S 6.1, VDD 0.0
+     - klayout-pex
+   * - ring_well_medium
+     - 4, 4
+     - 4.09
+     - 3.31
+     - D 15.1, G 4.0, S 7.1, VDD 0.8
+     - D 15.1, G 17.4, S 7.2, VDD 0.0
+     - klayout-pex
+   * - ring_well_wide
+     - 8, 8
+     - 5.70
+     - 4.39
+     - D 15.5, G 2.1, S 7.3, VDD 1.0
+     - D 15.5, G 22.8, S 7.5, VDD 0.0
+     - klayout-pex
+
+Both extractions find the same number of devices in every cell, and drain and source agree within 0.2 ohm. On the MOS and npn cells Magic finds 17 to 47 % more capacitance than klayout-pex. On the rppd cells, leaving the body nets aside, klayout-pex finds 1.2 to 2.6 times as much (13.45 against 5.65 fF on rppd_ladder_8). We have not found out which of the two is closer there. The gates differ because Magic joins every finger at one node behind the contacts in parallel and draws no GatPoly resistance, while klayout-pex runs each finger through its own 15 ohm contact and the GatPoly strap. The supply figures cannot be compared. Magic puts each device's substrate or well terminal at a point of the ring, up to 84.6 ohm from the label, while klayout-pex ties those terminals straight to the port's node. Its supply figures are therefore 0 in the ring cells and reach only the dummies' heads in the rppd arrays.
+
 Notes for the sizing code
 -------------------------
 
