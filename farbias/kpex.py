@@ -21,7 +21,7 @@ DEVICE_LINES = {
     "sg13_hv_nmos": ("M", {}),
     "sg13_hv_pmos": ("M", {}),
     "rppd": ("R", {}),
-    # The emitter that the kit's LVS extracts from an npn13G2 PCell; the model reads Nx only
+    # The emitter that the kit's LVS extracts from an npn13G2 PCell. The model reads only Nx.
     "npn13G2": ("Q", {"le": "0.9u", "we": "0.07u"}),
 }
 
