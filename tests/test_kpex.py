@@ -98,11 +98,11 @@ METAL1_OHM_SQ = 0.110
 
 def draw_wire(folder, rppd_l="2u"):
     from farbias.layout.draw import Canvas
-    from farbias.layout.ring_cell import _merged
+    from farbias.layout.mos_strap import merged
 
     canvas = Canvas("wire")
     cell = canvas.pcell("rppd", {"w": "1u", "l": "2u"}, 0, 0)
-    bottom, top = sorted(_merged(canvas, cell, "Metal1"), key=lambda box: box.bottom)
+    bottom, top = sorted(merged(canvas, cell, "Metal1"), key=lambda box: box.bottom)
     x = top.center().x
     canvas.rect("Metal1", x - WIRE_W / 2, top.top, x + WIRE_W / 2, top.top + WIRE_L)
     end = canvas.rect("Metal1", x - WIRE_W / 2, top.top + WIRE_L - WIRE_W, x + WIRE_W / 2, top.top + WIRE_L)
