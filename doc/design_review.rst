@@ -119,6 +119,8 @@ After the npn and rppd arrays first signed off clean, six faults were planted on
 
 The MOS mirror and pair added two more. LVS drops the all-VDD dummies of a mirror whether or not they are drawn, and extraction has no gradient model, so a pair whose halves no longer share a centroid still reads an offset of a few nanovolts. Both are therefore left to the layout check, which reads the dummies and the finger centroids from the GDS. Each patched copy passed drc, lvs and spec in ``signoff run signoff/primitives.toml --only drc,lvs,spec`` on 2026-12-20 (on Magic's extraction, before klayout-pex became the signed-off one), and the fault entries of the sign-off run on the same day caught both.
 
+When klayout-pex became the signed-off extraction, lvs began to compare every ladder unit on its own, because klayout-pex keeps wiring resistors between the units, and the 1.5 % short became an lvs catch. A unit 0.75 % short, inside the 1 % size tolerance of lvs, is planted as well so that the linearity row is still tried. Signoff simulated that copy, so its lvs passed, and the row caught it at 0.66 % in the sign-off run of commit 2aaf287.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
@@ -143,7 +145,10 @@ The MOS mirror and pair added two more. LVS drops the all-VDD dummies of a mirro
      - lvs
    * - one ladder unit 1.5 % short
      - drc
-     - spec:ladder8_linearity (1.30 % against 0.5 %)
+     - lvs on rppd_ladder_8 (L = 6.6 um against 6.7 um). On Magic's netlist lvs let it through and spec:ladder8_linearity caught it (1.30 % against 0.5 %).
+   * - one ladder unit 0.75 % short, inside the 1 % size tolerance of lvs
+     - drc and lvs
+     - spec:ladder8_linearity
    * - the left dummy finger of every PMOS mirror row removed
      - drc, lvs and spec
      - the layout check (left end of a row of 21 pmos on pmos_mirror_core is a working device)

@@ -316,7 +316,7 @@ The check does not catch everything, and some of its limits are on the safe side
 Cells and sign-off figures
 --------------------------
 
-The cells of signoff/primitives.toml are listed in the README. Each array has its own bench, run on Magic's RC extraction at the three corners of the primitives' specification (tt, ss_wcs, ff_bcs). The rows are the project's own and are set so that one unit lost or shorted in the layout falls well outside its band. The pair and quad benches put one kit rppd unit of the emitter-resistor size (1 um by 21.9 um) in every emitter, so the detector current follows the resistor corners. At nominal every unit is equal, so the ratio rows read exactly 1.000 and 2.000, and only their mismatch twins (next section) see how the units are drawn. All figures below come from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone on 2026-12-20.
+The cells of signoff/primitives.toml are listed in the README. Each array has its own bench, run on the extracted netlist that sign-off simulates (klayout-pex's, see Extraction) at the three corners of the primitives' specification (tt, ss_wcs, ff_bcs). The rows are the project's own and are set so that one unit lost or shorted in the layout falls well outside its band. The pair and quad benches put one kit rppd unit of the emitter-resistor size (1 um by 21.9 um) in every emitter, so the detector current follows the resistor corners. At nominal every unit is equal, so the ratio rows read exactly 1.000 and 2.000, and only their mismatch twins (next section) see how the units are drawn. All figures below come from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone of commit 2aaf287 on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -347,8 +347,8 @@ The cells of signoff/primitives.toml are listed in the README. Each array has it
      - tt
      - Range over the corners
    * - ladder unit (2 um by 6.7 um)
-     - 902 ohm
-     - 816 to 989 ohm
+     - 904 ohm
+     - 818 to 991 ohm
    * - emitter unit (1 um by 21.9 um)
      - 5.70 kohm
      - 5.13 to 6.26 kohm
@@ -373,6 +373,18 @@ The cells of signoff/primitives.toml are listed in the README. Each array has it
      - 614
    * - rppd_emitter_16
      - 975
+   * - pmos_mirror_core
+     - 1323
+   * - pmos_mirror_fanout
+     - 3245
+   * - pmos_mirror_2row
+     - 864
+   * - pair_ota1_nmos
+     - 485
+   * - pair_ota3_nmos
+     - 654
+   * - pair_ota2_pmos
+     - 728
 
 .. list-table:: Ring cell areas, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone on 2026-12-20, in which every ring cell passed drc and lvs
    :header-rows: 1
@@ -395,7 +407,7 @@ The cells of signoff/primitives.toml are listed in the README. Each array has it
 MOS mirror and pair benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures in this part are schematic figures. The layouts of the six MOS cells are not built yet, so none of their rows has run on an extraction, and ``signoff run`` reports them as errors on the missing GDS until the layouts exist. Each figure comes from ``signoff sim signoff/primitives.toml BENCH --schematic`` on 2026-12-20, at the three corners for the nominal rows and over 50 samples at tt for the twins.
+The rows are judged on klayout-pex's netlists. The table of rows below gives their figures from the sign-off run of ``bash .ci/run`` on a clean clone of commit 2aaf287 on 2026-12-20, and beside them the schematic figure at tt from ``signoff sim signoff/primitives.toml BENCH --schematic`` on the same day, which is where the bands were first set.
 
 A mirror bench feeds the first group of the cell, its master, the group's nominal current with the gate and drain joined. Every other drain is held by a voltage source at the voltage it sees in the design, and the figure is the output's current over the master's, divided by the ratio of their unit counts. An ideal copy reads 1.
 
@@ -449,9 +461,9 @@ A pair bench drives the two gates from a common-mode source with half a differen
      - 0.45 V
      - OTA2 senses V_T, which spans 0.19 to 0.33 V over codes and corners. Its drains sit one VGS of an NMOS load above VSS.
 
-The design does not fix the OTA1 and OTA2 tail currents yet, so 10 uA is our choice until the OTAs are sized. The offset from mismatch hardly depends on it, because the threshold term gives 98 % or more of its variance (next section). On the schematic the two halves are identical, so the offset reads zero. After extraction only the wiring can move it, chiefly unequal resistance in the two sources, which gives the half current times the difference. The bound of 0.1 mV is under a fifth of the smallest sampled sigma (OTA2) and allows 20 ohm of unequal source wiring at 5 uA a side. The stretch row g_m/I_D is the slope of the search over the half current.
+The design does not fix the OTA1 and OTA2 tail currents yet, so 10 uA is our choice until the OTAs are sized. The offset from mismatch hardly depends on it, because the threshold term gives 98 % or more of its variance (next section). On the schematic the two halves are identical, so the offset reads zero. After extraction only the wiring can move it, chiefly unequal resistance in the two sources, which gives the half current times the difference. The extracted offsets come to a few nanovolts (−9.7 nV for OTA1 at tt), which is the size of the search's own 1 nV stop and shows that the two halves are wired alike. The bound of 0.1 mV is under a fifth of the smallest sampled sigma (OTA2) and allows 20 ohm of unequal source wiring at 5 uA a side. The stretch row g_m/I_D is the slope of the search over the half current.
 
-.. list-table:: Mirror and pair rows on the schematic
+.. list-table:: Mirror and pair rows after extraction, with the schematic at tt
    :header-rows: 1
 
    * - Row
@@ -459,66 +471,111 @@ The design does not fix the OTA1 and OTA2 tail currents yet, so 10 uA is our cho
      - tt
      - ss_wcs
      - ff_bcs
+     - tt, schematic
    * - mirror_core_m2_ratio
      - 0.990 to 1.025
-     - 1.0066
+     - 1.0065
      - 1.0034
      - 1.0103
+     - 1.0066
    * - mirror_core_m3_ratio
      - 1.010 to 1.040
      - 1.0245
      - 1.0213
      - 1.0282
-   * - mirror_fanout_det_ratio, mirror_fanout_rep_ratio
+     - 1.0245
+   * - mirror_fanout_det_ratio
      - 1.000 to 1.035
+     - 1.0166
+     - 1.0119
+     - 1.0221
      - 1.0163
-     - 1.0116
-     - 1.0218
-   * - mirror_fanout_tap1_ratio to mirror_fanout_tap3_ratio
+   * - mirror_fanout_rep_ratio
+     - 1.000 to 1.035
+     - 1.0165
+     - 1.0118
+     - 1.0220
+     - 1.0163
+   * - mirror_fanout_tap1_ratio
+     - 0.975 to 1.010
+     - 0.9927
+     - 0.9879
+     - 0.9982
+     - 0.9924
+   * - mirror_fanout_tap2_ratio
+     - 0.975 to 1.010
+     - 0.9925
+     - 0.9877
+     - 0.9981
+     - 0.9924
+   * - mirror_fanout_tap3_ratio
      - 0.975 to 1.010
      - 0.9924
      - 0.9876
      - 0.9979
+     - 0.9924
    * - mirror_2row_a_ratio, mirror_2row_b_ratio
      - 1.000 to 1.035
      - 1.0180
      - 1.0131
      - 1.0238
+     - 1.0180
    * - mirror_core_vsat
      - at most 120 mV
+     - 108.3 mV
+     - 109.0 mV
+     - 107.2 mV
      - 107.7 mV
-     - 108.6 mV
-     - 106.8 mV
    * - mirror_fanout_vsat
      - at most 120 mV
+     - 108.3 mV
+     - 108.8 mV
+     - 107.6 mV
      - 105.2 mV
-     - 105.7 mV
-     - 104.6 mV
    * - mirror_2row_vsat
      - at most 120 mV
+     - 108.3 mV
+     - 109.0 mV
+     - 107.4 mV
      - 107.9 mV
-     - 108.6 mV
-     - 107.1 mV
-   * - pair_ota1_offset, pair_ota3_offset, pair_ota2_offset
+   * - pair_ota1_offset
      - −0.1 to 0.1 mV
+     - −9.7 nV
+     - −9.3 nV
+     - −9.9 nV
      - 0
+   * - pair_ota3_offset
+     - −0.1 to 0.1 mV
+     - −2.0 nV
+     - −1.9 nV
+     - −2.0 nV
      - 0
+   * - pair_ota2_offset
+     - −0.1 to 0.1 mV
+     - 1.9 nV
+     - 1.6 nV
+     - 2.3 nV
      - 0
    * - pair_ota1_gm_over_id (stretch)
      -
      - 24.15 /V
-     - 24.10 /V
+     - 24.09 /V
      - 24.34 /V
+     - 24.15 /V
    * - pair_ota3_gm_over_id (stretch)
      -
      - 14.63 /V
      - 14.43 /V
      - 14.86 /V
+     - 14.63 /V
    * - pair_ota2_gm_over_id (stretch)
      -
      - 21.22 /V
+     - 21.22 /V
      - 21.23 /V
-     - 21.23 /V
+     - 21.22 /V
+
+Extraction moves the ratios by at most 0.0003, which is the source wiring of the groups. The fan-out's saturation voltage rises by 3 mV. The bench reads g_m at the master's gate, so any wiring resistance R in series with the master's source adds 2 I R to the figure, and 3 mV at 17.5 uA fits about 85 ohm. We have not traced that resistance in the netlist. The row holds the unit with its wiring, which is what the circuit sees.
 
 The benches' own arithmetic is tested in ``tests/test_benches.py`` on square-law stand-ins (level 1, no channel-length modulation or body effect). Each output of a mirror gets its own width error and must read it back, the saturation voltage must equal the overdrive sqrt(2 I/(k' W/L)), and the offset must equal the threshold difference of the halves for either polarity, or the difference of the two overdrives when the current factors differ. Every ratio, saturation-voltage and offset limit is tried just inside and just past each edge.
 
@@ -579,7 +636,7 @@ Margin
 
 The sigma of 50 samples scatters about the true sigma. For a Gaussian figure, 99 % of sample sets fall within −25 % and +26 % of it (chi-square with 49 degrees of freedom). The worst-joint and range figures have longer tails. ``tests/test_mismatch.py`` draws 4000 sets of 50 ideal 16-unit strings and puts the 99 % interval at −28 % to +32 % for the worst joint and −26 % to +28 % for the range. Each bound is therefore the hand value plus 35 %, which leaves a few percent for what the estimates leave out: the unit's own emitter resistance (28.5 ohm at Nx = 1, 0.7 mV at 26 uA), its self-heating and the wiring. A sampled sigma that lies more than 35 % from its hand value in either direction means that the estimate or the bench is wrong, and is explained before any number moves.
 
-.. list-table:: Twin rows, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone on 2026-12-20
+.. list-table:: Twin rows, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone of commit 2aaf287 on 2026-12-20, on klayout-pex's netlists (Magic's for rppd_emitter_16)
    :header-rows: 1
 
    * - Row
@@ -590,40 +647,40 @@ The sigma of 50 samples scatters about the true sigma. For a Gaussian figure, 99
    * - core_delta_vbe_sigma
      - 2.79 mV
      - 3.77 mV
-     - 3.28 mV
-     - +17.5 %
+     - 2.85 mV
+     - +2.1 %
    * - pair_replica_ratio_sigma
      - 0.0109
      - 0.0148
-     - 0.0120
-     - +9.3 %
+     - 0.0128
+     - +17.0 %
    * - pair_generator_ratio_sigma
      - 0.0190
      - 0.0256
-     - 0.0194
-     - +2.2 %
+     - 0.0244
+     - +28.2 %
    * - quad_ratio_sigma
      - 0.0155
      - 0.0209
-     - 0.0156
-     - +0.6 %
+     - 0.0164
+     - +5.5 %
    * - ladder8_linearity_sigma
      - 0.329 %
      - 0.444 %
-     - 0.332 %
-     - +0.9 %
+     - 0.313 %
+     - −5.0 %
    * - ladder16_linearity_sigma
      - 0.466 %
      - 0.628 %
-     - 0.443 %
-     - −4.8 %
+     - 0.536 %
+     - +15.0 %
    * - emitter_spread_sigma
      - 0.287 %
      - 0.388 %
      - 0.273 %
-     - −5.1 %
+     - −5.0 %
 
-Every sampled sigma lies within the margin. The core's +17.5 % is the largest, so the same bench was run over 300 samples with ``signoff sim signoff/primitives.toml npn_core --samples 300`` on 2026-12-20, which gave 2.83 mV, 1 % over the estimate. The same 300-sample runs gave 0.0119 and 0.0201 for the pair ratios (+8 % and +6 %), 0.0159 for the quad (+3 %), 0.355 % and 0.476 % for the ladders (+8 % and +2 %) and 0.271 % for the spread (−6 %). The npn ratios sit a few percent over their estimates at 300 samples too, which is the size we expect from the emitter resistance and self-heating left out above, though we have not separated the two.
+Every sampled sigma lies within the margin. The generator ratio's +28.2 % is the largest, so its bench was run over 300 samples with ``signoff sim signoff/primitives.toml npn_pair --samples 300`` on the same build, which gave 0.0203 for the generator (+6.8 %) and 0.0115 for the replica (+5.5 %). On Magic's netlists earlier the same day, 50 samples gave 3.28 mV for the core (+17.5 %) and 0.0194 for the generator (+2.2 %), and 300 samples gave 2.83 mV for the core, 0.0119 and 0.0201 for the pair ratios, 0.0159 for the quad, 0.355 % and 0.476 % for the ladders and 0.271 % for the spread. klayout-pex's netlists list the devices in another order, so we expect the same seeds to fall on other units, and a 50-sample sigma then moves by up to its own sampling error. The npn ratios sit a few percent over their estimates at 300 samples, which is the size we expect from the emitter resistance and self-heating left out above, though we have not separated the two.
 
 The pair and quad benches hold 20 kit rppd units of their own, and sign-off notes them as kit devices in no layout. They stand for the emitter resistors that the detector block will draw from rppd_emitter_16.
 
@@ -717,7 +774,7 @@ g_m/I_D comes from the nominal tt runs on the schematic of the previous section,
 
 The threshold term dominates the pairs, and in the mirrors the length term (2 nm on 1 um) adds a little. The W/L form of β is a simplification. In a one-off run on the kit's model we moved delvto, factuo, w and l of one unit at a time at its bench current and read the gate shift. This gave a σ_u within 1 % of the table for five of the units. For the fan-out unit it gave 6 % less, because its current follows L only about half as strongly as 1/L.
 
-.. list-table:: MOS twin rows on the schematic, ``signoff sim signoff/primitives.toml BENCH --schematic --corner tt --samples 50`` and ``--samples 1000`` on 2026-12-20
+.. list-table:: MOS twin rows, on the schematic with ``signoff sim signoff/primitives.toml BENCH --schematic --corner tt --samples 50`` and ``--samples 1000`` on 2026-12-20, and on klayout-pex's netlists in the sign-off run of ``bash .ci/run`` on a clean clone of commit 2aaf287 the same day
    :header-rows: 1
 
    * - Row
@@ -727,6 +784,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - Over hand
      - 1000 samples
      - Over hand
+     - Extracted, 50 samples
+     - Over hand
    * - mirror_core_m2_ratio_sigma
      - 0.00472
      - 0.00637
@@ -734,6 +793,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - +25.0 %
      - 0.00468
      - −0.8 %
+     - 0.00387
+     - −17.9 %
    * - mirror_core_m3_ratio_sigma
      - 0.00589
      - 0.00795
@@ -741,6 +802,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - +29.7 %
      - 0.00613
      - +4.1 %
+     - 0.00556
+     - −5.7 %
    * - mirror_fanout_det_ratio_sigma
      - 0.00580
      - 0.00783
@@ -748,6 +811,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - −1.4 %
      - 0.00546
      - −5.8 %
+     - 0.00465
+     - −19.8 %
    * - mirror_fanout_rep_ratio_sigma
      - 0.00580
      - 0.00783
@@ -755,6 +820,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - −10.2 %
      - 0.00544
      - −6.2 %
+     - 0.00516
+     - −11.1 %
    * - mirror_fanout_tap1_ratio_sigma
      - 0.00620
      - 0.00837
@@ -762,6 +829,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - −7.4 %
      - 0.00579
      - −6.7 %
+     - 0.00602
+     - −3.0 %
    * - mirror_fanout_tap2_ratio_sigma
      - 0.00620
      - 0.00837
@@ -769,6 +838,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - −14.3 %
      - 0.00570
      - −8.1 %
+     - 0.00510
+     - −17.8 %
    * - mirror_fanout_tap3_ratio_sigma
      - 0.00620
      - 0.00837
@@ -776,6 +847,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - +2.5 %
      - 0.00594
      - −4.2 %
+     - 0.00588
+     - −5.2 %
    * - mirror_2row_a_ratio_sigma
      - 0.00826
      - 0.0111
@@ -783,6 +856,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - +27.9 %
      - 0.00842
      - +2.0 %
+     - 0.00832
+     - +0.7 %
    * - mirror_2row_b_ratio_sigma
      - 0.00954
      - 0.0129
@@ -790,6 +865,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - −1.1 %
      - 0.00937
      - −1.7 %
+     - 0.00849
+     - −11.0 %
    * - pair_ota1_offset_sigma
      - 1.38 mV
      - 1.87 mV
@@ -797,6 +874,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - +13.0 %
      - 1.40 mV
      - +1.4 %
+     - 1.370 mV
+     - −0.7 %
    * - pair_ota3_offset_sigma
      - 1.39 mV
      - 1.88 mV
@@ -804,6 +883,8 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - +20.8 %
      - 1.39 mV
      - +0.2 %
+     - 1.500 mV
+     - +7.9 %
    * - pair_ota2_offset_sigma
      - 0.556 mV
      - 0.75 mV
@@ -811,17 +892,19 @@ The threshold term dominates the pairs, and in the mirrors the length term (2 nm
      - +12.4 %
      - 0.568 mV
      - +2.2 %
+     - 0.467 mV
+     - −16.0 %
 
 Every 50-sample sigma lies within the margin, but three mirror rows come close to it: core M2 (+25 %), core M3 (+30 %) and 2row A (+28 %). Before moving anything we ran the same benches over 1000 samples, where all three land within 5 % of the hand value. The three excursions are one event, not three. Every bench runs with the seeds 1 to 50, and the kit draws the instances' parameters in netlist order, so the first units of every cell get the same normal draws. The masters of the core and 2row cells are their first two units, and over the 50 samples the core's M2 ratio and the 2row's A ratio correlate at 0.90. These seeds happen to spread the first two units widely. The covariance of the core's M2 and M3 ratios, which is the variance of their shared master, comes to 2.4 times its hand value. The fan-out rows stay 4 to 8 % under the hand value at 1000 samples, as the one-off sensitivity run predicts.
 
 The pairs follow the same pattern. Over 1000 samples OTA3 had a mean offset of 0.13 mV, three standard errors from zero. The same mean (0.09 sigma of a unit between the halves) shows in the delvto values read back over seeds 1 to 1000, so it comes from those draws and not from the cell.
 
-After extraction the device order and names change, so the extracted twins will draw other numbers from the same seeds, and a row near its bound on the schematic may land either side of it there.
+On klayout-pex's netlists the devices come in another order, so the same seeds draw other numbers. There the twelve rows lie between −20 % and +8 % of their hand values, and the three rows that ran high on the schematic read −18 %, −6 % and +1 %.
 
 The mean of the kit's rppd draws
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kit's rppd mismatch model draws ``nsmm_rsh``, ``nsmm_w`` and ``nsmm_l`` from ``gauss(1, 1, 1)``, which has a mean of 1 and a sigma of 1, where a mean of 0 would leave the nominal unit in place. Every sampled unit is therefore shifted by one sigma of each term, about +0.31 % on the ladder unit (0.410 − 0.193 + 0.106 % times 0.961) and +0.15 % on the emitter unit. The same runs confirm it: over the 50 samples of ladder8 the mean unit reads 905.1 ohm against 902.2 ohm at nominal (+0.31 %), over those of ladder16 905.2 ohm (+0.32 %), and over those of emitter16 5.706 kohm against 5.697 kohm (+0.15 %).
+The kit's rppd mismatch model draws ``nsmm_rsh``, ``nsmm_w`` and ``nsmm_l`` from ``gauss(1, 1, 1)``, which has a mean of 1 and a sigma of 1, where a mean of 0 would leave the nominal unit in place. Every sampled unit is therefore shifted by one sigma of each term, about +0.31 % on the ladder unit (0.410 − 0.193 + 0.106 % times 0.961) and +0.15 % on the emitter unit. The sign-off run on Magic's extraction earlier on 2026-12-20, before klayout-pex became the signed-off extraction, confirms it: over the 50 samples of ladder8 the mean unit reads 905.1 ohm against 902.2 ohm at nominal (+0.31 %), over those of ladder16 905.2 ohm (+0.32 %), and over those of emitter16 5.706 kohm against 5.697 kohm (+0.15 %).
 
 Ratios, linearity and spread are differences of like units, so a shift common to every unit cancels to first order, and none of the twins above moves. A unit value read over samples reads high by the shift. Our unit rows (ladder_unit, emitter_unit) and pair_detector_current run only at nominal, where the kit's model leaves mismatch off and draws nothing, so they read true. A later row that judges an absolute resistance, or a current set by one, over samples must allow for the shift (about −0.13 % on the detector current through f).
 
@@ -830,13 +913,15 @@ Extraction
 
 Sign-off simulates the netlists that klayout-pex 0.6.12 extracts with its 2.5D engine, and signoff's own Magic extraction stays beside them as the cross-check. ``make extract`` runs ``python -m farbias.kpex signoff/primitives.toml``, which extracts every cell that the configuration lists into ``build/kpex/CELL.spice``, three cells at a time and 10 to 15 s a cell. The configuration hands these files to signoff with ``extracted``, and signoff checks each against the schematic and against Magic's capacitance, of which it must hold at least half, before any bench uses it.
 
+klayout-pex's netlists of the MOS arrays hold thousands of capacitors, most of them between nets (13447 in pmos_mirror_fanout), and ngspice's default Sparse solver spent about 30 s ordering and factoring the matrix for each operating point of that cell. The configuration therefore sets ``options = "klu"`` under ``[spice]``, which took 1 s. On 2026-12-20 a spec run of the primitives with each solver, on the same build, gave every figure within 0.2 % of the other. Only the nanovolt offsets of the pairs and the 1e-12 % spread of the emitter units differed by more, and both sit at the solvers' own noise.
+
 klayout-pex runs its copy of the kit's LVS deck first, and the deck's netlist reader drops X calls to kit devices. ``farbias.kpex`` therefore writes the schematic for it from ours. An rppd becomes an R line and an npn13G2 a Q line with le = 0.9 um and we = 0.07 um, the emitter that the deck extracts from the PCell (the npn13G2 model reads only Nx, so the simulation does not see them). A MOS device of ng fingers becomes ng devices of w/ng, because the deck extracts one device a finger and does not combine them. Cells with an npn13G2 go through CC mode, which extracts no resistance, because RC mode refuses the emitter window (33/0) that its technology data lacks. Magic gives the npn13G2 wiring no resistance either. Every other cell goes through RC mode.
 
 The netlist that klayout-pex writes is changed in two ways. Its header is rewritten in the schematic's port order, which the benches use. A cell without a substrate tap (a pmos in its well ring) has kpex's substrate net sub! as an extra port, which carries only capacitance and is tied to ground, as signoff does with Magic's untied substrate. Note that klayout-pex exits with 0 and still writes a netlist when its own LVS fails. We keep such a netlist, and a port list that differs from the schematic's, and only print the mismatch, because signoff's lvs judges the netlist and the planted faults must reach that check.
 
 Signoff refuses klayout-pex's netlists of rppd_emitter_16 and ring_substrate_tall, so these two cells sign off on Magic's extraction and stand in signoff/pending with a 'tool:' reason. Magic draws each rppd body as a net of its own, tied to nothing but ground through 1e15 ohm, and puts the body's capacitance on it. Signoff counts that capacitance, although it loads no port. In rppd_emitter_16 it is 64.7 of Magic's 70.7 fF. klayout-pex draws no body net and leaves that capacitance to the rppd model. On the nets that reach a port or a device, klayout-pex finds more than Magic in both cells (15.9 against 6.0 fF, and 0.50 against 0.41 fF), so we take the fault to lie in signoff's comparison.
 
-The planted fault ladder_unit_short (one ladder unit 1.5 % short) is now caught by lvs on rppd_ladder_8, where on Magic's netlist the linearity row caught it. klayout-pex keeps every ladder unit a device of its own between wiring resistors, so lvs compares each unit and finds L = 6.6 um against 6.7 um. Signoff simulates no netlist that fails lvs, so the linearity row gets no value on the faulted copy.
+The planted fault ladder_unit_short (one ladder unit 1.5 % short) is now caught by lvs on rppd_ladder_8, where on Magic's netlist the linearity row caught it. klayout-pex keeps every ladder unit a device of its own between wiring resistors, so lvs compares each unit and finds L = 6.6 um against 6.7 um. Signoff simulates no netlist that fails lvs, so the linearity row gets no value on the faulted copy. A second plant, ladder_unit_short_within_lvs, draws the unit 0.75 % short (L = 6.65 um), inside the 1 % that lvs allows on a size. lvs passes it, and the linearity row catches it at 0.66 % against its 0.5 % (sign-off run of commit 2aaf287).
 
 One difference reaches a sign-off figure. Magic's netlist sets postsim=1 on every rppd, which takes 4.5 ohm um / w a head out of the model's head resistance. We take that share for the contacts, which the extraction draws. klayout-pex writes no postsim, so its netlist counts the contacts in the model and again in its own wiring (1.3 ohm a head on the ladder unit). The ladder unit reads 904.3 ohm on klayout-pex's netlist, 902.2 ohm on Magic's, and 899.8 ohm on klayout-pex's with postsim=1 added by hand (``signoff sim signoff/primitives.toml ladder8 --corner tt`` on 2026-12-20). We leave the netlist as written, because postsim=1 also takes part of the body's capacitance out of the model, and klayout-pex does not extract it. Ratios, linearity and spread do not move.
 
@@ -851,7 +936,7 @@ Comparison
 
 ``tests/test_kpex.py`` checks the resistance against a hand value. A Metal1 wire 0.5 um wide runs 400 um from an rppd head to its label, which is 799.5 squares, or 87.9 ohm at the 0.110 ohm a square of the kit's typical ITF. klayout-pex's netlist gives 90.7 ohm, of which 2.8 ohm are the head's contacts. The wiring totals in the table equal signoff's own wiring_fF figures, in the same run, of the netlists it signed off on (klayout-pex's for ten cells and Magic's for two).
 
-.. list-table:: Magic against klayout-pex, from the extraction comparison of ``make test`` in ``bash .ci/run`` on a clean clone of commit 0616dd7 with an empty HOME, 2026-12-20
+.. list-table:: Magic against klayout-pex, from the extraction comparison of ``make test`` in ``bash .ci/run`` on a clean clone of commit 2aaf287 with an empty HOME, 2026-12-20 (the twelve cells before the MOS arrays gave the same figures on commit 0616dd7)
    :header-rows: 1
 
    * - Cell
@@ -945,12 +1030,54 @@ Comparison
      - D 15.5, G 2.1, S 7.3, VDD 1.0
      - D 15.5, G 22.8, S 7.5, VDD 0.0
      - klayout-pex
+   * - pmos_mirror_core
+     - 22, 22
+     - 94.92
+     - 56.63
+     - G 45.0, D_M1 45.5, D_M2 42.7, D_M3 40.0, VDD 30.9
+     - G 72.8, D_M1 45.4, D_M2 42.7, D_M3 40.0, VDD 52.2
+     - klayout-pex
+   * - pmos_mirror_fanout
+     - 62, 62
+     - 331.90
+     - 195.90
+     - G 55.5, D_OUT 46.4, D_DET 57.8, D_REP 56.3, D_TAP1 to D_TAP3 51.7 to 54.7, VDD 28.1
+     - G 135.4, D_OUT 46.3, D_DET 57.8, D_REP 56.2, D_TAP1 to D_TAP3 51.6 to 54.7, VDD 103.9
+     - klayout-pex
+   * - pmos_mirror_2row
+     - 20, 20
+     - 61.27
+     - 44.05
+     - G 40.9, D_REF 36.2, D_A 37.3, D_B 36.4, VDD 27.2
+     - G 82.4, D_REF 36.2, D_A 37.2, D_B 36.3, VDD 66.5
+     - klayout-pex
+   * - pair_ota1_nmos
+     - 20, 20
+     - 38.55
+     - 37.01
+     - G_A 40.0, G_B 40.1, D_A 36.4, D_B 36.5, S 13.3, VSS 19.8
+     - G_A 53.5, G_B 53.6, D_A 36.4, D_B 36.5, S 13.3, VSS 29.5
+     - klayout-pex
+   * - pair_ota3_nmos
+     - 12, 12
+     - 39.75
+     - 41.95
+     - G_A 42.1, G_B 42.2, D_A 40.8, D_B 40.9, S 22.8, VSS 21.2
+     - G_A 48.2, G_B 48.3, D_A 40.8, D_B 40.9, S 22.8, VSS 20.9
+     - klayout-pex
+   * - pair_ota2_pmos
+     - 36, 36
+     - 66.94
+     - 49.44
+     - G_A 39.2, G_B 39.3, D_A 39.6, D_B 39.7, S 15.3, VDD 19.8
+     - G_A 56.1, G_B 56.2, D_A 39.6, D_B 39.7, S 15.3, VDD 30.3
+     - klayout-pex
 
-Both extractions find the same number of devices in every cell, and drain and source agree within 0.2 ohm. On the MOS and npn cells Magic finds 17 to 47 % more capacitance than klayout-pex. On the rppd cells, leaving the body nets aside, klayout-pex finds 1.2 to 2.6 times as much (13.45 against 5.65 fF on rppd_ladder_8). We have not found out which of the two is closer there. The gates differ because Magic joins every finger at one node behind the contacts in parallel and draws no GatPoly resistance, while klayout-pex runs each finger through its own 15 ohm contact and the GatPoly strap. The supply figures cannot be compared. Magic puts each device's substrate or well terminal at a point of the ring, up to 84.6 ohm from the label, while klayout-pex ties those terminals straight to the port's node. Its supply figures are therefore 0 in the ring cells and reach only the dummies' heads in the rppd arrays.
+Both extractions find the same number of devices in every cell, and drain, source and tail agree within 0.2 ohm. The drains of the pairs' two halves differ by 0.1 ohm in both, and so do their gates. On the npn cells, the ring cells, the mirrors and the pmos pair Magic finds 17 to 69 % more capacitance than klayout-pex, while on the two nmos pairs the two come within 6 % of each other. On the rppd cells, leaving the body nets aside, klayout-pex finds 1.2 to 2.6 times as much (13.45 against 5.65 fF on rppd_ladder_8). We have not found out which of the two is closer there. The gates differ because Magic joins every finger at one node behind the contacts in parallel and draws no GatPoly resistance, while klayout-pex runs each finger through its own 15 ohm contact and the GatPoly strap. The supply figures cannot be compared. Magic puts each device's substrate or well terminal at a point of the ring, up to 84.6 ohm from the label, while klayout-pex ties those terminals straight to the port's node. Its supply figures are therefore 0 in the ring cells and reach only the dummies' heads in the rppd arrays. On the mirrors the supply is also the sources' net, and there klayout-pex gives 1.7 to 3.7 times Magic's figure. We have not traced which terminal sets it.
 
 Notes for the sizing code
 -------------------------
 
-The 1:8 pair gives 55.1 mV of ΔVBE at 4 uA, against 53.8 mV for VT ln 8 at 27 C, because the npn13G2 model has an emission coefficient of about 1.025 at this current. R0 for a 4 uA PTAT branch is therefore about 13.8 kohm rather than the 13.4 kohm of the first hand estimate, and the sizing code should take ΔVBE from simulation. The ladder unit reads 902 ohm at tt with its wiring, a little above the 880 ohm of the estimate, and the trim range and step are to be recomputed with it.
+The 1:8 pair gives 55.1 mV of ΔVBE at 4 uA, against 53.8 mV for VT ln 8 at 27 C, because the npn13G2 model has an emission coefficient of about 1.025 at this current. R0 for a 4 uA PTAT branch is therefore about 13.8 kohm rather than the 13.4 kohm of the first hand estimate, and the sizing code should take ΔVBE from simulation. The ladder unit reads 904 ohm at tt with its wiring on klayout-pex's netlist (902 ohm on Magic's), a little above the 880 ohm of the estimate, and the trim range and step are to be recomputed with it.
 
 The bench arithmetic (ratios, worst joint, spread) is tested in ``tests/test_benches.py`` on ideal stand-in cells, where each figure is compared with its hand value: VT ln 8 for the core, the degenerated current of an ideal unit for the ratios, and the joint errors of a string with one odd segment. In that plain run an ideal resistor of 260 ohm a square of the drawn size stands in for the kit's rppd, so each emitter resistor is 5.69 kohm.
