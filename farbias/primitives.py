@@ -22,6 +22,29 @@ def _check_kit(kit):
         raise ParameterError(str(KitError(f"unknown kit {kit!r}: farbias is drawn for {KIT} only")))
 
 
+def _check_groups(name, groups, rows):
+    if not groups:
+        raise ParameterError(f"{name}: no groups")
+    for group in groups:
+        if not _NAME.match(group):
+            raise ParameterError(f"{name}: group name {group!r} is not a plain identifier")
+    try:
+        common_centroid(groups, rows)
+    except PlacementError as error:
+        raise ParameterError(f"{name}: {error}") from None
+
+
+def _check_mos_size(name, device, finger_um, l_um, kit):
+    kit_rules = rules(kit)
+    min_w, min_l = kit_rules[f"{device}_minW"], kit_rules[f"{device}_minL"]
+    if finger_um < min_w - 1e-9:
+        raise ParameterError(f"{name}: {device} finger width {finger_um:g} um is under the kit's {min_w:g} um")
+    if l_um < min_l - 1e-9:
+        raise ParameterError(f"{name}: {device} length {l_um:g} um is under the kit's {min_l:g} um")
+    if abs(finger_um / FINGER_GRID_UM - round(finger_um / FINGER_GRID_UM)) > 1e-6:
+        raise ParameterError(f"{name}: finger width {finger_um:g} um is not a multiple of 10 nm")
+
+
 @dataclass(frozen=True)
 class NpnArray:
     name: str
@@ -31,15 +54,7 @@ class NpnArray:
 
     def check(self):
         _check_kit(self.kit)
-        if not self.groups:
-            raise ParameterError(f"{self.name}: no groups")
-        for group in self.groups:
-            if not _NAME.match(group):
-                raise ParameterError(f"{self.name}: group name {group!r} is not a plain identifier")
-        try:
-            common_centroid(self.groups, self.rows)
-        except PlacementError as error:
-            raise ParameterError(f"{self.name}: {error}") from None
+        _check_groups(self.name, self.groups, self.rows)
         return self
 
     def grid(self):
@@ -117,18 +132,16 @@ class GuardRingCell:
             kind = "well" if self.device == "pmos" else "substrate"
             raise ParameterError(f"{self.name}: {self.device} belongs in a {kind} ring, not a {self.ring} ring")
 
-        kit_rules = rules(self.kit)
-        min_w, min_l = kit_rules[f"{self.device}_minW"], kit_rules[f"{self.device}_minL"]
         if self.fingers < 1 or (self.device == "rppd" and self.fingers != 1):
             raise ParameterError(f"{self.name}: {self.fingers} fingers, a {self.device} takes 1 or more (rppd exactly 1)")
-        finger = self.w_um / self.fingers
-        if finger < min_w - 1e-9:
-            what = "width" if self.device == "rppd" else "finger width"
-            raise ParameterError(f"{self.name}: {self.device} {what} {finger:g} um is under the kit's {min_w:g} um")
-        if self.l_um < min_l - 1e-9:
-            raise ParameterError(f"{self.name}: {self.device} length {self.l_um:g} um is under the kit's {min_l:g} um")
-        if self.device != "rppd" and abs(finger / FINGER_GRID_UM - round(finger / FINGER_GRID_UM)) > 1e-6:
-            raise ParameterError(f"{self.name}: finger width {finger:g} um is not a multiple of 10 nm")
+        if self.device == "rppd":
+            kit_rules = rules(self.kit)
+            if self.w_um < kit_rules["rppd_minW"] - 1e-9:
+                raise ParameterError(f"{self.name}: rppd width {self.w_um:g} um is under the kit's {kit_rules['rppd_minW']:g} um")
+            if self.l_um < kit_rules["rppd_minL"] - 1e-9:
+                raise ParameterError(f"{self.name}: rppd length {self.l_um:g} um is under the kit's {kit_rules['rppd_minL']:g} um")
+        else:
+            _check_mos_size(self.name, self.device, self.w_um / self.fingers, self.l_um, self.kit)
 
         width = minimum_width()
         if self.width_um < width - 1e-9:
@@ -170,27 +183,10 @@ class MosArray:
         _check_kit(self.kit)
         if self.device not in ("nmos", "pmos"):
             raise ParameterError(f"{self.name}: unknown device {self.device!r}, use nmos or pmos")
-        if not self.groups:
-            raise ParameterError(f"{self.name}: no groups")
-        for group in self.groups:
-            if not _NAME.match(group):
-                raise ParameterError(f"{self.name}: group name {group!r} is not a plain identifier")
         if self.fingers < 2 or self.fingers % 2:
             raise ParameterError(f"{self.name}: {self.fingers} fingers, a unit needs an even number of at least 2")
-
-        kit_rules = rules(self.kit)
-        finger = self.finger_um()
-        min_w, min_l = kit_rules[f"{self.device}_minW"], kit_rules[f"{self.device}_minL"]
-        if finger < min_w - 1e-9:
-            raise ParameterError(f"{self.name}: finger width {finger:g} um is under the kit's {min_w:g} um")
-        if self.l_um < min_l - 1e-9:
-            raise ParameterError(f"{self.name}: length {self.l_um:g} um is under the kit's {min_l:g} um")
-        if abs(finger / FINGER_GRID_UM - round(finger / FINGER_GRID_UM)) > 1e-6:
-            raise ParameterError(f"{self.name}: finger width {finger:g} um is not a multiple of 10 nm")
-        try:
-            common_centroid(self.groups, self.rows)
-        except PlacementError as error:
-            raise ParameterError(f"{self.name}: {error}") from None
+        _check_mos_size(self.name, self.device, self.finger_um(), self.l_um, self.kit)
+        _check_groups(self.name, self.groups, self.rows)
         return self
 
     def finger_um(self):

@@ -282,3 +282,157 @@ w_um = 1.0
 l_um = 0.5
 kit = "nokit"
 refused = "unknown kit 'nokit'"
+
+# MOS mirrors and pairs: units of an even finger count in common-centroid rows
+
+[[mirror]]
+name = "least_finger_and_length"
+groups = {M = 1, A = 2}
+w_um = 0.3
+l_um = 0.13
+fingers = 2
+accepted = true
+
+[[mirror]]
+name = "finger_under_minimum"
+groups = {M = 1, A = 2}
+w_um = 0.28
+l_um = 1.0
+fingers = 2
+refused = "pmos finger width 0.14 um is under the kit's 0.15 um"
+
+[[mirror]]
+name = "length_under_minimum"
+groups = {M = 1, A = 2}
+w_um = 4.0
+l_um = 0.12
+fingers = 2
+refused = "pmos length 0.12 um is under the kit's 0.13 um"
+
+[[mirror]]
+name = "finger_off_the_grid"
+groups = {M = 1, A = 2}
+w_um = 0.31
+l_um = 1.0
+fingers = 2
+refused = "finger width 0.155 um is not a multiple of 10 nm"
+
+[[mirror]]
+name = "odd_fingers"
+groups = {M = 1, A = 2}
+w_um = 3.0
+l_um = 1.0
+fingers = 3
+refused = "3 fingers, a unit needs an even number"
+
+[[mirror]]
+name = "no_fingers"
+groups = {M = 1, A = 2}
+w_um = 3.0
+l_um = 1.0
+fingers = 0
+refused = "0 fingers, a unit needs an even number"
+
+[[mirror]]
+name = "nmos_mirror"
+device = "nmos"
+groups = {M = 1, A = 2}
+w_um = 4.0
+l_um = 1.0
+fingers = 2
+refused = "a mirror is drawn in pmos, not nmos"
+
+[[mirror]]
+name = "two_odd_groups"
+groups = {M = 1, A = 3}
+w_um = 4.0
+l_um = 1.0
+fingers = 2
+refused = "cannot all be centred"
+
+[[mirror]]
+name = "group_name_with_a_dash"
+groups = {M = 1, "A-1" = 2}
+w_um = 4.0
+l_um = 1.0
+fingers = 2
+refused = "not a plain identifier"
+
+[[mirror]]
+name = "unknown_kit"
+groups = {M = 1, A = 2}
+w_um = 4.0
+l_um = 1.0
+fingers = 2
+kit = "nokit"
+refused = "unknown kit 'nokit'"
+
+[[pair]]
+name = "two_rows_of_two"
+device = "nmos"
+groups = {A = 2, B = 2}
+w_um = 2.0
+l_um = 1.0
+fingers = 2
+rows = 2
+accepted = true
+
+[[pair]]
+name = "one_row"
+device = "nmos"
+groups = {A = 2, B = 2}
+w_um = 2.0
+l_um = 1.0
+fingers = 2
+rows = 1
+refused = "needs at least 2 rows"
+
+[[pair]]
+name = "halves_unequal_a_larger"
+device = "pmos"
+groups = {A = 4, B = 2}
+w_um = 2.0
+l_um = 1.0
+fingers = 2
+rows = 2
+refused = "halves A and B of equal unit counts"
+
+[[pair]]
+name = "halves_unequal_b_larger"
+device = "pmos"
+groups = {A = 2, B = 4}
+w_um = 2.0
+l_um = 1.0
+fingers = 2
+rows = 2
+refused = "halves A and B of equal unit counts"
+
+[[pair]]
+name = "third_group"
+device = "nmos"
+groups = {A = 2, B = 2, C = 2}
+w_um = 2.0
+l_um = 1.0
+fingers = 2
+rows = 2
+refused = "halves A and B"
+
+[[pair]]
+name = "unknown_device"
+device = "npn13G2"
+groups = {A = 2, B = 2}
+w_um = 2.0
+l_um = 1.0
+fingers = 2
+rows = 2
+refused = "unknown device 'npn13G2'"
+
+[[pair]]
+name = "nmos_finger_under_minimum"
+device = "nmos"
+groups = {A = 2, B = 2}
+w_um = 0.28
+l_um = 1.0
+fingers = 2
+rows = 2
+refused = "nmos finger width 0.14 um is under the kit's 0.15 um"
