@@ -243,3 +243,103 @@ class CentroidPair(MosArray):
 
     def ports(self):
         return ["G_A", "G_B", "D_A", "D_B", "S", self.supply()]
+
+
+@dataclass(frozen=True, kw_only=True)
+class TrimLadder:
+    """A binary trim: a base of ladder units in series with segments of 1, 2, 4 ... units, each shorted by an nmos.
+
+    The string starts at VSS with the LSB segment. Switch k lies across segment k, from joint J<k> (VSS for the
+    LSB) to J<k+1>, and its gate G<k> high shorts the segment. The first row holds 2^(bits-1) units so that every
+    joint but the top one lies in it (columns may widen it, in even steps); later rows hold one unit less and
+    start with a fill dummy.
+    """
+
+    name: str
+    base: int
+    bits: int
+    unit_w_um: float
+    unit_l_um: float
+    switch_fingers: int
+    # Finger width of each bit's switch, LSB first
+    switch_finger_um: tuple
+    switch_l_um: float = 0.13
+    columns: int = 0
+    kit: str = KIT
+
+    def check(self):
+        _check_kit(self.kit)
+        if self.bits < 2:
+            raise ParameterError(f"{self.name}: {self.bits} bits, a trim ladder needs at least 2")
+        if self.base < 1:
+            raise ParameterError(f"{self.name}: a base of {self.base} units, at least 1 is needed")
+        if self.unit_w_um < RPPD_MIN_W_UM - 1e-9 or self.unit_l_um < RPPD_MIN_L_UM - 1e-9:
+            raise ParameterError(
+                f"{self.name}: ladder unit {self.unit_w_um:g} by {self.unit_l_um:g} um is under the kit's "
+                f"{RPPD_MIN_W_UM:g} by {RPPD_MIN_L_UM:g} um"
+            )
+        if self.switch_fingers < 2 or self.switch_fingers % 2:
+            raise ParameterError(f"{self.name}: {self.switch_fingers} switch fingers, a switch needs an even number of at least 2")
+        if len(self.switch_finger_um) != self.bits:
+            raise ParameterError(f"{self.name}: {len(self.switch_finger_um)} switch widths for {self.bits} bits")
+        for finger in self.switch_finger_um:
+            _check_mos_size(self.name, "nmos", finger, self.switch_l_um, self.kit)
+        least = 2 ** (self.bits - 1)
+        if self.columns and (self.columns < least or self.columns % 2):
+            raise ParameterError(f"{self.name}: {self.columns} columns, a {self.bits}-bit ladder needs an even number of at least {least}")
+        return self
+
+    def units(self):
+        return self.base + 2**self.bits - 1
+
+    def first_row(self):
+        return self.columns or 2 ** (self.bits - 1)
+
+    def joint(self, k):
+        """Index of the unit just below joint J<k>."""
+        return 2**k - 2
+
+    def segment(self, k):
+        """Unit indices of the segment of weight 2^k."""
+        return range(2**k - 1, 2 ** (k + 1) - 1)
+
+    def string_rows(self):
+        """Unit indices row by row, in string order."""
+        first = self.first_row()
+        rest = list(range(first, self.units()))
+        later = first - 1
+        return [list(range(first))] + [rest[i:i + later] for i in range(0, len(rest), later)]
+
+    def grid(self):
+        """Unit index or None (dummy) at each site, rows bottom up, columns left to right."""
+        width = self.first_row() + 2
+        grid = []
+        for r, units in enumerate(self.string_rows()):
+            row = [None] * width
+            if r == 0:
+                row[1:1 + len(units)] = units
+            else:
+                columns = range(width - 2, 1, -1) if r % 2 else range(2, width - 1)
+                for column, unit in zip(columns, units):
+                    row[column] = unit
+            grid.append(row)
+        return grid
+
+    def net_above(self, unit):
+        """The string net at the top end of a unit."""
+        if unit == self.units() - 1:
+            return "TOP"
+        for k in range(1, self.bits + 1):
+            if unit == self.joint(k):
+                return f"J{k}"
+        return f"N{unit + 1}"
+
+    def net_below(self, unit):
+        return "VSS" if unit == 0 else self.net_above(unit - 1)
+
+    def switch_nets(self, k):
+        """Source and drain of the switch of bit k."""
+        return ("VSS" if k == 0 else f"J{k}"), f"J{k + 1}"
+
+    def ports(self):
+        return ["TOP"] + [f"G{k}" for k in range(self.bits)] + ["VSS"]
