@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .cells import PRIMITIVES
-from .primitives import CentroidPair, GuardRingCell, NpnArray, PmosMirror, RppdArray
+from .primitives import CentroidPair, GuardRingCell, NpnArray, PmosMirror, RppdArray, TrimLadder
 
 
 def main(argv=None):
@@ -30,11 +30,12 @@ def main(argv=None):
                 GuardRingCell: circuits.guard_ring_cell,
                 PmosMirror: circuits.mos_array,
                 CentroidPair: circuits.mos_array,
+                TrimLadder: circuits.trim_ladder,
             }[type(cell)]
             path = args.out / "netlist" / f"{cell.name}.spice"
             circuits.write(generator(cell), path)
         else:
-            from .layout import mos_array, npn_array, ring_cell, rppd_array
+            from .layout import mos_array, npn_array, ring_cell, rppd_array, trim_ladder
 
             generator = {
                 NpnArray: npn_array,
@@ -42,6 +43,7 @@ def main(argv=None):
                 GuardRingCell: ring_cell,
                 PmosMirror: mos_array,
                 CentroidPair: mos_array,
+                TrimLadder: trim_ladder,
             }[type(cell)]
             path = args.out / "gds" / f"{cell.name}.gds"
             generator.draw(cell, path)

@@ -1,5 +1,6 @@
 """The sized primitive cells that sign-off checks."""
 
+from . import sizing
 from .primitives import CentroidPair, GuardRingCell, NpnArray, PmosMirror, RppdArray
 
 # Ladder unit of the trim: about 880 ohm, 0.45 % sigma
@@ -36,6 +37,21 @@ PRIMITIVES = [
     CentroidPair(name="pair_ota3_nmos", device="nmos", groups={"A": 2, "B": 2}, w_um=2.0, l_um=4.0, fingers=2, rows=2),
     CentroidPair(name="pair_ota2_pmos", device="pmos", groups={"A": 4, "B": 4}, w_um=8.0, l_um=1.0, fingers=4, rows=2),
 ]
+
+
+# Trim ladders: the detector's (range and step from the plan), and two smaller ones with the same
+# base of 2.5 times the centre code and coarser steps
+SWITCH_FINGERS = 8
+_TABLE = sizing.read_table()
+TRIM_LADDERS = [
+    (sizing.size_ladder(_TABLE, name, base, bits, targets, LADDER_W_UM, LADDER_L_UM, SWITCH_FINGERS, columns), targets)
+    for name, base, bits, targets, columns in (
+        ("trim_ladder_5b", 40, 5, sizing.Targets(range_pct=25.5, step_pct=1.8), 0),
+        ("trim_ladder_4b", 20, 4, sizing.Targets(range_pct=24.0, step_pct=3.6), 10),
+        ("trim_ladder_3b", 10, 3, sizing.Targets(range_pct=20.5, step_pct=7.2), 6),
+    )
+]
+PRIMITIVES += [params for params, _ in TRIM_LADDERS]
 
 
 def by_name(name):

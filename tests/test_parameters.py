@@ -5,10 +5,10 @@ import pytest
 
 from farbias.kit import KitError, kit_root
 from farbias.placement import PlacementError, centroid, common_centroid
-from farbias.primitives import CentroidPair, GuardRingCell, NpnArray, ParameterError, PmosMirror, RppdArray
+from farbias.primitives import CentroidPair, GuardRingCell, NpnArray, ParameterError, PmosMirror, RppdArray, TrimLadder
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "parameters.toml").read_text())
-KINDS = {"npn": NpnArray, "rppd": RppdArray, "ring": GuardRingCell, "mirror": PmosMirror, "pair": CentroidPair}
+KINDS = {"npn": NpnArray, "rppd": RppdArray, "ring": GuardRingCell, "mirror": PmosMirror, "pair": CentroidPair, "trim": TrimLadder}
 
 
 def build(kind, case):

@@ -94,6 +94,32 @@ def mos_array(params):
     return module
 
 
+def trim_ladder(params):
+    params.check()
+    module = _module(params.name, params.ports())
+
+    def net(name):
+        if not hasattr(module, name):
+            module.add(h.Signal(), name=name)
+        return getattr(module, name)
+
+    vss = net("VSS")
+    unit = RPPD(IhpResParams(w=params.unit_w_um * h.prefix.MICRO, l=params.unit_l_um * h.prefix.MICRO, m=1))
+    for index in range(params.units()):
+        module.add(unit(p=net(params.net_above(index)), n=net(params.net_below(index)), b=vss), name=f"r{index}")
+    dummies = sum(row.count(None) for row in params.grid())
+    for index in range(dummies):
+        module.add(unit(p=vss, n=vss, b=vss), name=f"rdummy{index}")
+
+    length = params.switch_l_um * h.prefix.MICRO
+    for bit, finger in enumerate(params.switch_finger_um):
+        width = finger * params.switch_fingers * h.prefix.MICRO
+        switch = MOS["nmos"](IhpMosParams(w=width, l=length, ng=params.switch_fingers, m=1))
+        source, drain = params.switch_nets(bit)
+        module.add(switch(d=net(drain), g=net(f"G{bit}"), s=net(source), b=vss), name=f"m{bit}")
+    return module
+
+
 def write(module, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w") as stream:

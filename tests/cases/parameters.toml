@@ -436,3 +436,117 @@ l_um = 1.0
 fingers = 2
 rows = 2
 refused = "nmos finger width 0.14 um is under the kit's 0.15 um"
+
+[[trim]]
+name = "two_bits"
+base = 1
+bits = 2
+unit_w_um = 0.5
+unit_l_um = 0.5
+switch_fingers = 2
+switch_finger_um = [0.15, 0.15]
+accepted = true
+
+[[trim]]
+name = "one_bit"
+base = 4
+bits = 1
+unit_w_um = 2.0
+unit_l_um = 6.7
+switch_fingers = 8
+switch_finger_um = [1.0]
+refused = "1 bits, a trim ladder needs at least 2"
+
+[[trim]]
+name = "no_base"
+base = 0
+bits = 3
+unit_w_um = 2.0
+unit_l_um = 6.7
+switch_fingers = 8
+switch_finger_um = [4.0, 2.0, 1.0]
+refused = "a base of 0 units"
+
+[[trim]]
+name = "unit_under_minimum"
+base = 10
+bits = 3
+unit_w_um = 0.49
+unit_l_um = 6.7
+switch_fingers = 8
+switch_finger_um = [4.0, 2.0, 1.0]
+refused = "ladder unit 0.49 by 6.7 um is under the kit's 0.5 by 0.5 um"
+
+[[trim]]
+name = "odd_switch_fingers"
+base = 10
+bits = 3
+unit_w_um = 2.0
+unit_l_um = 6.7
+switch_fingers = 7
+switch_finger_um = [4.0, 2.0, 1.0]
+refused = "7 switch fingers"
+
+[[trim]]
+name = "width_missing_for_a_bit"
+base = 10
+bits = 3
+unit_w_um = 2.0
+unit_l_um = 6.7
+switch_fingers = 8
+switch_finger_um = [4.0, 2.0]
+refused = "2 switch widths for 3 bits"
+
+[[trim]]
+name = "switch_finger_under_minimum"
+base = 10
+bits = 3
+unit_w_um = 2.0
+unit_l_um = 6.7
+switch_fingers = 8
+switch_finger_um = [4.0, 2.0, 0.14]
+refused = "nmos finger width 0.14 um is under the kit's 0.15 um"
+
+[[trim]]
+name = "switch_length_under_minimum"
+base = 10
+bits = 3
+unit_w_um = 2.0
+unit_l_um = 6.7
+switch_fingers = 8
+switch_finger_um = [4.0, 2.0, 1.0]
+switch_l_um = 0.12
+refused = "nmos length 0.12 um is under the kit's 0.13 um"
+
+[[trim]]
+name = "columns_too_few"
+base = 10
+bits = 3
+unit_w_um = 2.0
+unit_l_um = 6.7
+switch_fingers = 8
+switch_finger_um = [4.0, 2.0, 1.0]
+columns = 2
+refused = "2 columns, a 3-bit ladder needs an even number of at least 4"
+
+[[trim]]
+name = "columns_odd"
+base = 10
+bits = 3
+unit_w_um = 2.0
+unit_l_um = 6.7
+switch_fingers = 8
+switch_finger_um = [4.0, 2.0, 1.0]
+columns = 5
+refused = "5 columns"
+
+[[trim]]
+name = "unknown_kit"
+base = 10
+bits = 3
+unit_w_um = 2.0
+unit_l_um = 6.7
+switch_fingers = 8
+switch_finger_um = [4.0, 2.0, 1.0]
+kit = "nokit"
+refused = "unknown kit 'nokit'"
