@@ -98,3 +98,22 @@ def pair_standin(cell, device, b_shift=0.0, b_scale=1.0, kp=100e-6, width=16e-6)
         f"MB D_B G_B S {bulk} half_b_{cell} w={width!r} l=1e-6",
     ]
     return "\n".join(lines + [".ends"])
+
+
+def trim_standin(bits, base, unit, paths, shorts=None, top="TOP", extra=(), vdd=1.2):
+    """Ideal trim_ladder_<bits>b: one resistor for the base and one a segment, and across segment k an ngspice
+    switch with paths[k] as its on resistance. shorts[k] puts a resistor across segment k whatever its switch does."""
+    cell = f"trim_ladder_{bits}b"
+    gates = " ".join(f"G{k}" for k in range(bits))
+    lines = [f"* Ideal stand-in for {cell}", f".subckt {cell} TOP {gates} VSS"]
+    joints = ["VSS"] + [f"J{k}" for k in range(1, bits + 1)]
+    for k in range(bits):
+        low, high = joints[k], joints[k + 1]
+        lines.append(f"RS{k} {high} {low} {2**k * unit!r}")
+        lines.append(f".model path{k} sw vt={vdd / 2!r} vh=0 ron={paths[k]!r} roff=1e12")
+        lines.append(f"S{k} {high} {low} G{k} VSS path{k}")
+        if shorts and k in shorts:
+            lines.append(f"RX{k} {high} {low} {shorts[k]!r}")
+    lines.append(f"RB {joints[-1]} {top} {base * unit!r}")
+    lines += list(extra)
+    return "\n".join(lines + [".ends"])

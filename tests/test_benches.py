@@ -13,6 +13,7 @@ from bench_running import (
     rppd_standin,
     run_bench,
     standin,
+    trim_standin,
 )
 from farbias.cells import EMITTER_L_UM, EMITTER_W_UM
 
@@ -276,3 +277,272 @@ def test_pair_with_an_open_half_fails(tmp_path, bench):
     lines = pair_standin(cell, device).splitlines()
     with pytest.raises(BenchError, match="did not settle"):
         run_bench(bench, "\n".join(line for line in lines if not line.startswith("MB")), tmp_path)
+
+
+# Trim ladders on ideal stand-ins: R_T at a code is the base plus every segment, each segment in parallel with its
+# path when its bit is 0 and with the switch's off resistance when its bit is 1
+TRIMS = {"trim5": (5, 40), "trim4": (4, 20), "trim3": (3, 10)}
+TRIM_UNIT = 900.0
+SWITCH_OFF = 1e12
+BYPASS = 1e-3
+HALF_VDD = 0.6
+
+
+def parallel(*resistors):
+    return 1 / sum(1 / r for r in resistors)
+
+
+def binary_paths(bits, share, odd_bit=None, odd_share=None):
+    """Shorting path of every bit at share of its segment, one bit at odd_share."""
+    shares = [odd_share if k == odd_bit else share for k in range(bits)]
+    return [2**k * part * TRIM_UNIT for k, part in enumerate(shares)]
+
+
+def trim_resistances(bits, base, paths, shorts=None, extra=None):
+    shorts = shorts or {}
+    values = []
+    for code in range(2**bits):
+        total = base * TRIM_UNIT + (extra(code) if extra else 0.0)
+        for k in range(bits):
+            switch = SWITCH_OFF if code >> k & 1 else paths[k]
+            total += parallel(2**k * TRIM_UNIT, switch, *([shorts[k]] if k in shorts else []))
+        values.append(total)
+    return values
+
+
+def trim_figures(bits, base, resistances):
+    """Every figure of the bench, from R_T at each code."""
+    last = 2**bits - 1
+    mid = resistances[2 ** (bits - 1)]
+    unit = resistances[last] / (base + last)
+    steps = [(resistances[code + 1] - resistances[code]) / mid * 100 for code in range(last)]
+    shares = [(1 - (resistances[last] - resistances[last - 2**k]) / (2**k * unit)) * 100 for k in range(bits)]
+    figures = {f"x{k}_pct": share for k, share in enumerate(shares)}
+    figures.update(
+        range_down_pct=(mid - resistances[0]) / mid * 100,
+        range_up_pct=(resistances[last] - mid) / mid * 100,
+        step_max_pct=max(steps),
+        step_min_pct=min(steps),
+        x_max_pct=max(shares),
+        mid_kohm=mid / 1000,
+        unit_ohm=unit,
+    )
+    return figures
+
+
+def assert_figures(figures, expected):
+    assert figures.keys() == expected.keys()
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-6), name
+
+
+@pytest.mark.parametrize("bench", list(TRIMS))
+def test_trim_binary_paths_by_hand(tmp_path, bench):
+    # Every path at p of its segment leaves x = p/(1 + p) of it, so R_T = (base + code + (last - code) x) u
+    bits, base = TRIMS[bench]
+    share = 0.02
+    figures = run_bench(bench, trim_standin(bits, base, TRIM_UNIT, binary_paths(bits, share)), tmp_path)
+
+    x = share / (1 + share)
+    last, centre = 2**bits - 1, 2 ** (bits - 1)
+    mid = (base + centre + (last - centre) * x) * TRIM_UNIT
+    step = (1 - x) * TRIM_UNIT / mid * 100
+    expected = {f"x{k}_pct": x * 100 for k in range(bits)}
+    expected.update(
+        range_down_pct=centre * step,
+        range_up_pct=(last - centre) * step,
+        step_max_pct=step,
+        step_min_pct=step,
+        x_max_pct=x * 100,
+        mid_kohm=mid / 1000,
+        unit_ohm=TRIM_UNIT,
+    )
+    assert_figures(figures, expected)
+
+
+def solve(function, target, low, high):
+    """Bisection for function(p) = target, with the target between the values at the two ends."""
+    below = function(low) < target
+    for _ in range(80):
+        middle = (low + high) / 2
+        if (function(middle) < target) == below:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# The path plan that moves each row's figure: every path together for the ranges and x, the LSB path alone to
+# lengthen the steps that carry past it, the MSB path alone to shorten the step from code 15 to 16
+TRIM5_PLANS = {
+    "range_down": ("range_down_pct", 0.02, lambda p: binary_paths(5, p)),
+    "range_up": ("range_up_pct", 0.02, lambda p: binary_paths(5, p)),
+    "step_max": ("step_max_pct", 0.002, lambda p: binary_paths(5, 0.001, 0, p)),
+    "step_min": ("step_min_pct", 0.002, lambda p: binary_paths(5, 0.001, 4, p)),
+    "x": ("x_max_pct", 0.002, lambda p: binary_paths(5, p)),
+}
+
+
+@pytest.mark.parametrize("row", list(TRIM5_PLANS))
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+def test_trim5_at_its_limits(tmp_path, row, past):
+    figure, margin, plan = TRIM5_PLANS[row]
+    limits = ROWS[f"trim5_{row}"]
+    edge = "max" if "max" in limits else "min"
+    target = limits[edge] + (margin if past == (edge == "max") else -margin)
+
+    def hand(share):
+        return trim_figures(5, 40, trim_resistances(5, 40, plan(share)))[figure]
+
+    paths = plan(solve(hand, target, 1e-4, 0.3))
+    figures = run_bench("trim5", trim_standin(5, 40, TRIM_UNIT, paths), tmp_path)
+    assert_figures(figures, trim_figures(5, 40, trim_resistances(5, 40, paths)))
+    assert figures[figure] == pytest.approx(target, rel=1e-4, abs=1e-5)
+    outside = figures[figure] > limits[edge] if edge == "max" else figures[figure] < limits[edge]
+    assert outside == past
+
+
+@pytest.mark.parametrize("bench", list(TRIMS))
+@pytest.mark.parametrize("odd", ["lsb", "msb"])
+def test_trim_largest_path_at_either_end(tmp_path, bench, odd):
+    bits, base = TRIMS[bench]
+    odd_bit = 0 if odd == "lsb" else bits - 1
+    paths = binary_paths(bits, 0.01, odd_bit, 0.03)
+    figures = run_bench(bench, trim_standin(bits, base, TRIM_UNIT, paths), tmp_path)
+    assert_figures(figures, trim_figures(bits, base, trim_resistances(bits, base, paths)))
+    assert figures["x_max_pct"] == pytest.approx(0.03 / 1.03 * 100, rel=1e-5)
+    assert figures["x_max_pct"] == figures[f"x{odd_bit}_pct"]
+
+
+def region_element(bits, base, region, sense):
+    """Stand-in lines and hand R_T change of an element that acts only in the lowest two codes ("early") or the
+    highest two ("late"), where bits 1 and up are all 0 or all 1. "raise" adds half a unit in series with the base
+    and "lower" takes half a unit off it with a shunt, so the one step into or out of the region moves."""
+    gates_high = region == "early"
+    upper = range(1, bits)
+    lines = [
+        f".model on_high sw vt={HALF_VDD!r} vh=0 ron={BYPASS!r} roff={SWITCH_OFF!r}",
+        f".model on_low sw vt={-HALF_VDD!r} vh=0 ron={BYPASS!r} roff={SWITCH_OFF!r}",
+    ]
+
+    def switch(name, a, b, k, when_high):
+        # A switch on a low gate takes its control from VSS minus the gate
+        control = f"G{k} VSS on_high" if when_high else f"VSS G{k} on_low"
+        return f"{name} {a} {b} {control}"
+
+    def outside(code, k):
+        return bool(code >> k & 1) == gates_high
+
+    if sense == "raise":
+        # In series with the base, bypassed by any switch whose bit lies outside the region
+        step = TRIM_UNIT / 2
+        lines.append(f"RE B TOP {step!r}")
+        lines += [switch(f"SE{k}", "B", "TOP", k, not gates_high) for k in upper]
+
+        def extra(code):
+            return parallel(step, *(BYPASS if outside(code, k) else SWITCH_OFF for k in upper))
+
+        return lines, "B", extra
+
+    # Across the base through a chain of switches that all conduct only in the region
+    shunt = base * (base - 0.5) / 0.5 * TRIM_UNIT
+    nodes = [f"J{bits}"] + [f"C{k}" for k in upper]
+    lines += [switch(f"SE{k}", nodes[k - 1], nodes[k], k, gates_high) for k in upper]
+    lines.append(f"RE {nodes[-1]} TOP {shunt!r}")
+
+    def extra(code):
+        chain = sum(SWITCH_OFF if outside(code, k) else BYPASS for k in upper)
+        return parallel(base * TRIM_UNIT, shunt + chain) - base * TRIM_UNIT
+
+    return lines, "TOP", extra
+
+
+# Which step each region element makes the largest or the smallest, and the code it starts from
+REGION_CASES = {
+    ("early", "lower"): ("step_max_pct", lambda last: 1),
+    ("early", "raise"): ("step_min_pct", lambda last: 1),
+    ("late", "raise"): ("step_max_pct", lambda last: last - 2),
+    ("late", "lower"): ("step_min_pct", lambda last: last - 2),
+}
+
+
+@pytest.mark.parametrize("bench", list(TRIMS))
+@pytest.mark.parametrize("region,sense", list(REGION_CASES), ids=["largest_early", "smallest_early", "largest_late", "smallest_late"])
+def test_trim_worst_step_early_or_late(tmp_path, bench, region, sense):
+    bits, base = TRIMS[bench]
+    lines, top, extra = region_element(bits, base, region, sense)
+    paths = binary_paths(bits, 0.02)
+    figures = run_bench(bench, trim_standin(bits, base, TRIM_UNIT, paths, top=top, extra=lines), tmp_path)
+    resistances = trim_resistances(bits, base, paths, extra=extra)
+    assert_figures(figures, trim_figures(bits, base, resistances))
+
+    # The moved step stands alone, a third of a step away from all the others
+    figure, start = REGION_CASES[region, sense]
+    last = 2**bits - 1
+    steps = [resistances[code + 1] - resistances[code] for code in range(last)]
+    worst = max(steps) if figure == "step_max_pct" else min(steps)
+    assert steps.index(worst) == start(last)
+    others = steps[: start(last)] + steps[start(last) + 1 :]
+    assert all(abs(step - worst) > TRIM_UNIT / 3 for step in others)
+    assert figures[figure] == pytest.approx(worst / resistances[2 ** (bits - 1)] * 100, rel=1e-5)
+
+
+@pytest.mark.parametrize("bench", list(TRIMS))
+def test_trim_weight_four_shorted_steps_back(tmp_path, bench):
+    # The carry into the shorted segment drops the three units below it, so about -3 steps. The step is counted in
+    # ohms, because in the 3-bit ladder the short also lowers R_T at the centre code.
+    bits, base = TRIMS[bench]
+    share = 0.02
+    paths = binary_paths(bits, share)
+    figures = run_bench(bench, trim_standin(bits, base, TRIM_UNIT, paths, shorts={2: 1e-3}), tmp_path)
+    resistances = trim_resistances(bits, base, paths, shorts={2: 1e-3})
+    assert_figures(figures, trim_figures(bits, base, resistances))
+    step_ohm = figures["step_min_pct"] / 100 * figures["mid_kohm"] * 1000
+    assert step_ohm / ((1 - share / (1 + share)) * TRIM_UNIT) == pytest.approx(-3, rel=1e-3)
+    assert figures["step_min_pct"] < ROWS[f"{bench}_step_min"]["min"]
+    assert figures["x2_pct"] > ROWS[f"{bench}_x"]["max"]
+
+
+@pytest.mark.parametrize("bench", list(TRIMS))
+def test_trim_lsb_shorted_steps_zero(tmp_path, bench):
+    # Only a zero step, which the monotonic row lets through; the x row catches it instead
+    bits, base = TRIMS[bench]
+    paths = binary_paths(bits, 0.02)
+    figures = run_bench(bench, trim_standin(bits, base, TRIM_UNIT, paths, shorts={0: 1e-3}), tmp_path)
+    assert_figures(figures, trim_figures(bits, base, trim_resistances(bits, base, paths, shorts={0: 1e-3})))
+    assert figures["step_min_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["step_min_pct"] >= ROWS[f"{bench}_step_min"]["min"]
+    assert figures["x_max_pct"] == figures["x0_pct"] > ROWS[f"{bench}_x"]["max"]
+
+
+@pytest.mark.parametrize("bench", list(TRIMS))
+def test_trim_missing_cell_fails(tmp_path, bench):
+    with pytest.raises(BenchError, match="unknown subckt"):
+        run_bench(bench, "", tmp_path)
+
+
+@pytest.mark.parametrize("bench", list(TRIMS))
+def test_trim_missing_port_fails(tmp_path, bench):
+    bits, base = TRIMS[bench]
+    cell = trim_standin(bits, base, TRIM_UNIT, binary_paths(bits, 0.02))
+    cell = cell.replace(f" G{bits - 1} VSS\n", " VSS\n", 1)
+    with pytest.raises(BenchError, match="Too many parameters for subcircuit"):
+        run_bench(bench, cell, tmp_path)
+
+
+@pytest.mark.parametrize("bench", list(TRIMS))
+@pytest.mark.parametrize("solver", ["sparse", "klu"])
+def test_trim_open_top_fails(tmp_path, bench, solver):
+    # Sparse leaves the open node at 5 uV and KLU at 0 V; the deck must refuse both
+    bits, base = TRIMS[bench]
+    cell = trim_standin(bits, base, TRIM_UNIT, binary_paths(bits, 0.02), top="OPEN")
+    if solver == "klu":
+        cell += "\n.options klu"
+    with pytest.raises(BenchError, match="did not hold TOP"):
+        run_bench(bench, cell, tmp_path)
+
+
+def test_trim_top_above_the_rail_fails(tmp_path):
+    cell = trim_standin(5, 40, 100 * TRIM_UNIT, binary_paths(5, 0.02))
+    with pytest.raises(BenchError, match="did not hold TOP"):
+        run_bench("trim5", cell, tmp_path)
