@@ -53,7 +53,7 @@ if rt[last] <= rt[0]
 end
 
 if broken > 0
-  echo Error: the string did not hold TOP between 0 V and VDD at every code, or did not follow the code
+  echo Error: TOP left the range 0 V to VDD at some code, or R_T at the top code is not above code 0
 else
   let mid = rt[centre]
   let unit_ohm = rt[last] / (base + last)

@@ -476,7 +476,7 @@ def test_trim_worst_step_early_or_late(tmp_path, bench, region, sense):
     resistances = trim_resistances(bits, base, paths, extra=extra)
     assert_figures(figures, trim_figures(bits, base, resistances))
 
-    # The moved step stands alone, a third of a step away from all the others
+    # The moved step stands alone, more than a third of a unit from every other step
     figure, start = REGION_CASES[region, sense]
     last = 2**bits - 1
     steps = [resistances[code + 1] - resistances[code] for code in range(last)]
@@ -538,11 +538,11 @@ def test_trim_open_top_fails(tmp_path, bench, solver):
     cell = trim_standin(bits, base, TRIM_UNIT, binary_paths(bits, 0.02), top="OPEN")
     if solver == "klu":
         cell += "\n.options klu"
-    with pytest.raises(BenchError, match="did not hold TOP"):
+    with pytest.raises(BenchError, match="TOP left the range"):
         run_bench(bench, cell, tmp_path)
 
 
 def test_trim_top_above_the_rail_fails(tmp_path):
     cell = trim_standin(5, 40, 100 * TRIM_UNIT, binary_paths(5, 0.02))
-    with pytest.raises(BenchError, match="did not hold TOP"):
+    with pytest.raises(BenchError, match="TOP left the range"):
         run_bench("trim5", cell, tmp_path)
