@@ -6,6 +6,8 @@ KPEX_VENV ?= .venv-kpex
 PYTHON312 ?= $(firstword $(foreach candidate,python3.12 $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12),$(shell $(candidate) -c 'import venv; print("$(candidate)")' 2>/dev/null)))
 KPEX_VERSION := 0.6.12
 KPEX_JOBS ?= 3
+# Cells to build and extract, every primitive when empty
+CELLS ?=
 CONFIGS := signoff/primitives.toml signoff/detector_bias.toml
 
 .PHONY: all venv venv-kpex views netlists layouts extract compare-extraction check-layout signoff test clean
@@ -31,16 +33,16 @@ $(KPEX_VENV)/.installed:
 	touch $@
 
 netlists: venv
-	$(PYTHON) -m farbias.build netlist
+	$(PYTHON) -m farbias.build netlist $(CELLS)
 
 layouts: venv
-	$(PYTHON) -m farbias.build gds
+	$(PYTHON) -m farbias.build gds $(CELLS)
 
 views: netlists layouts
 
 # klayout-pex (2.5D) on every cell of the primitives, the netlists that sign-off simulates
 extract: views venv-kpex
-	$(PYTHON) -m farbias.kpex signoff/primitives.toml --jobs $(KPEX_JOBS) --kpex $(KPEX_VENV)/bin/kpex
+	$(PYTHON) -m farbias.kpex signoff/primitives.toml $(CELLS) --jobs $(KPEX_JOBS) --kpex $(KPEX_VENV)/bin/kpex
 
 # Magic's extraction from signoff beside klayout-pex's, cell by cell
 COMPARE = signoff extract signoff/primitives.toml -D extraction= --out build/magic/log --to build/magic && \

@@ -8,6 +8,34 @@ from .cells import PRIMITIVES
 from .primitives import CentroidPair, GuardRingCell, NpnArray, PmosMirror, RppdArray, TrimLadder
 
 
+def schematic(cell):
+    from .circuits import primitives as circuits
+
+    generator = {
+        NpnArray: circuits.npn_array,
+        RppdArray: circuits.rppd_array,
+        GuardRingCell: circuits.guard_ring_cell,
+        PmosMirror: circuits.mos_array,
+        CentroidPair: circuits.mos_array,
+        TrimLadder: circuits.trim_ladder,
+    }[type(cell)]
+    return generator(cell)
+
+
+def draw(cell, path):
+    from .layout import mos_array, npn_array, ring_cell, rppd_array, trim_ladder
+
+    generator = {
+        NpnArray: npn_array,
+        RppdArray: rppd_array,
+        GuardRingCell: ring_cell,
+        PmosMirror: mos_array,
+        CentroidPair: mos_array,
+        TrimLadder: trim_ladder,
+    }[type(cell)]
+    return generator.draw(cell, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m farbias.build")
     parser.add_argument("view", choices=["netlist", "gds"])
@@ -24,29 +52,11 @@ def main(argv=None):
         if args.view == "netlist":
             from .circuits import primitives as circuits
 
-            generator = {
-                NpnArray: circuits.npn_array,
-                RppdArray: circuits.rppd_array,
-                GuardRingCell: circuits.guard_ring_cell,
-                PmosMirror: circuits.mos_array,
-                CentroidPair: circuits.mos_array,
-                TrimLadder: circuits.trim_ladder,
-            }[type(cell)]
             path = args.out / "netlist" / f"{cell.name}.spice"
-            circuits.write(generator(cell), path)
+            circuits.write(schematic(cell), path)
         else:
-            from .layout import mos_array, npn_array, ring_cell, rppd_array, trim_ladder
-
-            generator = {
-                NpnArray: npn_array,
-                RppdArray: rppd_array,
-                GuardRingCell: ring_cell,
-                PmosMirror: mos_array,
-                CentroidPair: mos_array,
-                TrimLadder: trim_ladder,
-            }[type(cell)]
             path = args.out / "gds" / f"{cell.name}.gds"
-            generator.draw(cell, path)
+            draw(cell, path)
         print(f"wrote {path}")
     return 0
 

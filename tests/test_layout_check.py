@@ -179,7 +179,7 @@ def test_pair_unit_off_centre(tmp_path, gds_dir):
 
 def test_every_patch_says_it_is_a_test_bug():
     patches = sorted(FAULTS.glob("*.patch"))
-    assert len(patches) == 12
+    assert len(patches) == 14
     for patch in patches:
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
 

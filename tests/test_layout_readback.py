@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from farbias.cells import PRIMITIVES, by_name
-from farbias.primitives import NpnArray, RppdArray
-from layout_reading import LayoutReadError, npn_units, rows, rppd_units
+from farbias.primitives import NpnArray, RppdArray, TrimLadder
+from layout_reading import METAL1_TEXT, LayoutReadError, labels, load, npn_units, rows, rppd_units
 
 NPN_CELLS = [c for c in PRIMITIVES if isinstance(c, NpnArray)]
 RPPD_CELLS = [c for c in PRIMITIVES if isinstance(c, RppdArray)]
@@ -98,3 +98,13 @@ def test_layout_without_units_fails(gds_dir):
 def test_by_name_refuses_unknown_cell():
     with pytest.raises(KeyError):
         by_name("nosuchcell")
+
+
+@pytest.mark.parametrize("cell", [c for c in PRIMITIVES if isinstance(c, TrimLadder)], ids=lambda c: c.name)
+def test_trim_rows_and_ports(gds_dir, cell):
+    grid = rows(rppd_units(gds_dir / f"{cell.name}.gds"))
+    assert len(grid) == len(cell.grid())
+    assert {len(row) for row in grid} == {cell.first_row() + 2}
+    layout, top = load(gds_dir / f"{cell.name}.gds")
+    names = sorted(name for name, _, _ in labels(layout, top, METAL1_TEXT))
+    assert names == sorted(cell.ports())

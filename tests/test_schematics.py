@@ -5,7 +5,7 @@ import pytest
 
 from farbias.cells import PRIMITIVES, by_name
 from farbias.circuits import primitives as circuits
-from farbias.primitives import MosArray, NpnArray, RppdArray
+from farbias.primitives import MosArray, NpnArray, RppdArray, TrimLadder
 from layout_reading import mos_instances, npn_units, rows, rppd_units
 
 
@@ -79,3 +79,33 @@ def test_mos_rows_end_in_single_fingers(gds_dir, cell):
     for row in placed:
         counts = [fingers for _, _, fingers in row]
         assert counts == [1] + [cell.fingers] * (len(counts) - 2) + [1]
+
+
+TRIM_CELLS = [c for c in PRIMITIVES if isinstance(c, TrimLadder)]
+
+
+def test_trim_string_and_switches():
+    cell = by_name("trim_ladder_5b")
+    text = netlist(circuits.trim_ladder(cell))
+    dummies = sum(row.count(None) for row in cell.grid())
+    assert len(instances(text, "rppd")) == 40 + 31 + dummies
+    assert dummy_lines(text, 3) == dummies
+
+    # The LSB unit from VSS to J1, the segment of weight 4 from J2 through three inner joints to J3
+    assert "+ J1 VSS VSS" in text
+    assert "+ N4 J2 VSS" in text and "+ J3 N6 VSS" in text
+    assert "+ TOP N70 VSS" in text
+    for bit, (source, drain) in enumerate([("VSS", "J1"), ("J1", "J2"), ("J2", "J3"), ("J3", "J4"), ("J4", "J5")]):
+        assert f"+ {drain} G{bit} {source} VSS" in text
+        width = cell.switch_finger_um[bit] * cell.switch_fingers
+        assert f"w='{width:g}u' l='0.13u' nf='8'" in text or f"w='{width:g}u' l='0.13u' ng='8'" in text
+
+
+@pytest.mark.parametrize("cell", TRIM_CELLS, ids=lambda c: c.name)
+def test_trim_units_and_switches_match_the_layout(gds_dir, cell):
+    units = rppd_units(gds_dir / f"{cell.name}.gds")
+    assert len(units) == sum(len(row) for row in cell.grid())
+    placed = mos_instances(gds_dir / f"{cell.name}.gds")
+    assert sorted(fingers for _, _, fingers in placed) == [cell.switch_fingers] * cell.bits
+    text = netlist(circuits.trim_ladder(cell))
+    assert len(instances(text, "sg13_lv_nmos")) == cell.bits

@@ -21,8 +21,8 @@ SWITCH_TO_SPINE = 0.25
 # Metal1 of the gate straps keeps this space to the joint pads above them
 STRAP_TO_PAD = 0.25
 ROUTE = 1.0
-# The drain strap runs on to its spine at least this high
-DRAIN_RUN = 1.0
+# The drain strap runs on to its spine at least this high, upwards so that it keeps clear of the source pad
+DRAIN_RUN = 0.8
 RING_CLEARANCE = 1.0
 RING_WIDTH = guard_ring.WIDTH
 VIA_PITCH = VIA_SIZE + 0.29
@@ -33,7 +33,9 @@ VIA_END = 0.05
 
 
 def _cut(canvas, level, x, y):
+    # Snapping the centre first keeps every cut exactly VIA_SIZE wide
     half = VIA_SIZE / 2
+    x, y = snap(x), snap(y)
     canvas.rect(f"Via{level}", x - half, y - half, x + half, y + half)
 
 
@@ -213,16 +215,16 @@ def draw(params, path):
             sources[bit] = mos_strap.source_strap(canvas, fingers)
             continue
         strap = mos_strap.source_strap(canvas, fingers, left=spine_x[bit] - SPINE / 2)
-        pad = canvas.rect("Metal1", spine_x[bit] - SPINE / 2, bottom + mos_strap.SOURCE_STRAP[0] - JOINT_PAD, spine_x[bit] + SPINE / 2, strap.top)
+        pad = db.DBox(strap.left, bottom + mos_strap.SOURCE_STRAP[0] - JOINT_PAD, strap.right, strap.top)
+        canvas.rect("Metal1", pad.left, pad.bottom, pad.right, pad.top)
+        canvas.rect("Metal2", pad.left, pad.bottom, pad.right, pad.top)
         _via_field(canvas, 1, pad)
         sources[bit] = strap
 
     # Drains: Metal2 over the fingers, running on at least DRAIN_RUN high to the next spine or the riser
     riser_x = None
     for bit, (fingers, gate, drain) in switches.items():
-        height = max(drain.height(), DRAIN_RUN)
-        middle = drain.center().y
-        y1, y2 = middle - height / 2, middle + height / 2
+        y1, y2 = drain.bottom, max(drain.top, drain.bottom + DRAIN_RUN)
         if bit + 1 in spine_x:
             right = spine_x[bit + 1]
         else:
