@@ -25,9 +25,10 @@ from .primitives import FINGER_GRID_UM, TrimLadder
 
 TABLE = Path(__file__).parent / "data" / "nmos_switch.csv"
 
-# rppd in the kit's model: body rsh l/(w + 6 nm), and 35 ohm um over w at each head
+# rppd in the kit's model: body rsh l/(w + 12 nm), and 35 ohm um over w at each head. The subcircuit
+# adds 6 nm to w, and the model card's xw adds 6 nm more.
 RPPD_SHEET_OHM = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
-RPPD_DELTA_W_UM = 0.006
+RPPD_DELTA_W_UM = 0.012
 RPPD_HEAD_OHM_UM = 35.0
 
 # Switch: sg13_lv_nmos at the kit's shortest gate, 1 mV across it, 27 C
@@ -166,7 +167,7 @@ def switch_ohm(table, params, bit, process, vg, vs):
     return rho(table, process, vg, width, vs) / (params.switch_fingers * width)
 
 
-def resistance(table, params, code, process, res, vg, current=CURRENT_A):
+def resistance(table, params, code, process, res, vg, current=CURRENT_A, wiring=WIRING_OHM):
     """R_T at one code, with each switch at the source voltage its place in the ladder gives it."""
     u = unit_ohm(params.unit_w_um, params.unit_l_um, res)
     total = 0.0
@@ -175,7 +176,7 @@ def resistance(table, params, code, process, res, vg, current=CURRENT_A):
         if code >> bit & 1:
             total += segment
         else:
-            path = switch_ohm(table, params, bit, process, vg, current * total) + WIRING_OHM
+            path = switch_ohm(table, params, bit, process, vg, current * total) + wiring
             total += segment * path / (segment + path)
     return total + params.base * u
 
@@ -207,8 +208,8 @@ def ideal_figures(base, bits, x):
     return figures_from(values, base, bits)
 
 
-def evaluate(table, params, process, res, vg, current=CURRENT_A):
-    values = [resistance(table, params, code, process, res, vg, current) for code in range(2**params.bits)]
+def evaluate(table, params, process, res, vg, current=CURRENT_A, wiring=WIRING_OHM):
+    values = [resistance(table, params, code, process, res, vg, current, wiring) for code in range(2**params.bits)]
     return figures_from(values, params.base, params.bits)
 
 

@@ -97,7 +97,9 @@ def test_wrong_number_of_codes_fails():
 
 
 def test_unit_from_sheet_and_heads():
-    assert sizing.unit_ohm(2.0, 6.7) == pytest.approx(260 * 6.7 / 2.006 + 35, rel=1e-12)
+    # A single unit of the kit's rppd reads 900.8 ohm in ngspice at res_typ
+    assert sizing.unit_ohm(2.0, 6.7) == pytest.approx(260 * 6.7 / 2.012 + 35, rel=1e-12)
+    assert sizing.unit_ohm(2.0, 6.7) == pytest.approx(900.8, abs=0.1)
     with pytest.raises(SizingError, match="unknown rppd corner 'nokit'"):
         sizing.unit_ohm(2.0, 6.7, "nokit")
 
@@ -170,3 +172,33 @@ def test_switch_resistance_by_hand(table):
     assert value == pytest.approx(sizing.rho(table, "tt", 1.2, width, 0.0) / (8 * width), rel=1e-12)
     assert 5 < value < 20
     assert math.isfinite(value)
+
+
+def test_schematic_bench_against_the_sizing_code(table, tmp_path):
+    # The bench on the schematic has no wiring, so the sizing code runs without its allowance
+    from bench_running import run_bench
+
+    from farbias.build import schematic
+    from farbias.cells import by_name
+    from farbias.circuits.primitives import write
+
+    params = by_name("trim_ladder_5b")
+    netlist = tmp_path / "trim_ladder_5b.spice"
+    write(schematic(params), netlist)
+    root = sizing.kit_root() / "libs.tech" / "ngspice"
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in sorted((root / "osdi").glob("*.osdi"))))
+    header = "\n".join([
+        f".lib {root / 'models' / 'cornerMOSlv.lib'} mos_tt",
+        f".lib {root / 'models' / 'cornerRES.lib'} res_typ",
+        ".temp 27",
+        f".include {netlist}",
+    ])
+    figures = run_bench("trim5", header, tmp_path)
+    hand = sizing.evaluate(table, params, "tt", "typ", 1.2, wiring=0.0)
+
+    assert figures["unit_ohm"] == pytest.approx(hand.unit_ohm, rel=1e-3)
+    assert figures["mid_kohm"] == pytest.approx(hand.resistance[16] / 1e3, rel=1e-3)
+    for bit in range(5):
+        assert figures[f"x{bit}_pct"] == pytest.approx(hand.x[bit] * 100, rel=0.03), bit
+    assert figures["step_max_pct"] == pytest.approx(hand.step_max_pct, rel=2e-3)
+    assert figures["range_up_pct"] == pytest.approx(hand.range_up_pct, rel=2e-3)

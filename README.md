@@ -2,7 +2,7 @@
 
 farbias is the bias side of a W-band direct-detection imager on IHP SG13G2. Its central block, `detector_bias`, holds a square-law HBT detector pair with its replica and a trimmed current reference that biases the pair and feeds three HBT stage taps of the LNA. The project is a Python library of layout primitives and the blocks built from them. Schematics are written with Hdl21 and ihp-hdl21, layouts with klayout.db placing the kit's SG13_dev PCells, and every view is built into `build/` and never committed.
 
-So far the library has five primitives, each drawn at three sizes (the guard ring at three sizes of each kind):
+So far the library has six primitives, each drawn at three sizes (the guard ring at three sizes of each kind):
 
 | Cell | Primitive | Contents |
 | --- | --- | --- |
@@ -24,6 +24,9 @@ So far the library has five primitives, each drawn at three sizes (the guard rin
 | pair_ota1_nmos | common_centroid_pair | OTA1 input pair, 4 nmos units a side (4 um by 1 um), two rows |
 | pair_ota3_nmos | common_centroid_pair | OTA3 input pair, 2 nmos units a side (2 um by 4 um), two rows |
 | pair_ota2_pmos | common_centroid_pair | OTA2 input pair, 4 pmos units a side (8 um by 1 um), two rows |
+| trim_ladder_5b | trim_ladder | the detector's trim: a base of 40 ladder units and five binary segments, each shorted by an nmos switch |
+| trim_ladder_4b | trim_ladder | a base of 20 units and four segments |
+| trim_ladder_3b | trim_ladder | a base of 10 units and three segments |
 
 Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. The MOS mirrors and pairs place units of several fingers in common-centroid rows that end in a dummy finger tied to the ring's supply, a well ring (VDD) round pmos and a substrate ring (VSS) round nmos. Each array sits inside a closed substrate-tap ring that carries the VSS port. A ring cell holds one small device inside a substrate ring (VSS) or an NWell closed by an ntap ring (VDD), with the device's terminals as the other ports. The layout check reads each GDS alone and flags a row without a dummy at each end, a dummy off its ring's net, a device outside one closed ring of the right kind, and like MOS fingers on the same nets whose centroid is off the array's. doc/primitives.rst describes the generators, the check and their sign-off figures.
 
@@ -34,8 +37,10 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 | Command | What it does |
 | --- | --- |
 | `make` | builds every netlist and layout into build/, extracts the primitives with klayout-pex and runs `signoff run` on each configuration |
-| `make extract` | runs klayout-pex (2.5D engine) on every cell of signoff/primitives.toml into build/kpex, three cells at a time |
+| `make extract` | runs klayout-pex (2.5D engine) on every cell of signoff/primitives.toml into build/kpex, three cells at a time (`CELLS="..."` builds and extracts only those) |
 | `make compare-extraction` | extracts the same cells with signoff's Magic flow into build/magic and prints both side by side (devices, wiring capacitance, series resistance of the worst port) |
+| `python -m farbias.sizing report` | prints the trim ladders' switch widths and the sizing code's range, steps and shorting paths at the sizing conditions and the primitives' corners |
+| `python -m farbias.sizing characterise` | reruns ngspice on the kit's nmos model and rewrites the switch table farbias/data/nmos_switch.csv that the sizing code reads |
 | `make check-layout` | runs the layout check (`python -m farbias.checks.layout GDS ...`) on every cell in build/gds; it exits non-zero on any finding |
 | `make test` | runs pytest, the layout check, the extraction comparison and the sign-off runs, as CI does, and fails at the end if any of them failed |
 
@@ -47,7 +52,7 @@ The project needs the machine's `signoff` command (`signoff help` describes it) 
 
 | Configuration | Cells | Checks | Verdict now |
 | --- | --- | --- | --- |
-| signoff/primitives.toml | the eighteen primitive cells | drc, lvs, pex (klayout-pex's netlist, Magic's for the cells with a 'tool:' row in signoff/pending), spec (array ratios, string linearity, mirror ratios and pair offsets after extraction, and their mismatch), faults | PASS |
+| signoff/primitives.toml | the twenty-one primitive cells | drc, lvs, pex (klayout-pex's netlist, Magic's for the cells with a 'tool:' row in signoff/pending), spec (array ratios, string linearity, mirror ratios, pair offsets and trim range and steps after extraction, and their mismatch), faults | PASS |
 | signoff/detector_bias.toml | detector_bias, with no layout or bench yet | every row of the block's specification | OPEN |
 
 The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. The detector_bias configuration ends in SIGNOFF OPEN, and that is not signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
