@@ -33,7 +33,7 @@ First review
      - serious
      - Base of 40 units and every shorting path at most 2 % of a unit on ss_wcs and sf_bcs (26.1 % up, 27.9 % down, 1.74 % step). The sizing code refuses a set below 25.5 % or above a 1.8 % step.
      - Trim bench on the schematic and after extraction at every corner. Sizing tests where x = 0.05 gives a range up below 25 % and x = 0.02 above it.
-     - not built (detector_bias:spec:trim_range_up, sizing:hand_equations)
+     - ladder built: the sizing code refuses a 5 % path (25.11 % up on a base of 40, under its 25.5 %; 24.7 % on 41), and trim_ladder_5b holds 26.31 % up or more after extraction at the three primitive corners. The block's rows are not built (detector_bias:spec:trim_range_up)
    * - 4
      - A responsivity bench that takes OUT_DET minus OUT_REP reads -2.40 kV/W, because rectification raises the detector current.
      - serious
@@ -57,7 +57,7 @@ First review
      - minor
      - The planted short sits on the segment of weight 4 (a step of -3 LSB).
      - The fault entry, run by signoff on the extracted netlist.
-     - not built (fault:trim_segment_short)
+     - built: trim_segment_short (lvs) and trim_segment_short_both_views (spec:trim5_step_min) on trim_ladder_5b
    * - 8
      - A guard-ring check that reads the rings from the generator's own description passes when the ring call is removed.
      - minor
@@ -69,7 +69,7 @@ First review
      - minor
      - Ladder unit of about 2 um by 6.7 um (0.43 % sigma).
      - Rows trim_lsb_mismatch and trim_monotonic_mismatch over 50 samples. The unit is drawn in rppd_ladder_8 and rppd_ladder_16.
-     - unit drawn; rows not built (detector_bias:spec:trim_lsb_mismatch)
+     - unit drawn in the trim ladders, whose twins trim5_step_max_mismatch and trim5_step_min_mismatch hold every sample (steps of 1.61 to 1.82 %). The block's rows are not built (detector_bias:spec:trim_lsb_mismatch)
    * - 10
      - The line sensitivity is first order, not second, since M_out and M1, M2 follow the rail while the taps do not.
      - minor
@@ -121,6 +121,8 @@ The MOS mirror and pair added two more. LVS drops the all-VDD dummies of a mirro
 
 When klayout-pex became the signed-off extraction, lvs began to compare every ladder unit on its own, because klayout-pex keeps wiring resistors between the units, and the 1.5 % short became an lvs catch. A unit 0.75 % short, inside the 1 % size tolerance of lvs, is planted as well so that the linearity row is still tried. Signoff simulated that copy, so its lvs passed, and the row caught it at 0.66 % in the sign-off run of commit 2aaf287.
 
+The trim ladder's segment short is planted twice, because a short drawn in the layout alone never reaches the benches. lvs sees it first, and signoff simulates no netlist that fails lvs. Drawn in the schematic as well, it passes lvs and the smallest-step row must catch it.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
@@ -155,4 +157,10 @@ When klayout-pex became the signed-off extraction, lvs began to compare every la
    * - two units of the bottom row of every pair swapped, so A and B no longer share a centroid
      - drc, lvs and spec
      - the layout check (centres 1.38 um apart on pair_ota1_nmos, 0.005 um allowed)
+   * - the segment of weight 4 of trim_ladder_5b shorted in the layout (a Metal2 bar from J2 to J3)
+     - drc
+     - lvs on trim_ladder_5b (one net fewer than the schematic)
+   * - the same short in the schematic too, as a wrong joint in the plan both generators read
+     - drc and lvs
+     - spec:trim5_step_min (−5.29 % at ss_wcs against at least 0)
 

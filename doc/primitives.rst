@@ -1,7 +1,7 @@
 Layout primitives
 =================
 
-The detector pair and the reference core are built from two primitives, a common-centroid array of npn13G2 units and a row of equal rppd units, and every cell sits inside a guard ring drawn by a third. Each primitive takes one parameter object (``farbias/primitives.py``), and both its schematic generator (Hdl21 with ihp-hdl21) and its layout generator (klayout.db placing SG13_dev PCells) read that same object. ``python -m farbias.build netlist`` and ``python -m farbias.build gds`` write every cell into ``build/netlist`` and ``build/gds``.
+The detector pair and the reference core are built from two primitives, a common-centroid array of npn13G2 units and a row of equal rppd units, and every cell sits inside a guard ring drawn by a third. The MOS mirrors, the input pairs and the trim ladder complete the set. Each primitive takes one parameter object (``farbias/primitives.py``), and both its schematic generator (Hdl21 with ihp-hdl21) and its layout generator (klayout.db placing SG13_dev PCells) read that same object. ``python -m farbias.build netlist`` and ``python -m farbias.build gds`` write every cell into ``build/netlist`` and ``build/gds``.
 
 npn array
 ---------
@@ -138,6 +138,152 @@ Magic extracts one device a finger, and LVS drops the dummies because all their 
 
 The stage taps of the fan-out mirror are two units each until the noise study sets k.
 
+Trim ladder
+-----------
+
+The trim ladder sets the reference current's code. It is one series string of ladder units (2 um by 6.7 um, the unit of rppd_ladder_8) from VSS to TOP: first the segment of one unit, then the segments of 2, 4 and up to 2^(bits−1) units, then a fixed base. An sg13_lv_nmos switch lies across each segment, source on the joint below (VSS for the LSB) and drain on the joint above, and its gate is a port of its own. A high gate shorts the segment, so bit k of the code is 1 when G<k> is low. With the shorting path of segment k (switch, contacts and wiring) leaving x_k of it in the string,
+
+    R_T(code) = (base + code + Σ 2^k x_k over the bits that are 0) · u.
+
+The trim current is I_T R_T over R_out, so every figure below is a share of R_T at the centre code, 2^(bits−1). Range down runs from the centre to code 0 and range up from the centre to the top code.
+
+.. list-table:: Trim ladder ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - TOP
+     - top of the string, where I_T enters
+   * - G<k>
+     - gate of the switch across the segment of 2^k units; high shorts it
+   * - VSS
+     - ground end of the string, substrate ring, dummies and every bulk
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cell
+     - Base
+     - Bits
+     - Targets (range each way, nominal step)
+     - Switch fingers, LSB first (8 fingers each, L = 0.13 um)
+   * - trim_ladder_5b
+     - 40
+     - 5
+     - at least 25.5 %, at most 1.8 %
+     - 7.43, 3.69, 1.90, 1.01, 0.55 um
+   * - trim_ladder_4b
+     - 20
+     - 4
+     - at least 24.0 %, at most 3.6 %
+     - 7.43, 3.68, 1.89, 1.00 um
+   * - trim_ladder_3b
+     - 10
+     - 3
+     - at least 20.5 %, at most 7.2 %
+     - 7.43, 3.68, 1.89 um
+
+The 5-bit ladder is the detector's, with the targets of the plan, which keep 0.5 % of range above the 25 % rows of detector_bias. The two smaller ladders keep the same base of 2.5 times the centre code, and with it the same range down, at coarser steps. Their targets are their own.
+
+Sizing code
+~~~~~~~~~~~
+
+``farbias/sizing.py`` sizes the switches and refuses a set that misses its targets. ``farbias/cells.py`` takes the three ladders from it, and ``python -m farbias.sizing report`` prints its figures.
+
+*Unit.* The kit's rppd subcircuit adds 6 nm to the width and its model card another 6 nm, so u = R_sh l/(w + 0.012 um) + 2 · 35 ohm um/w. For the ladder unit that is 900.8 ohm at tt (a single unit in ngspice reads the same), 814.2 ohm at bcs and 987.4 ohm at wcs.
+
+*Switch.* R_on = ρ/(n W_f) for n fingers of width W_f. ρ, the on-resistance times the width, comes from ``farbias/data/nmos_switch.csv``, which ``python -m farbias.sizing characterise`` writes from ngspice runs on the kit's model (one finger, 1 mV across it, 27 C) at every process corner, with the gate at 1.08 V and 1.2 V, the source at 0 V and 0.15 V, and W_f from 0.3 to 10 um. ρ depends on the finger width as well as on the corner. At sf with the gate at 1.08 V it is 930 ohm um at 0.5 um and 722 ohm um at 8 um, and that ratio runs from 1.17 (ff, 1.2 V) to 1.32 (ss, 1.08 V) over the corners. The code interpolates ρ log-log in W_f and the conductance linearly in the source voltage, where the square law makes it linear.
+
+*Place in the ladder.* At each code the ladder is walked up from VSS at 5 uA, and each closed switch takes the gate drive that the resistance below it leaves, VDD minus I_T R. The top switch sees the least drive. Its source sits up to 15 units high at the carry from code 15 to 16. Each path gets 1 ohm for contacts and wiring, and its segment in parallel.
+
+*Widths.* The LSB switch is the narrowest (on the 10 nm grid) whose path is at most 1.6 % of its segment at the slow NMOS corners (ss with rppd wcs, sf with rppd bcs) with the gates at 1.08 V, the rail's floor. At the carry into bit k, that switch opens at its highest source voltage while every lower one closes near ground. A bit whose path is a smaller share than the bits below it therefore makes the carry step larger than the LSB step, by 2^k times the difference. Every higher switch is the widest whose carry step stays at or below the LSB step just above it, at all five process corners of detector_bias at both 1.08 V and 1.2 V, and whose path stays at most 1.9 %. The widths are sized again with the last pass's widths above each bit until they repeat. The set is then refused if at any of those ten conditions a range is under its target, the largest step is over its target, the smallest step is not above zero, or a path is over 2 %.
+
+*Checks of the sizing code.* ``tests/test_sizing.py`` works one set by hand. With every path at 2 % on a base of 40, R(16) = 56.3 u, R(0) = 40.62 u and R(31) = 71 u, so range down is 27.85 %, range up 26.11 % and every step 1.741 %. A 5 % path gives 25.11 % up, under the 25.5 % target, and the set is refused. On the first plan's base of 41 it gives 24.7 %, under the 25 % row of detector_bias. Each target is tried just inside and just past its limit. The committed switch table is checked against a fresh ngspice run, and the schematic of trim_ladder_5b on the trim5 bench (plain ngspice, tt) is checked against the sizing code without its 1 ohm allowance. Every x agrees within 3 %, and R_T at the centre within 0.1 %.
+
+Layout
+~~~~~~
+
+``farbias/layout/trim_ladder.py`` draws the string in rows of rppd PCells at the rppd array's 2.9 um pitch, and the rows stand 8.52 um apart, which leaves 0.6 um between their SalBlocks. The first row holds 2^(bits−1) units, or more in even steps (the 3-bit ladder takes 6), so that every joint a switch needs lies along its bottom. The string enters the first unit at its top, where it joins VSS, and the joints J1 to J(bits−1) come out at the bottom. Later rows hold one unit less, start with a fill dummy and run back and forth, and every row ends where the next one starts, joined by Metal1 across the gap between them. A dummy closes each end of every row, and fill dummies complete the last row. Metal1 over each dummy joins its heads and runs up to the substrate ring. For the 5-bit ladder the rows read, bottom up, with D for a dummy::
+
+    D  0  1  2 ... 15  D
+    D  D 30 29 ... 16  D
+    D  D 31 32 ... 45  D
+    D  D 60 59 ... 46  D
+    D  D 61 ... 70  D  D  D  D  D  D
+
+The switches stand in one row below the first row, their Activ tops level. Each joint along the first row gets Metal1 and Metal2 pads under its jumper with a field of Via1, and a Metal2 spine 1.2 um wide runs down from the pads between switch k−1 and switch k. Switch k's drain columns carry Via1 over most of their height to a Metal2 strap that runs on to the spine of J(k+1), and its source strap runs to the spine of J(k) over a Metal1 and Metal2 pad with a field of Via1. The finger columns are widened to 0.29 um in Metal1. The LSB's sources run along their strap to the ring. The top joint lies in a later row, so it comes down in Metal3 over the rows and along the space above the switches to a Metal2 riser from the top switch's drain. The gate strap of each switch carries its G<k> label.
+
+The switches are not matched devices, and each bit's finger is a different width, so the layout check reads each switch as a group of its own. It finds no dummy missing at the ends of the switch row and compares no centroids there. The rppd rows are checked like every other rppd row.
+
+Bench and rows
+~~~~~~~~~~~~~~
+
+The benches trim5, trim4 and trim3 drive 5 uA into TOP and each gate from its own source at 0 V or VDD, and solve the operating point at every code. Besides range, steps and R_T at the centre, they print the path of each bit, x_k = 1 − (R(top) − R(top − 2^k)) / (2^k u), with u = R(top)/(base + 2^bits − 1). That is bit k shorted with every lower segment in, where its switch has the least drive. Each ladder has nominal rows at the three corners for range down and up (at least its target), the largest step (at most its target), the smallest step (at least 0) and the largest x (at most 2 %), and a stretch row for R_T at the centre. Two twins over 50 mismatch samples at tt hold the smallest step at or above 0 and the largest at most 2 % (4 % and 8 % for the smaller ladders) in every sample. The bench's own arithmetic is tested in ``tests/test_benches.py`` on ideal stand-ins with switch elements.
+
+.. list-table:: Sizing code against the bench on the extracted netlist, trim_ladder_5b. The sizing code's figures come from ``python -m farbias.sizing report``, the bench's from ``signoff run signoff/primitives.toml`` on commit COMMIT on 2026-12-20.
+   :header-rows: 1
+
+   * - Corner
+     - Range down, up (%)
+     - Steps (%)
+     - x of bits 0 to 4 (%)
+     - R_T at code 16 (kohm)
+   * - tt, sizing code
+     - 28.15, 26.37
+     - 1.735 to 1.763
+     - 1.230, 1.240, 1.250, 1.263, 1.296
+     - 50.61
+   * - tt, bench
+     - 28.11, 26.35
+     - 1.715 to 1.764
+     - 1.298, 1.372, 1.344, 1.346, 1.428
+     - 50.82
+   * - ss_wcs, sizing code
+     - 28.16, 26.39
+     - 1.719 to 1.765
+     - 1.159, 1.178, 1.201, 1.233, 1.305
+     - 55.47
+   * - ss_wcs, bench
+     - 28.12, 26.37
+     - 1.701 to 1.765
+     - 1.221, 1.292, 1.281, 1.306, 1.425
+     - 55.68
+   * - ff_bcs, sizing code
+     - 28.12, 26.34
+     - 1.750 to 1.759
+     - 1.364, 1.363, 1.358, 1.348, 1.342
+     - 45.76
+   * - ff_bcs, bench
+     - 28.07, 26.31
+     - 1.727 to 1.762
+     - 1.442, 1.538, 1.481, 1.448, 1.490
+     - 45.97
+
+The extracted paths are 5 to 11 % longer than the sizing code's, which is 0.6 ohm more than its 1 ohm allowance on the LSB and 4 to 26 ohm more on the higher bits, where the joints lie farther from their switches (the top joint's Metal3 route is about 45 um long). A longer path on a higher bit only makes its carry step smaller. R_T at the centre reads 0.4 % high, because klayout-pex counts the rppd heads' contacts again in its wiring (see Extraction), and the bench's unit is 904.4 ohm at tt against the model's 900.8 ohm.
+
+.. list-table:: Rows of the smaller ladders, same run
+   :header-rows: 1
+
+   * - Cell
+     - Range down, up (%)
+     - Steps (%)
+     - Largest x (%)
+   * - trim_ladder_4b
+     - 28.06 to 28.12, 24.56 to 24.62
+     - 3.477 to 3.525
+     - 1.369 to 1.536
+   * - trim_ladder_3b
+     - 28.04 to 28.11, 21.06 to 21.11
+     - 6.964 to 7.048
+     - 1.401 to 1.627
+
+Over the 50 mismatch samples of the same run the steps of trim_ladder_5b lie between 1.607 % and 1.820 %, those of trim_ladder_4b between 3.350 % and 3.646 %, and those of trim_ladder_3b between 6.784 % and 7.158 %. The kit's rppd mismatch draws each unit with one sigma of offset (see The mean of the kit's rppd draws), which is common to every unit and cancels in the steps.
+
+Planted segment short
+~~~~~~~~~~~~~~~~~~~~~
+
+The segment of weight 4 of trim_ladder_5b is shorted on a copy of the project in two ways. Code 4 then reads three units less than code 3. Drawn in the layout alone (``tests/faults/trim_segment_short.patch``, a Metal2 bar between the pads of J2 and J3), lvs finds one net too few and fails. Drawn in the schematic as well (``tests/faults/trim_segment_short_both_views.patch``, which also names J3 as J2 in the plan that both generators read), lvs passes, and the smallest-step row fails on the extracted netlist at −5.29 % at ss_wcs. A shorted LSB segment is not planted, because it gives zero steps and no negative one.
+
 Guard ring
 ----------
 
@@ -254,6 +400,14 @@ Parameters
      - under 0.42 um
    * - ring space
      - under 0.34 um (substrate) or 0.21 um (well), in x or y
+   * - trim ladder bits, base
+     - fewer than 2 bits, or a base under 1 unit
+   * - trim ladder unit w, l
+     - under the kit's 0.5 um
+   * - trim ladder switches
+     - an odd number of fingers or fewer than 2, a width for each bit missing, or a finger or length under the kit's minimum
+   * - trim ladder columns
+     - odd, or fewer than 2^(bits−1)
    * - kit
      - anything but ihp-sg13g2
 
@@ -304,7 +458,7 @@ A gap of one 5 nm grid step in the Activ, pSD or Metal1 of a ring opens it, and 
 
 The check does not catch everything, and some of its limits are on the safe side.
 
-* All like devices of a cell form one group, which must share one ring and whose MOS sets must share one centroid, so the check suits cells that hold one array, as the primitives do. A block with two arrays in rings of their own, or with two MOS arrays of one finger size, is flagged and must be checked cell by cell.
+* All like devices of a cell form one group, which must share one ring and whose MOS sets must share one centroid, so the check suits cells that hold one array, as the primitives do. A block with two arrays in rings of their own, or with two MOS arrays of one finger size, is flagged and must be checked cell by cell. The trim ladders' switches pass because each has a finger width of its own. Two unmatched switches of one size would be compared and flagged.
 * The centroid rule compares positions only. It does not see the orientation of the fingers (source on the left or on the right) or differences in the wiring, which the unit tests of the generator and the extraction cover. A set of one finger is never compared, and npn13G2 and rppd units are not compared at all, because each unit has emitter or head nets of its own and so forms a set of one. The npn arrays' centroids are checked from their emitter labels in ``tests/test_layout_readback.py``.
 * A wide gap in a row starts a new row that needs dummies of its own, so an array with a routing gap in mid-row is flagged unless the gap has dummies on both sides.
 * A single device, or the fingers of one device, needs no dummy. A unit inside a row need not be a dummy, so a unit in mid-row with one terminal on VSS and another floating passes as a working device. This case is kept in the tests as a known miss.
@@ -1078,6 +1232,6 @@ Both extractions find the same number of devices in every cell, and drain, sourc
 Notes for the sizing code
 -------------------------
 
-The 1:8 pair gives 55.1 mV of ΔVBE at 4 uA, against 53.8 mV for VT ln 8 at 27 C, because the npn13G2 model has an emission coefficient of about 1.025 at this current. R0 for a 4 uA PTAT branch is therefore about 13.8 kohm rather than the 13.4 kohm of the first hand estimate, and the sizing code should take ΔVBE from simulation. The ladder unit reads 904 ohm at tt with its wiring on klayout-pex's netlist (902 ohm on Magic's), a little above the 880 ohm of the estimate, and the trim range and step are to be recomputed with it.
+The 1:8 pair gives 55.1 mV of ΔVBE at 4 uA, against 53.8 mV for VT ln 8 at 27 C, because the npn13G2 model has an emission coefficient of about 1.025 at this current. R0 for a 4 uA PTAT branch is therefore about 13.8 kohm rather than the 13.4 kohm of the first hand estimate, and the sizing code should take ΔVBE from simulation. The ladder unit reads 904 ohm at tt with its wiring on klayout-pex's netlist (902 ohm on Magic's), against 900.8 ohm for the kit's model alone, which the trim ladder's sizing code now computes (section Trim ladder).
 
 The bench arithmetic (ratios, worst joint, spread) is tested in ``tests/test_benches.py`` on ideal stand-in cells, where each figure is compared with its hand value: VT ln 8 for the core, the degenerated current of an ideal unit for the ratios, and the joint errors of a string with one odd segment. In that plain run an ideal resistor of 260 ohm a square of the drawn size stands in for the kit's rppd, so each emitter resistor is 5.69 kohm.

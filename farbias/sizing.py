@@ -1,9 +1,4 @@
-"""Sizing of the switched-resistor trim ladders from hand equations.
-
-A ladder of base + 2^bits - 1 units u carries I_T. Segment k (2^k units) is shorted by a path of switch,
-contacts and wiring, which leaves 2^k u x_k of it, so R_T(code) = (base + code + sum of 2^k x_k over the
-shorted bits) u. The switch on-resistance is rho / (fingers W_f), with rho from the kit's model at the
-finger width, gate drive and source voltage of each switch (the table that `characterise` writes).
+"""Switch widths of the trim ladders from hand equations, and the table of switch on-resistance they read.
 
 Usage: python -m farbias.sizing characterise    rewrite the switch table from ngspice runs on the kit
        python -m farbias.sizing report          the sizing code's figures for the ladders in farbias.cells
@@ -40,7 +35,7 @@ TABLE_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # Sizing conditions: the slow NMOS corners, each with its rppd corner, gates at the rail's floor
 SIZING_CONDITIONS = (("ss", "wcs", 1.08), ("sf", "bcs", 1.08))
-# Every locked corner at both ends of the rail, where no bit may have a shorter path than the bit below it
+# The process corners of detector_bias at both ends of the rail, where the carry rule and the targets hold
 CHECK_CONDITIONS = tuple(
     (process, res, vg)
     for process, res in (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"), ("sf", "bcs"), ("fs", "wcs"))

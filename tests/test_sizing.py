@@ -202,3 +202,13 @@ def test_schematic_bench_against_the_sizing_code(table, tmp_path):
         assert figures[f"x{bit}_pct"] == pytest.approx(hand.x[bit] * 100, rel=0.03), bit
     assert figures["step_max_pct"] == pytest.approx(hand.step_max_pct, rel=2e-3)
     assert figures["range_up_pct"] == pytest.approx(hand.range_up_pct, rel=2e-3)
+
+
+@pytest.mark.parametrize("step,refused", [(0.0, True), (1e-6, False)], ids=["zero", "just_above"])
+def test_smallest_step_must_be_above_zero(step, refused):
+    values = [40.0 + code for code in range(32)]
+    for code in range(8, 32):
+        values[code] -= 1 - step
+    figures = sizing.figures_from(values, 40, 5)
+    assert figures.step_min_pct == pytest.approx(step / values[16] * 100, abs=1e-12)
+    assert any("smallest step" in text for text in figures.misses(Targets(range_pct=0, step_pct=100, x_max=1))) == refused

@@ -18,6 +18,8 @@ INNER_PAD = 0.5
 SPINE = 1.2
 # Space from a switch's Activ to the spine of the joint on its other side
 SWITCH_TO_SPINE = 0.25
+# Metal2 space of the kit (M2.b)
+METAL2_SPACE = 0.21
 # Metal1 of the gate straps keeps this space to the joint pads above them
 STRAP_TO_PAD = 0.25
 ROUTE = 1.0
@@ -190,7 +192,7 @@ def draw(params, path):
             positions[0] = snap(spine_x[1] - SPINE / 2 - SWITCH_TO_SPINE - switch_width)
         else:
             # The first drain strap keeps the Metal2 space to the spine of the switch's own source
-            positions[bit] = snap(spine_x[bit] + SPINE / 2 + 0.21 - (COLUMN_X + switch_pitch - COLUMN_METAL / 2))
+            positions[bit] = snap(spine_x[bit] + SPINE / 2 + METAL2_SPACE - (COLUMN_X + switch_pitch - COLUMN_METAL / 2))
         if bit + 1 in spine_x and positions[bit] + switch_width > spine_x[bit + 1] - SPINE / 2 - SWITCH_TO_SPINE + 1e-6:
             raise LayoutError(f"{params.name}: switch {bit} does not fit between joints J{bit} and J{bit + 1}")
 
