@@ -1,5 +1,7 @@
 """Drawing helpers on klayout.db: rectangles, vias and port labels, in um."""
 
+import math
+
 import klayout.db as db
 
 from ..kit import load_pcells
@@ -23,6 +25,9 @@ TEXT_DATATYPE = 25
 
 VIA_SIZE = 0.19
 VIA_PAD = 0.29
+# Vias in a field keep V1.b1 and V2.b1 (0.29 um) and 0.06 um of both metals round the field
+VIA_PITCH = VIA_SIZE + 0.29
+VIA_ENCLOSURE = 0.06
 WIRE = 0.3
 GRID = 0.005
 
@@ -64,6 +69,21 @@ class Canvas:
         self.rect(f"Via{lower}", x - half, y - half, x + half, y + half)
         self.rect(f"Metal{lower}", x - pad, y - pad, x + pad, y + pad)
         self.rect(f"Metal{lower + 1}", x - pad, y - pad, x + pad, y + pad)
+
+    def cut(self, level, x, y):
+        """A bare via cut; its centre is snapped first so that the cut keeps its exact size."""
+        half = VIA_SIZE / 2
+        x, y = snap(x), snap(y)
+        self.rect(f"Via{level}", x - half, y - half, x + half, y + half)
+
+    def via_field(self, level, box):
+        """Vias in a grid inside a box that both metals already cover."""
+        inner = box.enlarged(-VIA_ENCLOSURE, -VIA_ENCLOSURE)
+        counts = [max(1, math.floor((size - VIA_SIZE) / VIA_PITCH + 1e-9) + 1) for size in (inner.width(), inner.height())]
+        centre = inner.center()
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                self.cut(level, centre.x + (i - (counts[0] - 1) / 2) * VIA_PITCH, centre.y + (j - (counts[1] - 1) / 2) * VIA_PITCH)
 
     def label(self, metal, name, box):
         """Port label: a pin shape and a text on the metal's label layer, in the top cell."""

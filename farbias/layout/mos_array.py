@@ -1,7 +1,5 @@
 """Layout of a MOS array: common-centroid rows of abutting units with dummy ends, in a guard ring."""
 
-import math
-
 import klayout.db as db
 
 from ..kit import rules
@@ -32,9 +30,6 @@ BUS_SPACE = 0.6
 ARRAY_TO_BUS = 1.0
 RING_CLEARANCE = 1.0
 RING_WIDTH = guard_ring.WIDTH
-# Vias in a grid keep V1.b1 and V2.b1 (0.29 um) and 0.06 um of both metals round the grid
-VIA_PITCH = VIA_SIZE + 0.29
-VIA_ENCLOSURE = 0.06
 # Risers reach a little past their vias; the riser's sides give the endcap enclosure
 RISER_REACH = VIA_SIZE / 2 + 0.02
 
@@ -88,26 +83,15 @@ def _place(canvas, device, fingers, w_um, l_um, x, y):
     return drawn.moved(x, y)
 
 
-def _cut(canvas, level, x, y):
-    half = VIA_SIZE / 2
-    canvas.rect(f"Via{level}", x - half, y - half, x + half, y + half)
 
 
-def _via_grid(canvas, level, box):
-    """Vias in a grid inside a box that both metals already cover."""
-    inner = box.enlarged(-VIA_ENCLOSURE, -VIA_ENCLOSURE)
-    counts = [max(1, math.floor((size - VIA_SIZE) / VIA_PITCH + 1e-9) + 1) for size in (inner.width(), inner.height())]
-    centre = inner.center()
-    for i in range(counts[0]):
-        for j in range(counts[1]):
-            _cut(canvas, level, centre.x + (i - (counts[0] - 1) / 2) * VIA_PITCH, centre.y + (j - (counts[1] - 1) / 2) * VIA_PITCH)
 
 
 def _riser(canvas, x, y_from, y_track):
     """Metal2 from a strap to a Metal3 track, with the Via2 on the track."""
     low, high = sorted((y_from, y_track))
     canvas.wire_v("Metal2", x, low - RISER_REACH, high + RISER_REACH)
-    _cut(canvas, 2, x, y_track)
+    canvas.cut(2, x, y_track)
 
 
 class _Plan:
@@ -206,10 +190,10 @@ def draw(params, path):
             canvas.wire_h("Metal2", first - WIRE / 2, last + WIRE / 2, drain_y, width=WIRE)
 
             middle = x0 + fingers // 2 * pitch + COLUMN_X
-            _cut(canvas, 1, middle, gate_y)
+            canvas.cut(1, middle, gate_y)
             land(r + 1, params.gate(group), middle, gate_y)
             land(r, f"D_{group}", middle, drain_y)
-            _cut(canvas, 1, x0 + COLUMN_X, source_y)
+            canvas.cut(1, x0 + COLUMN_X, source_y)
             land(r, source_net, x0 + COLUMN_X, source_y)
 
         # Dummies: a single finger with its gate on its outer column
@@ -254,7 +238,7 @@ def draw(params, path):
         left = bus_x[net] - bus_width[net] / 2
         canvas.rect("Metal3", left, y - half, right, y + half)
         overlap = db.DBox(left, y - half, bus_x[net] + bus_width[net] / 2, y + half)
-        _via_grid(canvas, 2, overlap)
+        canvas.via_field(2, overlap)
 
     for net, x in bus_x.items():
         ys = [y for (channel, name), y in plan.track_y.items() if name == net]
@@ -282,8 +266,8 @@ def draw(params, path):
         canvas.rect("Metal3", left_wall - wall, y - half, right_wall + wall, y + half)
         for x in (left_wall, right_wall):
             pad = canvas.rect("Metal2", x - wall, y - half, x + wall, y + half)
-            _via_grid(canvas, 1, pad)
-            _via_grid(canvas, 2, pad)
+            canvas.via_field(1, pad)
+            canvas.via_field(2, pad)
 
     # A tail's dummies tie to the nearer wall in Metal1
     for side, x1, x2, bottom, top in dummy_ties:

@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 
 from . import guard_ring, mos_strap
-from .draw import VIA_SIZE, Canvas, snap
+from .draw import VIA_PITCH, VIA_SIZE, Canvas, snap
 from .mos_array import ACTIV_PAST_LAST, COLUMN_X, LayoutError, _place, pitch_of
 from .rppd_array import BLOCK_MARGIN_X, BLOCK_MARGIN_Y, GAP, HEAD_FAR, HEAD_INSET, HEAD_NEAR
 
@@ -27,28 +27,13 @@ ROUTE = 1.0
 DRAIN_RUN = 0.8
 RING_CLEARANCE = 1.0
 RING_WIDTH = guard_ring.WIDTH
-VIA_PITCH = VIA_SIZE + 0.29
-VIA_ENCLOSURE = 0.06
 # Finger columns are widened to take Via1 with its end enclosure
 COLUMN_METAL = 0.29
 VIA_END = 0.05
 
 
-def _cut(canvas, level, x, y):
-    # Snapping the centre first keeps every cut exactly VIA_SIZE wide
-    half = VIA_SIZE / 2
-    x, y = snap(x), snap(y)
-    canvas.rect(f"Via{level}", x - half, y - half, x + half, y + half)
 
 
-def _via_field(canvas, level, box):
-    """Vias in a grid inside a box that both metals cover."""
-    inner = box.enlarged(-VIA_ENCLOSURE, -VIA_ENCLOSURE)
-    counts = [max(1, math.floor((size - VIA_SIZE) / VIA_PITCH + 1e-9) + 1) for size in (inner.width(), inner.height())]
-    centre = inner.center()
-    for i in range(counts[0]):
-        for j in range(counts[1]):
-            _cut(canvas, level, centre.x + (i - (counts[0] - 1) / 2) * VIA_PITCH, centre.y + (j - (counts[1] - 1) / 2) * VIA_PITCH)
 
 
 class _Plan:
@@ -129,7 +114,7 @@ def _joint_pad(canvas, jumper, reach):
         box = db.DBox(jumper.left, jumper.bottom, jumper.right, jumper.top + reach)
     canvas.rect("Metal1", box.left, box.bottom, box.right, box.top)
     pad = canvas.rect("Metal2", box.left, box.bottom, box.right, box.top)
-    _via_field(canvas, 1, pad)
+    canvas.via_field(1, pad)
     return pad
 
 
@@ -155,7 +140,7 @@ def _switch(canvas, params, bit, x, top):
         low, high = ys[0] - VIA_SIZE / 2 - VIA_END, ys[-1] + VIA_SIZE / 2 + VIA_END
         canvas.rect("Metal1", centre - half, min(low, column.bottom), centre + half, max(high, column.top))
         for y in ys:
-            _cut(canvas, 1, centre, y)
+            canvas.cut(1, centre, y)
     low, high = ys[0] - VIA_SIZE / 2 - VIA_END, ys[-1] + VIA_SIZE / 2 + VIA_END
     drain = db.DBox(fingers.drains[0].center().x - half, low, fingers.drains[-1].center().x + half, high)
     return fingers, gate, drain
@@ -220,7 +205,7 @@ def draw(params, path):
         pad = db.DBox(strap.left, bottom + mos_strap.SOURCE_STRAP[0] - JOINT_PAD, strap.right, strap.top)
         canvas.rect("Metal1", pad.left, pad.bottom, pad.right, pad.top)
         canvas.rect("Metal2", pad.left, pad.bottom, pad.right, pad.top)
-        _via_field(canvas, 1, pad)
+        canvas.via_field(1, pad)
         sources[bit] = strap
 
     # Drains: Metal2 over the fingers, running on at least DRAIN_RUN high to the next spine or the riser
@@ -241,19 +226,19 @@ def draw(params, path):
         transition = jumper.height() > HEAD_FAR - HEAD_NEAR + 1e-6
         if transition:
             pad = canvas.rect("Metal2", jumper.left, jumper.bottom, jumper.right, jumper.top)
-            _via_field(canvas, 1, pad)
+            canvas.via_field(1, pad)
         else:
             below = any(abs(jumper.top - plan.head(r, 0, top=False).top) < 1e-6 for r in range(len(plan.grid)))
             pad = _joint_pad(canvas, jumper, -INNER_PAD if below else INNER_PAD)
         canvas.rect("Metal3", pad.left, pad.bottom, pad.right, pad.top)
-        _via_field(canvas, 2, pad)
+        canvas.via_field(2, pad)
         route_x = snap(pad.center().x)
         route_y = snap(bottom_heads.bottom - JOINT_PAD / 2)
         canvas.rect("Metal3", route_x - ROUTE / 2, route_y - ROUTE / 2, route_x + ROUTE / 2, pad.top)
         canvas.rect("Metal3", min(route_x, riser_x) - ROUTE / 2, route_y - ROUTE / 2, max(route_x, riser_x) + ROUTE / 2, route_y + ROUTE / 2)
         fingers, _, drain = switches[bits - 1]
         riser = canvas.rect("Metal2", riser_x - SPINE / 2, drain.center().y - DRAIN_RUN / 2, riser_x + SPINE / 2, route_y + ROUTE / 2)
-        _via_field(canvas, 2, db.DBox(riser.left, route_y - ROUTE / 2, riser.right, route_y + ROUTE / 2))
+        canvas.via_field(2, db.DBox(riser.left, route_y - ROUTE / 2, riser.right, route_y + ROUTE / 2))
 
     # Ring round everything drawn so far
     drawn = db.Region()
