@@ -259,7 +259,7 @@ The benches trim5, trim4 and trim3 drive 5 uA into TOP and each gate from its ow
      - 1.442, 1.538, 1.481, 1.448, 1.490
      - 45.97
 
-The extracted paths are 5 to 11 % longer than the sizing code's, which is 0.6 ohm more than its 1 ohm allowance on the LSB and 4 to 26 ohm more on the higher bits, where the joints lie farther from their switches (the top joint's Metal3 route is about 45 um long). A longer path on a higher bit only makes its carry step smaller. R_T at the centre reads 0.4 % high, because klayout-pex counts the rppd heads' contacts again in its wiring (see Extraction), and the bench's unit is 904.4 ohm at tt against the model's 900.8 ohm.
+The extracted paths are 5 to 13 % longer than the sizing code's, which is 0.6 ohm more than its 1 ohm allowance on the LSB and 2 to 19 ohm more on the higher bits, where the joints lie farther from their switches (the top joint's Metal3 route is about 45 um long). A longer path on a higher bit only makes its carry step smaller. R_T at the centre reads 0.4 % high, because klayout-pex counts the rppd heads' contacts again in its wiring (see Extraction), and the bench's unit is 904.4 ohm at tt against the model's 900.8 ohm.
 
 .. list-table:: Rows of the smaller ladders, same run, over the three corners
    :header-rows: 1
