@@ -198,7 +198,7 @@ Sizing code
 
 *Widths.* The LSB switch is the narrowest (on the 10 nm grid) whose path is at most 1.6 % of its segment at the slow NMOS corners (ss with rppd wcs, sf with rppd bcs) with the gates at 1.08 V, the rail's floor. At the carry into bit k, that switch opens at its highest source voltage while every lower one closes near ground. A bit whose path is a smaller share than the bits below it therefore makes the carry step larger than the LSB step, by 2^k times the difference. Every higher switch is the widest whose carry step stays at or below the LSB step just above it, at all five process corners of detector_bias at both 1.08 V and 1.2 V, and whose path stays at most 1.9 %. The widths are sized again with the last pass's widths above each bit until they repeat. The set is then refused if at any of those ten conditions a range is under its target, the largest step is over its target, the smallest step is not above zero, or a path is over 2 %.
 
-*Checks of the sizing code.* ``tests/test_sizing.py`` works one set by hand. With every path at 2 % on a base of 40, R(16) = 56.3 u, R(0) = 40.62 u and R(31) = 71 u, so range down is 27.85 %, range up 26.11 % and every step 1.741 %. A 5 % path gives 25.11 % up, under the 25.5 % target, and the set is refused. On the first plan's base of 41 it gives 24.7 %, under the 25 % row of detector_bias. Each target is tried just inside and just past its limit. The committed switch table is checked against a fresh ngspice run, and the schematic of trim_ladder_5b on the trim5 bench (plain ngspice, tt) is checked against the sizing code without its 1 ohm allowance. Every x agrees within 3 %, and R_T at the centre within 0.1 %.
+*Checks of the sizing code.* ``tests/test_sizing.py`` works one set by hand. With every path at 2 % on a base of 40, R(16) = 56.3 u, R(0) = 40.62 u and R(31) = 71 u, so range down is 27.85 %, range up 26.11 % and every step 1.741 %. A 5 % path gives 25.11 % up, under the 25.5 % target, and the set is refused. On the first plan's base of 41 it gives 24.7 %, under the 25 % row of detector_bias. Each target is tried just inside and just past its limit. The committed switch table is checked against a fresh ngspice run, the interpolation at a finger width and a source voltage between table points (7.4 um, 0.05 V, sf) against ngspice within 1 %, and the schematic of trim_ladder_5b on the trim5 bench (plain ngspice, tt) is checked against the sizing code without its 1 ohm allowance. Every x agrees within 3 %, and R_T at the centre within 0.1 %.
 
 Layout
 ~~~~~~

@@ -297,7 +297,7 @@ def _worst_x(table, params, bit, process, res, vg):
 # Characterisation
 
 
-def _deck(process, widths, models):
+def _deck(process, widths, models, sources=TABLE_VS):
     lines = [
         f"* sg13_lv_nmos on-resistance, {process}",
         f".lib {models}/cornerMOSlv.lib mos_{process}",
@@ -310,7 +310,7 @@ def _deck(process, widths, models):
         ".control",
     ]
     for vg in TABLE_VG:
-        for vs in TABLE_VS:
+        for vs in sources:
             for width in widths:
                 lines += [
                     f"alterparam wf = {width}",
@@ -327,8 +327,8 @@ def _deck(process, widths, models):
 POINT = re.compile(r"^point (\w+) ([0-9.]+) ([0-9.]+) ([0-9.]+) ([-+0-9.eE]+)$")
 
 
-def simulate(process, widths, folder):
-    """rho at every table point of one process, from ngspice on the kit's models."""
+def simulate(process, widths, folder, sources=TABLE_VS):
+    """rho at every gate voltage of the table, and the given widths and source voltages, from ngspice on the kit's models."""
     root = kit_root()
     models = root / "libs.tech" / "ngspice" / "models"
     folder = Path(folder)
@@ -337,12 +337,12 @@ def simulate(process, widths, folder):
         raise SizingError(f"no compiled models under {root / 'libs.tech/ngspice/osdi'}")
     (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
     deck = folder / f"switch_{process}.sp"
-    deck.write_text(_deck(process, widths, models))
+    deck.write_text(_deck(process, widths, models, sources))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
     output = run.stdout + run.stderr
     points = [POINT.match(line.strip()) for line in output.splitlines() if line.startswith("point")]
-    expected = len(TABLE_VG) * len(TABLE_VS) * len(widths)
+    expected = len(TABLE_VG) * len(sources) * len(widths)
     if run.returncode or len(points) != expected or not all(points):
         raise SizingError(f"ngspice gave {len(points)} of {expected} switch points for {process}:\n{output[-1500:]}")
     rows = []

@@ -138,12 +138,9 @@ def test_table_matches_a_fresh_run(tmp_path):
 def test_interpolation_against_a_second_simulation(table, tmp_path):
     # A finger width and a source voltage that the table does not hold
     width, vs = 7.4, 0.05
-    rows = [row for row in sizing.simulate("sf", (width,), tmp_path) if row[1] == 1.08 and row[2] == 0.0]
-    assert sizing.rho(table, "sf", 1.08, width, 0.0) == pytest.approx(rows[0][4], rel=0.01)
-    low = sizing.rho(table, "sf", 1.08, width, 0.0)
-    high = sizing.rho(table, "sf", 1.08, width, 0.15)
-    middle = sizing.rho(table, "sf", 1.08, width, vs)
-    assert low < middle < high
+    rows = sizing.simulate("sf", (width,), tmp_path, sources=(vs,))
+    simulated = next(row[4] for row in rows if row[1] == 1.08)
+    assert sizing.rho(table, "sf", 1.08, width, vs) == pytest.approx(simulated, rel=0.01)
 
 
 @pytest.mark.parametrize("params,targets", TRIM_LADDERS, ids=[p.name for p, _ in TRIM_LADDERS])

@@ -135,13 +135,12 @@ def _switch(canvas, params, bit, x, top):
     span = (count - 1) * VIA_PITCH
     middle = fingers.activ.center().y
     ys = [middle - span / 2 + i * VIA_PITCH for i in range(count)]
+    low, high = ys[0] - VIA_SIZE / 2 - VIA_END, ys[-1] + VIA_SIZE / 2 + VIA_END
     for column in fingers.drains:
         centre = column.center().x
-        low, high = ys[0] - VIA_SIZE / 2 - VIA_END, ys[-1] + VIA_SIZE / 2 + VIA_END
         canvas.rect("Metal1", centre - half, min(low, column.bottom), centre + half, max(high, column.top))
         for y in ys:
             canvas.cut(1, centre, y)
-    low, high = ys[0] - VIA_SIZE / 2 - VIA_END, ys[-1] + VIA_SIZE / 2 + VIA_END
     drain = db.DBox(fingers.drains[0].center().x - half, low, fingers.drains[-1].center().x + half, high)
     return fingers, gate, drain
 
@@ -182,7 +181,6 @@ def draw(params, path):
             raise LayoutError(f"{params.name}: switch {bit} does not fit between joints J{bit} and J{bit + 1}")
 
     switches = {bit: _switch(canvas, params, bit, positions[bit], top) for bit in range(bits)}
-    lowest = min(fingers.activ.bottom for fingers, _, _ in switches.values()) + mos_strap.SOURCE_STRAP[0]
 
     # Joint pads and spines down to the switches on both sides
     for k in sorted(in_first_row):
@@ -249,7 +247,7 @@ def draw(params, path):
     left = min(extent.left, plan.x(0) - BLOCK_MARGIN_X)
     right = max(extent.right, plan.x(last_column) + plan.w + BLOCK_MARGIN_X)
     ceiling = plan.y(len(plan.grid) - 1) + plan.l + BLOCK_MARGIN_Y
-    inner = db.DBox(left, min(extent.bottom, lowest), right, max(extent.top, ceiling)).enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    inner = db.DBox(left, extent.bottom, right, max(extent.top, ceiling)).enlarged(RING_CLEARANCE, RING_CLEARANCE)
     outer = guard_ring.around(inner, RING_WIDTH)
     outer = db.DBox(*(snap(v) for v in (outer.left, outer.bottom, outer.right, outer.top)))
     _dummies(canvas, plan, outer.top)
