@@ -9,6 +9,8 @@ KPEX_JOBS ?= 3
 # Cells to build and extract, every primitive when empty
 CELLS ?=
 CONFIGS := signoff/primitives.toml signoff/detector_bias.toml
+# Runs one stage and prints its wall time for CI's log, keeping the stage's exit status
+STAGE = stage() { local name=$$1 start=$$(date +%s) code; shift; "$$@"; code=$$?; echo "== $$name: $$(( $$(date +%s) - start )) s"; return $$code; }; stage
 
 .PHONY: all venv venv-kpex views netlists layouts extract compare-extraction check-layout signoff test clean
 
@@ -33,16 +35,16 @@ $(KPEX_VENV)/.installed:
 	touch $@
 
 netlists: venv
-	$(PYTHON) -m farbias.build netlist $(CELLS)
+	@$(STAGE) netlists $(PYTHON) -m farbias.build netlist $(CELLS)
 
 layouts: venv
-	$(PYTHON) -m farbias.build gds $(CELLS)
+	@$(STAGE) layouts $(PYTHON) -m farbias.build gds $(CELLS)
 
 views: netlists layouts
 
 # klayout-pex (2.5D) on every cell of the primitives, the netlists that sign-off simulates
 extract: views venv-kpex
-	$(PYTHON) -m farbias.kpex signoff/primitives.toml $(CELLS) --jobs $(KPEX_JOBS) --kpex $(KPEX_VENV)/bin/kpex
+	@$(STAGE) extraction $(PYTHON) -m farbias.kpex signoff/primitives.toml $(CELLS) --jobs $(KPEX_JOBS) --kpex $(KPEX_VENV)/bin/kpex
 
 # Magic's extraction from signoff beside klayout-pex's, cell by cell
 COMPARE = signoff extract signoff/primitives.toml -D extraction= --out build/magic/log --to build/magic && \
@@ -58,16 +60,16 @@ check-layout: layouts
 	$(CHECK_LAYOUT)
 
 # Every configuration runs even after one fails, and the target fails if any did
-RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+RUN_SIGNOFF = status=0; for config in $(CONFIGS); do $(STAGE) "signoff run $$config" signoff run $$config || status=1; done; exit $$status
 
 signoff: extract
 	@$(RUN_SIGNOFF)
 
 # The layout check, the comparison and sign-off run even when pytest fails, and the target still fails at the end
 test: extract
-	@status=0; $(PYTHON) -m pytest tests || status=1; \
-	$(CHECK_LAYOUT) || status=1; \
-	( $(COMPARE) ) || status=1; \
+	@status=0; $(STAGE) pytest $(PYTHON) -m pytest tests || status=1; \
+	$(STAGE) "layout check" $(CHECK_LAYOUT) || status=1; \
+	$(STAGE) comparison sh -c '$(COMPARE)' || status=1; \
 	( $(RUN_SIGNOFF) ) || status=1; \
 	exit $$status
 
