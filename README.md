@@ -44,11 +44,11 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 | `make check-layout` | runs the layout check (`python -m farbias.checks.layout GDS ...`) on every cell in build/gds; it exits non-zero on any finding |
 | `make test` | runs pytest, the layout check, the extraction comparison and the sign-off runs, as CI does, and fails at the end if any of them failed |
 
-The first call makes a venv in `.venv` on Python 3.11 with hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, numpy, psutil (which the kit's PCell library asks for) and pytest. klayout-pex needs Python 3.12 and a klayout of its own, so `make venv-kpex` installs klayout-pex 0.6.12 from PyPI into a second venv, `.venv-kpex`, using the first `python3.12` it finds on PATH or under `$PYENV_ROOT/versions` (or the one given as `PYTHON312=...`). CI runs `.ci/run`, which installs make and Python 3.11 where they are missing, looks for Python 3.12 in the same places and then asks apt for it, and stops with a message starting with `CI:` when it finds none. It then makes both venvs, calls `make test`, and prints signoff/pending and its own wall time.
+The first call makes a venv in `.venv` on Python 3.11 with hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, numpy, psutil (which the kit's PCell library asks for) and pytest. klayout-pex needs Python 3.12 and a klayout of its own, so `make venv-kpex` installs klayout-pex 0.6.12 from PyPI into a second venv, `.venv-kpex`, using the first `python3.12` it finds on PATH or under `$PYENV_ROOT/versions` (or the one given as `PYTHON312=...`). CI runs `.ci/run`, which installs make and Python 3.11 where they are missing, looks for Python 3.12 in the same places and then asks apt for it, and stops with a message starting with `CI:` when it finds none. It then makes both venvs, calls `make test`, and prints signoff/pending and its own wall time. Every stage prints its wall time on a line of its own (`== pytest: 312 s`): the two venvs, netlists, layouts, extraction, pytest, the layout check, the extraction comparison and each sign-off run, and signoff adds the time of each of its checks, the planted faults included.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (`signoff help` describes it) and klayout-pex, installed as above. Sign-off simulates klayout-pex's netlists of the primitives and checks each against the schematic and against Magic's extraction, which signoff runs itself. doc/primitives.rst (section Extraction) describes the flow and compares the two extractions. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock. `make` and `make test` run both configurations.
+The project needs the machine's `signoff` command (`signoff help` describes it) and klayout-pex, installed as above. Sign-off simulates klayout-pex's netlists of the primitives and checks each against the schematic and against Magic's extraction, which signoff runs itself. doc/primitives.rst (section Extraction) describes the flow and compares the two extractions. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock. The lock also holds the budgets of the two sub-blocks, signoff/reference_core.limits.toml and signoff/bias_source.limits.toml, each row a share of a binding row of detector_bias. No configuration includes them yet, because neither sub-block is built. `make` and `make test` run both configurations.
 
 | Configuration | Cells | Checks | Verdict now |
 | --- | --- | --- | --- |
