@@ -1,7 +1,8 @@
 """The sized primitive cells that sign-off checks."""
 
-from . import sizing
 from .primitives import CentroidPair, GuardRingCell, NpnArray, PmosMirror, RppdArray
+from .sizing.devices import read_table
+from .sizing.trim_ladder import Targets, size_ladder
 
 # Ladder unit of the trim: about 880 ohm, 0.45 % sigma
 LADDER_W_UM, LADDER_L_UM = 2.0, 6.7
@@ -42,13 +43,13 @@ PRIMITIVES = [
 # Trim ladders: the detector's (range and step from the plan), and two smaller ones with the same
 # base of 2.5 times the centre code and coarser steps
 SWITCH_FINGERS = 8
-_TABLE = sizing.read_table()
+_TABLE = read_table()
 TRIM_LADDERS = [
-    (sizing.size_ladder(_TABLE, name, base, bits, targets, LADDER_W_UM, LADDER_L_UM, SWITCH_FINGERS, columns), targets)
+    (size_ladder(_TABLE, name, base, bits, targets, LADDER_W_UM, LADDER_L_UM, SWITCH_FINGERS, columns), targets)
     for name, base, bits, targets, columns in (
-        ("trim_ladder_5b", 40, 5, sizing.Targets(range_pct=25.5, step_pct=1.8), 0),
-        ("trim_ladder_4b", 20, 4, sizing.Targets(range_pct=24.0, step_pct=3.6), 10),
-        ("trim_ladder_3b", 10, 3, sizing.Targets(range_pct=20.5, step_pct=7.2), 6),
+        ("trim_ladder_5b", 40, 5, Targets(range_pct=25.5, step_pct=1.8), 0),
+        ("trim_ladder_4b", 20, 4, Targets(range_pct=24.0, step_pct=3.6), 10),
+        ("trim_ladder_3b", 10, 3, Targets(range_pct=20.5, step_pct=7.2), 6),
     )
 ]
 PRIMITIVES += [params for params, _ in TRIM_LADDERS]
