@@ -208,9 +208,13 @@ def test_ladder_switches_against_ngspice(table, tmp_path, process, res, vg):
     found = dict(re.findall(r"^switch (\d) (\S+)$", run.stdout, re.MULTILINE))
     assert run.returncode == 0 and len(found) == params.bits, run.stdout[-1500:] + run.stderr[-1500:]
 
+    errors = []
     for bit in range(params.bits):
         simulated = float(found[str(bit)])
-        assert trim_ladder.switch_ohm(table, params, bit, process, vg, sources[bit]) == pytest.approx(simulated, rel=0.01), bit
+        errors.append(trim_ladder.switch_ohm(table, params, bit, process, vg, sources[bit]) / simulated - 1)
+    worst = max(range(params.bits), key=lambda bit: abs(errors[bit]))
+    print(f"{process} {vg} V: R_on of the sizing code {errors[worst] * 100:+.2f} % off ngspice at worst (bit {worst})")
+    assert all(abs(error) <= 0.01 for error in errors), errors
 
 
 @pytest.mark.parametrize("process,res,vg", [*trim_ladder.SIZING_CONDITIONS, ("tt", "typ", 1.2)])
@@ -235,10 +239,13 @@ def test_schematic_bench_against_the_sizing_code(table, tmp_path, process, res, 
     figures = run_bench("trim5", header, tmp_path, vdd=vg)
     hand = trim_ladder.evaluate(table, params, process, res, vg, wiring=0.0)
 
+    errors = [figures[f"x{bit}_pct"] / (hand.x[bit] * 100) - 1 for bit in range(5)]
+    worst = max(range(5), key=lambda bit: abs(errors[bit]))
+    centre = figures["mid_kohm"] / (hand.resistance[16] / 1e3) - 1
+    print(f"{process} {vg} V: x {errors[worst] * 100:+.2f} % off the sizing code at worst (bit {worst}), R_T at the centre {centre * 100:+.4f} %")
     assert figures["unit_ohm"] == pytest.approx(hand.unit_ohm, rel=1e-3)
-    assert figures["mid_kohm"] == pytest.approx(hand.resistance[16] / 1e3, rel=1e-3)
-    for bit in range(5):
-        assert figures[f"x{bit}_pct"] == pytest.approx(hand.x[bit] * 100, rel=0.03), bit
+    assert abs(centre) <= 1e-3
+    assert all(abs(error) <= 0.03 for error in errors), errors
     assert figures["step_max_pct"] == pytest.approx(hand.step_max_pct, rel=2e-3)
     assert figures["range_up_pct"] == pytest.approx(hand.range_up_pct, rel=2e-3)
 
