@@ -273,6 +273,18 @@ def test_unit_without_area_is_refused(w_um, l_um, refused):
 
 
 @pytest.mark.parametrize(
+    "width,refused", [(0.3 - 1e-6, True), (0.3, False), (10.0, False), (10.0 + 1e-6, True)],
+    ids=["under", "narrowest", "widest", "over"],
+)
+def test_finger_width_outside_the_table_is_refused(table, width, refused):
+    if refused:
+        with pytest.raises(SizingError, match="finger width .* is outside the switch table"):
+            devices.rho(table, "ss", 1.08, width, 0.0)
+    else:
+        assert 0 < devices.rho(table, "ss", 1.08, width, 0.0) < 2000
+
+
+@pytest.mark.parametrize(
     "vs,refused", [(-1e-6, True), (0.0, False), (0.15, False), (0.15 + 1e-6, True)],
     ids=["under", "bottom", "top", "over"],
 )
