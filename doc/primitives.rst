@@ -188,17 +188,52 @@ The 5-bit ladder is the detector's, with the targets of the plan, which keep 0.5
 Sizing code
 ~~~~~~~~~~~
 
-``farbias/sizing.py`` sizes the switches and refuses a set that misses its targets. ``farbias/cells.py`` takes the three ladders from it, and ``python -m farbias.sizing report`` prints its figures.
+The sizing code is the package ``farbias/sizing``, with a module for each block. ``farbias/sizing/trim_ladder.py`` sizes the switches and refuses a set that misses its targets, and ``farbias/sizing/devices.py`` holds what the sizing reads of the kit, the rppd unit and the switch table. The package imports nothing from ``farbias/cells.py``, which takes the three ladders from it. ``python -m farbias.sizing report`` prints the sizing code's figures for those ladders, and that command is the only place where the package reads the cell list.
 
 *Unit.* The kit's rppd subcircuit adds 6 nm to the width and its model card another 6 nm, so u = R_sh l/(w + 0.012 um) + 2 · 35 ohm um/w. For the ladder unit that is 900.8 ohm at tt (a single unit in ngspice reads the same), 814.2 ohm at bcs and 987.4 ohm at wcs.
 
-*Switch.* R_on = ρ/(n W_f) for n fingers of width W_f. ρ, the on-resistance times the width, comes from ``farbias/data/nmos_switch.csv``, which ``python -m farbias.sizing characterise`` writes from ngspice runs on the kit's model (one finger, 1 mV across it, 27 C) at every process corner, with the gate at 1.08 V and 1.2 V, the source at 0 V and 0.15 V, and W_f from 0.3 to 10 um. ρ depends on the finger width as well as on the corner. At sf with the gate at 1.08 V it is 930 ohm um at 0.5 um and 722 ohm um at 8 um, and that ratio runs from 1.17 (ff, 1.2 V) to 1.32 (ss, 1.08 V) over the corners. The code interpolates ρ log-log in W_f and the conductance linearly in the source voltage, where the square law makes it linear.
+*Switch.* R_on = ρ/(n W_f) for n fingers of width W_f. ρ, the on-resistance times the width, comes from ``farbias/data/nmos_switch.csv``, which ``python -m farbias.sizing characterise`` writes from ngspice runs on the kit's model (one finger, 1 mV across it, 27 C) at every process corner, with the gate at 1.08 V and 1.2 V, the source at 0 V and 0.15 V, and W_f from 0.3 to 10 um. ρ depends on the finger width as well as on the corner. At sf with the gate at 1.08 V it is 930 ohm um at 0.5 um and 722 ohm um at 8 um, and that ratio runs from 1.17 (ff, 1.2 V) to 1.32 (ss, 1.08 V) over the corners. The code interpolates ρ log-log in W_f and the conductance linearly in the source voltage, where the square law makes it linear. A source voltage outside the table's 0 to 0.15 V is refused rather than extrapolated, and so is a finger width outside 0.3 to 10 um.
 
-*Place in the ladder.* At each code the ladder is walked up from VSS at 5 uA, and each closed switch takes the gate drive that the resistance below it leaves, VDD minus I_T R. The top switch sees the least drive. Its source sits up to 15 units high at the carry from code 15 to 16. Each path gets 1 ohm for contacts and wiring, and its segment in parallel.
+*Place in the ladder.* At each code the ladder is walked up from VSS at 5 uA, and each closed switch takes the gate drive that the resistance below it leaves, VDD minus I_T R. The top switch sees the least drive. Its source sits up to 15 units high at the carry from code 15 to 16, which is 15 × 987.4 ohm × 5 uA = 74 mV at ss with rppd wcs, well inside the switch table. Each path gets 1 ohm for contacts and wiring, and its segment in parallel.
 
 *Widths.* The LSB switch is the narrowest (on the 10 nm grid) whose path is at most 1.6 % of its segment at the slow NMOS corners (ss with rppd wcs, sf with rppd bcs) with the gates at 1.08 V, the rail's floor. At the carry into bit k, that switch opens at its highest source voltage while every lower one closes near ground. A bit whose path is a smaller share than the bits below it therefore makes the carry step larger than the LSB step, by 2^k times the difference. Every higher switch is the widest whose carry step stays at or below the LSB step just above it, at all five process corners of detector_bias at both 1.08 V and 1.2 V, and whose path stays at most 1.9 %. The widths are sized again with the last pass's widths above each bit until they repeat. The set is then refused if at any of those ten conditions a range is under its target, the largest step is over its target, the smallest step is not above zero, or a path is over 2 %.
 
-*Checks of the sizing code.* ``tests/test_sizing.py`` works one set by hand. With every path at 2 % on a base of 40, R(16) = 56.3 u, R(0) = 40.62 u and R(31) = 71 u, so range down is 27.85 %, range up 26.11 % and every step 1.741 %. A 5 % path gives 25.11 % up, under the 25.5 % target, and the set is refused. On the first plan's base of 41 it gives 24.7 %, under the 25 % row of detector_bias. Each target is tried just inside and just past its limit. The committed switch table is checked against a fresh ngspice run, the interpolation at a finger width and a source voltage between table points (7.4 um, 0.05 V, sf) against ngspice within 1 %, and the schematic of trim_ladder_5b on the trim5 bench (plain ngspice, tt) is checked against the sizing code without its 1 ohm allowance. Every x agrees within 3 %, and R_T at the centre within 0.1 %.
+*Refusals.* Besides the targets, the sizing code refuses a unit without area, a source voltage or finger width outside the switch table, a switch whose interpolated conductance reaches zero, an LSB that needs fingers wider than the table's 10 um, a higher bit for which even the narrowest width that meets 1.9 % makes its carry step larger than the LSB step, and widths that still change after five passes. Each has a case just past it in ``tests/test_sizing.py`` and one just inside it that must pass:
+
+.. list-table:: Cases of the sizing code's refusals (``.venv/bin/python -m pytest tests/test_sizing.py`` at commit 34bd590)
+   :header-rows: 1
+
+   * - Refusal
+     - Refused
+     - Passes
+   * - rppd unit without area
+     - 0 um wide, or 0 um long
+     - 1e-6 um wide, or 1e-6 um long
+   * - Source voltage outside the table
+     - −1 uV, or 0.15 V + 1 uV
+     - 0 V and 0.15 V
+   * - Finger width outside the table
+     - 0.3 um less 1e-6 um, or 10 um plus 1e-6 um
+     - 0.3 um and 10 um
+   * - Ladder whose sources leave the table
+     - 2 bits on units 300 um long, 0.21 V under bit 1
+     - the three ladders, 74 mV at most
+   * - Switch off
+     - a table built in the test whose conductance falls to zero at 0.15 V, read at 0.15 V
+     - the same table at 0.1499 V
+   * - LSB wider than the table
+     - 2 bits on units 0.01 % shorter than 4.925 um, where 10 um fingers give 1.6 % at sf and 1.08 V
+     - 0.01 % longer, LSB at 10 um
+   * - Carry step over the LSB step
+     - 2 bits on units 111.05 um long: the LSB gets 0.55 um fingers and bit 1 at 0.3 um puts the carry step 3.9 ohm over (ff, rppd bcs, 1.2 V)
+     - 111.04 um: LSB at 0.56 um, carry step 1.9 ohm under, widths 0.56 and 0.3 um
+   * - Widths still changing
+     - trim_ladder_4b with two passes
+     - three passes, the drawn widths
+
+A table read from the file cannot hold a switch that is off, because every ρ in it must be finite and positive, and the conductance line between two such points stays positive. That refusal therefore guards only tables built in code.
+
+*Checks of the sizing code.* ``tests/test_sizing.py`` works one set by hand. With every path at 2 % on a base of 40, R(16) = 56.3 u, R(0) = 40.62 u and R(31) = 71 u, so range down is 27.85 %, range up 26.11 % and every step 1.741 %. A 5 % path gives 25.11 % up, under the 25.5 % target, and the set is refused. On the first plan's base of 41 it gives 24.7 %, under the 25 % row of detector_bias. Each target is tried just inside and just past its limit. The committed switch table is checked against a fresh ngspice run, and the interpolation at a finger width and a source voltage between table points (7.4 um, 0.05 V, sf) against ngspice within 1 %. Each switch of trim_ladder_5b is run in ngspice as the schematic draws it (eight fingers, bulk at VSS), with its source at the top of the open segments below it and its gate at the rail, at both sizing conditions and at tt with 1.2 V. Its R_on must agree with the sizing code's within 1 %, which would catch a wrong finger count or a factor of 2, and the worst of the 15 switches is 0.32 % off (bit 3 at tt). The schematic of trim_ladder_5b on the trim5 bench (plain ngspice) is checked against the sizing code without its 1 ohm allowance at the same three conditions. Every x must agree within 3 % and R_T at the centre within 0.1 %. x agrees within 0.22 % at the sizing conditions and within 0.74 % at tt (bit 1), and R_T at the centre within 0.001 %. Both tests print these figures (``.venv/bin/python -m pytest tests/test_sizing.py -s -k "against_ngspice or schematic_bench"`` at commit 34bd590). A test in a fresh interpreter imports every module of the package except the command line and finds farbias.cells neither imported nor named in an import, and another holds the three ladders at their drawn widths.
 
 Layout
 ~~~~~~
@@ -1260,6 +1295,8 @@ The trim ladders' rows come from the extraction comparison of the clean-clone ru
 
 Notes for the sizing code
 -------------------------
+
+The sizing of the core, the OTAs and the detector pair goes into ``farbias/sizing`` as a module for each block, beside ``trim_ladder.py``, and reads the kit through ``devices.py``. None of these modules may import ``farbias/cells.py``, because the cell list is built from them, and ``tests/test_sizing.py`` fails if one does. A block's report goes into the command line, ``farbias/sizing/__main__.py``. A new device table is written by ``python -m farbias.sizing characterise`` into ``farbias/data``, which ``pyproject.toml`` ships with the package, and its lookups should refuse a point outside the table as the switch table's do.
 
 The 1:8 pair gives 55.1 mV of ΔVBE at 4 uA, against 53.8 mV for VT ln 8 at 27 C, because the npn13G2 model has an emission coefficient of about 1.025 at this current. R0 for a 4 uA PTAT branch is therefore about 13.8 kohm rather than the 13.4 kohm of the first hand estimate, and the sizing code should take ΔVBE from simulation. The ladder unit reads 904 ohm at tt with its wiring on klayout-pex's netlist (902 ohm on Magic's), against 900.8 ohm for the kit's model alone, which the trim ladder's sizing code now computes (section Trim ladder).
 
