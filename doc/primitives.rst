@@ -414,7 +414,7 @@ Parameters
 Layout check
 ------------
 
-The layout check looks for the faults that LVS cannot see in a matched array: a row without a dummy at each end, a dummy that is not on its ring's net, a device outside a closed guard ring, and MOS groups that do not share one centroid. It reads nothing but the GDS. Each top cell is flattened, the devices, taps and wiring are found on the kit's drawing layers, and klayout.db joins them into nets through Cont, the vias and Metal1 to TopMetal2. Port labels (datatype 25) only name the nets in the messages. The generator's parameters are never read, so a patch that drops a ring from the generator also drops it from what the check sees. ``make check-layout`` runs it over ``build/gds``, and ``make test`` runs it on every primitive cell::
+The layout check looks for the faults that LVS cannot see in a matched array: a row without a dummy at each end, a dummy that is not on its ring's net, a device outside a closed and contacted guard ring, and MOS or npn13G2 groups that do not share one centroid. It reads nothing but the GDS. Each top cell is flattened, the devices, taps and wiring are found on the kit's drawing layers, and klayout.db joins them into nets through Cont, the vias and Metal1 to TopMetal2. Port labels (datatype 25) only name the nets in the messages. The generator's parameters are never read, so a patch that drops a ring from the generator also drops it from what the check sees. ``make check-layout`` runs it over ``build/gds``, and ``make test`` runs it on every primitive cell::
 
     python -m farbias.checks.layout build/gds/*.gds
 
@@ -436,7 +436,9 @@ Every finding is one line with the cell, the rule and the place in um, for examp
      - one PolyRes (128/0) body
      - the two GatPoly heads touching the body
 
-Devices of one kind and one body size are like devices. A dummy is a device whose terminals all lie on one net. A ring is a closed loop of tap diffusion with a hole: ptap (Activ under pSD, outside NWell) for a substrate ring, ntap (Activ inside NWell, without pSD) for a well ring. The loop must carry at least one contact to a Metal1 loop, and both loops must run round the device. The npn13G2 PCell draws its own substrate tie from 0.2 to 0.7 um outside TRANS. No tap within 0.7 um of TRANS counts towards a ring, and an npn is enclosed only when the hole holds its TRANS grown by 0.7 um. A unit's own tie is therefore never taken as a guard ring, even with contacts and Metal1 drawn on it, while a guard ring that touches the tie still closes round the unit.
+Devices of one kind and one body size are like devices. A dummy is a device whose terminals all lie on one net. A ring is a closed loop of tap diffusion with a hole: ptap (Activ under pSD, outside NWell) for a substrate ring, ntap (Activ inside NWell, without pSD) for a well ring. The loop must carry contacts to a Metal1 loop, and both loops must run round the device. The npn13G2 PCell draws its own substrate tie from 0.2 to 0.7 um outside TRANS. No tap within 0.7 um of TRANS counts towards a ring, and an npn is enclosed only when the hole holds its TRANS grown by 0.7 um. A unit's own tie is therefore never taken as a guard ring, even with contacts and Metal1 drawn on it, while a guard ring that touches the tie still closes round the unit.
+
+A ring is held to what the ring generator draws at its narrowest. Before the loops are found, the check drops every part of the tap diffusion narrower than the least wall, 0.42 um, and every part of Metal1 narrower than that wall's Metal1, 0.26 um after the 0.08 um inset on both edges. A cut bridged by a thin strip of Activ or Metal1 therefore leaves the ring open. Both widths come from the ring generator, which works them out from the kit's rules, so the check reads the kit's technology data and stops with an error when PDK_ROOT does not lead to it. The contacts that join the tap loop to the Metal1 loop must also follow each other all round the loop, with at most 1 um between the edges of neighbouring contacts. A loop with a longer bare stretch is not taken as a ring, and the finding for each device inside it says so. The generator leaves less than 0.5 + 0.4 + 0.2 - 0.16 = 0.94 um at the corners of a 1 um wall (half the wall, one pitch, up to half a pitch of centring, less one contact), and 1 um catches a wall with two neighbouring contacts missing. The kit's latch-up rule LU.b allows 20 um from n+ Activ to a tie, which is more than the walls of the small ring cells, so drc passes a ring cell with one wall bare.
 
 .. list-table:: Rules
    :header-rows: 1
@@ -450,21 +452,23 @@ Devices of one kind and one body size are like devices. A dummy is a device whos
    * - open_guard_ring
      - a device that is not inside a closed ring of its kind (substrate for npn13G2, nmos and rppd, well for pmos), a pmos whose NWell is not the NWell of its ring, and a group of like devices that does not share one hole of one ring
    * - off_centroid
-     - like MOS fingers whose sets do not share one centroid. The working fingers of one kind and size are sorted into sets by their nets (gate and both sides, which in an array means gate and drain, since the sources are common). Every set of two fingers or more is compared, and the two set centroids farthest apart must lie within 5 nm of each other. The finding sits at the centre of the compared fingers and names both sets and their distance.
+     - like MOS fingers or like npn13G2 units whose sets do not share one centroid. The working fingers of one kind and size are sorted into sets by their nets (gate and both sides, which in an array means gate and drain, since the sources are common), and npn13G2 units by collector and base, since every unit has an emitter net of its own. Every MOS set of two fingers or more and every npn set is compared, and the two set centroids farthest apart must lie within 5 nm of each other. An npn set of one unit counts, because the core's Q1 is one unit at the centre of Q2's eight. The finding sits at the centre of the compared devices and names both sets and their distance.
 
-In the MOS arrays every finger is a device, so a row of the fan-out mirror is 62 like pmos fingers: 60 working fingers and a dummy finger at each end. A mirror's dummy shares the row's outer source column and stands one pitch from its neighbour. A pair's dummy has its own Activ and stands 1.37 pitches away at L = 1 um, which is still within the 1.5 pitches of one row. The halves of a pair are two sets of eight fingers in pair_ota1_nmos, and the six groups of the fan-out mirror are six sets of 4 to 16 fingers, each centred on the middle of the row to the nanometre.
+In the MOS arrays every finger is a device, so a row of the fan-out mirror is 62 like pmos fingers: 60 working fingers and a dummy finger at each end. A mirror's dummy shares the row's outer source column and stands one pitch from its neighbour. A pair's dummy has its own Activ and stands 1.37 pitches away at L = 1 um, which is still within the 1.5 pitches of one row. The halves of a pair are two sets of eight fingers in pair_ota1_nmos, and the six groups of the fan-out mirror are six sets of 4 to 16 fingers, each centred on the middle of the row to the nanometre. The npn arrays hold the sets Q1 and Q2 (npn_core_1x8), D, R and G (npn_pair_4x4x8), and A and B (npn_quad_2x2).
 
-A gap of one 5 nm grid step in the Activ, pSD or Metal1 of a ring opens it, and so does an NWell that leaves part of an ntap ring uncovered. The tests in ``tests/test_layout_check.py`` apply the patches in ``tests/faults`` to a copy of the project (a dummy removed at either end, a dummy floating, a dummy on C_Q2, a 3 um cut through the ring, the ring deleted, the left dummies of the mirror generator's rows left out, two units of a pair's bottom row swapped) and check that each plant is flagged at its place. Swapping the first two units of pair_ota1_nmos moves its halves 1.38 um apart, a quarter unit each. The tests also draw small MOS, rppd and npn layouts of their own for the well ring and the limits, and wired MOS rows for the centroid rule: halves of two and four fingers in either order, and one finger of a two-finger set moved by 10 nm (its set moves 5 nm, the limit) and by 11 nm (5.5 nm, flagged), along x and along y.
+A gap of one 5 nm grid step in the Activ, pSD or Metal1 of a ring opens it, and so does an NWell that leaves part of an ntap ring uncovered. The tests in ``tests/test_layout_check.py`` apply the patches in ``tests/faults`` to a copy of the project (a dummy removed at either end, a dummy floating, a dummy on C_Q2, a 3 um cut through the ring, the ring deleted, the left dummies of the mirror generator's rows left out, two units of a pair's bottom row swapped, the first detector unit of npn_pair_4x4x8's bottom row moved to the end of that row) and check that each plant is flagged at its place. Swapping the first two units of pair_ota1_nmos moves its halves 1.38 um apart, a quarter unit each. Moving the detector unit takes the D set 1.25 columns right and the R set 0.5 column left, so they centre 1.75 x 7.1 = 12.425 um apart. The tests also draw small MOS, rppd and npn layouts of their own for the well ring and the limits, and wired MOS rows for the centroid rule: halves of two and four fingers in either order, and one finger of a two-finger set moved by 10 nm (its set moves 5 nm, the limit) and by 11 nm (5.5 nm, flagged), along x and along y. The npn units get the same limit on copies of the GDS: an A unit of npn_quad_2x2 moved by 10 and 11 nm, and the core's Q1 by 5 and 6 nm.
+
+Further cases hold the ring and dummy limits. A 3 um cut through the right wall of pmos_mirror_core and of npn_core_1x8, bridged by 0.15 um of Activ and 0.16 um of Metal1 without a contact, is flagged, and so is the right wall of ring_substrate_small, ring_well_small, ring_substrate_medium and ring_well_medium with every contact taken out. In drawn rings a 3 um neck of 0.42 um Activ and 0.26 um Metal1 passes, while 0.415 um of Activ or 0.255 um of Metal1 opens the ring. A bare stretch of 1 um passes and one of 1.005 um is flagged. A ring of the least wall round an npn13G2 unit closes with its inner edge on the 0.7 um tie reach or 5 nm outside it, and is open 5 nm inside it. A pmos dummy tied to VSS in a well ring on VDD is flagged, and the same dummy on VDD passes.
 
 The check does not catch everything, and some of its limits are on the safe side.
 
 * All like devices of a cell form one group, which must share one ring and whose MOS sets must share one centroid, so the check suits cells that hold one array, as the primitives do. A block with two arrays in rings of their own, or with two MOS arrays of one finger size, is flagged and must be checked cell by cell. The trim ladders' switches pass because each has a finger width of its own. Two unmatched switches of one size would be compared and flagged.
-* The centroid rule compares positions only. It does not see the orientation of the fingers (source on the left or on the right) or differences in the wiring, which the unit tests of the generator and the extraction cover. A set of one finger is never compared, and npn13G2 and rppd units are not compared at all, because each unit has emitter or head nets of its own and so forms a set of one. The npn arrays' centroids are checked from their emitter labels in ``tests/test_layout_readback.py``.
+* The centroid rule compares positions only. It does not see the orientation of the fingers (source on the left or on the right) or differences in the wiring, which the unit tests of the generator and the extraction cover. A MOS set of one finger is never compared, and rppd units are not compared at all, because each unit has head nets of its own and so forms a set of one.
 * A wide gap in a row starts a new row that needs dummies of its own, so an array with a routing gap in mid-row is flagged unless the gap has dummies on both sides.
 * A single device, or the fingers of one device, needs no dummy. A unit inside a row need not be a dummy, so a unit in mid-row with one terminal on VSS and another floating passes as a working device. This case is kept in the tests as a known miss.
 * A dummy must be a like device, so a dummy of another size does not count and its row is flagged.
 * The substrate, the wells and butted taps are not conductors here, so a dummy tied to its ring only through them is flagged as off the ring.
-* Contact count, ring width and spacing are left to DRC, and agreement with the schematic is left to LVS.
+* The check holds a ring's tap and Metal1 to the least wall and its contacts to at most 1 um apart. The kit's own widths, spaces and enclosures, the latch-up distances and the ring's space to the devices are left to drc, and agreement with the schematic is left to LVS. Widths are compared to 1 nm below the least wall, so an off-grid wall of 0.419 um would pass, while the generators draw on the 5 nm grid. A wall over 1.12 um wide, which no primitive draws, can leave more than 1 um bare at the generator's corners and would then be flagged.
 * Only npn13G2, nmos, pmos and rppd are recognised. rhigh also draws PolyRes and is taken as an rppd, and every other device is ignored.
 
 Cells and sign-off figures

@@ -83,12 +83,27 @@ def ring_region(sketch, x1, y1, x2, y2, width, gap=None, gap_y=None):
     return region
 
 
-def tap_ring(sketch, x1, y1, x2, y2, kind, activ_gap=None, metal_gap=None, well=True, label=None, width=RING_WIDTH):
-    """A ptap or ntap ring of plain shapes: Activ, one line of contacts, Metal1, pSD or NWell."""
+def tap_ring(
+    sketch, x1, y1, x2, y2, kind, activ_gap=None, metal_gap=None, well=True, label=None, width=RING_WIDTH,
+    neck=None, bare=None,
+):
+    """A ptap or ntap ring of plain shapes: Activ, one line of contacts, Metal1, pSD or NWell.
+
+    A neck (Activ width, Metal1 width) narrows 3 um in the middle of the right side about its
+    centre line. Bare leaves that many um of the right side without contacts, centred on its
+    middle, between a contact ending there and one starting there.
+    """
     dbu = sketch.layout.dbu
     activ = ring_region(sketch, x1, y1, x2, y2, width, activ_gap)
     inset = METAL_INSET
     metal = ring_region(sketch, x1 + inset, y1 + inset, x2 - inset, y2 - inset, width - 2 * inset, metal_gap)
+    middle = (y1 + y2) / 2
+    if neck:
+        wall = x2 - width / 2
+        cut = db.Region(db.DBox(x2 - width, middle - 1.5, x2, middle + 1.5).to_itype(dbu))
+        for region, narrow in zip((activ, metal), neck):
+            region -= cut
+            region.insert(db.DBox(wall - narrow / 2, middle - 1.5, wall + narrow / 2, middle + 1.5).to_itype(dbu))
     sketch.region(ACTIV, activ)
     sketch.region(METAL1, metal)
     if kind == "ptap":
@@ -97,21 +112,27 @@ def tap_ring(sketch, x1, y1, x2, y2, kind, activ_gap=None, metal_gap=None, well=
         grow = NWELL_OVER_RING
         sketch.box(NWELL, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
 
-    # Contacts on the centre line where Activ and Metal1 both remain
+    # Contacts on the centre line where Activ and Metal1 both remain, one pitch apart all round
     both = activ & metal
     centre = width / 2
     half = CONTACT / 2
     points = []
     for along in _steps(x1 + centre, x2 - centre):
         points += [(along, y1 + centre), (along, y2 - centre)]
-    for along in _steps(y1 + width + CONTACT_PITCH, y2 - width - CONTACT_PITCH):
+    for along in _steps(y1 + centre + CONTACT_PITCH, y2 - centre - CONTACT_PITCH):
         points += [(x1 + centre, along), (x2 - centre, along)]
+    if bare:
+        start = round(middle - bare / 2, 3)
+        end = start + bare
+        right = x2 - centre
+        points = [(x, y) for x, y in points if not (x == right and y + half > start and y - half < end)]
+        points += [(right, start - half), (right, end + half)]
     for x, y in points:
         contact = db.Region(db.DBox(x - half, y - half, x + half, y + half).to_itype(dbu))
         if (contact - both).is_empty():
             sketch.region(CONT, contact)
     if label:
-        sketch.text(label, x1 + centre, (y1 + y2) / 2)
+        sketch.text(label, x1 + centre, middle)
 
 
 def _steps(start, stop):

@@ -25,7 +25,7 @@ from check_layouts import (
     rppd_stack,
     tap_ring,
 )
-from farbias.cells import PRIMITIVES
+from farbias.cells import PRIMITIVES, by_name
 from farbias.checks.layout import Finding, LayoutCheckError, centroid_spread
 from layout_reading import mos_fingers, npn_units, rows
 
@@ -43,11 +43,11 @@ class Run:
     errors: str
 
 
-def check(*paths):
+def check(*paths, env=None):
     """Run the command in a process of its own, since the tests load the kit's PCell library."""
     result = subprocess.run(
         [sys.executable, "-m", "farbias.checks.layout", *map(str, paths)],
-        cwd=ROOT, capture_output=True, text=True, timeout=300,
+        cwd=ROOT, env=env, capture_output=True, text=True, timeout=300,
     )
     lines = result.stdout.splitlines()
     assert lines and SUMMARY.fullmatch(lines[-1]), result.stdout + result.stderr
@@ -177,9 +177,26 @@ def test_pair_unit_off_centre(tmp_path, gds_dir):
     assert (findings[0].x, findings[0].y) == pytest.approx((x, y), abs=0.001)
 
 
+def test_pair_detector_unit_moved(tmp_path, gds_dir):
+    findings = findings_of(generate(tmp_path, "pair_detector_unit_moved", "npn_pair_4x4x8"))
+    assert rules(findings) == ["off_centroid"]
+    assert len(findings) == 1
+    message = findings[0].message
+    assert message.startswith("npn13G2 units on ")
+    assert "B_D, C_D" in message and "B_R, C_R" in message
+    # Bottom row G D R G G D R G becomes G R G G D R G D: the D units move 1.25 columns right on
+    # average and the R units 0.5 left, so their centroids part by 1.75 columns of 7.1 um, 12.425 um
+    assert "centre 12.43 um apart, over the 0.005 um allowed" in message
+    # Placed at the centre of the working units, which the move leaves where it was
+    working = [(x, y) for x, y, port in npn_units(gds_dir / "npn_pair_4x4x8.gds") if port]
+    x = sum(u[0] for u in working) / len(working)
+    y = sum(u[1] for u in working) / len(working)
+    assert (findings[0].x, findings[0].y) == pytest.approx((x, y), abs=0.001)
+
+
 def test_every_patch_says_it_is_a_test_bug():
     patches = sorted(FAULTS.glob("*.patch"))
-    assert len(patches) == 14
+    assert len(patches) == 15
     for patch in patches:
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
 
@@ -210,6 +227,74 @@ def test_mos_cell_with_its_ring_cut(gds_dir, tmp_path, name, kind):
     assert rules(findings) == ["open_guard_ring"]
     assert len(findings) == len(mos_fingers(gds_dir / f"{name}.gds"))
     assert all(f"is not inside a closed {kind} ring" in f.message for f in findings)
+
+
+BRIDGE_RING = """
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cells()[0]
+activ = db.Region(top.begin_shapes_rec(layout.find_layer(1, 0))).bbox().to_dtype(layout.dbu)
+middle, wall = activ.center().y, activ.right - 0.5
+cut = db.Region(db.DBox(activ.right - 1.2, middle - 1.5, activ.right + 0.5, middle + 1.5).to_itype(layout.dbu))
+for number, width in ((1, 0.15), (6, None), (8, 0.16)):
+    shapes = top.shapes(layout.find_layer(number, 0))
+    kept = db.Region(shapes) - cut
+    shapes.clear()
+    shapes.insert(kept)
+    if width:
+        shapes.insert(db.DBox(wall - width / 2, middle - 1.6, wall + width / 2, middle + 1.6))
+layout.write(sys.argv[2])
+"""
+
+
+def units_of(path):
+    return len(npn_units(path)) if "npn" in path.name else len(mos_fingers(path))
+
+
+@pytest.mark.parametrize("name,kind", [("pmos_mirror_core", "well"), ("npn_core_1x8", "substrate")])
+def test_ring_bridged_by_a_thin_strip(gds_dir, tmp_path, name, kind):
+    # 3 um of the right wall's Activ, contacts and Metal1 cut and bridged by 0.15 um of Activ and
+    # 0.16 um of Metal1 without a contact, narrower than the 0.42 um wall
+    path = tmp_path / f"{name}_bridged.gds"
+    subprocess.run([sys.executable, "-c", BRIDGE_RING, str(gds_dir / f"{name}.gds"), str(path)], check=True)
+    findings = findings_of(path)
+    assert rules(findings) == ["open_guard_ring"]
+    assert len(findings) == units_of(gds_dir / f"{name}.gds")
+    assert all(f.message.endswith(f"is not inside a closed {kind} ring") for f in findings)
+
+
+BARE_WALL = """
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+width = round(float(sys.argv[3]) / layout.dbu)
+top = layout.top_cells()[0]
+activ = db.Region(top.begin_shapes_rec(layout.find_layer(1, 0))).bbox()
+wall = db.Region(db.Box(activ.right - width, activ.bottom + width, activ.right, activ.top - width))
+shapes = top.shapes(layout.find_layer(6, 0))
+kept = db.Region(shapes) - db.Region(shapes).interacting(wall)
+shapes.clear()
+shapes.insert(kept)
+layout.write(sys.argv[2])
+"""
+
+
+@pytest.mark.parametrize("name", ["ring_substrate_medium", "ring_well_medium", "ring_substrate_small", "ring_well_small"])
+def test_ring_wall_without_contacts(gds_dir, tmp_path, name):
+    # Every contact of the right wall removed, the corner squares of the horizontal sides kept
+    cell = by_name(name)
+    path = tmp_path / f"{name}_bare.gds"
+    script = [sys.executable, "-c", BARE_WALL, str(gds_dir / f"{name}.gds"), str(path), str(cell.width_um)]
+    subprocess.run(script, check=True)
+    findings = findings_of(path)
+    assert rules(findings) == ["open_guard_ring"]
+    assert len(findings) == cell.fingers
+    kind = "substrate" if cell.ring == "substrate" else "well"
+    assert all(
+        f.message == f"{cell.device} is not inside a closed {kind} ring, the loop round it has over 1 um without a contact"
+        for f in findings
+    )
 
 
 # Missing, garbled or bare input
@@ -274,6 +359,15 @@ def test_gds_without_devices(tmp_path):
     refused(sketch.write(tmp_path / "ring_only.gds"), "no shapes on any device layer")
 
 
+def test_refused_without_the_kit_data(gds_dir):
+    # The least ring wall comes from the kit's rules, so the check cannot judge a ring without them
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    run = check(gds_dir / "npn_quad_2x2.gds", env=env)
+    assert run.status == 2
+    assert run.findings == []
+    assert "cannot read the least ring wall from the kit" in run.errors
+
+
 def test_refused_with_the_pcell_library_loaded(gds_dir):
     from farbias.checks.layout import LayoutCheckError, check_file
     from farbias.kit import load_pcells
@@ -334,6 +428,32 @@ def test_ring_open_where_psd_is_cut(tmp_path, gap, flagged):
 
     findings = sketch_check(tmp_path, "psd_cut", draw)
     assert rules(findings) == (["open_guard_ring"] if flagged else [])
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("activ,metal,flagged", [(0.42, 0.26, False), (0.415, 0.26, True), (0.42, 0.255, True)])
+def test_ring_neck_at_the_least_wall(tmp_path, kind, activ, metal, flagged):
+    # The least wall is 0.16 + 2 (0.05 + 0.08) = 0.42 um of Activ with 0.26 um of Metal1 inset
+    # 0.08 um on both edges. A 3 um neck of the right side keeps its line of contacts.
+    findings = sketch_check(tmp_path, f"{kind}_neck", lambda s: mos_in_ring(s, kind, ROW, neck=(activ, metal)))
+    if flagged:
+        assert rules(findings) == ["open_guard_ring"]
+        assert len(findings) == len(ROW)
+    else:
+        assert findings == []
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("length,flagged", [(1.0, False), (1.005, True)])
+def test_ring_contact_gap_at_the_limit(tmp_path, kind, length, flagged):
+    # No contact on the right side for the given length, measured between the two contacts' edges
+    findings = sketch_check(tmp_path, f"{kind}_bare", lambda s: mos_in_ring(s, kind, ROW, bare=length))
+    if flagged:
+        assert rules(findings) == ["open_guard_ring"]
+        assert len(findings) == len(ROW)
+        assert all(f.message.endswith("the loop round it has over 1 um without a contact") for f in findings)
+    else:
+        assert findings == []
 
 
 def test_pmos_in_a_substrate_ring(tmp_path):
@@ -439,6 +559,24 @@ def test_npn_guard_ring_beside_its_tie(tmp_path, gap):
     assert sketch_check(tmp_path, "npn_ring", draw) == []
 
 
+@pytest.mark.parametrize("gap,flagged", [(-0.005, True), (0.0, False), (0.005, False)])
+def test_npn_least_ring_at_the_tie_reach(tmp_path, gap, flagged):
+    # A ring of the least wall, 0.42 um, whose inner edge lies gap um outside the 0.7 um reach of
+    # the unit's tie. Just inside the reach, 5 nm of the wall does not count and 0.415 um is left.
+    def draw(sketch):
+        sketch.pcell("npn13G2", {"Nx": 1}, 0, 0)
+        x1, y1, x2, y2 = NPN_TIE
+        reach = gap + 0.42
+        tap_ring(sketch, x1 - reach, y1 - reach, x2 + reach, y2 + reach, "ptap", width=0.42)
+
+    findings = sketch_check(tmp_path, "npn_least_ring", draw)
+    if flagged:
+        assert rules(findings) == ["open_guard_ring"]
+        assert findings[0].message == "npn13G2 is not inside a closed substrate ring"
+    else:
+        assert findings == []
+
+
 @pytest.mark.parametrize("start,ends", [(4.80, []), (4.86, ["left", "right"])])
 def test_row_split_past_one_and_a_half_pitches(tmp_path, start, ends):
     # Two rows of three fingers at one height, each missing its dummy at the inner end. The
@@ -452,7 +590,7 @@ def test_row_split_past_one_and_a_half_pitches(tmp_path, start, ends):
     assert sorted(f.message.split()[0] for f in findings) == ends
 
 
-@pytest.mark.xfail(strict=False, reason="a unit in mid-row with one head on VSS and one floating is read as a working device")
+@pytest.mark.xfail(strict=True, reason="a unit in mid-row with one head on VSS and one floating is read as a working device")
 def test_half_tied_dummy_in_mid_row(tmp_path):
     findings = sketch_check(tmp_path, "half_tied", lambda s: rppd_stack(s, ["dummy", "A", "half", "B", "dummy"]))
     assert rules(findings) == ["dummy_off_ring"]
@@ -474,6 +612,34 @@ def test_dummy_in_mid_row_off_the_ring(tmp_path):
     findings = sketch_check(tmp_path, "mid_dummy", draw)
     assert rules(findings) == ["dummy_off_ring"]
     assert findings[0].x == pytest.approx(2 * MOS_PITCH + 0.84)
+
+
+@pytest.mark.parametrize("supply", ["VDD", "VSS"])
+def test_pmos_dummy_on_a_supply(tmp_path, supply):
+    # A pmos row in a well ring on VDD, inside a substrate ring on VSS. The dummies' gates and
+    # columns end on Metal1 bars inside the well ring, which reach either ring.
+    def draw(sketch):
+        mos_row(sketch, "pmos", ROW, ring_bottom=-1.5, ring_top=3.3)
+        tap_ring(sketch, -3.5, -3.5, 9.5, 5.0, "ntap", label="VDD")
+        tap_ring(sketch, -5.5, -5.5, 11.5, 7.0, "ptap", label="VSS")
+        right = len(ROW) * MOS_PITCH + 0.3
+        sketch.box(METAL1, -1.1, -1.1, right, -0.9)
+        sketch.box(METAL1, -1.1, 2.7, right, 2.9)
+        sketch.box(METAL1, -1.1, -1.1, -0.9, 2.9)
+        if supply == "VDD":
+            sketch.box(METAL1, -1.1, -3.0, -0.9, -0.9)
+        else:
+            for y in (-1.0, -5.0):
+                sketch.box(VIA1, -1.095, y - 0.095, -0.905, y + 0.095)
+            sketch.box(METAL2, -1.15, -5.15, -0.85, -0.85)
+
+    findings = sketch_check(tmp_path, f"pmos_dummy_{supply}", draw)
+    if supply == "VDD":
+        assert findings == []
+    else:
+        assert rules(findings) == ["dummy_off_ring"]
+        assert len(findings) == 2
+        assert all(f.message == "pmos dummy is on VSS, its well ring is on VDD" for f in findings)
 
 
 @pytest.mark.parametrize("outer_first", [True, False])
@@ -563,6 +729,44 @@ def test_centroid_tolerance(tmp_path, axis, shift, flagged):
         assert "centre 0.0055 um apart, over the 0.005 um allowed" in findings[0].message
     else:
         assert findings == []
+
+
+MOVE_UNIT = """
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+row, column, dx, dy = int(sys.argv[3]), int(sys.argv[4]), float(sys.argv[5]), float(sys.argv[6])
+top = layout.top_cells()[0]
+units = [i for i in top.each_inst() if i.cell.name.startswith("npn13G2")]
+rows = sorted({round(i.dcplx_trans.disp.y, 3) for i in units})
+unit = sorted((i for i in units if round(i.dcplx_trans.disp.y, 3) == rows[row]), key=lambda i: i.dcplx_trans.disp.x)[column]
+unit.transform(db.DCplxTrans(dx, dy))
+layout.write(sys.argv[2])
+"""
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("name,row,column,shift,apart", [
+    ("npn_quad_2x2", 0, 1, 0.010, None),
+    ("npn_quad_2x2", 0, 1, 0.011, "0.0055"),
+    ("npn_core_1x8", 1, 2, 0.005, None),
+    ("npn_core_1x8", 1, 2, 0.006, "0.006"),
+], ids=["quad_a_10nm", "quad_a_11nm", "core_q1_5nm", "core_q1_6nm"])
+def test_npn_centroid_tolerance(gds_dir, tmp_path, axis, name, row, column, shift, apart):
+    # One A unit of the quad moves, so set A moves by half the shift. Q1 is the core's only unit,
+    # so it moves by the whole shift and a set of one unit counts.
+    move = (shift, 0.0) if axis == "x" else (0.0, shift)
+    path = tmp_path / f"{name}_moved.gds"
+    script = [sys.executable, "-c", MOVE_UNIT, str(gds_dir / f"{name}.gds"), str(path), str(row), str(column)]
+    subprocess.run(script + [str(v) for v in move], check=True)
+    findings = findings_of(path)
+    if apart is None:
+        assert findings == []
+    else:
+        assert rules(findings) == ["off_centroid"]
+        assert len(findings) == 1
+        assert findings[0].message.startswith("npn13G2 units on ")
+        assert f"centre {apart} um apart, over the 0.005 um allowed" in findings[0].message
 
 
 def test_single_finger_sets_are_not_compared(tmp_path):

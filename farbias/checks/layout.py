@@ -3,15 +3,16 @@
 We flatten each top cell, find the devices, taps and wiring on the kit's drawing layers, and
 join them into nets with klayout.db. Then every row of like devices must end in a dummy at
 both sides, every dummy must sit on the net of its ring, every group of like devices must
-lie inside one closed ring of the right kind, and like MOS fingers that share their nets must
-share one centroid with every other such set.
+lie inside one closed ring of the right kind, and like MOS fingers or npn13G2 units that
+share their nets must share one centroid with every other such set.
 
 A device is an npn13G2 (one TRANS shape holding emitter windows), a MOS finger (GatPoly over
 Activ, pmos where pSD covers it, else nmos) or an rppd body (PolyRes, with the GatPoly heads
 touching it as its terminals). A dummy is a device whose terminals are all on one net. A ring
 is a closed tap loop with a hole: ptap is Activ under pSD outside NWell, ntap is Activ inside
 NWell without pSD. The loop must carry contacts to a Metal1 loop that also runs round the
-devices.
+devices. Tap and Metal1 narrower than the ring generator's narrowest wall do not close a loop,
+and the contacts must follow each other all round it.
 
 Usage: python -m farbias.checks.layout GDS [GDS ...]
 """
@@ -23,6 +24,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+from ..kit import KitError
+from ..layout import guard_ring
 
 LAYERS = {
     "Activ": (1, 0),
@@ -60,12 +64,18 @@ DEVICE_LAYERS = ("EmWind", "GatPoly", "PolyRes")
 # close to TRANS counts towards a ring, so a unit's tie never passes for a guard ring.
 NPN_TIE_REACH_UM = 0.7
 
+# A ring needs a contact at least every this many um along its loop, counted between contact
+# edges. That is over the widest gap the ring generator draws (under 0.94 um, at the corners of a
+# 1 um wall), and it catches a bare wall that the kit's 20 um latch-up reach (LU.b) passes.
+CONTACT_GAP_UM = 1.0
+
 # Neighbours further apart than this many times a row's closest pitch start a new row
 ROW_SPLIT = 1.5
 
-# Like MOS fingers on different nets must centre within this distance of each other
+# Like MOS fingers or npn13G2 units on different nets must centre within this distance of each other
 CENTROID_TOLERANCE_UM = 0.005
 MOS_KINDS = ("nmos", "pmos")
+NPN = "npn13G2"
 
 SUBSTRATE, WELL = "substrate", "well"
 RING_KIND = {"npn13G2": SUBSTRATE, "nmos": SUBSTRATE, "rppd": SUBSTRATE, "pmos": WELL}
@@ -116,6 +126,10 @@ class Device:
     def signature(self):
         return tuple(sorted((name, tuple(sorted(set(nets)))) for name, nets in self.terminals.items()))
 
+    def matching(self):
+        """The signature without an npn's emitter, which every unit has of its own."""
+        return tuple((name, nets) for name, nets in self.signature() if not (self.kind == NPN and name == "E"))
+
 
 @dataclass
 class Ring:
@@ -125,6 +139,7 @@ class Ring:
     metal: list
     net: int
     well: db.Region = None
+    contacted: bool = True
 
 
 class Extraction:
@@ -255,7 +270,7 @@ def npn_devices(ext):
             "E": [ext.net("emitter", p) for p in emitters],
         }
         found.append(Device(
-            kind="npn13G2",
+            kind=NPN,
             size=(len(emitters), box.width(), box.height()),
             box=box,
             footprint=area.sized(reach),
@@ -314,23 +329,50 @@ def rppd_devices(ext):
 # Rings
 
 
+def ring_walls():
+    """Least Activ and Metal1 width of a ring wall in um, from the ring generator and the kit's rules."""
+    try:
+        activ = guard_ring.minimum_width()
+    except KitError as error:
+        raise LayoutCheckError(f"cannot read the least ring wall from the kit: {error}") from None
+    return activ, round(activ - 2 * guard_ring.METAL_INSET, 3)
+
+
+def opened(region, width):
+    """The region without every part narrower than width dbu (to one dbu less, as sizing goes by halves)."""
+    step = (width - 1) // 2
+    return region.sized(-step).sized(step).merged()
+
+
+def surrounds(cover, hole):
+    return any(piece.holes() and (hole - hull(piece)).is_empty() for piece in polygons(cover))
+
+
 def rings(ext):
-    metal_loops = [m for m in polygons(ext.raw["Metal1"]) if m.holes()]
+    activ_wall, metal_wall = ring_walls()
+    metal_loops = [m for m in polygons(opened(ext.raw["Metal1"], round(metal_wall / ext.dbu))) if m.holes()]
     npn_ties = ext.trans.interacting(ext.emitter).sized(round(NPN_TIE_REACH_UM / ext.dbu))
+    reach = round(CONTACT_GAP_UM / ext.dbu / 2)
     found = []
     for kind, taps, layer in ((SUBSTRATE, ext.ptap - npn_ties, "ptap"), (WELL, ext.ntap, "ntap")):
-        for loop in polygons(taps):
+        for loop in polygons(opened(taps, round(activ_wall / ext.dbu))):
             if not loop.holes():
                 continue
-            contacts = ext.raw["Cont"] & region_of(loop)
-            if contacts.is_empty():
-                continue
+            area = region_of(loop)
+            contacts = ext.raw["Cont"] & area
             metal = [m for m in metal_loops if not (region_of(m) & contacts).is_empty()]
             if not metal:
                 continue
+
+            # Contacts to the Metal1 loop, each reaching half the allowed gap along the tap loop
+            joined = db.Region()
+            for piece in metal:
+                joined.insert(piece)
+            cover = (contacts & joined).sized(reach) & area
             holes = [db.Region(db.Polygon(list(loop.each_point_hole(i)))) for i in range(loop.holes())]
-            well = ext.raw["NWell"].interacting(region_of(loop)) if kind == WELL else None
-            found.append(Ring(kind, loop, holes, metal, ext.net(layer, loop), well))
+            contacted = all(surrounds(cover, hole) for hole in holes)
+            well = ext.raw["NWell"].interacting(area) if kind == WELL else None
+            found.append(Ring(kind, loop, holes, metal, ext.net(layer, loop), well, contacted))
     return found
 
 
@@ -440,7 +482,12 @@ def check_cell(layout, cell):
     def finding(rule, device, message):
         findings.append(Finding(cell.name, rule, device.centre.x * ext.dbu, device.centre.y * ext.dbu, message))
 
-    loops = {id(d): enclosing(d, ring_list) for d in devices}
+    # A loop with a bare stretch counts as no ring, and the findings of its devices say why
+    loops, bare = {}, {}
+    for device in devices:
+        keys = enclosing(device, ring_list)
+        loops[id(device)] = [key for key in keys if ring_list[key[0]].contacted]
+        bare[id(device)] = any(not ring_list[key[0]].contacted for key in keys)
 
     # Rows of like devices end in dummies
     groups = {}
@@ -472,20 +519,22 @@ def check_cell(layout, cell):
                 f"{device.kind} dummy is on {ext.net_name(net)}, its {ring.kind} ring is on {ext.net_name(ring.net)}",
             )
 
-    # Like MOS fingers on the same nets share one centroid with every other such set. Dummies
-    # and sets of one finger are left out, and so are npn13G2 and rppd units, whose own emitter
-    # or head nets make every unit a set of one.
+    # Like MOS fingers and like npn13G2 units on the same nets share one centroid with every
+    # other such set, dummies left out. An npn set of one unit counts, since the core's Q1 is a
+    # single unit amid Q2's eight. A MOS set of one finger is left out, and so are rppd units,
+    # whose own head nets make every unit a set of one.
     tolerance = CENTROID_TOLERANCE_UM / ext.dbu
     for (kind, _), group in groups.items():
-        if kind not in MOS_KINDS:
+        if kind not in MOS_KINDS + (NPN,):
             continue
         by_nets = {}
         for device in group:
             if not device.dummy:
-                by_nets.setdefault(device.signature(), []).append(device)
-        by_nets = {key: fingers for key, fingers in by_nets.items() if len(fingers) > 1}
-        working = [device for fingers in by_nets.values() for device in fingers]
-        spread = centroid_spread({key: [d.exact_centre for d in fingers] for key, fingers in by_nets.items()})
+                by_nets.setdefault(device.matching(), []).append(device)
+        least = 1 if kind == NPN else 2
+        by_nets = {key: members for key, members in by_nets.items() if len(members) >= least}
+        working = [device for members in by_nets.values() for device in members]
+        spread = centroid_spread({key: [d.exact_centre for d in members] for key, members in by_nets.items()})
         if spread is None or spread[2] <= tolerance + 1e-6:
             continue
         first, second, distance = spread
@@ -495,9 +544,10 @@ def check_cell(layout, cell):
 
         x = sum(d.exact_centre[0] for d in working) / len(working)
         y = sum(d.exact_centre[1] for d in working) / len(working)
+        members = "units" if kind == NPN else "fingers"
         findings.append(Finding(
             cell.name, "off_centroid", x * ext.dbu, y * ext.dbu,
-            f"{kind} fingers on {nets(first)} and on {nets(second)} centre {distance * ext.dbu:.4g} um apart, "
+            f"{kind} {members} on {nets(first)} and on {nets(second)} centre {distance * ext.dbu:.4g} um apart, "
             f"over the {CENTROID_TOLERANCE_UM:g} um allowed",
         ))
 
@@ -506,7 +556,10 @@ def check_cell(layout, cell):
         ring_kind = RING_KIND[kind]
         outside = [d for d in group if not loops[id(d)]]
         for device in outside:
-            finding("open_guard_ring", device, f"{kind} is not inside a closed {ring_kind} ring")
+            message = f"{kind} is not inside a closed {ring_kind} ring"
+            if bare[id(device)]:
+                message += f", the loop round it has over {CONTACT_GAP_UM:g} um without a contact"
+            finding("open_guard_ring", device, message)
         if outside:
             continue
         shared = set.intersection(*(set(loops[id(d)]) for d in group))
@@ -553,7 +606,7 @@ def main(argv=None):
         prog="python -m farbias.checks.layout",
         description=(
             "Flag rows without end dummies, dummies off their ring's net, devices outside a closed guard ring "
-            "and like MOS fingers whose sets do not share one centroid."
+            "and like MOS fingers or npn13G2 units whose sets do not share one centroid."
         ),
     )
     parser.add_argument("gds", nargs="+", type=Path)
