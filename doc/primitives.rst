@@ -438,7 +438,7 @@ Every finding is one line with the cell, the rule and the place in um, for examp
 
 Devices of one kind and one body size are like devices. A dummy is a device whose terminals all lie on one net. A ring is a closed loop of tap diffusion with a hole: ptap (Activ under pSD, outside NWell) for a substrate ring, ntap (Activ inside NWell, without pSD) for a well ring. The loop must carry contacts to a Metal1 loop, and both loops must run round the device. The npn13G2 PCell draws its own substrate tie from 0.2 to 0.7 um outside TRANS. No tap within 0.7 um of TRANS counts towards a ring, and an npn is enclosed only when the hole holds its TRANS grown by 0.7 um. A unit's own tie is therefore never taken as a guard ring, even with contacts and Metal1 drawn on it, while a guard ring that touches the tie still closes round the unit.
 
-A ring is held to what the ring generator draws at its narrowest. Before the loops are found, the check drops every part of the tap diffusion narrower than the least wall, 0.42 um, and every part of Metal1 narrower than that wall's Metal1, 0.26 um after the 0.08 um inset on both edges. A cut bridged by a thin strip of Activ or Metal1 therefore leaves the ring open. Both widths come from the ring generator, which works them out from the kit's rules, so the check reads the kit's technology data and stops with an error when PDK_ROOT does not lead to it. The contacts that join the tap loop to the Metal1 loop must also follow each other all round the loop, with at most 1 um between the edges of neighbouring contacts. A loop with a longer bare stretch is not taken as a ring, and the finding for each device inside it says so. The generator leaves less than 0.5 + 0.4 + 0.2 - 0.16 = 0.94 um at the corners of a 1 um wall (half the wall, one pitch, up to half a pitch of centring, less one contact), and 1 um catches a wall with two neighbouring contacts missing. The kit's latch-up rule LU.b allows 20 um from n+ Activ to a tie, which is more than the walls of the small ring cells, so drc passes a ring cell with one wall bare.
+A ring is held to what the ring generator draws at its narrowest. Before the loops are found, the check drops every part of the tap diffusion narrower than the least wall, 0.42 um, and every part of Metal1 narrower than that wall's Metal1, 0.26 um after the 0.08 um inset on both edges. A cut bridged by a thin strip of Activ or Metal1 therefore leaves the ring open. Both widths come from the ring generator, which works them out from the kit's rules, so the check reads the kit's technology data and stops with an error when PDK_ROOT does not lead to it. The contacts that join the tap loop to the Metal1 loop must also follow each other all round the loop, with at most 1 um between the edges of neighbouring contacts. A loop with a longer bare stretch is not taken as a ring, and the finding for each device inside it says so. The generator leaves less than 0.5 + 0.4 + 0.2 - 0.16 = 0.94 um at the corners of a 1 um wall (half the wall, one pitch, up to half a pitch of centring, less one contact), and 1 um catches a wall with two neighbouring contacts missing. The kit's latch-up rule in drc, LU.b, allows 20 um from n+ Activ to a substrate tie and has no counterpart for well ties, so drc passes a small ring cell with one wall bare.
 
 .. list-table:: Rules
    :header-rows: 1
