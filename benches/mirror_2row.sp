@@ -1,4 +1,4 @@
-* pmos_mirror_2row: groups A and B against the diode-connected REF group, two rows
+* pmos_mirror_2row: groups A and B against the diode-connected REF group in two rows, 2 I/g_m and the compliance of group B
 .param iunit = 5u
 .param v_out = 0.6
 
@@ -22,7 +22,43 @@ let gate_high = v(g)
 let current_high = @im[dc]
 alter im dc = 0.99 * op1.master
 op
-let vsat_mv = 2 * op1.master * (v(g) - op2.gate_high) / (op2.current_high - @im[dc]) * 1000
-print vsat_mv
+let two_i_over_gm_mv = 2 * op1.master * (v(g) - op2.gate_high) / (op2.current_high - @im[dc]) * 1000
+print two_i_over_gm_mv
+
+* Compliance of group B: its drain swept from VSD = VSG of the master up to the rail in 2.5 mV steps, and the
+* source-drain voltage at which its current first falls under 99 % of its current at VSD = VSG, interpolated.
+* Vectors that must outlive an analysis are made in const, because every analysis opens a plot of its own.
+setplot const
+let gate = 0
+let rail = 0
+let found = 0
+alter im dc = op1.master
+op
+let gate = v(g)
+let rail = @vdd[dc]
+* Each sweep point may stop its iterations up to reltol from the solution. At the default 1e-3 that is a tenth of
+* the 1 % step, which moves the crossing by several mV where channel-length modulation alone slopes the current.
+option reltol=1e-6
+dc vb $&gate $&rail 2.5m
+let current = i(vb)
+let vsd = rail - v(db)
+if current[0] > 0
+  let ratio = current / current[0]
+  let k = 1
+  while k < length(ratio)
+    if ratio[k] < 0.99
+      let found = k
+      break
+    end
+    let k = k + 1
+  end
+end
+if found > 0
+  let below = found - 1
+  let compliance_mv = (vsd[below] + (0.99 - ratio[below]) * (vsd[found] - vsd[below]) / (ratio[found] - ratio[below])) * 1000
+  print compliance_mv
+else
+  echo Error: group B has no 99 % crossing between VSD = VSG and the rail
+end
 .endc
 .end

@@ -215,9 +215,9 @@ def mirror_estimates():
     from .cells import by_name
 
     estimates = {}
-    for bench, (cell_name, vsat_mv, ratios) in MIRROR_BENCHES.items():
+    for bench, (cell_name, two_i_over_gm_mv, ratios) in MIRROR_BENCHES.items():
         cell = by_name(cell_name)
-        gm_over_id = 2 / (vsat_mv / 1000)
+        gm_over_id = 2 / (two_i_over_gm_mv / 1000)
         unit = mos_unit_sigma_mv(kit_mos_mismatch(cell.device), cell.w_um, cell.l_um, gm_over_id)
         master, *outputs = cell.groups
         for group in outputs:

@@ -67,20 +67,22 @@ def run_bench(bench, cell, folder, params=None, vdd=1.2):
     return figures
 
 
-def mirror_standin(cell, unit_w, scales=None, kp=100e-6):
-    """Square-law PMOS in place of a mirror cell, one device a group, its width scaled by scales[group]."""
+def mirror_standin(cell, unit_w, scales=None, kp=100e-6, lam=0.0, extra=()):
+    """Square-law PMOS in place of a mirror cell, one device a group, its width scaled by scales[group], with
+    channel-length modulation lam (1/V) and extra lines inside the subcircuit."""
     from farbias.cells import by_name
 
     params = by_name(cell)
     scales = scales or {}
     lines = [
         f"* Square-law stand-in for {cell}",
-        f".model unit_{cell} pmos (level=1 vto=-0.4 kp={kp!r})",
+        f".model unit_{cell} pmos (level=1 vto=-0.4 kp={kp!r} lambda={lam!r})",
         f".subckt {cell} " + " ".join(params.ports()),
     ]
     for group, count in params.groups.items():
         width = count * unit_w * scales.get(group, 1.0)
         lines.append(f"M{group} D_{group} G VDD VDD unit_{cell} w={width!r} l=1e-6")
+    lines += list(extra)
     return "\n".join(lines + [".ends"])
 
 

@@ -182,11 +182,11 @@ def test_mirror_ratios_keep_their_groups(tmp_path, bench):
 
 
 @pytest.mark.parametrize("bench", list(MIRRORS))
-def test_mirror_saturation_voltage_by_hand(tmp_path, bench):
+def test_mirror_two_i_over_gm_by_hand(tmp_path, bench):
     # Square law: 2 I_D/g_m is the overdrive sqrt(2 I/(kp W/L)) of one unit
     cell, unit_current, _ = MIRRORS[bench]
     figures = run_bench(bench, mirror_standin(cell, 10e-6), tmp_path)
-    assert figures["vsat_mv"] == pytest.approx(overdrive(unit_current, 10e-6) * 1000, rel=1e-4)
+    assert figures["two_i_over_gm_mv"] == pytest.approx(overdrive(unit_current, 10e-6) * 1000, rel=1e-4)
 
 
 MIRROR_ROWS = [name for name in ROWS if name.startswith("mirror_") and name.endswith("_ratio")]
@@ -210,17 +210,117 @@ def test_mirror_ratio_at_its_band_edges(tmp_path, row, edge, offset):
 
 @pytest.mark.parametrize("bench", list(MIRRORS))
 @pytest.mark.parametrize("target", [0.1205, 0.1195], ids=["past", "inside"])
-def test_mirror_saturation_voltage_at_its_limit(tmp_path, bench, target):
+def test_mirror_two_i_over_gm_at_its_limit(tmp_path, bench, target):
     cell, unit_current, _ = MIRRORS[bench]
     figures = run_bench(bench, mirror_standin(cell, width_for_overdrive(unit_current, target)), tmp_path)
-    assert figures["vsat_mv"] == pytest.approx(target * 1000, rel=1e-4)
-    assert (figures["vsat_mv"] > ROWS[f"{bench}_vsat"]["max"]) == (target > 0.12)
+    assert figures["two_i_over_gm_mv"] == pytest.approx(target * 1000, rel=1e-4)
+    assert (figures["two_i_over_gm_mv"] > ROWS[f"{bench}_two_i_over_gm"]["max"]) == (target > 0.12)
+
+
+def without(cell, device):
+    return "\n".join(line for line in cell.splitlines() if not line.startswith(device + " "))
 
 
 def test_mirror_with_an_open_group_fails_its_row(tmp_path):
-    cell = "\n".join(line for line in mirror_standin("pmos_mirror_core", 10e-6).splitlines() if not line.startswith("MM3"))
+    cell = without(mirror_standin("pmos_mirror_core", 10e-6), "MM2")
     figures = run_bench("mirror_core", cell, tmp_path)
-    assert figures["m3_ratio"] < ROWS["mirror_core_m3_ratio"]["min"]
+    assert figures["m2_ratio"] < ROWS["mirror_core_m2_ratio"]["min"]
+
+
+# The output group that each bench sweeps for its compliance, and the group's current at nominal
+SWEPT = {"mirror_core": ("M3", 1), "mirror_fanout": ("TAP1", 2), "mirror_2row": ("B", 2)}
+
+
+def master_overdrive(cell, unit_current, width, lam, length=1e-6):
+    """Overdrive of the diode-connected master of the level-1 stand-in, VSD = VSG = 0.4 V + overdrive."""
+    low, high = 0.0, 1.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if KP / 2 * width / length * middle**2 * (1 + lam * (0.4 + middle)) < unit_current:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def compliance_by_hand(overdrive_volts, lam, dip=None):
+    """Highest source-drain voltage at which the level-1 output falls to 99 % of its current at VSD = VSG, with dip
+    (share, centre, width) a Gaussian notch taken out of the output current."""
+    vsg = 0.4 + overdrive_volts
+
+    def current(vsd):
+        channel = overdrive_volts**2 if vsd >= overdrive_volts else 2 * overdrive_volts * vsd - vsd**2
+        value = channel * (1 + lam * vsd)
+        if dip:
+            share, centre, width = dip
+            value -= share * overdrive_volts**2 * (1 + lam * vsg) * math.exp(-(((vsd - centre) / width) ** 2))
+        return value
+
+    reference = current(vsg)
+    vsd = vsg
+    while current(vsd) >= 0.99 * reference:
+        vsd -= 1e-5
+    return solve(lambda v: current(v) / reference, 0.99, vsd, vsd + 1e-5)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+@pytest.mark.parametrize("lam", [0.0, 0.3], ids=["triode", "saturation"])
+def test_mirror_compliance_by_hand(tmp_path, bench, lam):
+    # Without channel-length modulation the output falls to 99 % in triode at 0.9 times the overdrive. At
+    # lambda = 0.3 /V it falls under 99 % while still saturated, as the kit's units do.
+    cell, unit_current, _ = MIRRORS[bench]
+    figures = run_bench(bench, mirror_standin(cell, 10e-6, lam=lam), tmp_path)
+    hand = compliance_by_hand(master_overdrive(cell, unit_current, 10e-6, lam), lam)
+    assert figures["compliance_mv"] == pytest.approx(hand * 1000, abs=0.2)
+    if lam == 0:
+        assert hand == pytest.approx(0.9 * overdrive(unit_current, 10e-6), rel=1e-4)
+    else:
+        assert hand > overdrive(unit_current, 10e-6)
+
+
+@pytest.mark.parametrize("target", [0.2005, 0.1995], ids=["past", "inside"])
+def test_fanout_compliance_at_its_bound(tmp_path, target):
+    width = width_for_overdrive(17.5e-6, target / 0.9)
+    figures = run_bench("mirror_fanout", mirror_standin("pmos_mirror_fanout", width), tmp_path)
+    assert figures["compliance_mv"] == pytest.approx(target * 1000, abs=0.2)
+    assert (figures["compliance_mv"] > ROWS["mirror_fanout_compliance"]["max"]) == (target > 0.2)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+@pytest.mark.parametrize("centre", [0.35, 0.04], ids=["notch_above", "notch_below"])
+def test_mirror_compliance_takes_the_highest_crossing(tmp_path, bench, centre):
+    # A 3 % notch in the swept output's current. Above the triode crossing the figure must be the notch's upper
+    # edge; below it the notch changes nothing.
+    cell, unit_current, _ = MIRRORS[bench]
+    group, count = SWEPT[bench]
+    depth = 0.03 * count * unit_current
+    notch = f"Bnotch VDD D_{group} I = {-depth!r} * exp(-pwr((V(VDD) - V(D_{group}) - {centre!r}) / 0.01, 2))"
+    figures = run_bench(bench, mirror_standin(cell, 10e-6, extra=[notch]), tmp_path)
+    drive = master_overdrive(cell, unit_current, 10e-6, 0.0)
+    hand = compliance_by_hand(drive, 0.0, dip=(0.03, centre, 0.01))
+    assert figures["compliance_mv"] == pytest.approx(hand * 1000, abs=0.2)
+    if centre > drive:
+        assert hand == pytest.approx(centre + 0.01 * math.sqrt(math.log(3)), rel=1e-4)
+    else:
+        assert hand == pytest.approx(0.9 * drive, rel=1e-4)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+def test_mirror_compliance_of_an_open_output_fails(tmp_path, bench):
+    cell, _, _ = MIRRORS[bench]
+    group, _ = SWEPT[bench]
+    with pytest.raises(BenchError, match="has no 99 % crossing"):
+        run_bench(bench, without(mirror_standin(cell, 10e-6), f"M{group}"), tmp_path)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+def test_mirror_compliance_of_an_ideal_source_fails(tmp_path, bench):
+    # The current never falls to 99 %, down to the sweep's last point
+    cell, unit_current, _ = MIRRORS[bench]
+    group, count = SWEPT[bench]
+    source = f"I{group} VDD D_{group} {count * unit_current!r}"
+    with pytest.raises(BenchError, match="has no 99 % crossing"):
+        run_bench(bench, without(mirror_standin(cell, 10e-6, extra=[source]), f"M{group}"), tmp_path)
 
 
 @pytest.mark.parametrize("bench", list(MIRRORS) + list(PAIRS))
