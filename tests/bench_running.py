@@ -119,3 +119,77 @@ def trim_standin(bits, base, unit, paths, shorts=None, top="TOP", extra=(), vdd=
     lines.append(f"RB {joints[-1]} {top} {base * unit!r}")
     lines += list(extra)
     return "\n".join(lines + [".ends"])
+
+
+def kit_models(folder, process="tt"):
+    """Lines that load the kit's MOS models at a process corner and 27 C, with the compiled models in .spiceinit."""
+    from farbias.kit import kit_root
+
+    root = kit_root() / "libs.tech" / "ngspice"
+    osdi = sorted((root / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise BenchError(f"no compiled models under {root / 'osdi'}")
+    (Path(folder) / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
+    return [f".lib {root / 'models' / 'cornerMOSlv.lib'} mos_{process}", ".temp 27"]
+
+
+def run_ngspice(path):
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run(
+        ["ngspice", "-b", path.name], cwd=path.parent, env=env, capture_output=True, text=True, timeout=120
+    )
+    output = run.stdout + run.stderr
+    if run.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"ngspice failed on {path.name}:\n{output[-2000:]}")
+    return output
+
+
+def unit_compliance(folder, process, w_um, l_um, fingers, current, vdd=1.2, step=1e-3, device="sg13_lv_pmos"):
+    """Compliance of one sg13_lv_pmos unit from two plain runs: its diode voltage VSG at the current, then its drain
+    swept from VSD = 0 to VSG with the gate held at VSG. Returns (VSG, the highest VSD at which the current is under
+    99 % of its value at VSD = VSG, interpolated)."""
+    folder = Path(folder)
+    device = f"{device} w={w_um}u l={l_um}u ng={fingers}"
+    diode = folder / f"diode_{process}.sp"
+    diode.write_text("\n".join([
+        "* One unit, diode-connected",
+        *kit_models(folder, process),
+        f"Vdd vdd 0 {vdd}",
+        f"Id g 0 {current!r}",
+        f"Xm g g vdd vdd {device}",
+        ".control", "op", "print v(g)", ".endc", ".end", "",
+    ]))
+    match = re.search(r"^v\(g\) = ([-+0-9.eE]+)$", run_ngspice(diode), re.MULTILINE)
+    if not match:
+        raise BenchError(f"{diode.name} printed no gate voltage")
+    vsg = vdd - float(match.group(1))
+
+    points = int(round(vsg / step))
+    sweep = folder / f"sweep_{process}.sp"
+    sweep.write_text("\n".join([
+        "* One unit, gate held, drain swept",
+        *kit_models(folder, process),
+        ".options reltol=1e-6",
+        f"Vdd vdd 0 {vdd}",
+        f"Vg g 0 {vdd - vsg!r}",
+        f"Vd d 0 {vdd - vsg!r}",
+        f"Xm d g vdd vdd {device}",
+        ".control",
+        f"op",
+        "let reference = i(vd)",
+        'echo "point 0 $&reference"',
+        *[line for k in range(points, -1, -1) for line in (
+            f"alter vd dc = {vdd - k * step!r}", "op", "let value = i(vd)", f'echo "point {k * step!r} $&value"'
+        )],
+        ".endc", ".end", "",
+    ]))
+    rows = re.findall(r"^point ([-+0-9.eE]+) ([-+0-9.eE]+)$", run_ngspice(sweep), re.MULTILINE)
+    if len(rows) != points + 2:
+        raise BenchError(f"{sweep.name} gave {len(rows)} of {points + 2} points")
+    reference = float(rows[0][1])
+    curve = [(float(vsd), float(amps) / reference) for vsd, amps in rows[1:]]
+    curve.sort(reverse=True)
+    for (upper_vsd, upper), (lower_vsd, lower) in zip(curve, curve[1:]):
+        if lower < 0.99 <= upper:
+            return vsg, lower_vsd + (0.99 - lower) / (upper - lower) * (upper_vsd - lower_vsd)
+    raise BenchError(f"{sweep.name}: no 99 % crossing")

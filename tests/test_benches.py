@@ -1,5 +1,6 @@
 import math
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -7,6 +8,7 @@ from bench_running import (
     ROOT,
     BenchError,
     emitter_standin,
+    kit_models,
     ladder_standin,
     mirror_standin,
     pair_standin,
@@ -14,6 +16,7 @@ from bench_running import (
     run_bench,
     standin,
     trim_standin,
+    unit_compliance,
 )
 from farbias.cells import EMITTER_L_UM, EMITTER_W_UM
 
@@ -321,6 +324,171 @@ def test_mirror_compliance_of_an_ideal_source_fails(tmp_path, bench):
     source = f"I{group} VDD D_{group} {count * unit_current!r}"
     with pytest.raises(BenchError, match="has no 99 % crossing"):
         run_bench(bench, without(mirror_standin(cell, 10e-6, extra=[source]), f"M{group}"), tmp_path)
+
+
+def kit_schematic(folder, name, process="tt"):
+    """The cell's schematic on the kit's models, as the cell text of run_bench."""
+    from farbias.build import schematic
+    from farbias.cells import by_name
+    from farbias.circuits.primitives import write
+
+    netlist = Path(folder) / f"{name}.spice"
+    write(schematic(by_name(name)), netlist)
+    return "\n".join([*kit_models(folder, process), f".include {netlist}"])
+
+
+def test_fanout_compliance_against_one_unit_on_the_kit(tmp_path):
+    # The bench on the schematic at tt against one unit of the same size swept on its own, op by op
+    from farbias.cells import by_name
+
+    cell = by_name("pmos_mirror_fanout")
+    figures = run_bench("mirror_fanout", kit_schematic(tmp_path, cell.name), tmp_path)
+    _, compliance = unit_compliance(tmp_path, "tt", cell.w_um, cell.l_um, cell.fingers, 17.5e-6)
+    assert figures["compliance_mv"] == pytest.approx(compliance * 1000, rel=0.01)
+    assert 250 < figures["compliance_mv"] < 400
+
+
+# Fan-out units at 17.5 uA against the stage taps' 0.2 V, at the primitives' MOS corners and 27 C: today's unit, one
+# within the layout rules of the plan (fingers at most 10 um, L at least 2 um) at eight times its gate area, the
+# smallest within those rules that meets, and the smallest found with L free. W and L in um, figures in mV.
+UNIT_STUDY = {
+    "today_80_1": ((80, 1, 4), {"tt": 331.6, "ss": 369.1, "ff": 292.8}),
+    "rules_320_2": ((320, 2, 32), {"tt": 236.7, "ss": 267.4, "ff": 205.5}),
+    "rules_920_2": ((920, 2, 92), {"tt": 174.8, "ss": 199.0, "ff": 152.7}),
+    "short_1260_0p7": ((1260, 0.7, 126), {"tt": 173.6, "ss": 199.5, "ff": 150.5}),
+}
+
+
+@pytest.mark.parametrize("unit", list(UNIT_STUDY))
+def test_fanout_unit_study(tmp_path, unit):
+    (width, length, fingers), recorded = UNIT_STUDY[unit]
+    found = {process: unit_compliance(tmp_path, process, width, length, fingers, 17.5e-6)[1] * 1000 for process in recorded}
+    for process, value in recorded.items():
+        assert found[process] == pytest.approx(value, abs=0.1), process
+    meets = max(found.values()) <= ROWS["mirror_fanout_compliance"]["max"]
+    assert meets == unit.startswith(("rules_920", "short"))
+
+
+def test_unit_compliance_of_a_missing_device_fails(tmp_path):
+    with pytest.raises(BenchError, match="ngspice failed on diode_tt"):
+        unit_compliance(tmp_path, "tt", 80, 1, 4, 17.5e-6, device="nokit_pmos")
+
+
+# Supply wiring of the extracted mirrors (build/kpex, from make extract)
+KPEX = ROOT / "build" / "kpex"
+
+
+def working_fingers(netlist):
+    """Drain, gate and source node of every finger outside the dummies, by the port of its drain."""
+    fingers = {}
+    for device in netlist.devices:
+        drain, gate, source = device.nodes[:3]
+        if source.split(".")[0] != "VDD":
+            drain, source = source, drain
+        port = drain.split(".")[0]
+        if port != "VDD":
+            fingers.setdefault(port, []).append((drain, gate, source))
+    return fingers
+
+
+def wiring_drops(netlist, port, currents):
+    """Drop from the port to every node of its net, with currents (node: A) taken out at the nodes."""
+    import numpy as np
+
+    from farbias.extraction import OPEN_OHM, resistive_groups
+
+    group = resistive_groups(netlist)
+    nodes = sorted(node for node in group if group[node] == group[port] and node != port)
+    index = {node: i for i, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohm in netlist.resistors:
+        if group[a] != group[port] or a == b or ohm >= OPEN_OHM:
+            continue
+        for x, y in ((a, b), (b, a)):
+            if x in index:
+                conductance[index[x], index[x]] += 1 / ohm
+                if y in index:
+                    conductance[index[x], index[y]] -= 1 / ohm
+    drawn = np.zeros(len(nodes))
+    for node, amps in currents.items():
+        drawn[index[node]] += amps
+    solved = np.linalg.solve(conductance, drawn)
+    return {node: solved[index[node]] for node in nodes}
+
+
+# Cell, master port, unit current, fingers a unit; then the master's own source resistance and the resistance that the
+# bench sees when every finger's current moves with the master's, both in ohm
+EXTRACTED_SUPPLY = {
+    "pmos_mirror_fanout": ("D_OUT", 17.5e-6, 4, 7.25, 73.5),
+    "pmos_mirror_core": ("D_M1", 5e-6, 4, 7.37, 16.7),
+    "pmos_mirror_2row": ("D_REF", 5e-6, 2, 4.44, 16.4),
+}
+
+
+@pytest.mark.parametrize("cell", list(EXTRACTED_SUPPLY))
+def test_extracted_supply_wiring(cell):
+    from farbias.extraction import read
+
+    master, unit_current, per_unit, own_ohm, shared_ohm = EXTRACTED_SUPPLY[cell]
+    netlist = read(KPEX / f"{cell}.spice", cell)
+    fingers = working_fingers(netlist)
+    finger_current = unit_current / per_unit
+    master_current = len(fingers[master]) * finger_current
+
+    def mean_drop(drops, port):
+        return sum(drops[source] for _, _, source in fingers[port]) / len(fingers[port])
+
+    def drawn(ports):
+        # Two fingers share each source diffusion
+        currents = {}
+        for port in ports:
+            for _, _, source in fingers[port]:
+                currents[source] = currents.get(source, 0.0) + finger_current
+        return currents
+
+    alone = wiring_drops(netlist, "VDD", drawn([master]))
+    every = wiring_drops(netlist, "VDD", drawn(fingers))
+    assert mean_drop(alone, master) / master_current == pytest.approx(own_ohm, rel=0.02)
+    assert mean_drop(every, master) / master_current == pytest.approx(shared_ohm, rel=0.02)
+
+    # Every group's sources sit within 25 uV of the master's, a few 1e-4 on a ratio at g_m/I_D of 19 per volt
+    for port in fingers:
+        assert abs(mean_drop(every, port) - mean_drop(every, master)) < 25e-6, port
+
+
+def shorted_supply(netlist_text):
+    """The extracted netlist with every resistor of the VDD net at 1 mohm."""
+    lines = []
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Rr" and fields[1].split(".")[0] == "VDD" and fields[2].split(".")[0] == "VDD":
+            fields[3] = "1e-3"
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def test_fanout_extracted_rise_is_the_shared_supply(tmp_path):
+    # The bench moves the master current by 1 %, so every output moves with it and the shared supply wiring drops
+    # (1 + gmb/gm) times 73.5 ohm more at the master for each amp of its current. Short that net and the extracted
+    # figure falls back to the schematic's.
+    source = KPEX / "pmos_mirror_fanout.spice"
+    if not source.is_file():
+        raise BenchError(f"{source} is missing: make extract CELLS=pmos_mirror_fanout")
+    shorted = tmp_path / "pmos_mirror_fanout_shorted.spice"
+    shorted.write_text(shorted_supply(source.read_text()))
+
+    def run(include):
+        cells = "\n".join([*kit_models(tmp_path, "tt"), ".options klu", f".include {include}"])
+        return run_bench("mirror_fanout", cells, tmp_path)
+
+    extracted, supply_shorted = run(source), run(shorted)
+    schematic = run_bench("mirror_fanout", kit_schematic(tmp_path, "pmos_mirror_fanout"), tmp_path)
+    rise = extracted["two_i_over_gm_mv"] - supply_shorted["two_i_over_gm_mv"]
+    assert rise == pytest.approx(2 * 17.5e-6 * 73.5 * 1.195 * 1000, abs=0.2)
+    assert supply_shorted["two_i_over_gm_mv"] == pytest.approx(schematic["two_i_over_gm_mv"], abs=0.15)
+    for group in ("det", "rep", "tap1", "tap2", "tap3"):
+        assert extracted[f"{group}_ratio"] == pytest.approx(schematic[f"{group}_ratio"], abs=5e-4)
 
 
 @pytest.mark.parametrize("bench", list(MIRRORS) + list(PAIRS))
