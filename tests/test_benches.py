@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -416,12 +417,13 @@ def wiring_drops(netlist, port, currents):
     return {node: solved[index[node]] for node in nodes}
 
 
-# Cell, master port, unit current, fingers a unit; then the master's own source resistance and the resistance that the
-# bench sees when every finger's current moves with the master's, both in ohm
+# Cell, master port, unit current, fingers a unit; then, in ohm, the master's own source resistance, the resistance that
+# the bench sees when every finger's current moves with the master's, and the master's drain and gate resistance with
+# its fingers in parallel
 EXTRACTED_SUPPLY = {
-    "pmos_mirror_fanout": ("D_OUT", 17.5e-6, 4, 7.25, 73.5),
-    "pmos_mirror_core": ("D_M1", 5e-6, 4, 7.37, 16.7),
-    "pmos_mirror_2row": ("D_REF", 5e-6, 2, 4.44, 16.4),
+    "pmos_mirror_fanout": ("D_OUT", 17.5e-6, 4, 7.25, 73.5, 20.6, 62.1),
+    "pmos_mirror_core": ("D_M1", 5e-6, 4, 7.37, 16.7, 11.6, 27.7),
+    "pmos_mirror_2row": ("D_REF", 5e-6, 2, 4.44, 16.4, 9.0, 29.3),
 }
 
 
@@ -429,7 +431,7 @@ EXTRACTED_SUPPLY = {
 def test_extracted_supply_wiring(cell):
     from farbias.extraction import read
 
-    master, unit_current, per_unit, own_ohm, shared_ohm = EXTRACTED_SUPPLY[cell]
+    master, unit_current, per_unit, own_ohm, shared_ohm, drain_ohm, gate_ohm = EXTRACTED_SUPPLY[cell]
     netlist = read(KPEX / f"{cell}.spice", cell)
     fingers = working_fingers(netlist)
     finger_current = unit_current / per_unit
@@ -451,42 +453,75 @@ def test_extracted_supply_wiring(cell):
     assert mean_drop(alone, master) / master_current == pytest.approx(own_ohm, rel=0.02)
     assert mean_drop(every, master) / master_current == pytest.approx(shared_ohm, rel=0.02)
 
+    def parallel_ohm(port, terminal):
+        nodes = [finger[terminal] for finger in fingers[master]]
+        drops = wiring_drops(netlist, port, {node: 1.0 / len(nodes) for node in nodes})
+        return sum(drops[node] for node in nodes) / len(nodes)
+
+    assert parallel_ohm(master, 0) == pytest.approx(drain_ohm, rel=0.02)
+    assert parallel_ohm("G", 1) == pytest.approx(gate_ohm, rel=0.02)
+
     # Every group's sources sit within 25 uV of the master's, a few 1e-4 on a ratio at g_m/I_D of 19 per volt
     for port in fingers:
         assert abs(mean_drop(every, port) - mean_drop(every, master)) < 25e-6, port
 
 
-def shorted_supply(netlist_text):
-    """The extracted netlist with every resistor of the VDD net at 1 mohm."""
+def shorted(netlist_text, net=None):
+    """The extracted netlist with every resistor of the net, or every resistor, at 1 mohm."""
     lines = []
     for line in netlist_text.splitlines():
         fields = line.split()
-        if fields and fields[0][0] in "Rr" and fields[1].split(".")[0] == "VDD" and fields[2].split(".")[0] == "VDD":
+        if fields and fields[0][0] in "Rr" and net in (None, fields[1].split(".")[0]):
             fields[3] = "1e-3"
             line = " ".join(fields)
         lines.append(line)
     return "\n".join(lines)
 
 
+def body_factor(folder, process="tt"):
+    """Gate shift of the diode-connected fan-out unit at 17.5 uA over a 1 mV rise of its bulk, about gmb/gm."""
+    from bench_running import run_ngspice
+
+    deck = Path(folder) / "body.sp"
+    deck.write_text("\n".join([
+        "* Fan-out unit, bulk raised by 1 mV",
+        *kit_models(folder, process),
+        "Vdd vdd 0 1.2",
+        "Vb b 0 1.2",
+        "Id g 0 17.5u",
+        "Xm g g vdd b sg13_lv_pmos w=80u l=1u ng=4",
+        ".control", "op", "let low = v(g)", "alter vb dc = 1.201", "op",
+        "let factor = (op1.low - v(g)) / 1m", "print factor", ".endc", ".end", "",
+    ]))
+    return float(re.search(r"^factor = ([-+0-9.eE]+)$", run_ngspice(deck), re.MULTILINE).group(1))
+
+
 def test_fanout_extracted_rise_is_the_shared_supply(tmp_path):
     # The bench moves the master current by 1 %, so every output moves with it and the shared supply wiring drops
-    # (1 + gmb/gm) times 73.5 ohm more at the master for each amp of its current. Short that net and the extracted
-    # figure falls back to the schematic's.
+    # 73.5 ohm more at the master for each amp of its current. The bulk stays on the port, so the gate follows the
+    # source by 1 + gmb/gm. Short that net and the extracted figure falls back to the schematic's.
     source = KPEX / "pmos_mirror_fanout.spice"
     if not source.is_file():
         raise BenchError(f"{source} is missing: make extract CELLS=pmos_mirror_fanout")
-    shorted = tmp_path / "pmos_mirror_fanout_shorted.spice"
-    shorted.write_text(shorted_supply(source.read_text()))
+    supply_path = tmp_path / "supply_shorted.spice"
+    supply_path.write_text(shorted(source.read_text(), "VDD"))
+    wiring_path = tmp_path / "wiring_shorted.spice"
+    wiring_path.write_text(shorted(source.read_text()))
 
     def run(include):
         cells = "\n".join([*kit_models(tmp_path, "tt"), ".options klu", f".include {include}"])
         return run_bench("mirror_fanout", cells, tmp_path)
 
-    extracted, supply_shorted = run(source), run(shorted)
+    extracted, supply_shorted, wiring_shorted = run(source), run(supply_path), run(wiring_path)
     schematic = run_bench("mirror_fanout", kit_schematic(tmp_path, "pmos_mirror_fanout"), tmp_path)
     rise = extracted["two_i_over_gm_mv"] - supply_shorted["two_i_over_gm_mv"]
-    assert rise == pytest.approx(2 * 17.5e-6 * 73.5 * 1.195 * 1000, abs=0.2)
+    body = body_factor(tmp_path)
+    assert 0.1 < body < 0.3
+    assert rise == pytest.approx(2 * 17.5e-6 * 73.5 * (1 + body) * 1000, abs=0.2)
     assert supply_shorted["two_i_over_gm_mv"] == pytest.approx(schematic["two_i_over_gm_mv"], abs=0.15)
+
+    # One device a finger, as klayout-pex writes them, reads as the schematic's ng = 4 devices
+    assert wiring_shorted["two_i_over_gm_mv"] == pytest.approx(schematic["two_i_over_gm_mv"], abs=0.05)
     for group in ("det", "rep", "tap1", "tap2", "tap3"):
         assert extracted[f"{group}_ratio"] == pytest.approx(schematic[f"{group}_ratio"], abs=5e-4)
 
