@@ -593,7 +593,51 @@ A mirror bench feeds the first group of the cell, its master, the group's nomina
 
 The diode-connected master sits at a source-drain voltage of one VSG, 0.40 V in the core and 0.415 V in the fan-out at tt. An output at another voltage is off by its channel-length modulation. The taps at 0.85 V run at 0.35 V and read about 0.8 % low at tt, while M3 at 0.95 V reads 2.5 % high even with L = 2 um. Each band covers the simulated figure at all three corners and leaves 1 % either side for the wiring. At a g_m/I_D of about 19 per volt, 1 % is about 0.5 mV of source drop between an output group and its master, which is what the VDD strap of the layout may lose. A lost unit moves a ratio by 25 % or more, and a dummy finger joined to a group by 6 % or more, so both fall far outside.
 
-The saturation voltage is taken as 2 I_D/g_m of the master at its own current. In strong inversion it is the overdrive V_GS − V_T, and in weak inversion it falls to about 2 n U_T. Device names change after extraction, so g_m is found by moving the master current by ±1 % and reading its gate. Our units sit in moderate inversion at about 0.105 V. In a one-off DC sweep of one fan-out unit at its diode gate voltage (tt, not kept as a bench), the unit kept 92 % of its current at 0.105 V of source-drain voltage and 99.2 % at the taps' 0.35 V, compared with the diode's 0.415 V.
+The rows named two_i_over_gm take 2 I_D/g_m of the master at its own current. In strong inversion it is the overdrive V_GS − V_T, and in weak inversion it falls to about 2 n U_T. Device names change after extraction, so g_m is found by moving the master current by ±1 % and reading its gate. Our units sit in moderate inversion at about 0.105 V. The figure tells us the inversion level and gives the mismatch estimates their g_m (next section), but it is not the voltage an output needs. In a one-off DC sweep of one fan-out unit at its diode gate voltage (tt, not kept as a bench), the unit kept only 92 % of its current at 0.105 V of source-drain voltage.
+
+The compliance rows give that voltage. Each bench holds the master at its current and sweeps the drain of one output (M3 in the core, TAP1 in the fan-out, group B in the 2-row cell) with a dc analysis from VSD = VSG of the master down to zero in 2.5 mV steps. The figure is the highest source-drain voltage at which the output's current falls below 99 % of its value at VSD = VSG, interpolated between the two points around the crossing. Because the search walks down from VSG, a dip anywhere above the triode edge sets the figure. If the output carries no current at VSD = VSG, or its current never falls below 99 % (an ideal source in its place), the bench prints an error and no figure, and the run fails. The sweep runs at reltol = 1e-6. At the default 1e-3, each point may stop a tenth of the 1 % step away from its solution. Without it the level-1 stand-in of ``test_mirror_compliance_by_hand`` read 0.28 mV off its hand value.
+
+For the kit's units the compliance is set by channel-length modulation as much as by the overdrive. A fan-out unit at tt still runs saturated at 0.33 V, yet it has lost 1 % against its current at VSG (0.415 V). Over the three cells and corners the compliance lies between 248 and 371 mV, where 2 I/g_m reads 107 to 109 mV.
+
+The stage taps should hold their current down to 0.2 V. The headroom table of farbias architecture (section Headroom at the worst corner) puts the stage-tap port at 0.87 V at the worst corner and gives a tap at 0.21 V as the datasheet's compliance, outside the tap row's conditions. mirror_fanout_compliance prints the fan-out's figure against 0.2 V as a stretch row, so sign-off lists it as missed and it gates nothing. No fan-out unit of sensible size meets 0.2 V at the three corners, and a primitive row cannot be listed as pending. The core and 2-row rows are stretch rows with no bound. The fan-out unit itself is unchanged.
+
+To see what 0.2 V costs, we swept single sg13_lv_pmos units at the fan-out's 17.5 uA on their own with ``unit_compliance`` in ``tests/bench_running.py``: a diode run gives VSG, then the drain is stepped by 1 mV with the gate held. ``.venv/bin/python -m pytest tests/test_benches.py -k unit_study`` at commit b6ee4b9 reproduced every figure of the table to 0.1 mV.
+
+.. list-table:: Fan-out unit compliance at 17.5 uA and 27 °C (mV)
+   :header-rows: 1
+
+   * - Unit
+     - Gate area
+     - tt
+     - ss
+     - ff
+     - Meets 0.2 V
+   * - today's, 80 um / 1 um, 4 fingers
+     - 80 um2
+     - 331.6
+     - 369.1
+     - 292.8
+     - no
+   * - within the rules of the fan-out, 320 um / 2 um, 32 fingers
+     - 640 um2
+     - 236.7
+     - 267.4
+     - 205.5
+     - no
+   * - the smallest within those rules, 920 um / 2 um, 92 fingers
+     - 1840 um2
+     - 174.8
+     - 199.0
+     - 152.7
+     - yes, by 1 mV at ss
+   * - the smallest found, outside those rules, 1260 um / 0.7 um, 126 fingers
+     - 882 um2
+     - 173.6
+     - 199.5
+     - 150.5
+     - yes, by 0.5 mV at ss
+
+The rules of the fan-out are those of farbias architecture, section Fan-out mirror: fingers at most 10 um wide and L of at least 2 um. Today's unit, at L = 1 um with 20 um fingers, does not follow them. ss is the worst corner throughout. The two that meet need 23 and 11 times today's gate area, and neither has been drawn or simulated as a mirror. The 0.7 um unit would also move the ratio rows through its stronger channel-length modulation. The widths that just meet were found by a one-off bisection on W at ss for L from 0.5 um to 4 um (not kept), which put the least area near L = 0.65 to 0.7 um and found no width up to 2000 um that meets at L = 0.5 um. The headroom table's worst case is −20 °C and 1.08 V, which the three corners of the primitives do not cover.
 
 A pair bench drives the two gates from a common-mode source with half a differential input each, feeds the joined sources from an ideal tail current and holds both drains at one voltage. The offset is the differential input (gate A minus gate B) at which the drain currents are equal. The control section finds it with a chord search. The currents at 0 and 1 mV give the slope, and six more steps follow with that slope. A run whose last step is still above 1 nV prints an error and gives no figure.
 
@@ -680,24 +724,42 @@ The design does not fix the OTA1 and OTA2 tail currents yet, so 10 uA is our cho
      - 1.0131
      - 1.0238
      - 1.0180
-   * - mirror_core_vsat
+   * - mirror_core_two_i_over_gm
      - at most 120 mV
      - 108.3 mV
      - 109.0 mV
      - 107.2 mV
      - 107.7 mV
-   * - mirror_fanout_vsat
+   * - mirror_fanout_two_i_over_gm
      - at most 120 mV
      - 108.3 mV
      - 108.8 mV
      - 107.6 mV
      - 105.2 mV
-   * - mirror_2row_vsat
+   * - mirror_2row_two_i_over_gm
      - at most 120 mV
      - 108.3 mV
      - 109.0 mV
      - 107.4 mV
      - 107.9 mV
+   * - mirror_core_compliance (stretch)
+     -
+     - 281.2 mV
+     - 313.5 mV
+     - 248.0 mV
+     - 281.0 mV
+   * - mirror_fanout_compliance (stretch)
+     - 200 mV, not met
+     - 333.2 mV
+     - 370.8 mV
+     - 294.5 mV
+     - 331.6 mV
+   * - mirror_2row_compliance (stretch)
+     -
+     - 322.9 mV
+     - 360.2 mV
+     - 284.5 mV
+     - 322.7 mV
    * - pair_ota1_offset
      - −0.1 to 0.1 mV
      - −9.7 nV
@@ -735,9 +797,15 @@ The design does not fix the OTA1 and OTA2 tail currents yet, so 10 uA is our cho
      - 21.23 /V
      - 21.22 /V
 
-Extraction moves the ratios by at most 0.0003, which is the source wiring of the groups. The fan-out's saturation voltage rises by 3 mV. The bench reads g_m at the master's gate, so any wiring resistance R in series with the master's source adds 2 I R to the figure, and 3 mV at 17.5 uA fits about 85 ohm. We have not traced that resistance in the netlist. The row holds the unit with its wiring, which is what the circuit sees.
+The mirror rows were run again at commit 168bec2 on klayout-pex netlists from ``make extract CELLS="pmos_mirror_fanout pmos_mirror_core pmos_mirror_2row" KPEX_JOBS=2``. Signoff cannot narrow a run to cells, so ``signoff run --only spec`` ran on a copy of signoff/primitives.toml cut to the three mirror cells, their benches and their rows. All 22 gating items passed (the ratios, the two_i_over_gm rows and the mismatch twins), and every ratio and two_i_over_gm figure of the table came out again to the digits shown. The compliance rows in the table are from that run. ``signoff sim signoff/primitives.toml BENCH --samples 0`` at commit b6ee4b9 gave the same figures, and its ``--schematic`` runs gave the schematic column.
 
-The benches' own arithmetic is tested in ``tests/test_benches.py`` on square-law stand-ins (level 1, no channel-length modulation or body effect). Each output of a mirror gets its own width error and must read it back, the saturation voltage must equal the overdrive sqrt(2 I/(k' W/L)), and the offset must equal the threshold difference of the halves for either polarity, or the difference of the two overdrives when the current factors differ. Every ratio, saturation-voltage and offset limit is tried just inside and just past each edge.
+Extraction moves the ratios by at most 0.0003 and raises 2 I/g_m by 3.1 mV in the fan-out and by 0.4 to 0.6 mV in the other two. The master's own wiring explains neither. In klayout-pex's netlist of pmos_mirror_fanout, the four source fingers of M_out see 7.3 ohm to the VDD port when M_out alone draws current, its drain fingers see 20.6 ohm to D_OUT, and its gates see 62 ohm to G, which carries no DC current. The VDD port reaches the cell's Metal1 through 17.9 ohm and 1.13 ohm in parallel, and from there all 15 units share the strap, 262.5 uA in all. With every finger at its unit current, the sources of all six groups sit about 1.3 mV below the port and within 25 uV of each other, so the ratios hardly move. The bench, though, moves the master current by ±1 %, and every output moves with it. The drop at the master's source then moves by 73.5 ohm times the change in the master current, ten times its own 7.3 ohm. The bulk stays on the port, so the gate follows the source drop by 1 + gmb/gm, about 1.2, and 2 · 17.5 uA · 73.5 ohm · 1.2 is the 3.1 mV. The same calculation gives 16.7 ohm for the core and 16.4 ohm for the 2-row cell, or about 0.4 mV each, against rises of 0.6 and 0.4 mV. So the extracted two_i_over_gm figure holds the shared supply wiring and is no longer the unit's own 2 I/g_m. The circuit does not see that drop as a change of current, because a shared drop moves every source together.
+
+``test_extracted_supply_wiring`` in ``tests/test_benches.py`` computes these resistances from the netlist in build/kpex, and ``test_fanout_extracted_rise_is_the_shared_supply`` runs the fan-out bench at tt on the netlist, on a copy with every VDD resistor at 1 mohm and on a copy with every resistor at 1 mohm. With the VDD net shorted, 2 I/g_m falls back to the schematic's within 0.15 mV. With every resistor shorted, the devices that klayout-pex writes one finger each read within 0.05 mV of the schematic's ng = 4 devices. The rise equals 2 I times 73.5 ohm times 1 + gmb/gm within 0.2 mV, with gmb/gm from a kit run of the unit. Both tests passed at commit bffbf0d on the netlists above. The extracted compliance of the fan-out is 1.6 mV above the schematic's, because the sweep reads the wiring drops at TAP1 as part of its source-drain voltage. In a one-off run with the VDD net shorted (not kept), 1.4 mV of it went. Note that the two_i_over_gm figure moves by about 0.1 mV between runs that differ only in solver details, because the bench divides the difference of two gate voltages about 1 mV apart. In the same one-off runs, removing the capacitors, which a DC run ignores, moved it by 0.05 mV in the core and 0.12 mV in the fan-out.
+
+The benches' own arithmetic is tested in ``tests/test_benches.py`` on square-law stand-ins (level 1, no body effect, and no channel-length modulation unless a test sets it). Each output of a mirror gets its own width error and must read it back, 2 I/g_m must equal the overdrive sqrt(2 I/(k' W/L)), and the offset must equal the threshold difference of the halves for either polarity, or the difference of the two overdrives when the current factors differ. The compliance must equal its hand value within 0.2 mV, both in triode (0.9 times the overdrive without channel-length modulation) and in saturation (lambda = 0.3 per volt). A 3 % notch in the swept output's current above the triode crossing must set the figure, and one below it must not. An open output, or an ideal current source in its place, must fail the run. Every ratio, two_i_over_gm and offset limit, and the fan-out's 0.2 V compliance bound, is tried just inside and just past each edge.
+
+The compliance is also held at one point to a second calculation that shares none of the bench's arithmetic. ``test_fanout_compliance_against_one_unit_on_the_kit`` runs the fan-out bench on the schematic at tt and sweeps one 80 um / 1 um unit on its own as in the unit table above, and the two must agree within 1 %. They read 331.57 mV (``signoff sim`` above) and 331.6 mV (the table).
 
 Mismatch
 --------
@@ -884,7 +952,7 @@ where β is taken as factuo · W/L. A group of n units carries the mean of its u
 * a mirror output of n_out units over a master of n_m units has σ = r · (g_m/I_D) · σ_u · sqrt(1/n_out + 1/n_m), with r its nominal figure,
 * a pair with n units a half has an offset sigma of σ_u · sqrt(2/n).
 
-g_m/I_D comes from the nominal tt runs on the schematic of the previous section, 2/vsat for the mirrors and the printed g_m/I_D for the pairs. Because the estimates take a number from a run, the estimate and its row must be renewed together whenever the unit or the bench changes. The hand-worked numbers in ``tests/test_mismatch.py`` check each formula at one point, and each twin row's bound against its estimate.
+g_m/I_D comes from the nominal tt runs on the schematic of the previous section, 2 over the two_i_over_gm figure for the mirrors and the printed g_m/I_D for the pairs. Because the estimates take a number from a run, the estimate and its row must be renewed together whenever the unit or the bench changes. The hand-worked numbers in ``tests/test_mismatch.py`` check each formula at one point, and each twin row's bound against its estimate.
 
 .. list-table:: One unit of each cell
    :header-rows: 1

@@ -350,7 +350,7 @@ def test_fanout_compliance_against_one_unit_on_the_kit(tmp_path):
 
 
 # Fan-out units at 17.5 uA against the stage taps' 0.2 V, at the primitives' MOS corners and 27 C: today's unit, one
-# within the layout rules of the plan (fingers at most 10 um, L at least 2 um) at eight times its gate area, the
+# within the fan-out's layout rules (fingers at most 10 um, L at least 2 um) at eight times its gate area, the
 # smallest within those rules that meets, and the smallest found with L free. W and L in um, figures in mV.
 UNIT_STUDY = {
     "today_80_1": ((80, 1, 4), {"tt": 331.6, "ss": 369.1, "ff": 292.8}),
