@@ -1,5 +1,7 @@
 import math
+import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -7,6 +9,7 @@ from bench_running import (
     ROOT,
     BenchError,
     emitter_standin,
+    kit_models,
     ladder_standin,
     mirror_standin,
     pair_standin,
@@ -14,6 +17,7 @@ from bench_running import (
     run_bench,
     standin,
     trim_standin,
+    unit_compliance,
 )
 from farbias.cells import EMITTER_L_UM, EMITTER_W_UM
 
@@ -182,11 +186,11 @@ def test_mirror_ratios_keep_their_groups(tmp_path, bench):
 
 
 @pytest.mark.parametrize("bench", list(MIRRORS))
-def test_mirror_saturation_voltage_by_hand(tmp_path, bench):
+def test_mirror_two_i_over_gm_by_hand(tmp_path, bench):
     # Square law: 2 I_D/g_m is the overdrive sqrt(2 I/(kp W/L)) of one unit
     cell, unit_current, _ = MIRRORS[bench]
     figures = run_bench(bench, mirror_standin(cell, 10e-6), tmp_path)
-    assert figures["vsat_mv"] == pytest.approx(overdrive(unit_current, 10e-6) * 1000, rel=1e-4)
+    assert figures["two_i_over_gm_mv"] == pytest.approx(overdrive(unit_current, 10e-6) * 1000, rel=1e-4)
 
 
 MIRROR_ROWS = [name for name in ROWS if name.startswith("mirror_") and name.endswith("_ratio")]
@@ -210,17 +214,316 @@ def test_mirror_ratio_at_its_band_edges(tmp_path, row, edge, offset):
 
 @pytest.mark.parametrize("bench", list(MIRRORS))
 @pytest.mark.parametrize("target", [0.1205, 0.1195], ids=["past", "inside"])
-def test_mirror_saturation_voltage_at_its_limit(tmp_path, bench, target):
+def test_mirror_two_i_over_gm_at_its_limit(tmp_path, bench, target):
     cell, unit_current, _ = MIRRORS[bench]
     figures = run_bench(bench, mirror_standin(cell, width_for_overdrive(unit_current, target)), tmp_path)
-    assert figures["vsat_mv"] == pytest.approx(target * 1000, rel=1e-4)
-    assert (figures["vsat_mv"] > ROWS[f"{bench}_vsat"]["max"]) == (target > 0.12)
+    assert figures["two_i_over_gm_mv"] == pytest.approx(target * 1000, rel=1e-4)
+    assert (figures["two_i_over_gm_mv"] > ROWS[f"{bench}_two_i_over_gm"]["max"]) == (target > 0.12)
+
+
+def without(cell, device):
+    return "\n".join(line for line in cell.splitlines() if not line.startswith(device + " "))
 
 
 def test_mirror_with_an_open_group_fails_its_row(tmp_path):
-    cell = "\n".join(line for line in mirror_standin("pmos_mirror_core", 10e-6).splitlines() if not line.startswith("MM3"))
+    cell = without(mirror_standin("pmos_mirror_core", 10e-6), "MM2")
     figures = run_bench("mirror_core", cell, tmp_path)
-    assert figures["m3_ratio"] < ROWS["mirror_core_m3_ratio"]["min"]
+    assert figures["m2_ratio"] < ROWS["mirror_core_m2_ratio"]["min"]
+
+
+# The output group that each bench sweeps for its compliance, and the group's current at nominal
+SWEPT = {"mirror_core": ("M3", 1), "mirror_fanout": ("TAP1", 2), "mirror_2row": ("B", 2)}
+
+
+def master_overdrive(cell, unit_current, width, lam, length=1e-6):
+    """Overdrive of the diode-connected master of the level-1 stand-in, VSD = VSG = 0.4 V + overdrive."""
+    low, high = 0.0, 1.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if KP / 2 * width / length * middle**2 * (1 + lam * (0.4 + middle)) < unit_current:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def compliance_by_hand(overdrive_volts, lam, dip=None):
+    """Highest source-drain voltage at which the level-1 output falls to 99 % of its current at VSD = VSG, with dip
+    (share, centre, width) a Gaussian notch taken out of the output current."""
+    vsg = 0.4 + overdrive_volts
+
+    def current(vsd):
+        channel = overdrive_volts**2 if vsd >= overdrive_volts else 2 * overdrive_volts * vsd - vsd**2
+        value = channel * (1 + lam * vsd)
+        if dip:
+            share, centre, width = dip
+            value -= share * overdrive_volts**2 * (1 + lam * vsg) * math.exp(-(((vsd - centre) / width) ** 2))
+        return value
+
+    reference = current(vsg)
+    vsd = vsg
+    while current(vsd) >= 0.99 * reference:
+        vsd -= 1e-5
+    return solve(lambda v: current(v) / reference, 0.99, vsd, vsd + 1e-5)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+@pytest.mark.parametrize("lam", [0.0, 0.3], ids=["triode", "saturation"])
+def test_mirror_compliance_by_hand(tmp_path, bench, lam):
+    # Without channel-length modulation the output falls to 99 % in triode at 0.9 times the overdrive. At
+    # lambda = 0.3 /V it falls under 99 % while still saturated, as the kit's units do.
+    cell, unit_current, _ = MIRRORS[bench]
+    figures = run_bench(bench, mirror_standin(cell, 10e-6, lam=lam), tmp_path)
+    hand = compliance_by_hand(master_overdrive(cell, unit_current, 10e-6, lam), lam)
+    assert figures["compliance_mv"] == pytest.approx(hand * 1000, abs=0.2)
+    if lam == 0:
+        assert hand == pytest.approx(0.9 * overdrive(unit_current, 10e-6), rel=1e-4)
+    else:
+        assert hand > overdrive(unit_current, 10e-6)
+
+
+@pytest.mark.parametrize("target", [0.2005, 0.1995], ids=["past", "inside"])
+def test_fanout_compliance_at_its_bound(tmp_path, target):
+    width = width_for_overdrive(17.5e-6, target / 0.9)
+    figures = run_bench("mirror_fanout", mirror_standin("pmos_mirror_fanout", width), tmp_path)
+    assert figures["compliance_mv"] == pytest.approx(target * 1000, abs=0.2)
+    assert (figures["compliance_mv"] > ROWS["mirror_fanout_compliance"]["max"]) == (target > 0.2)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+@pytest.mark.parametrize("centre", [0.35, 0.04], ids=["notch_above", "notch_below"])
+def test_mirror_compliance_takes_the_highest_crossing(tmp_path, bench, centre):
+    # A 3 % notch in the swept output's current. Above the triode crossing the figure must be the notch's upper
+    # edge; below it the notch changes nothing.
+    cell, unit_current, _ = MIRRORS[bench]
+    group, count = SWEPT[bench]
+    depth = 0.03 * count * unit_current
+    notch = f"Bnotch VDD D_{group} I = {-depth!r} * exp(-pwr((V(VDD) - V(D_{group}) - {centre!r}) / 0.01, 2))"
+    figures = run_bench(bench, mirror_standin(cell, 10e-6, extra=[notch]), tmp_path)
+    drive = master_overdrive(cell, unit_current, 10e-6, 0.0)
+    hand = compliance_by_hand(drive, 0.0, dip=(0.03, centre, 0.01))
+    assert figures["compliance_mv"] == pytest.approx(hand * 1000, abs=0.2)
+    if centre > drive:
+        assert hand == pytest.approx(centre + 0.01 * math.sqrt(math.log(3)), rel=1e-4)
+    else:
+        assert hand == pytest.approx(0.9 * drive, rel=1e-4)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+def test_mirror_compliance_of_an_open_output_fails(tmp_path, bench):
+    cell, _, _ = MIRRORS[bench]
+    group, _ = SWEPT[bench]
+    with pytest.raises(BenchError, match="has no 99 % crossing"):
+        run_bench(bench, without(mirror_standin(cell, 10e-6), f"M{group}"), tmp_path)
+
+
+@pytest.mark.parametrize("bench", list(MIRRORS))
+def test_mirror_compliance_of_an_ideal_source_fails(tmp_path, bench):
+    # The current never falls to 99 %, down to the sweep's last point
+    cell, unit_current, _ = MIRRORS[bench]
+    group, count = SWEPT[bench]
+    source = f"I{group} VDD D_{group} {count * unit_current!r}"
+    with pytest.raises(BenchError, match="has no 99 % crossing"):
+        run_bench(bench, without(mirror_standin(cell, 10e-6, extra=[source]), f"M{group}"), tmp_path)
+
+
+def kit_schematic(folder, name, process="tt"):
+    """The cell's schematic on the kit's models, as the cell text of run_bench."""
+    from farbias.build import schematic
+    from farbias.cells import by_name
+    from farbias.circuits.primitives import write
+
+    netlist = Path(folder) / f"{name}.spice"
+    write(schematic(by_name(name)), netlist)
+    return "\n".join([*kit_models(folder, process), f".include {netlist}"])
+
+
+def test_fanout_compliance_against_one_unit_on_the_kit(tmp_path):
+    # The bench on the schematic at tt against one unit of the same size swept on its own, op by op
+    from farbias.cells import by_name
+
+    cell = by_name("pmos_mirror_fanout")
+    figures = run_bench("mirror_fanout", kit_schematic(tmp_path, cell.name), tmp_path)
+    _, compliance = unit_compliance(tmp_path, "tt", cell.w_um, cell.l_um, cell.fingers, 17.5e-6)
+    assert figures["compliance_mv"] == pytest.approx(compliance * 1000, rel=0.01)
+    assert 250 < figures["compliance_mv"] < 400
+
+
+# Fan-out units at 17.5 uA against the stage taps' 0.2 V, at the primitives' MOS corners and 27 C: today's unit, one
+# within the fan-out's layout rules (fingers at most 10 um, L at least 2 um) at eight times its gate area, the
+# smallest within those rules that meets, and the smallest found with L free. W and L in um, figures in mV.
+UNIT_STUDY = {
+    "today_80_1": ((80, 1, 4), {"tt": 331.6, "ss": 369.1, "ff": 292.8}),
+    "rules_320_2": ((320, 2, 32), {"tt": 236.7, "ss": 267.4, "ff": 205.5}),
+    "rules_920_2": ((920, 2, 92), {"tt": 174.8, "ss": 199.0, "ff": 152.7}),
+    "short_1260_0p7": ((1260, 0.7, 126), {"tt": 173.6, "ss": 199.5, "ff": 150.5}),
+}
+
+
+@pytest.mark.parametrize("unit", list(UNIT_STUDY))
+def test_fanout_unit_study(tmp_path, unit):
+    (width, length, fingers), recorded = UNIT_STUDY[unit]
+    found = {process: unit_compliance(tmp_path, process, width, length, fingers, 17.5e-6)[1] * 1000 for process in recorded}
+    for process, value in recorded.items():
+        assert found[process] == pytest.approx(value, abs=0.1), process
+    meets = max(found.values()) <= ROWS["mirror_fanout_compliance"]["max"]
+    assert meets == unit.startswith(("rules_920", "short"))
+
+
+def test_unit_compliance_of_a_missing_device_fails(tmp_path):
+    with pytest.raises(BenchError, match="ngspice failed on diode_tt"):
+        unit_compliance(tmp_path, "tt", 80, 1, 4, 17.5e-6, device="nokit_pmos")
+
+
+# Supply wiring of the extracted mirrors (build/kpex, from make extract)
+KPEX = ROOT / "build" / "kpex"
+
+
+def working_fingers(netlist):
+    """Drain, gate and source node of every finger outside the dummies, by the port of its drain."""
+    fingers = {}
+    for device in netlist.devices:
+        drain, gate, source = device.nodes[:3]
+        if source.split(".")[0] != "VDD":
+            drain, source = source, drain
+        port = drain.split(".")[0]
+        if port != "VDD":
+            fingers.setdefault(port, []).append((drain, gate, source))
+    return fingers
+
+
+def wiring_drops(netlist, port, currents):
+    """Drop from the port to every node of its net, with currents (node: A) taken out at the nodes."""
+    import numpy as np
+
+    from farbias.extraction import OPEN_OHM, resistive_groups
+
+    group = resistive_groups(netlist)
+    nodes = sorted(node for node in group if group[node] == group[port] and node != port)
+    index = {node: i for i, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohm in netlist.resistors:
+        if group[a] != group[port] or a == b or ohm >= OPEN_OHM:
+            continue
+        for x, y in ((a, b), (b, a)):
+            if x in index:
+                conductance[index[x], index[x]] += 1 / ohm
+                if y in index:
+                    conductance[index[x], index[y]] -= 1 / ohm
+    drawn = np.zeros(len(nodes))
+    for node, amps in currents.items():
+        drawn[index[node]] += amps
+    solved = np.linalg.solve(conductance, drawn)
+    return {node: solved[index[node]] for node in nodes}
+
+
+# Cell, master port, unit current, fingers a unit; then, in ohm, the master's own source resistance, the resistance that
+# the bench sees when every finger's current moves with the master's, and the master's drain and gate resistance with
+# its fingers in parallel
+EXTRACTED_SUPPLY = {
+    "pmos_mirror_fanout": ("D_OUT", 17.5e-6, 4, 7.25, 73.5, 20.6, 62.1),
+    "pmos_mirror_core": ("D_M1", 5e-6, 4, 7.37, 16.7, 11.6, 27.7),
+    "pmos_mirror_2row": ("D_REF", 5e-6, 2, 4.44, 16.4, 9.0, 29.3),
+}
+
+
+@pytest.mark.parametrize("cell", list(EXTRACTED_SUPPLY))
+def test_extracted_supply_wiring(cell):
+    from farbias.extraction import read
+
+    master, unit_current, per_unit, own_ohm, shared_ohm, drain_ohm, gate_ohm = EXTRACTED_SUPPLY[cell]
+    netlist = read(KPEX / f"{cell}.spice", cell)
+    fingers = working_fingers(netlist)
+    finger_current = unit_current / per_unit
+    master_current = len(fingers[master]) * finger_current
+
+    def mean_drop(drops, port):
+        return sum(drops[source] for _, _, source in fingers[port]) / len(fingers[port])
+
+    def drawn(ports):
+        # Two fingers share each source diffusion
+        currents = {}
+        for port in ports:
+            for _, _, source in fingers[port]:
+                currents[source] = currents.get(source, 0.0) + finger_current
+        return currents
+
+    alone = wiring_drops(netlist, "VDD", drawn([master]))
+    every = wiring_drops(netlist, "VDD", drawn(fingers))
+    assert mean_drop(alone, master) / master_current == pytest.approx(own_ohm, rel=0.02)
+    assert mean_drop(every, master) / master_current == pytest.approx(shared_ohm, rel=0.02)
+
+    def parallel_ohm(port, terminal):
+        nodes = [finger[terminal] for finger in fingers[master]]
+        drops = wiring_drops(netlist, port, {node: 1.0 / len(nodes) for node in nodes})
+        return sum(drops[node] for node in nodes) / len(nodes)
+
+    assert parallel_ohm(master, 0) == pytest.approx(drain_ohm, rel=0.02)
+    assert parallel_ohm("G", 1) == pytest.approx(gate_ohm, rel=0.02)
+
+    # Every group's sources sit within 25 uV of the master's, a few 1e-4 on a ratio at g_m/I_D of 19 per volt
+    for port in fingers:
+        assert abs(mean_drop(every, port) - mean_drop(every, master)) < 25e-6, port
+
+
+def shorted(netlist_text, net=None):
+    """The extracted netlist with every resistor of the net, or every resistor, at 1 mohm."""
+    lines = []
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Rr" and net in (None, fields[1].split(".")[0]):
+            fields[3] = "1e-3"
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def body_factor(folder, process="tt"):
+    """Gate shift of the diode-connected fan-out unit at 17.5 uA over a 1 mV rise of its bulk, about gmb/gm."""
+    from bench_running import run_ngspice
+
+    deck = Path(folder) / "body.sp"
+    deck.write_text("\n".join([
+        "* Fan-out unit, bulk raised by 1 mV",
+        *kit_models(folder, process),
+        "Vdd vdd 0 1.2",
+        "Vb b 0 1.2",
+        "Id g 0 17.5u",
+        "Xm g g vdd b sg13_lv_pmos w=80u l=1u ng=4",
+        ".control", "op", "let low = v(g)", "alter vb dc = 1.201", "op",
+        "let factor = (op1.low - v(g)) / 1m", "print factor", ".endc", ".end", "",
+    ]))
+    return float(re.search(r"^factor = ([-+0-9.eE]+)$", run_ngspice(deck), re.MULTILINE).group(1))
+
+
+def test_fanout_extracted_rise_is_the_shared_supply(tmp_path):
+    # The bench moves the master current by 1 %, so every output moves with it and the shared supply wiring drops
+    # 73.5 ohm more at the master for each amp of its current. The bulk stays on the port, so the gate follows the
+    # source by 1 + gmb/gm. Short that net and the extracted figure falls back to the schematic's.
+    source = KPEX / "pmos_mirror_fanout.spice"
+    if not source.is_file():
+        raise BenchError(f"{source} is missing: make extract CELLS=pmos_mirror_fanout")
+    supply_path = tmp_path / "supply_shorted.spice"
+    supply_path.write_text(shorted(source.read_text(), "VDD"))
+    wiring_path = tmp_path / "wiring_shorted.spice"
+    wiring_path.write_text(shorted(source.read_text()))
+
+    def run(include):
+        cells = "\n".join([*kit_models(tmp_path, "tt"), ".options klu", f".include {include}"])
+        return run_bench("mirror_fanout", cells, tmp_path)
+
+    extracted, supply_shorted, wiring_shorted = run(source), run(supply_path), run(wiring_path)
+    schematic = run_bench("mirror_fanout", kit_schematic(tmp_path, "pmos_mirror_fanout"), tmp_path)
+    rise = extracted["two_i_over_gm_mv"] - supply_shorted["two_i_over_gm_mv"]
+    body = body_factor(tmp_path)
+    assert 0.1 < body < 0.3
+    assert rise == pytest.approx(2 * 17.5e-6 * 73.5 * (1 + body) * 1000, abs=0.2)
+    assert supply_shorted["two_i_over_gm_mv"] == pytest.approx(schematic["two_i_over_gm_mv"], abs=0.15)
+
+    # One device a finger, as klayout-pex writes them, reads as the schematic's ng = 4 devices
+    assert wiring_shorted["two_i_over_gm_mv"] == pytest.approx(schematic["two_i_over_gm_mv"], abs=0.05)
+    for group in ("det", "rep", "tap1", "tap2", "tap3"):
+        assert extracted[f"{group}_ratio"] == pytest.approx(schematic[f"{group}_ratio"], abs=5e-4)
 
 
 @pytest.mark.parametrize("bench", list(MIRRORS) + list(PAIRS))
