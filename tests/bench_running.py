@@ -1,4 +1,4 @@
-"""Runs a bench deck on a stand-in cell in plain ngspice and reads back its printed figures."""
+"""Runs a bench deck on a stand-in cell, or a cell on the kit's models, in plain ngspice and reads back its printed figures."""
 
 import os
 import re
@@ -41,9 +41,15 @@ def rppd_standin(sheet_ohm):
     return "\n".join(lines + [".ends"])
 
 
-def run_bench(bench, cell, folder, params=None, vdd=1.2):
-    """Title line of the bench first, then parameters, the stand-in cell and the rest of the bench."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+def run_bench(bench, cell, folder, params=None, vdd=1.2, edits=()):
+    """Title line of the bench first, then parameters, the stand-in cell and the rest of the bench. Each edit
+    (old, new) changes a copy of the deck and must find its text exactly once."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise BenchError(f"{bench}: {old!r} is not in the deck exactly once")
+        text = text.replace(old, new)
+    deck = text.splitlines()
     lines = [deck[0], f".param vdd={vdd}"]
     lines += [f".param {name}={value!r}" for name, value in (params or {}).items()]
     lines += [cell] + deck[1:]
@@ -117,3 +123,29 @@ def trim_standin(bits, base, unit, paths, shorts=None, top="TOP", extra=(), vdd=
     lines.append(f"RB {joints[-1]} {top} {base * unit!r}")
     lines += list(extra)
     return "\n".join(lines + [".ends"])
+
+
+def kit_cell(cell, process, folder, seed=None, netlist=None, options=()):
+    """The cell on the kit's MOS models at a process corner, with the mismatch models and their seed when seed
+    is given, as header lines for run_bench. The netlist is the cell's schematic, written into folder, unless
+    one is given. Writes .spiceinit into folder."""
+    from farbias.kit import kit_root
+
+    if netlist is None:
+        from farbias.build import schematic
+        from farbias.cells import by_name
+        from farbias.circuits.primitives import write
+
+        netlist = Path(folder).resolve() / f"{cell}.spice"
+        write(schematic(by_name(cell)), netlist)
+    root = kit_root() / "libs.tech" / "ngspice"
+    osdi = sorted((root / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise BenchError(f"no compiled models under {root / 'osdi'}")
+    (Path(folder) / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
+    library = f"mos_{process}" if seed is None else f"mos_{process}_mismatch"
+    lines = [f".lib {root / 'models' / 'cornerMOSlv.lib'} {library}", ".temp 27", f".include {Path(netlist).resolve()}"]
+    options = ([f"seed={seed}"] if seed is not None else []) + list(options)
+    if options:
+        lines.insert(1, ".option " + " ".join(options))
+    return "\n".join(lines)

@@ -7,6 +7,7 @@ from bench_running import (
     ROOT,
     BenchError,
     emitter_standin,
+    kit_cell,
     ladder_standin,
     mirror_standin,
     pair_standin,
@@ -277,6 +278,113 @@ def test_pair_with_an_open_half_fails(tmp_path, bench):
     lines = pair_standin(cell, device).splitlines()
     with pytest.raises(BenchError, match="did not settle"):
         run_bench(bench, "\n".join(line for line in lines if not line.startswith("MB")), tmp_path)
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+@pytest.mark.parametrize("shift", [0.15, -0.15], ids=["b_high", "b_low"])
+def test_pair_offset_from_a_fully_steered_start(tmp_path, bench, shift):
+    # 150 mV of threshold difference puts the whole tail in one half at zero input, so the first slope is nearly
+    # zero. A search of six steps on that slope came back with no value.
+    cell, device, _ = PAIRS[bench]
+    figures = run_bench(bench, pair_standin(cell, device, b_shift=shift), tmp_path)
+    assert figures["offset_mv"] == pytest.approx(-shift * 1000, rel=1e-5)
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+@pytest.mark.parametrize("sign", [1, -1], ids=["positive", "negative"])
+def test_pair_offset_just_inside_the_bracket(tmp_path, bench, sign):
+    cell, device, _ = PAIRS[bench]
+    figures = run_bench(bench, pair_standin(cell, device, b_shift=-sign * 0.295), tmp_path)
+    assert figures["offset_mv"] == pytest.approx(sign * 295, rel=1e-5)
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+@pytest.mark.parametrize("sign", [1, -1], ids=["positive", "negative"])
+def test_pair_offset_past_the_bracket_fails(tmp_path, bench, sign):
+    cell, device, _ = PAIRS[bench]
+    with pytest.raises(BenchError, match="did not settle"):
+        run_bench(bench, pair_standin(cell, device, b_shift=-sign * 0.305), tmp_path)
+
+
+def test_deck_edit_must_find_its_text(tmp_path):
+    cell, device, _ = PAIRS["pair_ota1"]
+    with pytest.raises(BenchError, match="exactly once"):
+        run_bench("pair_ota1", pair_standin(cell, device), tmp_path, edits=[("let input = 7\n", "")])
+
+
+# The pairs on the kit's models, at every process corner
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+STOP_MV = 2e-4
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+@pytest.mark.parametrize("process", PROCESSES)
+@pytest.mark.parametrize("seed", [None, 3], ids=["nominal", "sample3"])
+def test_pair_search_settles_on_the_kit(tmp_path, bench, process, seed):
+    cell = PAIRS[bench][0]
+    figures = run_bench(bench, kit_cell(cell, process, tmp_path, seed), tmp_path)
+    if seed is None:
+        assert abs(figures["offset_mv"]) < STOP_MV
+    else:
+        assert 0.1 < abs(figures["offset_mv"]) < 10
+    assert 12 < figures["gm_over_id"] < 26
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+@pytest.mark.parametrize("start", [0.25, -0.25], ids=["above", "below"])
+def test_pair_search_from_a_far_start_on_the_kit(tmp_path, bench, start):
+    # The search starts with one half carrying the whole tail and must end where a start at zero ends
+    cell = PAIRS[bench][0]
+    header = kit_cell(cell, "sf", tmp_path, seed=3)
+    near = run_bench(bench, header, tmp_path)
+    far = run_bench(bench, header, tmp_path, edits=[("let input = 0\n", f"let input = {start}\n")])
+    assert far["offset_mv"] == pytest.approx(near["offset_mv"], abs=STOP_MV)
+    assert far["gm_over_id"] == pytest.approx(near["gm_over_id"], rel=1e-4)
+
+
+@pytest.fixture(scope="module")
+def extracted_ota1(tmp_path_factory):
+    """pair_ota1_nmos drawn and extracted by klayout-pex in a folder of its own, as sign-off simulates it."""
+    from farbias import kpex
+    from farbias.build import draw, schematic
+    from farbias.cells import by_name
+    from farbias.circuits.primitives import write
+    from farbias.extraction import Cell
+
+    folder = tmp_path_factory.mktemp("kpex")
+    params = by_name("pair_ota1_nmos")
+    cell = Cell(params.name, folder / f"{params.name}.gds", folder / f"{params.name}.spice")
+    draw(params, cell.layout)
+    write(schematic(params), cell.schematic)
+    kpex.extract(cell, folder / "out", ROOT / ".venv-kpex" / "bin" / "kpex")
+    return folder / "out" / f"{params.name}.spice"
+
+
+@pytest.mark.parametrize("seed", [7, 39, 42, 50])
+def test_pair_search_settles_on_the_extracted_pair(tmp_path, extracted_ota1, seed):
+    # Samples of the sf corner in which the six chord steps of the former search, on KLU as sign-off runs it, ended
+    # 1.7 nV apart, outside its 1 nV stop, and gave no value
+    header = kit_cell("pair_ota1_nmos", "sf", tmp_path, seed, netlist=extracted_ota1, options=["klu"])
+    figures = run_bench("pair_ota1", header, tmp_path)
+    assert 0.5 < abs(figures["offset_mv"]) < 5
+
+
+@pytest.mark.parametrize("bench", list(PAIRS))
+def test_pair_offset_against_a_dc_sweep(tmp_path, bench):
+    # Second calculation in the same run, so on the same mismatch sample: the zero crossing of the current
+    # difference over a sweep of the input in 10 uV steps
+    cell = PAIRS[bench][0]
+    sweep = "\n".join([
+        "dc vdm -10m 10m 10u",
+        "let difference = i(vdb) - i(vda)",
+        "meas dc crossing when difference = 0",
+        "let sweep_offset_mv = crossing * 1000",
+        "print sweep_offset_mv",
+        ".endc",
+    ])
+    figures = run_bench(bench, kit_cell(cell, "tt", tmp_path, seed=3), tmp_path, edits=[(".endc", sweep)])
+    assert abs(figures["sweep_offset_mv"]) > 0.1
+    assert figures["offset_mv"] == pytest.approx(figures["sweep_offset_mv"], abs=STOP_MV)
 
 
 # Trim ladders on ideal stand-ins: R_T at a code is the base plus every segment, each segment in parallel with its
