@@ -11,8 +11,8 @@ Vda da 0 {vdd - vsg_load}
 Vdb db 0 {vdd - vsg_load}
 Xdut ga gb da db s 0 pair_ota1_nmos
 
-* The search stops on the drain current tolerance, and the default reltol of 1e-3 would allow tens of
-* microvolts, so it is tightened here
+* The search stops on the drain current tolerance, and the default reltol of 1e-3 would allow up to
+* 0.14 mV of input, so it is tightened here
 .options reltol=1e-6 abstol=1e-12
 
 .control

@@ -12,8 +12,8 @@ Vda da 0 {vgs_load}
 Vdb db 0 {vgs_load}
 Xdut ga gb da db s vdd pair_ota2_pmos
 
-* The search stops on the drain current tolerance, and the default reltol of 1e-3 would allow tens of
-* microvolts, so it is tightened here
+* The search stops on the drain current tolerance, and the default reltol of 1e-3 would allow up to
+* 0.14 mV of input, so it is tightened here
 .options reltol=1e-6 abstol=1e-12
 
 .control

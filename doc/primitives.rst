@@ -595,7 +595,9 @@ The diode-connected master sits at a source-drain voltage of one VSG, 0.40 V in 
 
 The saturation voltage is taken as 2 I_D/g_m of the master at its own current. In strong inversion it is the overdrive V_GS − V_T, and in weak inversion it falls to about 2 n U_T. Device names change after extraction, so g_m is found by moving the master current by ±1 % and reading its gate. Our units sit in moderate inversion at about 0.105 V. In a one-off DC sweep of one fan-out unit at its diode gate voltage (tt, not kept as a bench), the unit kept 92 % of its current at 0.105 V of source-drain voltage and 99.2 % at the taps' 0.35 V, compared with the diode's 0.415 V.
 
-A pair bench drives the two gates from a common-mode source with half a differential input each, feeds the joined sources from an ideal tail current and holds both drains at one voltage. The offset is the differential input (gate A minus gate B) at which the drain currents are equal. The control section finds it with a chord search. The currents at 0 and 1 mV give the slope, and six more steps follow with that slope. A run whose last step is still above 1 nV prints an error and gives no figure.
+A pair bench drives the two gates from a common-mode source with half a differential input each, feeds the joined sources from an ideal tail current and holds both drains at one voltage. The offset is the differential input (gate A minus gate B) at which the drain currents are equal. The control section finds it with secant steps inside a bracket. For either polarity the current difference i(vdb) − i(vda) rises with the input, so every operating point moves one end of the bracket, which starts at ±0.3 V, where one half carries the whole tail. A step that would leave the bracket is replaced by the bracket's midpoint. A start far from balance, where the slope is nearly zero, therefore still comes back, and even by halving alone the bracket reaches the stop in about 23 steps. The search is given 50, and a run that has not settled by then prints an error and gives no figure.
+
+The search stops when the two drain currents agree to within twice the tolerance to which ngspice solves a current, reltol · I_D + abstol at the half current. A stop that asks for less can leave the steps wandering about balance without settling. The earlier stop of 1 nV did that, because it asked OTA3 for about 0.03 pA. At the default reltol of 1e-3 the stop would be 80 to 140 uV of input, as large as the nominal row's bound, so the benches set reltol to 1e-6 and keep abstol at 1 pA. Over g_m this gives a stop of 0.10 uV for OTA1, 0.21 uV for OTA3 and 0.11 uV for OTA2. Two more operating points 0.5 mV either side of balance give g_m, and the figure is the last input less the remaining current difference over g_m, which resolves offsets well below the stop.
 
 .. list-table:: Pair benches
    :header-rows: 1
@@ -621,7 +623,7 @@ A pair bench drives the two gates from a common-mode source with half a differen
      - 0.45 V
      - OTA2 senses V_T, which spans 0.19 to 0.33 V over codes and corners. Its drains sit one VGS of an NMOS load above VSS.
 
-The design does not fix the OTA1 and OTA2 tail currents yet, so 10 uA is our choice until the OTAs are sized. The offset from mismatch hardly depends on it, because the threshold term gives 98 % or more of its variance (next section). On the schematic the two halves are identical, so the offset reads zero. After extraction only the wiring can move it, chiefly unequal resistance in the two sources, which gives the half current times the difference. The extracted offsets come to a few nanovolts (−9.7 nV for OTA1 at tt), which is the size of the search's own 1 nV stop and shows that the two halves are wired alike. The bound of 0.1 mV is under a fifth of the smallest sampled sigma (OTA2) and allows 20 ohm of unequal source wiring at 5 uA a side. The stretch row g_m/I_D is the slope of the search over the half current.
+The design does not fix the OTA1 and OTA2 tail currents yet, so 10 uA is our choice until the OTAs are sized. The offset from mismatch hardly depends on it, because the threshold term gives 98 % or more of its variance (next section). On the schematic the two halves are identical, so the offset reads zero. After extraction only the wiring can move it, chiefly unequal resistance in the two sources, which gives the half current times the difference. The extracted offsets come to a few nanovolts, which shows that the two halves are wired alike. With the search described above, ``signoff run signoff/primitives.toml --only spec`` on commit 1a5c491 gave −9.65 nV (OTA1), −2.07 nV (OTA3) and 1.86 nV (OTA2) at tt, and the three corners agree with the table below, from the earlier search, within 0.1 nV. The bound of 0.1 mV is under a fifth of the smallest sampled sigma (OTA2) and allows 20 ohm of unequal source wiring at 5 uA a side. The stretch row g_m/I_D is g_m at balance over the half current. The earlier search took it from its first chord, 0 to 1 mV, which lies off balance in a mismatch sample. On the extracted pairs at tt the same run gave 24.151, 14.630 and 21.222 per volt, the table's figures to their last digit.
 
 .. list-table:: Mirror and pair rows after extraction, with the schematic at tt
    :header-rows: 1
@@ -738,6 +740,8 @@ The design does not fix the OTA1 and OTA2 tail currents yet, so 10 uA is our cho
 Extraction moves the ratios by at most 0.0003, which is the source wiring of the groups. The fan-out's saturation voltage rises by 3 mV. The bench reads g_m at the master's gate, so any wiring resistance R in series with the master's source adds 2 I R to the figure, and 3 mV at 17.5 uA fits about 85 ohm. We have not traced that resistance in the netlist. The row holds the unit with its wiring, which is what the circuit sees.
 
 The benches' own arithmetic is tested in ``tests/test_benches.py`` on square-law stand-ins (level 1, no channel-length modulation or body effect). Each output of a mirror gets its own width error and must read it back, the saturation voltage must equal the overdrive sqrt(2 I/(k' W/L)), and the offset must equal the threshold difference of the halves for either polarity, or the difference of the two overdrives when the current factors differ. Every ratio, saturation-voltage and offset limit is tried just inside and just past each edge.
+
+The pair search has cases of its own in the same file. On the stand-ins, 150 mV of threshold difference puts the whole tail in one half at zero input, and the search must still return it, and an offset of 295 mV must be found while one of 305 mV, past the bracket, must fail. On the kit's models each pair must settle at tt, ss, ff, sf and fs, nominal and in one mismatch sample, and a copy of the deck that starts at ±0.25 V must end where a start at zero ends. The test also extracts OTA1 with klayout-pex and runs samples 7, 39, 42 and 50 at sf with KLU, in which the earlier search (slope from 0 and 1 mV, six steps, 1 nV stop) ended on a last step of 1.1 to 2.3 nV and gave no value. In one mismatch sample at tt the offset of every pair is compared with the zero crossing of a DC sweep of the input in 10 uV steps, run in the same ngspice session, and must agree within 0.2 uV.
 
 Mismatch
 --------

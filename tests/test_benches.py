@@ -362,8 +362,8 @@ def extracted_ota1(tmp_path_factory):
 
 @pytest.mark.parametrize("seed", [7, 39, 42, 50])
 def test_pair_search_settles_on_the_extracted_pair(tmp_path, extracted_ota1, seed):
-    # Samples of the sf corner in which the six chord steps of the former search, on KLU as sign-off runs it, ended
-    # 1.7 nV apart, outside its 1 nV stop, and gave no value
+    # Samples of the sf corner in which the former search (six chord steps, 1 nV stop), on KLU as sign-off runs it,
+    # ended on a step of 1.1 to 2.3 nV and gave no value
     header = kit_cell("pair_ota1_nmos", "sf", tmp_path, seed, netlist=extracted_ota1, options=["klu"])
     figures = run_bench("pair_ota1", header, tmp_path)
     assert 0.5 < abs(figures["offset_mv"]) < 5
