@@ -1,4 +1,4 @@
-"""Runs a bench deck on a stand-in cell in plain ngspice and reads back its printed figures."""
+"""Runs a bench deck on a stand-in cell, or a cell on the kit's models, in plain ngspice and reads back its printed figures."""
 
 import os
 import re
@@ -41,9 +41,15 @@ def rppd_standin(sheet_ohm):
     return "\n".join(lines + [".ends"])
 
 
-def run_bench(bench, cell, folder, params=None, vdd=1.2):
-    """Title line of the bench first, then parameters, the stand-in cell and the rest of the bench."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+def run_bench(bench, cell, folder, params=None, vdd=1.2, edits=()):
+    """Title line of the bench first, then parameters, the stand-in cell and the rest of the bench. Each edit
+    (old, new) changes a copy of the deck and must find its text exactly once."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise BenchError(f"{bench}: {old!r} is not in the deck exactly once")
+        text = text.replace(old, new)
+    deck = text.splitlines()
     lines = [deck[0], f".param vdd={vdd}"]
     lines += [f".param {name}={value!r}" for name, value in (params or {}).items()]
     lines += [cell] + deck[1:]
@@ -121,8 +127,9 @@ def trim_standin(bits, base, unit, paths, shorts=None, top="TOP", extra=(), vdd=
     return "\n".join(lines + [".ends"])
 
 
-def kit_models(folder, process="tt"):
-    """Lines that load the kit's MOS models at a process corner and 27 C, with the compiled models in .spiceinit."""
+def kit_models(folder, process="tt", mismatch=False):
+    """Lines that load the kit's MOS models at a process corner and 27 C, with their mismatch when asked, and the
+    compiled models in .spiceinit."""
     from farbias.kit import kit_root
 
     root = kit_root() / "libs.tech" / "ngspice"
@@ -130,7 +137,8 @@ def kit_models(folder, process="tt"):
     if not osdi:
         raise BenchError(f"no compiled models under {root / 'osdi'}")
     (Path(folder) / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
-    return [f".lib {root / 'models' / 'cornerMOSlv.lib'} mos_{process}", ".temp 27"]
+    library = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+    return [f".lib {root / 'models' / 'cornerMOSlv.lib'} {library}", ".temp 27"]
 
 
 def run_ngspice(path):
@@ -193,3 +201,21 @@ def unit_compliance(folder, process, w_um, l_um, fingers, current, vdd=1.2, step
         if lower < 0.99 <= upper:
             return vsg, lower_vsd + (0.99 - lower) / (upper - lower) * (upper_vsd - lower_vsd)
     raise BenchError(f"{sweep.name}: no 99 % crossing")
+
+
+def kit_cell(cell, process, folder, seed=None, netlist=None, options=()):
+    """The cell on the kit's MOS models at a process corner, with the mismatch models and their seed when seed
+    is given, as header lines for run_bench. The netlist is the cell's schematic, written into folder, unless
+    one is given. Writes .spiceinit into folder."""
+    if netlist is None:
+        from farbias.build import schematic
+        from farbias.cells import by_name
+        from farbias.circuits.primitives import write
+
+        netlist = Path(folder).resolve() / f"{cell}.spice"
+        write(schematic(by_name(cell)), netlist)
+    lines = kit_models(folder, process, mismatch=seed is not None) + [f".include {Path(netlist).resolve()}"]
+    options = ([f"seed={seed}"] if seed is not None else []) + list(options)
+    if options:
+        lines.insert(1, ".option " + " ".join(options))
+    return "\n".join(lines)
