@@ -112,6 +112,64 @@ All four cases hold for the plan as written. Cases 2 and 3 follow from the plan'
      - detector_bias:spec:settling
      - not built
 
+Repairs after Release 0.1
+-------------------------
+
+Release 0.1 landed with SIGNOFF PASS. Plants on copies of its GDS, benches run again and a reading of the code then found the gaps below. Each repair keeps its failing case as a test, or corrects the text that was wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - 0
+     - The lock gained the budgets of reference_core and bias_source and a tighter pending list, and signoff's lock item fails until the project's copy matches.
+     - Both budget files copied unchanged. signoff/pending is the locked list less the rows that signoff refuses while detector_bias has no layout (its drc, lvs, pex, lef and faults items and the stretch rows reference_current, output_noise and area), which a comment in the list names.
+     - The lock item of both sign-off runs.
+   * - 1
+     - On pmos_mirror_core and npn_core_1x8, 3 um of the ring's right wall cut and bridged by 0.15 um of Activ and 0.16 um of Metal1 without a contact passed the layout check and drc. Every contact taken out of one wall of ring_substrate_medium and ring_well_medium passed both.
+     - Tap diffusion narrower than the least wall the ring generator draws (0.42 um) and Metal1 narrower than that wall's Metal1 (0.26 um) no longer close a ring, and the contacts to the Metal1 loop must follow each other all round it with at most 1 um between edges. Both widths come from the ring generator's kit rules. The primitives note says what the check holds and what only drc holds.
+     - ``test_ring_bridged_by_a_thin_strip`` (both cells), ``test_ring_wall_without_contacts`` (four ring cells), and the limits in ``test_ring_neck_at_the_least_wall`` (0.42 and 0.26 um pass, 0.415 um of Activ or 0.255 um of Metal1 flagged) and ``test_ring_contact_gap_at_the_limit`` (1 um passes, 1.005 um flagged).
+   * - 2
+     - The mirror rows named as a saturation voltage held 2 I/g_m, about 108 mV, where a fan-out unit keeps only 92 % of its current. Nothing measured the source-drain voltage an output needs.
+     - Those rows keep their 120 mV limits as ``*_two_i_over_gm``. Each mirror bench prints a compliance figure, the lowest source-drain voltage at which an output keeps 99 % of its current at VSD = VSG. The fan-out's row prints it against 0.2 V but stays a stretch row, because no fan-out unit of sensible size meets 0.2 V and the locked pending list admits no primitive row (333, 371 and 294 mV at tt, ss_wcs and ff_bcs). The note records three unit sizes against 0.2 V.
+     - ``test_fanout_compliance_against_one_unit_on_the_kit`` (one kit unit swept on its own, 331.56 mV against the bench's 331.57 mV at tt), ``test_mirror_compliance_by_hand`` and the cases of an open output and an ideal source, which must print no figure; ``test_fanout_unit_study`` for the three sizes.
+   * - 3
+     - The primitives note blamed the 3 mV rise of the fan-out's extracted figure on about 85 ohm in the master's source, which would have moved every ratio by about 2.8 %, while the ratios moved by 0.0003 at most.
+     - Traced in klayout-pex's netlist: the master's own source path is 7.3 ohm, and the figure's ±1 % step moves every output with the master, so the 73.5 ohm of supply wiring shared by all 15 units enters it, times 1 + gmb/gm. The paragraph says so.
+     - ``test_extracted_supply_wiring`` and ``test_fanout_extracted_rise_is_the_shared_supply`` (every VDD resistor shorted gives back the schematic's figure).
+   * - 4
+     - Three refusals of the ladder sizing, the switch-off refusal and the zero-area refusal of the unit resistance had no case, ``rho()`` extrapolated past the switch table's source voltages (3153.5 ohm um at 0.3 V, 2.2 times its value at 0.15 V), the schematic ladder was compared with the sizing code at tt and 1.2 V only, and the switch test restated the code's formula.
+     - A source voltage outside the table is refused. Every refusal has a case just past it and one just inside. The schematic ladder runs at both sizing conditions as well, and each switch of trim_ladder_5b is run in ngspice at its place in the ladder.
+     - The refusal cases of ``tests/test_sizing.py`` (listed in the primitives note, section Sizing code), ``test_schematic_bench_against_the_sizing_code`` at three conditions and ``test_ladder_switches_against_ngspice`` (within 1 %, worst 0.32 %).
+   * - 5
+     - The layout check had no case of a pmos dummy on the wrong supply, none at the npn tie reach, and its listed miss was not strict, so an unexpected pass went unseen.
+     - Cases added, and the listed miss is strict.
+     - ``test_pmos_dummy_on_a_supply``, ``test_npn_least_ring_at_the_tie_reach`` (5 nm inside the reach flagged, on it and 5 nm outside it passing) and ``test_half_tied_dummy_in_mid_row`` (strict).
+   * - 6
+     - Two tables of the primitives note, the MOS cells and the ring cell areas, cited a clean clone on 2026-12-20 where clean-clone runs of two commits that day feed the note.
+     - Both now name the commit of the run that made them.
+     - Corrected text.
+   * - 7
+     - farbias/cells.py imported the ladder sizing and the sizing imported the cell list back for its report.
+     - The sizing code is the package farbias/sizing with a module for each block, and only its command line reads the cell list.
+     - ``test_sizing_imports_nothing_from_the_cell_list`` in a fresh interpreter.
+   * - 8
+     - At corners outside the three locked ones the pair benches' offset search gave no value. It took its slope once from the 0 and 1 mV points, made six steps and stopped at 1 nV, which asks OTA3 for 0.03 pA, below ngspice's current tolerance. klayout-pex's OTA1 at sf, samples 7, 39, 42 and 50, ended 1.1 to 2.3 nV short of the stop, and a first operating point far from balance needed more than six steps.
+     - Secant steps inside a bracket of ±0.3 V that falls back to bisection, 50 steps at most. The search stops when the drain currents agree within twice their tolerance, 2 (reltol I_D + abstol), with reltol at 1e-6 (0.10 to 0.21 uV of input), and a run that does not settle prints no figure.
+     - ``tests/test_benches.py``: a fully steered start on stand-ins (the old search failed all six), 295 mV found and 305 mV failing at the bracket's edge, the five process corners on the kit with and without mismatch, a start at ±0.25 V, the four extracted OTA1 samples at sf, and the search against the zero crossing of a DC sweep in the same run.
+   * - 9
+     - A detector unit moved to the end of npn_pair_4x4x8's row was caught only by a pytest readback of the generator's own cells. The layout check and sign-off passed it.
+     - Like npn13G2 units, those on the same collector and base nets, share one centroid within 5 nm as like MOS fingers do. A set of one unit counts, so the core's Q1 is held to Q2's centroid.
+     - Fault pair_detector_unit_moved (the check prints the D and R sets 12.43 um apart), ``test_pair_detector_unit_moved`` and ``test_npn_centroid_tolerance``.
+   * - 10
+     - Four fault builds re-extracted all 21 cells one at a time, and the five layout faults redrew all 21 cells twice. The faults took about half of CI.
+     - Every fault build redraws and extracts only the cells whose views its patch changes, and CI prints the wall time of each stage.
+     - ``tests/test_fault_builds.py`` applies every patch to a copy, builds every cell's netlist and GDS, and holds the cells that changed equal to the CELLS of its build.
+
 Faults planted on the primitives
 --------------------------------
 
@@ -157,6 +215,9 @@ The trim ladder's segment short is planted twice, because a short drawn in the l
    * - two units of the bottom row of every pair swapped, so A and B no longer share a centroid
      - drc, lvs and spec
      - the layout check (centres 1.38 um apart on pair_ota1_nmos, 0.005 um allowed)
+   * - the first detector unit of npn_pair_4x4x8's bottom row moved to the end of that row
+     - drc, lvs, spec and the layout check before its npn centroid rule
+     - the layout check (npn13G2 units on B_R, C_R and on B_D, C_D centre 12.43 um apart)
    * - the segment of weight 4 of trim_ladder_5b shorted in the layout (a Metal2 bar from J2 to J3)
      - drc
      - lvs on trim_ladder_5b (one net fewer than the schematic)

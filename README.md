@@ -28,7 +28,7 @@ So far the library has six primitives, each drawn at three sizes (the guard ring
 | trim_ladder_4b | trim_ladder | a base of 20 units and four segments |
 | trim_ladder_3b | trim_ladder | a base of 10 units and three segments |
 
-Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. The MOS mirrors and pairs place units of several fingers in common-centroid rows that end in a dummy finger tied to the ring's supply, a well ring (VDD) round pmos and a substrate ring (VSS) round nmos. Each array sits inside a closed substrate-tap ring that carries the VSS port. A ring cell holds one small device inside a substrate ring (VSS) or an NWell closed by an ntap ring (VDD), with the device's terminals as the other ports. The layout check reads each GDS alone and flags a row without a dummy at each end, a dummy off its ring's net, a device outside one closed ring of the right kind, and like MOS fingers on the same nets whose centroid is off the array's. doc/primitives.rst describes the generators, the check and their sign-off figures.
+Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. The MOS mirrors and pairs place units of several fingers in common-centroid rows that end in a dummy finger tied to the ring's supply, a well ring (VDD) round pmos and a substrate ring (VSS) round nmos. Each array sits inside a closed substrate-tap ring that carries the VSS port. A ring cell holds one small device inside a substrate ring (VSS) or an NWell closed by an ntap ring (VDD), with the device's terminals as the other ports. The layout check reads each GDS alone and flags a row without a dummy at each end, a dummy off its ring's net, a device outside one closed ring of the right kind, and like MOS fingers or npn13G2 units on the same nets whose centroid is off the array's. A ring counts as closed only where its tap and Metal1 are as wide as the ring generator's narrowest wall and its contacts lie at most 1 um apart all round it. doc/primitives.rst describes the generators, the check and their sign-off figures.
 
 ## Commands
 
@@ -52,7 +52,7 @@ The project needs the machine's `signoff` command (`signoff help` describes it) 
 
 | Configuration | Cells | Checks | Verdict now |
 | --- | --- | --- | --- |
-| signoff/primitives.toml | the twenty-one primitive cells | drc, lvs, pex (klayout-pex's netlist, Magic's for the cells with a 'tool:' row in signoff/pending), spec (array ratios, string linearity, mirror ratios, pair offsets and trim range and steps after extraction, and their mismatch), faults | PASS |
+| signoff/primitives.toml | the twenty-one primitive cells | drc, lvs, pex (klayout-pex's netlist, Magic's for the cells with a 'tool:' row in signoff/pending), spec (array ratios, string linearity, mirror ratios and 2 I/g_m, pair offsets and trim range and steps after extraction, and their mismatch), faults | PASS |
 | signoff/detector_bias.toml | detector_bias, with no layout or bench yet | every row of the block's specification | OPEN |
 
-The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. The detector_bias configuration ends in SIGNOFF OPEN, and that is not signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
+The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. Its stretch rows gate nothing. One of them misses its bound: the fan-out mirror's compliance, the lowest source-drain voltage at which a tap keeps 99 % of its current, reads 294 to 371 mV against the 0.2 V that the stage taps would need at the worst corner, and no unit of sensible size meets it (Layout primitives, section MOS mirror and pair benches). The detector_bias configuration ends in SIGNOFF OPEN, and that is not signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
