@@ -114,22 +114,39 @@ def test_clean_build_against_itself_changes_nothing(clean_build):
     assert changed_cells(clean_build, clean_build) == set()
 
 
-def test_moved_label_is_a_change(tmp_path, clean_build):
+def edited_copy(tmp_path, clean_build, cell, edit):
+    """A copy of the clean build in which edit(layout) has changed one cell's GDS."""
     copy = tmp_path / "copy"
     shutil.copytree(clean_build, copy)
-    path = copy / "gds" / "npn_quad_2x2.gds"
+    path = copy / "gds" / f"{cell}.gds"
     layout = db.Layout()
     layout.read(str(path))
-    top = layout.top_cell()
-    moved = False
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_text() and not moved:
-                shape.text = db.Text(shape.text_string, shape.text_trans * db.Trans(db.Vector(10, 0)))
-                moved = True
-    assert moved
+    edit(layout)
     layout.write(str(path))
+    return copy
+
+
+def test_moved_label_is_a_change(tmp_path, clean_build):
+    def move_first_label(layout):
+        top = layout.top_cell()
+        for index in layout.layer_indexes():
+            for shape in top.shapes(index).each():
+                if shape.is_text():
+                    shape.text = db.Text(shape.text_string, shape.text_trans * db.Trans(db.Vector(10, 0)))
+                    return
+        raise AssertionError("no label to move")
+
+    copy = edited_copy(tmp_path, clean_build, "npn_quad_2x2", move_first_label)
     assert changed_cells(clean_build, copy) == {"npn_quad_2x2"}
+
+
+def test_removed_shape_is_a_change(tmp_path, clean_build):
+    def remove_first_metal1(layout):
+        shapes = layout.top_cell().shapes(layout.find_layer(8, 0))
+        shapes.erase(next(iter(shapes.each())))
+
+    copy = edited_copy(tmp_path, clean_build, "rppd_ladder_8", remove_first_metal1)
+    assert changed_cells(clean_build, copy) == {"rppd_ladder_8"}
 
 
 def test_fault_without_cells_is_refused():
@@ -146,17 +163,3 @@ def test_fault_without_cells_is_refused():
 )
 def test_named_cells(fault, cells):
     assert named_cells(fault) == cells
-
-
-def test_removed_shape_is_a_change(tmp_path, clean_build):
-    copy = tmp_path / "copy"
-    shutil.copytree(clean_build, copy)
-    path = copy / "gds" / "rppd_ladder_8.gds"
-    layout = db.Layout()
-    layout.read(str(path))
-    metal = layout.find_layer(8, 0)
-    shapes = layout.top_cell().shapes(metal)
-    first = next(iter(shapes.each()))
-    shapes.erase(first)
-    layout.write(str(path))
-    assert changed_cells(clean_build, copy) == {"rppd_ladder_8"}
