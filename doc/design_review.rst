@@ -167,7 +167,7 @@ Release 0.1 landed with SIGNOFF PASS. Plants on copies of its GDS, benches run a
      - Fault pair_detector_unit_moved (the check prints the D and R sets 12.43 um apart), ``test_pair_detector_unit_moved`` and ``test_npn_centroid_tolerance``.
    * - 10
      - Four fault builds re-extracted all 21 cells one at a time, and the five layout faults redrew all 21 cells twice. The faults took about half of CI.
-     - Every fault build redraws and extracts only the cells whose views its patch changes, and CI prints the wall time of each stage.
+     - Every fault build redraws and extracts only the cells whose views its patch changes, and CI prints the wall time of each stage. In the clean-clone run of ``bash .ci/run`` on commit f7039e7 with eight cores, the twelve faults took 71 s of the run's 901 s.
      - ``tests/test_fault_builds.py`` applies every patch to a copy, builds every cell's netlist and GDS, and holds the cells that changed equal to the CELLS of its build.
 
 Faults planted on the primitives

@@ -88,7 +88,7 @@ A pmos array sits in a well ring on VDD and an nmos pair in a substrate ring on 
      - the well ring (VDD), sources, bulk and dummies
      - the ring: the bulk and the dummies, VDD round a pmos pair and VSS round an nmos pair
 
-.. list-table:: MOS cells, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone on 2026-12-20, in which every cell passed drc, lvs and pex
+.. list-table:: MOS cells, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone of commit f7039e7, in which every cell passed drc, lvs and pex (sizes are the bounding boxes of that run's GDS)
    :header-rows: 1
 
    * - Cell
@@ -134,7 +134,7 @@ A pmos array sits in a well ring on VDD and an nmos pair in a substrate ring on 
      - 36.42 by 19.98
      - 728
 
-Magic extracts one device a finger, and LVS drops the dummies because all their terminals are on one net. ``tests/test_mos_array.py`` runs ``signoff extract`` on every MOS cell and checks the count of working fingers and dummies, and it checks that the PCells are drawn as the generator assumes, that each row keeps one pitch, and that the wiring of every unit is the same within its row band. In Magic's plain LVS extraction of the same run, one dummy of each cell takes the whole diffusion of the supply net, the ring's included, as its source junction (from 81 pm² and 258 um of perimeter in pair_ota1_nmos to 347 pm² and 2021 um in pmos_mirror_fanout). The RC extraction that sign-off simulates gives that dummy as = 0, and no working finger carries more than the area of its own columns (in pmos_mirror_core 1.9 pm² and 10.38 um on each side of a finger). In a pair the working sources are on S, so they cannot take the supply's junction. In a mirror they could, but there source and bulk are both on VDD and the junction carries no bias. The fingers at the ends of a pair's rows get the whole 0.34 um end column as their source, against half a shared 0.38 um column for the others. Each half holds the same number of row ends, so both get the same.
+Magic extracts one device a finger, and LVS drops the dummies because all their terminals are on one net. ``tests/test_mos_array.py`` runs ``signoff extract`` on every MOS cell and checks the count of working fingers and dummies, and it checks that the PCells are drawn as the generator assumes, that each row keeps one pitch, and that the wiring of every unit is the same within its row band. In Magic's plain LVS extraction of the same run, one dummy of each cell takes the whole diffusion of the supply net, the ring's included, as its source junction (from 81 pm² and 258 um of perimeter in pair_ota1_nmos to 347 pm² and 2021 um in pmos_mirror_fanout). klayout-pex's netlist, which sign-off simulates, gives every finger only its own columns. In pmos_mirror_core a working finger carries 1.9 pm² and 10.38 um on each side, half of a shared column, and a dummy 3.4 pm² on its outer side, the whole 0.34 um end column. In a pair the working sources are on S, so they cannot take the supply's junction. In a mirror they could, but there source and bulk are both on VDD and the junction carries no bias. The fingers at the ends of a pair's rows get the whole 0.34 um end column as their source, against half a shared 0.38 um column for the others. Each half holds the same number of row ends, so both get the same.
 
 The stage taps of the fan-out mirror are two units each until the noise study sets k.
 
@@ -585,7 +585,7 @@ The cells of signoff/primitives.toml are listed in the README. Each array has it
    * - trim_ladder_3b
      - 1258
 
-.. list-table:: Ring cell areas, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone on 2026-12-20, in which every ring cell passed drc and lvs
+.. list-table:: Ring cell areas, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone of commit f7039e7, in which every ring cell passed drc and lvs
    :header-rows: 1
 
    * - Cell
