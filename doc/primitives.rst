@@ -848,7 +848,7 @@ The benches' own arithmetic is tested in ``tests/test_benches.py`` on square-law
 
 The compliance is also held at one point to a second calculation that shares none of the bench's arithmetic. ``test_fanout_compliance_against_one_unit_on_the_kit`` runs the fan-out bench on the schematic at tt and sweeps one 80 um / 1 um unit on its own as in the unit table above, and the two must agree within 1 %. They read 331.57 mV (``signoff sim`` above) and 331.6 mV (the table).
 
-The pair search has cases of its own in the same file. On the stand-ins, 150 mV of threshold difference puts the whole tail in one half at zero input, and the search must still return it, and an offset of 295 mV must be found while one of 305 mV, past the bracket, must fail. On the kit's models each pair must settle at tt, ss, ff, sf and fs, nominal and in one mismatch sample, and a copy of the deck that starts at ±0.25 V must end where a start at zero ends. The test also extracts OTA1 with klayout-pex and runs samples 7, 39, 42 and 50 at sf with KLU, in which the earlier search (slope from 0 and 1 mV, six steps, 1 nV stop) ended on a last step of 1.1 to 2.3 nV and gave no value. In one mismatch sample at tt the offset of every pair is compared with the zero crossing of a DC sweep of the input in 10 uV steps, run in the same ngspice session, and must agree within 0.2 uV.
+The pair search has cases of its own in the same file. On the stand-ins, 150 mV of threshold difference puts the whole tail in one half at zero input, and the search must still return it, and an offset of 295 mV must be found while one of 305 mV, past the bracket, must fail. On the kit's models each pair must settle at tt, ss, ff, sf and fs, nominal and in one mismatch sample, and a copy of the deck that starts at ±0.25 V must end where a start at zero ends. The test also runs klayout-pex's netlist of OTA1 from ``make extract`` in samples 7, 39, 42 and 50 at sf with KLU, in which the earlier search (slope from 0 and 1 mV, six steps, 1 nV stop) ended on a last step of 1.1 to 2.3 nV and gave no value. In one mismatch sample at tt the offset of every pair is compared with the zero crossing of a DC sweep of the input in 10 uV steps, run in the same ngspice session, and must agree within 0.2 uV.
 
 Mismatch
 --------

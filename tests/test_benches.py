@@ -328,23 +328,12 @@ def test_mirror_compliance_of_an_ideal_source_fails(tmp_path, bench):
         run_bench(bench, without(mirror_standin(cell, 10e-6, extra=[source]), f"M{group}"), tmp_path)
 
 
-def kit_schematic(folder, name, process="tt"):
-    """The cell's schematic on the kit's models, as the cell text of run_bench."""
-    from farbias.build import schematic
-    from farbias.cells import by_name
-    from farbias.circuits.primitives import write
-
-    netlist = Path(folder) / f"{name}.spice"
-    write(schematic(by_name(name)), netlist)
-    return "\n".join([*kit_models(folder, process), f".include {netlist}"])
-
-
 def test_fanout_compliance_against_one_unit_on_the_kit(tmp_path):
     # The bench on the schematic at tt against one unit of the same size swept on its own, op by op
     from farbias.cells import by_name
 
     cell = by_name("pmos_mirror_fanout")
-    figures = run_bench("mirror_fanout", kit_schematic(tmp_path, cell.name), tmp_path)
+    figures = run_bench("mirror_fanout", kit_cell(cell.name, "tt", tmp_path), tmp_path)
     _, compliance = unit_compliance(tmp_path, "tt", cell.w_um, cell.l_um, cell.fingers, 17.5e-6)
     assert figures["compliance_mv"] == pytest.approx(compliance * 1000, rel=0.01)
     assert 250 < figures["compliance_mv"] < 400
@@ -378,6 +367,14 @@ def test_unit_compliance_of_a_missing_device_fails(tmp_path):
 
 # Supply wiring of the extracted mirrors (build/kpex, from make extract)
 KPEX = ROOT / "build" / "kpex"
+
+
+def built_extraction(cell):
+    """klayout-pex's netlist of the cell from make extract, which sign-off simulates."""
+    path = KPEX / f"{cell}.spice"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: make extract CELLS={cell}")
+    return path
 
 
 def working_fingers(netlist):
@@ -501,9 +498,7 @@ def test_fanout_extracted_rise_is_the_shared_supply(tmp_path):
     # The bench moves the master current by 1 %, so every output moves with it and the shared supply wiring drops
     # 73.5 ohm more at the master for each amp of its current. The bulk stays on the port, so the gate follows the
     # source by 1 + gmb/gm. Short that net and the extracted figure falls back to the schematic's.
-    source = KPEX / "pmos_mirror_fanout.spice"
-    if not source.is_file():
-        raise BenchError(f"{source} is missing: make extract CELLS=pmos_mirror_fanout")
+    source = built_extraction("pmos_mirror_fanout")
     supply_path = tmp_path / "supply_shorted.spice"
     supply_path.write_text(shorted(source.read_text(), "VDD"))
     wiring_path = tmp_path / "wiring_shorted.spice"
@@ -514,7 +509,7 @@ def test_fanout_extracted_rise_is_the_shared_supply(tmp_path):
         return run_bench("mirror_fanout", cells, tmp_path)
 
     extracted, supply_shorted, wiring_shorted = run(source), run(supply_path), run(wiring_path)
-    schematic = run_bench("mirror_fanout", kit_schematic(tmp_path, "pmos_mirror_fanout"), tmp_path)
+    schematic = run_bench("mirror_fanout", kit_cell("pmos_mirror_fanout", "tt", tmp_path), tmp_path)
     rise = extracted["two_i_over_gm_mv"] - supply_shorted["two_i_over_gm_mv"]
     body = body_factor(tmp_path)
     assert 0.1 < body < 0.3
@@ -645,29 +640,11 @@ def test_pair_search_from_a_far_start_on_the_kit(tmp_path, bench, start):
     assert far["gm_over_id"] == pytest.approx(near["gm_over_id"], rel=1e-4)
 
 
-@pytest.fixture(scope="module")
-def extracted_ota1(tmp_path_factory):
-    """pair_ota1_nmos drawn and extracted by klayout-pex in a folder of its own, as sign-off simulates it."""
-    from farbias import kpex
-    from farbias.build import draw, schematic
-    from farbias.cells import by_name
-    from farbias.circuits.primitives import write
-    from farbias.extraction import Cell
-
-    folder = tmp_path_factory.mktemp("kpex")
-    params = by_name("pair_ota1_nmos")
-    cell = Cell(params.name, folder / f"{params.name}.gds", folder / f"{params.name}.spice")
-    draw(params, cell.layout)
-    write(schematic(params), cell.schematic)
-    kpex.extract(cell, folder / "out", ROOT / ".venv-kpex" / "bin" / "kpex")
-    return folder / "out" / f"{params.name}.spice"
-
-
 @pytest.mark.parametrize("seed", [7, 39, 42, 50])
-def test_pair_search_settles_on_the_extracted_pair(tmp_path, extracted_ota1, seed):
+def test_pair_search_settles_on_the_extracted_pair(tmp_path, seed):
     # Samples of the sf corner in which the former search (six chord steps, 1 nV stop), on KLU as sign-off runs it,
     # ended on a step of 1.1 to 2.3 nV and gave no value
-    header = kit_cell("pair_ota1_nmos", "sf", tmp_path, seed, netlist=extracted_ota1, options=["klu"])
+    header = kit_cell("pair_ota1_nmos", "sf", tmp_path, seed, netlist=built_extraction("pair_ota1_nmos"), options=["klu"])
     figures = run_bench("pair_ota1", header, tmp_path)
     assert 0.5 < abs(figures["offset_mv"]) < 5
 

@@ -614,6 +614,21 @@ def test_dummy_in_mid_row_off_the_ring(tmp_path):
     assert findings[0].x == pytest.approx(2 * MOS_PITCH + 0.84)
 
 
+def dummy_bars(sketch, metal1_to=None, via_at=None):
+    """Metal1 bars that join the gates and columns of ROW's dummies, with a Metal1 riser down to metal1_to, or a
+    Metal2 riser from the bars to a Via1 at via_at, to reach a ring."""
+    right = len(ROW) * MOS_PITCH + 0.3
+    sketch.box(METAL1, -1.1, -1.1, right, -0.9)
+    sketch.box(METAL1, -1.1, 2.7, right, 2.9)
+    sketch.box(METAL1, -1.1, -1.1, -0.9, 2.9)
+    if metal1_to is not None:
+        sketch.box(METAL1, -1.1, metal1_to, -0.9, -0.9)
+    else:
+        for y in (-1.0, via_at):
+            sketch.box(VIA1, -1.095, y - 0.095, -0.905, y + 0.095)
+        sketch.box(METAL2, -1.15, via_at - 0.15, -0.85, -0.85)
+
+
 @pytest.mark.parametrize("supply", ["VDD", "VSS"])
 def test_pmos_dummy_on_a_supply(tmp_path, supply):
     # A pmos row in a well ring on VDD, inside a substrate ring on VSS. The dummies' gates and
@@ -622,16 +637,10 @@ def test_pmos_dummy_on_a_supply(tmp_path, supply):
         mos_row(sketch, "pmos", ROW, ring_bottom=-1.5, ring_top=3.3)
         tap_ring(sketch, -3.5, -3.5, 9.5, 5.0, "ntap", label="VDD")
         tap_ring(sketch, -5.5, -5.5, 11.5, 7.0, "ptap", label="VSS")
-        right = len(ROW) * MOS_PITCH + 0.3
-        sketch.box(METAL1, -1.1, -1.1, right, -0.9)
-        sketch.box(METAL1, -1.1, 2.7, right, 2.9)
-        sketch.box(METAL1, -1.1, -1.1, -0.9, 2.9)
         if supply == "VDD":
-            sketch.box(METAL1, -1.1, -3.0, -0.9, -0.9)
+            dummy_bars(sketch, metal1_to=-3.0)
         else:
-            for y in (-1.0, -5.0):
-                sketch.box(VIA1, -1.095, y - 0.095, -0.905, y + 0.095)
-            sketch.box(METAL2, -1.15, -5.15, -0.85, -0.85)
+            dummy_bars(sketch, via_at=-5.0)
 
     findings = sketch_check(tmp_path, f"pmos_dummy_{supply}", draw)
     if supply == "VDD":
@@ -653,16 +662,10 @@ def test_dummy_judged_by_its_innermost_ring(tmp_path, outer_first, dummy_ring):
         rings = [(-3.5, -3.5, 9.5, 5.0, "INNER", 2.0), (-5.0, -5.0, 11.0, 6.5, "OUTER", 0.5)]
         for x1, y1, x2, y2, label, width in (rings[::-1] if outer_first else rings):
             tap_ring(sketch, x1, y1, x2, y2, "ptap", label=label, width=width)
-        right = len(ROW) * MOS_PITCH + 0.3
-        sketch.box(METAL1, -1.1, -1.1, right, -0.9)
-        sketch.box(METAL1, -1.1, 2.7, right, 2.9)
-        sketch.box(METAL1, -1.1, -1.1, -0.9, 2.9)
         if dummy_ring == "inner":
-            sketch.box(METAL1, -1.1, -2.5, -0.9, -0.9)
+            dummy_bars(sketch, metal1_to=-2.5)
         else:
-            for y in (-1.0, -4.75):
-                sketch.box(VIA1, -1.095, y - 0.095, -0.905, y + 0.095)
-            sketch.box(METAL2, -1.15, -4.9, -0.85, -0.85)
+            dummy_bars(sketch, via_at=-4.75)
 
     findings = sketch_check(tmp_path, f"nested_{dummy_ring}", draw)
     if dummy_ring == "inner":
