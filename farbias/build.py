@@ -4,12 +4,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cells import PRIMITIVES
+from .blocks import ReferenceCore
+from .cells import BLOCKS, PRIMITIVES
 from .primitives import CentroidPair, GuardRingCell, NpnArray, PmosMirror, RppdArray, TrimLadder
 
 
 def schematic(cell):
     from .circuits import primitives as circuits
+    from .circuits.reference_core import reference_core
 
     generator = {
         NpnArray: circuits.npn_array,
@@ -18,6 +20,7 @@ def schematic(cell):
         PmosMirror: circuits.mos_array,
         CentroidPair: circuits.mos_array,
         TrimLadder: circuits.trim_ladder,
+        ReferenceCore: reference_core,
     }[type(cell)]
     return generator(cell)
 
@@ -39,11 +42,13 @@ def draw(cell, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m farbias.build")
     parser.add_argument("view", choices=["netlist", "gds"])
-    parser.add_argument("cells", nargs="*", help="cell names, all primitives by default")
+    parser.add_argument("cells", nargs="*", help="cell names, every primitive (and block, for netlists) by default")
     parser.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
 
-    cells = [c for c in PRIMITIVES if not args.cells or c.name in args.cells]
+    # Blocks have schematics only until their layouts exist
+    known = PRIMITIVES + BLOCKS if args.view == "netlist" else PRIMITIVES
+    cells = [c for c in known if not args.cells or c.name in args.cells]
     unknown = set(args.cells) - {c.name for c in cells}
     if unknown:
         parser.error(f"unknown cells: {', '.join(sorted(unknown))}")

@@ -17,7 +17,7 @@ class ParameterError(ValueError):
     pass
 
 
-def _check_kit(kit):
+def check_kit(kit):
     if kit != KIT:
         raise ParameterError(str(KitError(f"unknown kit {kit!r}: farbias is drawn for {KIT} only")))
 
@@ -34,7 +34,7 @@ def _check_groups(name, groups, rows):
         raise ParameterError(f"{name}: {error}") from None
 
 
-def _check_mos_size(name, device, finger_um, l_um, kit):
+def check_mos_size(name, device, finger_um, l_um, kit):
     kit_rules = rules(kit)
     min_w, min_l = kit_rules[f"{device}_minW"], kit_rules[f"{device}_minL"]
     if finger_um < min_w - 1e-9:
@@ -53,7 +53,7 @@ class NpnArray:
     kit: str = KIT
 
     def check(self):
-        _check_kit(self.kit)
+        check_kit(self.kit)
         _check_groups(self.name, self.groups, self.rows)
         return self
 
@@ -79,7 +79,7 @@ class RppdArray:
     kit: str = KIT
 
     def check(self):
-        _check_kit(self.kit)
+        check_kit(self.kit)
         if self.units < 1:
             raise ParameterError(f"{self.name}: {self.units} units, at least 1 is needed")
         if self.w_um < RPPD_MIN_W_UM:
@@ -123,7 +123,7 @@ class GuardRingCell:
     def check(self):
         from .layout.guard_ring import minimum_space, minimum_width
 
-        _check_kit(self.kit)
+        check_kit(self.kit)
         if self.ring not in RING_DEVICES:
             raise ParameterError(f"{self.name}: unknown ring kind {self.ring!r}, use substrate or well")
         if self.device not in ("nmos", "pmos", "rppd"):
@@ -141,7 +141,7 @@ class GuardRingCell:
             if self.l_um < kit_rules["rppd_minL"] - 1e-9:
                 raise ParameterError(f"{self.name}: rppd length {self.l_um:g} um is under the kit's {kit_rules['rppd_minL']:g} um")
         else:
-            _check_mos_size(self.name, self.device, self.w_um / self.fingers, self.l_um, self.kit)
+            check_mos_size(self.name, self.device, self.w_um / self.fingers, self.l_um, self.kit)
 
         width = minimum_width()
         if self.width_um < width - 1e-9:
@@ -180,12 +180,12 @@ class MosArray:
     kit: str = KIT
 
     def check(self):
-        _check_kit(self.kit)
+        check_kit(self.kit)
         if self.device not in ("nmos", "pmos"):
             raise ParameterError(f"{self.name}: unknown device {self.device!r}, use nmos or pmos")
         if self.fingers < 2 or self.fingers % 2:
             raise ParameterError(f"{self.name}: {self.fingers} fingers, a unit needs an even number of at least 2")
-        _check_mos_size(self.name, self.device, self.finger_um(), self.l_um, self.kit)
+        check_mos_size(self.name, self.device, self.finger_um(), self.l_um, self.kit)
         _check_groups(self.name, self.groups, self.rows)
         return self
 
@@ -268,7 +268,7 @@ class TrimLadder:
     kit: str = KIT
 
     def check(self):
-        _check_kit(self.kit)
+        check_kit(self.kit)
         if self.bits < 2:
             raise ParameterError(f"{self.name}: {self.bits} bits, a trim ladder needs at least 2")
         if self.base < 1:
@@ -283,7 +283,7 @@ class TrimLadder:
         if len(self.switch_finger_um) != self.bits:
             raise ParameterError(f"{self.name}: {len(self.switch_finger_um)} switch widths for {self.bits} bits")
         for finger in self.switch_finger_um:
-            _check_mos_size(self.name, "nmos", finger, self.switch_l_um, self.kit)
+            check_mos_size(self.name, "nmos", finger, self.switch_l_um, self.kit)
         least = 2 ** (self.bits - 1)
         if self.columns and (self.columns < least or self.columns % 2):
             raise ParameterError(f"{self.name}: {self.columns} columns, a {self.bits}-bit ladder needs an even number of at least {least}")
