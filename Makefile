@@ -6,9 +6,9 @@ KPEX_VENV ?= .venv-kpex
 PYTHON312 ?= $(firstword $(foreach candidate,python3.12 $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12),$(shell $(candidate) -c 'import venv; print("$(candidate)")' 2>/dev/null)))
 KPEX_VERSION := 0.6.12
 KPEX_JOBS ?= 3
-# Cells to build and extract, every primitive when empty
+# Cells to build and extract, every primitive (and for netlists every block) when empty
 CELLS ?=
-CONFIGS := signoff/primitives.toml signoff/detector_bias.toml
+CONFIGS := signoff/primitives.toml signoff/reference_core.toml signoff/detector_bias.toml
 # Runs one stage and prints its wall time for CI's log, keeping the stage's exit status
 STAGE = stage() { local name=$$1 start=$$(date +%s) code; shift; "$$@"; code=$$?; echo "== $$name: $$(( $$(date +%s) - start )) s"; return $$code; }; stage
 

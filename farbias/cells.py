@@ -69,16 +69,17 @@ REFERENCE_CORE = ReferenceCore(
     name="reference_core",
     npn=by_name("npn_core_1x8"),
     mirror=PmosMirror(name="pmos_mirror_core_l4", groups={"M1": 2, "M2": 2, "M3": 1}, w_um=80.0, l_um=4.0, fingers=8),
-    pair=by_name("pair_ota1_nmos"),
+    # The OTA1 pair at a quarter of pair_ota1_nmos's W/L, so that its tail node sits low enough at a 1 uA tail
+    pair=CentroidPair(name="pair_ota1_core", device="nmos", groups={"A": 4, "B": 4}, w_um=2.0, l_um=2.0, fingers=2, rows=2),
     unit_w_um=1.0,
-    unit_l_um=10.0,
+    unit_l_um=10.45,
     r0_units=5,
     r1_units=38,
-    load=Mos("pmos", 16.0, 4.0, 2),
+    load=Mos("pmos", 8.0, 4.0, 1),
     tail=Mos("nmos", 4.0, 4.0, 1),
-    tail_bias=Mos("pmos", 32.0, 4.0, 4),
+    tail_bias=Mos("pmos", 16.0, 4.0, 2),
     sense_mirror=Mos("pmos", 16.0, 4.0, 2),
-    sink=Mos("nmos", 0.15, 40.0, 1),
+    sink=Mos("nmos", 0.15, 50.0, 1),
     pull_down=Mos("pmos", 2.0, 0.5, 1),
 )
 BLOCKS = [REFERENCE_CORE]
