@@ -2,17 +2,17 @@
 Vdd vdd 0 {vdd}
 
 * Copy 1, voltage injection
-X1 vdd 0 it1 gate1 amp1 eq11 reference_core
+X1 vdd 0 it1 gate1 amp1 emitter1 reference_core
 Vp1 gate1 amp1 dc 0 ac 1
-Veq11 eq11 0 0
+Vemitter1 emitter1 0 0
 Vit1 it1 load1 0
 Rload1 load1 0 50k
 
 * Copy 2, current injection into the gate line
-X2 vdd 0 it2 gate2 amp2 eq12 reference_core
+X2 vdd 0 it2 gate2 amp2 emitter2 reference_core
 Vp2 gate2 amp2 0
 Ip2 0 gate2 dc 0 ac 1
-Veq12 eq12 0 0
+Vemitter2 emitter2 0 0
 Vit2 it2 load2 0
 Rload2 load2 0 50k
 
