@@ -8,7 +8,13 @@ Rload load 0 50k
 
 .control
 op
-let it_ua = i(vit) * 1e6
-print it_ua
+let current = 0
+let current = i(vit)
+if current > 0
+  let it_ua = current * 1e6
+  print it_ua
+else
+  echo Error: no operating point with I_T flowing into the load
+end
 .endc
 .end
