@@ -81,11 +81,11 @@ def in_rail(low_pct, high_pct):
 
 def assert_extremes(figures, name, values):
     """The deck's largest, highest and lowest change against the changes at the sweep's ends and its reference, to
-    the sweep's reltol of 1e-6 on I_T."""
+    the sweep's reltol of 1e-5 on I_T."""
     values = list(values) + [0.0]
-    assert figures[f"{name}_pct"] == pytest.approx(max(abs(v) for v in values), rel=1e-5, abs=1e-4)
-    assert figures[f"{name}_high_pct"] == pytest.approx(max(values), rel=1e-5, abs=1e-4)
-    assert figures[f"{name}_low_pct"] == pytest.approx(min(values), rel=1e-5, abs=1e-4)
+    assert figures[f"{name}_pct"] == pytest.approx(max(abs(v) for v in values), rel=1e-5, abs=1e-3)
+    assert figures[f"{name}_high_pct"] == pytest.approx(max(values), rel=1e-5, abs=1e-3)
+    assert figures[f"{name}_low_pct"] == pytest.approx(min(values), rel=1e-5, abs=1e-3)
 
 
 # Temperature bench on stand-ins
@@ -120,8 +120,8 @@ def test_temperature_at_its_limit(tmp_path, end, margin):
     assert (figures["drift_pct"] > DRIFT_MAX) == (margin > 0)
 
 
-def test_temperature_ignores_the_rail_it_is_not_asked_about(tmp_path):
-    # I_T follows the rail only; the sweep holds the corner's rail
+def test_temperature_holds_the_corner_rail(tmp_path):
+    # I_T follows the rail alone
     figures = run_core_bench("temperature", core_standin(in_rail(2.0, -2.0)), tmp_path)
     assert_extremes(figures, "drift", [0.0])
 
@@ -266,7 +266,7 @@ def test_op_of_a_reversed_current_prints_nothing(tmp_path):
 
 def core_on_kit(folder, temp=27):
     """Header lines for run_core_bench: the kit's MOS, resistor and npn models at tt, the temperature and the core's
-    schematic as the sizing code builds it today."""
+    schematic as the sizing code builds it today, with the sweeps' reltol for the single operating points too."""
     from farbias.build import schematic
     from farbias.cells import REFERENCE_CORE
     from farbias.circuits.primitives import write
@@ -278,6 +278,7 @@ def core_on_kit(folder, temp=27):
     models = kit_root() / "libs.tech" / "ngspice" / "models"
     lines = [line for line in kit_models(folder, "tt") if not line.startswith(".temp")]
     lines += [
+        ".options reltol=1e-5",
         f".lib {models / 'cornerRES.lib'} res_typ",
         f".lib {models / 'cornerHBT.lib'} hbt_typ",
         f".temp {temp}",
@@ -356,15 +357,15 @@ def rail_devices(netlist_text, top="reference_core", rail="VDD"):
 
 def test_supply_against_its_branch_currents_on_the_kit(tmp_path):
     # Every current from the rail enters a PMOS source: the core mirror (I_T through M3 included), the OTA1 load,
-    # the tail's bias copy and the start-up sense mirror. Gate and well leakage are left out.
+    # the tail's bias copy and the start-up sense mirror. Gate and well leakage are left out, so the sum may fall
+    # short by a few nA, and a branch left out of the sum would show.
     header = core_on_kit(tmp_path)
     devices = rail_devices((tmp_path / "reference_core.spice").read_text())
-    assert len(devices) == 12
     reads = "".join(f"  let branch{k}_ua = @{device}[ids] * 1e6\n  print branch{k}_ua\n" for k, (device, _) in enumerate(devices))
     figures = run_core_bench("supply", header, tmp_path, edits=[("  print core_ua\n", "  print core_ua\n" + reads)])
     branches = [figures[f"branch{k}_ua"] for k in range(len(devices))]
     assert min(branches) > -1e-6
-    assert figures["core_ua"] == pytest.approx(sum(branches), rel=0.01)
+    assert figures["core_ua"] == pytest.approx(sum(branches), rel=0.002)
 
     it_ua = run_core_bench("op", header, tmp_path)["it_ua"]
     drains = [drain for _, drain in devices]

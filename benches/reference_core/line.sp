@@ -8,9 +8,10 @@ Vit it load 0
 Rload load 0 50k
 
 .control
-* Each point may stop up to reltol from its solution. At the default 1e-3 that is up to 0.1 % of I_T, a fifth
-* of the line budget, so the sweep runs at 1e-6.
-option reltol=1e-6
+* Each point may stop up to reltol from its solution. At the default 1e-3 that is up to 0.1 % of I_T,
+* a fifth of the line budget, so the sweep runs at 1e-5. At 1e-6 the npn model did not converge at
+* ff_bcs and -20 C.
+option reltol=1e-5
 * Steps of 0.25 % of the rail (3 mV at 1.2 V), so the corner's rail is a point of the sweep
 dc vscale 0.9 1.1 0.0025
 let reference = 0

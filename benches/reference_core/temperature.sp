@@ -7,9 +7,9 @@ Vit it load 0
 Rload load 0 50k
 
 .control
-* Each point may stop up to reltol from its solution. At the default 1e-3 that is up to 0.1 % of I_T, a tenth
-* of the drift budget, so the sweep runs at 1e-6.
-option reltol=1e-6
+* Each point may stop up to reltol from its solution. At the default 1e-3 that is up to 0.1 % of I_T,
+* a tenth of the drift budget, so the sweep runs at 1e-5, as the line sweep does.
+option reltol=1e-5
 * 1 C steps, so 27 C is a point of the sweep
 dc temp -20 85 1
 let reference = 0
