@@ -127,7 +127,9 @@ def test_temperature_holds_the_corner_rail(tmp_path):
 
 
 @pytest.mark.parametrize(
-    "current", [f"{IT_AMPS!r} * sqrt(60 - temper)", f"{IT_AMPS!r} * sqrt(temper - 30)"], ids=["stops_at_61C", "no_27C_point"]
+    "current",
+    [f"{IT_AMPS!r} * sqrt(60 - temper)", f"{IT_AMPS!r} * sqrt(temper - 30)"],
+    ids=["stops_at_61C", "no_27C_point"],
 )
 def test_temperature_sweep_that_cannot_finish_prints_nothing(tmp_path, current):
     assert_no_figure("temperature", core_standin(current), tmp_path, "ngspice failed")
@@ -188,7 +190,7 @@ def test_line_at_its_limit(tmp_path, end, margin):
 @pytest.mark.parametrize("temp", [-20, 27, 85])
 def test_line_runs_at_the_temperature_it_is_given(tmp_path, temp):
     # The line slope grows with temperature: 0.3 % at 27 C over either half of the rail
-    slope = f"0.003 * (temper + 40) / 67 * (V(VDD) - 1.2) / 0.12"
+    slope = "0.003 * (temper + 40) / 67 * (V(VDD) - 1.2) / 0.12"
     cell = f".temp {temp}\n" + core_standin(f"{IT_AMPS!r} * (1 + {slope})")
     figures = run_core_bench("line", cell, tmp_path)
     change = 0.3 * (temp + 40) / 67
@@ -203,7 +205,9 @@ def test_line_sweeps_around_the_corner_rail(tmp_path):
 
 
 @pytest.mark.parametrize(
-    "current", [f"{IT_AMPS!r} * sqrt(1.25 - V(VDD))", f"{IT_AMPS!r} * sqrt(V(VDD) - 1.25)"], ids=["stops_at_1p25V", "no_1p2V_point"]
+    "current",
+    [f"{IT_AMPS!r} * sqrt(1.25 - V(VDD))", f"{IT_AMPS!r} * sqrt(V(VDD) - 1.25)"],
+    ids=["stops_at_1p25V", "no_1p2V_point"],
 )
 def test_line_sweep_that_cannot_finish_prints_nothing(tmp_path, current):
     assert_no_figure("line", core_standin(current), tmp_path, "ngspice failed")
@@ -361,7 +365,9 @@ def test_supply_against_its_branch_currents_on_the_kit(tmp_path):
     # short by a few nA, and a branch left out of the sum would show.
     header = core_on_kit(tmp_path)
     devices = rail_devices((tmp_path / "reference_core.spice").read_text())
-    reads = "".join(f"  let branch{k}_ua = @{device}[ids] * 1e6\n  print branch{k}_ua\n" for k, (device, _) in enumerate(devices))
+    reads = "".join(
+        f"  let branch{k}_ua = @{device}[ids] * 1e6\n  print branch{k}_ua\n" for k, (device, _) in enumerate(devices)
+    )
     figures = run_core_bench("supply", header, tmp_path, edits=[("  print core_ua\n", "  print core_ua\n" + reads)])
     branches = [figures[f"branch{k}_ua"] for k in range(len(devices))]
     assert min(branches) > -1e-6
