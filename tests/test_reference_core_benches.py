@@ -296,11 +296,14 @@ def changes(points, reference):
 
 
 def test_temperature_drift_against_single_points_on_the_kit(tmp_path):
-    # On today's design the largest changes sit at the ends of the range, so three separate operating points give
-    # the same figures as the sweep
+    # On today's design the largest change sits at -20 C, but I_T peaks inside the range, so the
+    # separate operating points at the ends bound the sweep's highest change from below
     sweep = run_core_bench("temperature", core_on_kit(tmp_path), tmp_path)
     points = {temp: run_core_bench("op", core_on_kit(tmp_path, temp), tmp_path)["it_ua"] for temp in (-20, 27, 85)}
-    assert_extremes_near(sweep, "drift", changes(points, 27))
+    values = list(changes(points, 27)) + [0.0]
+    assert sweep["drift_pct"] == pytest.approx(max(abs(v) for v in values), abs=1e-3)
+    assert sweep["drift_low_pct"] == pytest.approx(min(values), abs=1e-3)
+    assert sweep["drift_high_pct"] >= max(values) - 1e-3
     assert sweep["drift_pct"] > 0.01
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from bench_running import FIGURE, ROOT, BenchError, kit_models, run_ngspice
 from farbias.sizing import SizingError
-from farbias.sizing.loop import NMOS, PMOS, core_loop, device, margin
+from farbias.sizing.loop import NMOS, PMOS, core_loop, device, early_v, margin
 
 LIMITS = tomllib.loads((ROOT / "signoff" / "reference_core.limits.toml").read_text())
 ROW = next(row for row in LIMITS["spec"] if row["name"] == "core_loop_margin")
@@ -276,3 +276,9 @@ def test_hand_margin_refuses(loop, message):
 def test_hand_estimate_needs_a_current():
     with pytest.raises(SizingError, match="no current"):
         device(PMOS, 0.0, 80.0, 4.0)
+
+
+def test_hand_estimate_needs_an_early_voltage_for_the_length():
+    assert early_v("nmos", 2.0) > early_v("nmos", 1.0)
+    with pytest.raises(SizingError, match="no Early voltage"):
+        early_v("nmos", 3.0)

@@ -12,6 +12,9 @@ Rload load 0 50k
 * a fifth of the line budget, so the sweep runs at 1e-5. At 1e-6 the npn model did not converge at
 * ff_bcs and -20 C.
 option reltol=1e-5
+* Without a shunt on every node ngspice reported a singular matrix at joints of the R1 strings, and the
+* sweep alternated between solutions 6 % apart; 1e12 ohm moves I_T by under 1e-6 of itself.
+option rshunt=1e12
 * Steps of 0.25 % of the rail (3 mV at 1.2 V), so the corner's rail is a point of the sweep
 dc vscale 0.9 1.1 0.0025
 let reference = 0

@@ -10,6 +10,9 @@ Rload load 0 50k
 * Each point may stop up to reltol from its solution. At the default 1e-3 that is up to 0.1 % of I_T,
 * a tenth of the drift budget, so the sweep runs at 1e-5, as the line sweep does.
 option reltol=1e-5
+* Without a shunt on every node ngspice reported a singular matrix at joints of the R1 strings, and the
+* sweep alternated between solutions 6 % apart; 1e12 ohm moves I_T by under 1e-6 of itself.
+option rshunt=1e12
 * 1 C steps, so 27 C is a point of the sweep
 dc temp -20 85 1
 let reference = 0

@@ -29,9 +29,16 @@ class Ekv:
 PMOS = Ekv(slope=1.185, square_a=0.178e-6, gate_f_um2=12.6e-15, overlap_f_um=0.40e-15, junction_f_um=0.165e-15)
 NMOS = Ekv(slope=1.225, square_a=0.78e-6, gate_f_um2=10.0e-15, overlap_f_um=0.55e-15, junction_f_um=0.18e-15)
 
-# Early voltages at the operating point: the pair's 1 um nmos at 0.35 V, the load's 4 um pmos at 0.4 V
-PAIR_EARLY_V = 0.78
-LOAD_EARLY_V = 21.5
+# Early voltages at the operating point, by device and length: nmos at 0.35 V (4/1 near 0.3 uA, 2/2 at 0.15 uA),
+# pmos 4 um at 0.4 V
+EARLY_V = {("nmos", 1.0): 0.78, ("nmos", 2.0): 1.29, ("pmos", 4.0): 21.5}
+
+
+def early_v(kind, l_um):
+    if (kind, l_um) not in EARLY_V:
+        raise SizingError(f"no Early voltage for {kind} of {l_um:g} um in the hand model")
+    return EARLY_V[(kind, l_um)]
+
 
 # npn13G2 unit from the kit's VBIC card at 27 C, its capacitances near 4 uA
 NPN_IDEALITY = 1.018
@@ -145,10 +152,12 @@ def core_loop(core, it_load_ohm=50e3):
     gate_f += mirror.overlap_f * (branch_units * (1 + gain_a) + branch_units * (1 + gain_b) + core.mirror.groups["M3"] * (1 + gain_it))
     gate_f += tail_bias.overlap_f * (1 + gain_nb)
     gate_f += load.overlap_f + load.junction_f + pair_units * (pair.overlap_f + pair.junction_f)
-    output_g = tail / 2 / PAIR_EARLY_V + tail / 2 / LOAD_EARLY_V
+    pair_early = early_v(core.pair.device, core.pair.l_um)
+    load_early = early_v(core.load.device, core.load.l_um)
+    output_g = tail / 2 / pair_early + tail / 2 / load_early
 
     # D1: the load's diode, its copy's gate and the B half's drains
-    d1_g = load.gm + tail / 2 / PAIR_EARLY_V + tail / 2 / LOAD_EARLY_V
+    d1_g = load.gm + tail / 2 / pair_early + tail / 2 / load_early
     d1_f = (load.gate_f - load.trans_f) + load.junction_f + load.gate_f + pair_units * (pair.overlap_f + pair.junction_f)
     nb_f = (tail_nmos.gate_f - tail_nmos.trans_f) + tail_nmos.junction_f + tail_nmos.gate_f
     nb_f += tail_bias.overlap_f + tail_bias.junction_f
