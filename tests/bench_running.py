@@ -53,7 +53,7 @@ def run_bench(bench, cell, folder, params=None, vdd=1.2, edits=()):
     lines = [deck[0], f".param vdd={vdd}"]
     lines += [f".param {name}={value!r}" for name, value in (params or {}).items()]
     lines += [cell] + deck[1:]
-    path = Path(folder) / f"{bench}.sp"
+    path = Path(folder) / f"{Path(bench).name}.sp"
     path.write_text("\n".join(lines) + "\n")
 
     env = dict(os.environ, OMP_NUM_THREADS="1")

@@ -17,11 +17,6 @@ PORTS = "VDD VSS IT GATE AMP EQ1"
 
 
 def run_core_bench(bench, cell, folder, **options):
-    # run_bench starts ngspice in the run folder on the deck's file name, so benches/reference_core/ needs a
-    # folder of that name that leads back to the run folder
-    link = Path(folder) / "reference_core"
-    if not link.exists():
-        link.symlink_to(".", target_is_directory=True)
     return run_bench(f"reference_core/{bench}", cell, folder, **options)
 
 
