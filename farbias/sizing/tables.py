@@ -1,0 +1,518 @@
+"""The kit's devices as the reference core's sizing code sees them, in tables written from ngspice runs."""
+
+import csv
+import math
+import os
+import subprocess
+import tempfile
+from bisect import bisect_left
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..kit import kit_root
+from . import SizingError
+
+DATA = Path(__file__).parent.parent / "data"
+TEMPERATURES = (-20.0, 27.0, 85.0)
+HBT_CORNERS = ("typ", "wcs", "bcs")
+RES_CORNERS = ("typ", "wcs", "bcs")
+MOS_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# One npn13G2 unit (Nx = 1), diode-connected, fed with its emitter current
+NPN_CURRENTS_UA = (0.03125, 0.0625, 0.125, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
+
+# rppd units of the core's width at three lengths, 50 mV across each
+RPPD_WIDTH_UM = 1.0
+RPPD_LENGTHS_UM = (5.0, 10.0, 20.0)
+RPPD_VOLTAGE = 0.05
+
+# MOS of two fingers at each current density (per um of width) and source-bulk voltage, diode-connected
+# or with the drain held at each voltage over the source
+MOS_GEOMETRIES = {
+    ("pmos", 4.0, 10.0): ((0.02, 0.05, 0.1, 0.2, 0.5), (0.0,), None),
+    ("pmos", 4.0, 8.0): ((0.03, 0.06, 0.12, 0.24), (0.0,), None),
+    ("pmos", 0.5, 2.0): ((0.05, 0.1, 0.2), (0.0, 0.3, 0.6), None),
+    ("nmos", 1.0, 2.0): ((0.03, 0.06, 0.12), (0.2, 0.4, 0.6), (0.1, 0.35, 0.8)),
+    ("nmos", 4.0, 4.0): ((0.1, 0.2, 0.5, 1.0), (0.0,), None),
+}
+MOS_FINGERS = 2
+DIODE = "diode"
+
+# Drain current of a copy against its drain-source voltage, its gate held by a diode at the density
+LINE_GEOMETRIES = {
+    ("pmos", 4.0, 10.0): ((0.03, 0.09, 0.3), (0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.65, 0.8, 0.95, 1.1)),
+    ("nmos", 4.0, 4.0): ((0.15, 0.4, 1.0), (0.2, 0.3, 0.4, 0.5, 0.6, 0.8)),
+}
+LINE_GEOMETRY = ("pmos", 4.0, 10.0)
+
+# The start-up's long NMOS sink, gate at the rail
+SINK_UM = (0.15, 40.0)
+SINK_VGS = (1.08, 1.2, 1.32)
+SINK_VDS = (0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.9, 1.32)
+
+FILES = {
+    "npn": "npn13g2_unit.csv",
+    "rppd": "rppd_unit.csv",
+    "pmos": "pmos_bias.csv",
+    "nmos": "nmos_bias.csv",
+    "pmos_line": "pmos_line.csv",
+    "nmos_line": "nmos_line.csv",
+    "sink": "nmos_sink.csv",
+}
+MOS_COLUMNS = ("device", "l_um", "finger_um", "process", "temp_c", "vsb_v", "drain", "density_ua_um", "vgs_v", "vdsat_v")
+LINE_COLUMNS = ("device", "l_um", "finger_um", "process", "temp_c", "density_ua_um", "vds_v", "ratio")
+COLUMNS = {
+    "npn": ("hbt", "temp_c", "ie_ua", "vbe_v"),
+    "rppd": ("res", "temp_c", "w_um", "l_um", "ohm"),
+    "pmos": MOS_COLUMNS,
+    "nmos": MOS_COLUMNS,
+    "pmos_line": LINE_COLUMNS,
+    "nmos_line": LINE_COLUMNS,
+    "sink": ("w_um", "l_um", "process", "temp_c", "vgs_v", "vds_v", "id_ua"),
+}
+# Text columns; every other column is a number, and drain is a number or "diode"
+KEYS = {"hbt", "res", "device", "process"}
+
+
+@dataclass(frozen=True)
+class Tables:
+    npn: dict
+    rppd: dict
+    mos: dict
+    line: dict
+    sink: dict
+    # The axes of each device at each corner and temperature, found once
+    mos_axes: dict = field(init=False, repr=False)
+    line_densities: dict = field(init=False, repr=False)
+    sink_rails: dict = field(init=False, repr=False)
+
+    def __post_init__(self):
+        mos_axes, line_densities, sink_rails = {}, {}, {}
+        for *prefix, source, drain in self.mos:
+            sources, drains = mos_axes.setdefault(tuple(prefix), (set(), set()))
+            sources.add(source)
+            drains.add(drain)
+        for *prefix, density in self.line:
+            line_densities.setdefault(tuple(prefix), set()).add(density)
+        for *prefix, rail in self.sink:
+            sink_rails.setdefault(tuple(prefix), set()).add(rail)
+        object.__setattr__(self, "mos_axes", {k: (sorted(s), sorted(d, key=str)) for k, (s, d) in mos_axes.items()})
+        object.__setattr__(self, "line_densities", {k: sorted(v) for k, v in line_densities.items()})
+        object.__setattr__(self, "sink_rails", {k: sorted(v) for k, v in sink_rails.items()})
+
+
+def _read(kind, path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no {kind} table at {path}; run python -m farbias.sizing characterise")
+    columns = COLUMNS[kind]
+    rows = []
+    with open(path) as stream:
+        reader = csv.DictReader(line for line in stream if not line.startswith("#"))
+        if tuple(reader.fieldnames or ()) != columns:
+            raise SizingError(f"{path}: columns are {reader.fieldnames}, expected {', '.join(columns)}")
+        for number, row in enumerate(reader, start=2):
+            try:
+                values = tuple(row[c] if c in KEYS or (c == "drain" and row[c] == DIODE) else float(row[c]) for c in columns)
+            except (KeyError, TypeError, ValueError):
+                raise SizingError(f"{path}: row {number} is not {', '.join(columns)}: {row}") from None
+            if None in row.values() or None in row or not all(math.isfinite(v) for v in values if isinstance(v, float)):
+                raise SizingError(f"{path}: row {number} is not {', '.join(columns)}: {row}")
+            rows.append(values)
+    if not rows:
+        raise SizingError(f"{path} holds no rows")
+    return rows
+
+
+def read_tables(folder=DATA):
+    folder = Path(folder)
+    npn, rppd, mos, line, sink = {}, {}, {}, {}, {}
+    for hbt, temp, current, vbe in _read("npn", folder / FILES["npn"]):
+        if not (current > 0 and 0.3 < vbe < 1.2):
+            raise SizingError(f"npn table: VBE {vbe} V at {current} uA is not that of a diode")
+        npn.setdefault((hbt, temp), []).append((current * 1e-6, vbe))
+    for res, temp, w, l, ohm in _read("rppd", folder / FILES["rppd"]):
+        if ohm <= 0:
+            raise SizingError(f"rppd table: {ohm} ohm at {res} {temp} C")
+        rppd.setdefault((res, temp, w), []).append((l, ohm))
+    for kind in ("pmos", "nmos"):
+        for device, l, finger, process, temp, vsb, drain, density, vgs, vdsat in _read(kind, folder / FILES[kind]):
+            if device != kind:
+                raise SizingError(f"{kind} table holds a row of {device}")
+            if not (density > 0 and vgs > 0 and vdsat > 0):
+                raise SizingError(f"{kind} table: {l} um at {density} uA/um holds a VGS or vdsat that is not positive")
+            mos.setdefault((device, l, finger, process, temp, vsb, drain), []).append((density, vgs, vdsat))
+        for device, l, finger, process, temp, density, vds, ratio in _read(f"{kind}_line", folder / FILES[f"{kind}_line"]):
+            if device != kind or ratio <= 0:
+                raise SizingError(f"{kind} line table: ratio {ratio} of {device} at {process} {temp} C {vds} V")
+            line.setdefault((device, l, finger, process, temp, density), []).append((vds, ratio))
+    for w, l, process, temp, vgs, vds, current in _read("sink", folder / FILES["sink"]):
+        if current <= 0:
+            raise SizingError(f"sink table: {current} uA at {process} {temp} C {vds} V")
+        sink.setdefault((w, l, process, temp, vgs), []).append((vds, current * 1e-6))
+    return Tables(
+        npn={k: sorted(v) for k, v in npn.items()},
+        rppd={k: sorted(v) for k, v in rppd.items()},
+        mos={k: sorted(v) for k, v in mos.items()},
+        line={k: sorted(v) for k, v in line.items()},
+        sink={k: sorted(v) for k, v in sink.items()},
+    )
+
+
+# Lookups
+
+
+def _bracket(points, x, what):
+    """Index i with points[i] <= x <= points[i + 1] and the share of the way from one to the other."""
+    if len(points) < 2:
+        raise SizingError(f"{what}: the table holds {len(points)} point, two are needed")
+    if not points[0] - 1e-12 <= x <= points[-1] + 1e-12:
+        raise SizingError(f"{what}: {x:.6g} is outside the table ({points[0]:g} to {points[-1]:g})")
+    index = min(max(bisect_left(points, x) - 1, 0), len(points) - 2)
+    return index, (x - points[index]) / (points[index + 1] - points[index])
+
+
+def _log_bracket(points, x, what):
+    """_bracket on the logarithms of positive values in A or A/um, told in uA."""
+    if not points[0] * (1 - 1e-9) <= x <= points[-1] * (1 + 1e-9):
+        raise SizingError(f"{what}: {x * 1e6:.4g} is outside the table ({points[0] * 1e6:.4g} to {points[-1] * 1e6:.4g})")
+    logs = [math.log(p) for p in points]
+    return _bracket(logs, min(max(math.log(x), logs[0]), logs[-1]), what)
+
+
+def _entry(table, key, what):
+    if key not in table:
+        raise SizingError(f"the {what} table has no entry for {key}; run python -m farbias.sizing characterise")
+    return table[key]
+
+
+def vbe(tables, hbt, temp, current):
+    """VBE of one unit at its emitter current, linear in the logarithm of the current."""
+    points = _entry(tables.npn, (hbt, temp), "npn")
+    index, share = _log_bracket([i for i, _ in points], current, f"npn current in uA at {hbt} {temp:g} C")
+    return points[index][1] + share * (points[index + 1][1] - points[index][1])
+
+
+def rppd_ohm(tables, res, temp, l_um, w_um=RPPD_WIDTH_UM):
+    """One unit, linear in its length: the body scales with it and the heads do not."""
+    points = _entry(tables.rppd, (res, temp, w_um), "rppd")
+    index, share = _bracket([l for l, _ in points], l_um, f"rppd length in um at {res} {temp:g} C")
+    return points[index][1] + share * (points[index + 1][1] - points[index][1])
+
+
+def _spread(values, x, what):
+    """Weights on one or two of the values that interpolate linearly at x; a single value must be x itself."""
+    if len(values) == 1:
+        if abs(x - values[0]) > 1e-9:
+            raise SizingError(f"{what}: the table holds {values[0]:g} V only, not {x:.4f} V")
+        return [(1.0, values[0])]
+    index, share = _bracket(values, x, what)
+    return [(1 - share, values[index]), (share, values[index + 1])]
+
+
+def _mos_points(tables, geometry, process, temp, vsb, vds):
+    device, l_um, finger_um = geometry
+    axes = tables.mos_axes.get((device, l_um, finger_um, process, temp))
+    if not axes:
+        raise SizingError(f"the mos table has no {device} of {l_um:g} um with {finger_um:g} um fingers at {process} {temp:g} C")
+    sources, drains = axes
+    what = f"{device} {l_um:g} um with {finger_um:g} um fingers at {process} {temp:g} C"
+    if drains == [DIODE]:
+        if vds is not None:
+            raise SizingError(f"{what}: the table holds the diode-connected device only")
+        drain_weights = [(1.0, DIODE)]
+    elif DIODE in drains or vds is None:
+        raise SizingError(f"{what}: the table holds the device at a drain voltage, which must be given")
+    else:
+        drain_weights = _spread(drains, vds, f"{what}, drain-source voltage")
+    found = []
+    for drain_weight, drain in drain_weights:
+        for source_weight, source in _spread(sources, vsb, f"{what}, source-bulk voltage"):
+            found.append((drain_weight * source_weight, _entry(tables.mos, (device, l_um, finger_um, process, temp, source, drain), "mos")))
+    return found
+
+
+def mos_bias(tables, geometry, process, temp, density, vsb=0.0, vds=None):
+    """(VGS, vdsat) at a current density in A/um, linear in the logarithm of the density: diode-connected,
+    or at a drain-source voltage where the table holds the device so."""
+    vgs = vdsat = 0.0
+    for weight, points in _mos_points(tables, geometry, process, temp, vsb, vds):
+        densities = [d * 1e-6 for d, _, _ in points]
+        index, share = _log_bracket(densities, density, f"{geometry[0]} {geometry[1]:g} um density in uA/um at {process} {temp:g} C")
+        (_, g0, s0), (_, g1, s1) = points[index], points[index + 1]
+        vgs += weight * (g0 + share * (g1 - g0))
+        vdsat += weight * (s0 + share * (s1 - s0))
+    return vgs, vdsat
+
+
+def mos_density(tables, geometry, process, temp, vgs, vsb=0.0):
+    """Current density in A/um of a diode-connected device at a gate voltage: the inverse of mos_bias."""
+    points = _mos_points(tables, geometry, process, temp, vsb, None)
+    low = sum(weight * entries[0][1] for weight, entries in points)
+    high = sum(weight * entries[-1][1] for weight, entries in points)
+    if not low - 1e-12 <= vgs <= high + 1e-12:
+        raise SizingError(f"{geometry[0]} {geometry[1]:g} um at {process} {temp:g} C: VGS {vgs:.4f} V is outside the table ({low:.4f} to {high:.4f} V)")
+    densities = [d * 1e-6 for d, _, _ in points[0][1]]
+    lower, upper = math.log(densities[0]), math.log(densities[-1])
+    for _ in range(60):
+        middle = (lower + upper) / 2
+        if mos_bias(tables, geometry, process, temp, math.exp(middle), vsb)[0] < vgs:
+            lower = middle
+        else:
+            upper = middle
+    return math.exp((lower + upper) / 2)
+
+
+def line_ratio(tables, process, temp, density, vds, geometry=LINE_GEOMETRY):
+    """Drain current at a drain-source voltage (its magnitude) over the current as a diode, same gate voltage."""
+    device, l_um, finger_um = geometry
+    densities = tables.line_densities.get((device, l_um, finger_um, process, temp))
+    if not densities:
+        raise SizingError(f"the line table has no {device} of {l_um:g} um with {finger_um:g} um fingers at {process} {temp:g} C")
+    what = f"{device} {l_um:g} um line table"
+    index, share = _log_bracket([d * 1e-6 for d in densities], density, f"{what} density in uA/um at {process} {temp:g} C")
+
+    def at(d):
+        points = tables.line[(device, l_um, finger_um, process, temp, d)]
+        position, part = _bracket([v for v, _ in points], vds, f"{what} drain-source voltage at {process} {temp:g} C")
+        return points[position][1] + part * (points[position + 1][1] - points[position][1])
+
+    return at(densities[index]) + share * (at(densities[index + 1]) - at(densities[index]))
+
+
+def sink_current(tables, process, temp, vgs, vds, size=SINK_UM):
+    """Drain current of the start-up sink, linear in the drain voltage between table points and in the rail."""
+    w_um, l_um = size
+    rails = tables.sink_rails.get((w_um, l_um, process, temp))
+    if not rails:
+        raise SizingError(f"the sink table has no nmos {w_um:g} by {l_um:g} um at {process} {temp:g} C")
+    index, share = _bracket(rails, vgs, f"sink gate voltage at {process} {temp:g} C")
+
+    def at(rail):
+        points = tables.sink[(w_um, l_um, process, temp, rail)]
+        position, part = _bracket([v for v, _ in points], vds, f"sink drain voltage at {process} {temp:g} C")
+        return points[position][1] + part * (points[position + 1][1] - points[position][1])
+
+    return at(rails[index]) + share * (at(rails[index + 1]) - at(rails[index]))
+
+
+# Characterisation
+
+HEADER = "# Generated by python -m farbias.sizing characterise from ngspice runs on the kit's models; do not edit.\n"
+
+
+def _models():
+    return kit_root() / "libs.tech" / "ngspice" / "models"
+
+
+def _temperature_loop(body):
+    lines = [".control", "foreach t " + " ".join(f"{t:g}" for t in TEMPERATURES), "set temp = $t"]
+    return lines + body + ["end", ".endc", ".end", ""]
+
+
+def _npn_deck(hbt):
+    lines = [f"* npn13G2 unit, VBE against emitter current, hbt_{hbt}", f".lib {_models() / 'cornerHBT.lib'} hbt_{hbt}"]
+    body = ["op"]
+    for index, current in enumerate(NPN_CURRENTS_UA):
+        lines += [f"I{index} 0 c{index} {current}u", f"Xq{index} c{index} c{index} 0 0 npn13G2 Nx=1"]
+        body.append(f'echo "point {hbt} $t {current:g} $&v(c{index})"')
+    return "\n".join(lines + _temperature_loop(body))
+
+
+def _rppd_deck(res):
+    lines = [f"* rppd units, resistance against temperature, res_{res}", f".lib {_models() / 'cornerRES.lib'} res_{res}"]
+    body = ["op"]
+    for index, l_um in enumerate(RPPD_LENGTHS_UM):
+        lines += [f"Vr{index} p{index} 0 {RPPD_VOLTAGE}", f"Xr{index} p{index} 0 0 rppd w={RPPD_WIDTH_UM:g}u l={l_um:g}u"]
+        body += [f"let ohm = -{RPPD_VOLTAGE} / i(vr{index})", f'echo "point {res} $t {RPPD_WIDTH_UM:g} {l_um:g} $&ohm"']
+    return "\n".join(lines + _temperature_loop(body))
+
+
+def _mos_device(kind, index, l_um, width, vsb, drain, current):
+    """Netlist lines of one device at a current, diode-connected or with its drain held by a limited
+    feedback source on its gate, and the expression of its VGS."""
+    name = f"Xm{index} d{index} g{index} s{index}"
+    size = f"w={width:g}u l={l_um:g}u ng={MOS_FINGERS}"
+    gate = f"g{index}" if drain != DIODE else f"d{index}"
+    if kind == "pmos":
+        source = 1.2 - vsb
+        lines = [f"Vs{index} s{index} 0 {source:g}", f"I{index} d{index} 0 {current}", f"{name.replace(f'g{index}', gate)} vdd sg13_lv_pmos {size}"]
+        if drain != DIODE:
+            lines += [
+                f"Vr{index} r{index} 0 {source - drain:g}",
+                f"B{index} g{index} 0 V = {source - 0.6:g} + 0.6 * tanh(1000 * (v(d{index}) - v(r{index})))",
+            ]
+        return lines, f"{source:g} - v({gate})"
+    lines = [f"Vs{index} s{index} 0 {vsb:g}", f"I{index} vdd d{index} {current}", f"{name.replace(f'g{index}', gate)} 0 sg13_lv_nmos {size}"]
+    if drain != DIODE:
+        lines += [
+            f"Vr{index} r{index} 0 {vsb + drain:g}",
+            f"B{index} g{index} 0 V = {vsb + 0.6:g} + 0.6 * tanh(1000 * (v(d{index}) - v(r{index})))",
+        ]
+    return lines, f"v({gate}) - {vsb:g}"
+
+
+def _mos_deck(process, kind):
+    lines = [
+        f"* sg13_lv_{kind}, VGS and vdss against current density, mos_{process}",
+        f".lib {_models() / 'cornerMOSlv.lib'} mos_{process}",
+        "Vdd vdd 0 1.2",
+    ]
+    body = ["op"]
+    index = 0
+    for (device, l_um, finger_um), (densities, sources, drains) in MOS_GEOMETRIES.items():
+        if device != kind:
+            continue
+        width = finger_um * MOS_FINGERS
+        for drain in drains or (DIODE,):
+            for vsb in sources:
+                for density in densities:
+                    netlist, vgs = _mos_device(kind, index, l_um, width, vsb, drain, f"{density * width:.6g}u")
+                    lines += netlist
+                    body += [
+                        f"let vgs{index} = {vgs}",
+                        f"let vdss{index} = @n.xm{index}.nsg13_lv_{kind}[vdss]",
+                        f'echo "point {kind} {l_um:g} {finger_um:g} {process} $t {vsb:g} {drain if drain == DIODE else f"{drain:g}"} {density:g} $&vgs{index} $&vdss{index}"',
+                    ]
+                    index += 1
+    return "\n".join(lines + _temperature_loop(body))
+
+
+def _line_deck(process, kind):
+    lines = [
+        f"* sg13_lv_{kind} drain current against drain-source voltage at a fixed gate, mos_{process}",
+        f".lib {_models() / 'cornerMOSlv.lib'} mos_{process}",
+        "Vdd vdd 0 1.2",
+    ]
+    body = ["op"]
+    index = 0
+    for (device, l_um, finger_um), (densities, voltages) in LINE_GEOMETRIES.items():
+        if device != kind:
+            continue
+        width = finger_um * MOS_FINGERS
+        size = f"w={width:g}u l={l_um:g}u ng={MOS_FINGERS}"
+        for density in densities:
+            current = density * width * 1e-6
+            if kind == "pmos":
+                lines += [f"I{index} g{index} 0 {current:.6g}", f"Xd{index} g{index} g{index} vdd vdd sg13_lv_pmos {size}"]
+            else:
+                lines += [f"I{index} vdd g{index} {current:.6g}", f"Xd{index} g{index} g{index} 0 0 sg13_lv_nmos {size}"]
+            for step, vds in enumerate(voltages):
+                if kind == "pmos":
+                    lines += [f"V{index}_{step} d{index}_{step} 0 {1.2 - vds:.4f}", f"Xc{index}_{step} d{index}_{step} g{index} vdd vdd sg13_lv_pmos {size}"]
+                    ratio = f"i(v{index}_{step}) / {current:.6g}"
+                else:
+                    lines += [f"V{index}_{step} d{index}_{step} 0 {vds:.4f}", f"Xc{index}_{step} d{index}_{step} g{index} 0 0 sg13_lv_nmos {size}"]
+                    ratio = f"-i(v{index}_{step}) / {current:.6g}"
+                body += [f"let ratio = {ratio}", f'echo "point {kind} {l_um:g} {finger_um:g} {process} $t {density:g} {vds:g} $&ratio"']
+            index += 1
+    return "\n".join(lines + _temperature_loop(body))
+
+
+def _sink_deck(process):
+    w_um, l_um = SINK_UM
+    lines = [
+        f"* start-up sink, drain current against drain voltage with the gate at the rail, mos_{process}",
+        f".lib {_models() / 'cornerMOSlv.lib'} mos_{process}",
+        f"Vg g 0 {SINK_VGS[0]}",
+    ]
+    body = []
+    for index, vds in enumerate(SINK_VDS):
+        lines += [f"Vd{index} d{index} 0 {vds:g}", f"Xs{index} d{index} g 0 0 sg13_lv_nmos w={w_um:g}u l={l_um:g}u ng=1"]
+    for rail in SINK_VGS:
+        body += [f"alter vg = {rail:g}", "op"]
+        for index, vds in enumerate(SINK_VDS):
+            body += [f"let current = -i(vd{index}) * 1e6", f'echo "point {w_um:g} {l_um:g} {process} $t {rail:g} {vds:g} $&current"']
+    return "\n".join(lines + _temperature_loop(body))
+
+
+DECKS = {
+    "npn": (_npn_deck, HBT_CORNERS),
+    "rppd": (_rppd_deck, RES_CORNERS),
+    "pmos": (lambda process: _mos_deck(process, "pmos"), MOS_PROCESSES),
+    "nmos": (lambda process: _mos_deck(process, "nmos"), MOS_PROCESSES),
+    "pmos_line": (lambda process: _line_deck(process, "pmos"), MOS_PROCESSES),
+    "nmos_line": (lambda process: _line_deck(process, "nmos"), MOS_PROCESSES),
+    "sink": (_sink_deck, MOS_PROCESSES),
+}
+
+
+def expected_points(kind):
+    temperatures = len(TEMPERATURES)
+    if kind == "npn":
+        return temperatures * len(NPN_CURRENTS_UA)
+    if kind == "rppd":
+        return temperatures * len(RPPD_LENGTHS_UM)
+    if kind in ("pmos", "nmos"):
+        return temperatures * sum(len(d) * len(s) * len(v or (DIODE,)) for (device, _, _), (d, s, v) in MOS_GEOMETRIES.items() if device == kind)
+    if kind.endswith("_line"):
+        return temperatures * sum(len(d) * len(v) for (device, _, _), (d, v) in LINE_GEOMETRIES.items() if f"{device}_line" == kind)
+    return temperatures * len(SINK_VGS) * len(SINK_VDS)
+
+
+def simulate(kind, corner, folder):
+    """Rows of one table at one corner, from ngspice on the kit's models."""
+    root = kit_root()
+    osdi = sorted((root / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SizingError(f"no compiled models under {root / 'libs.tech/ngspice/osdi'}")
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
+    deck = folder / f"{kind}_{corner}.sp"
+    deck.write_text(DECKS[kind][0](corner))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
+    output = run.stdout + run.stderr
+    points = [line.split()[1:] for line in output.splitlines() if line.startswith("point ")]
+    expected = expected_points(kind)
+    width = len(COLUMNS[kind])
+    if run.returncode or len(points) != expected or any(len(p) != width for p in points):
+        raise SizingError(f"ngspice gave {len(points)} of {expected} {kind} points for {corner}:\n{output[-1500:]}")
+    rows = []
+    for point in points:
+        row = []
+        for column, text in zip(COLUMNS[kind], point):
+            if column in KEYS or (column == "drain" and text == DIODE):
+                row.append(text)
+                continue
+            try:
+                value = float(text)
+            except ValueError:
+                raise SizingError(f"ngspice gave {' '.join(point)} for {kind} at {corner}") from None
+            if not math.isfinite(value):
+                raise SizingError(f"ngspice gave {' '.join(point)} for {kind} at {corner}")
+            row.append(value)
+        rows.append(row)
+    return rows
+
+
+DESCRIPTIONS = {
+    "npn": "# npn13G2, one unit (Nx = 1), collector on base, VBE against emitter current.\n",
+    "rppd": f"# rppd, one unit at each length, {RPPD_VOLTAGE:g} V across it.\n",
+    "pmos": f"# sg13_lv_pmos, {MOS_FINGERS} fingers, at a current density, bulk at 1.2 V and the source vsb under it, diode-connected or the drain held that far below the source; vdsat is PSP's vdss.\n",
+    "nmos": f"# sg13_lv_nmos, {MOS_FINGERS} fingers, at a current density, bulk at 0 V and the source vsb over it, diode-connected or the drain held that far above the source; vdsat is PSP's vdss.\n",
+    "pmos_line": f"# sg13_lv_pmos, {MOS_FINGERS} fingers, gate held by a diode at the density; drain current at |VDS| over the diode's.\n",
+    "nmos_line": f"# sg13_lv_nmos, {MOS_FINGERS} fingers, gate held by a diode at the density; drain current at |VDS| over the diode's.\n",
+    "sink": "# sg13_lv_nmos start-up sink, gate at the rail, drain current against drain voltage.\n",
+}
+
+
+def characterise(folder=DATA, kinds=tuple(FILES)):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    with tempfile.TemporaryDirectory(prefix="farbias-core-") as work:
+        for kind in kinds:
+            rows = []
+            for corner in DECKS[kind][1]:
+                rows += simulate(kind, corner, work)
+            path = folder / FILES[kind]
+            with open(path, "w", newline="") as stream:
+                stream.write(HEADER)
+                stream.write(DESCRIPTIONS[kind])
+                writer = csv.writer(stream)
+                writer.writerow(COLUMNS[kind])
+                for row in rows:
+                    writer.writerow([value if isinstance(value, str) else f"{value:.7g}" for value in row])
+            written.append(path)
+    return written
