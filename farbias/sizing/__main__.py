@@ -3,7 +3,9 @@
 """
 
 import argparse
+import math
 import sys
+from dataclasses import replace
 
 from . import devices, reference_core, tables, trim_ladder
 
@@ -34,6 +36,10 @@ def report_core(params, device_tables):
           f"R1 {params.r1_units} units {params.r1_units * figures.unit_ohm / 1e3:.2f} kohm "
           f"(zero TC at {figures.r1_units_ideal:.2f} units), R1/R0 {params.r1_units / params.r0_units:.3f} "
           f"(zero TC {figures.r1_units_ideal / params.r0_units:.3f})")
+    for units in sorted({math.floor(figures.r1_units_ideal), math.ceil(figures.r1_units_ideal)} - {params.r1_units}):
+        other = reference_core.evaluate(device_tables, replace(params, r1_units=units))
+        misses = "; ".join(other.misses()) or "meets every limit"
+        print(f"  R1 of {units} units instead: drift at tt {other.drift_pct['tt'][0]:+.3f} %, {misses}")
     emission = " ".join(f"{n:.4f} at {t:g} C" for t, n in figures.emission.items())
     slopes = " and ".join(f"{slope * 1000:.3f}" for slope in figures.vbe_slope)
     print(f"  n {emission}; VBE slope at 4 uA {slopes} mV/K (typ, -20..27 and 27..85 C)")
@@ -42,12 +48,17 @@ def report_core(params, device_tables):
           f"tail bias {params.tail_bias.w_um:g}/{params.tail_bias.l_um:g}, tail {params.tail.w_um:g}/{params.tail.l_um:g} um")
     print(f"  tt 27 C 1.2 V: Q1 {nominal.ptat_a * 1e6:.3f} uA, Delta VBE {nominal.delta_vbe * 1000:.2f} mV, "
           f"branch {nominal.branch_a * 1e6:.3f} uA, I_T {nominal.it_a * 1e6:.4f} uA, OTA1 tail {nominal.tail_a * 1e6:.3f} uA")
+    low, high = reference_core.RAILS[0], reference_core.RAILS[-1]
     for corner in reference_core.CORNERS:
         cold, warm, hot = (figures.points[(corner, t, reference_core.NOMINAL_VDD)].it_a * 1e6 for t in tables.TEMPERATURES)
         value, temp = figures.drift_pct[corner]
-        lines = " ".join(f"{figures.line_pct[(corner, t)][0]:+.3f} at {t:g} C" for t in tables.TEMPERATURES)
+
+        def change(temp, vdd):
+            return (figures.points[(corner, temp, vdd)].it_a / figures.points[(corner, temp, reference_core.NOMINAL_VDD)].it_a - 1) * 100
+
+        lines = ", ".join(f"{change(t, low):+.3f}/{change(t, high):+.3f} at {t:g} C" for t in tables.TEMPERATURES)
         print(f"  {corner:>6}: I_T {cold:.4f} {warm:.4f} {hot:.4f} uA at -20 27 85 C, drift {value:+.3f} % at {temp:g} C; "
-              f"line {lines} %; supply {figures.at(corner).supply_a * 1e6:.2f} uA")
+              f"line {lines} % ({low:g}/{high:g} V); supply {figures.at(corner).supply_a * 1e6:.2f} uA")
     for device, (value, label) in figures.margins.items():
         print(f"  {device:>20}: {value * 1000:6.1f} mV over vdsat at worst, {label}")
     (low, low_label), (high, high_label) = figures.release_a

@@ -258,16 +258,17 @@ def solve(tables, params, corner, temp, vdd):
     }
 
     # Start-up: S lets the gate line go at the pull-down's threshold under the gate line, where the sink
-    # current equals the sense copy of Q1's current. The gate line follows the branch current at that point.
+    # current equals the sense copy of Q1's current. The gate line and OTA1's tail follow the branch
+    # current at that point.
     # The schematic draws the sense diode and its copy from the one sense_mirror size
     sense_ratio = 1.0
     pull_geometry = _geometry(params.pull_down)
-    pull_density = PULL_DOWN_SHARE * tail / params.pull_down.w_um
 
     def release_node(q1):
         branch_then = q1 + vbe(tables, hbt, temp, q1) / r1
         density_then = branch_then / (master * unit_w)
         gate_then = vdd - mos_bias(tables, geometry, process, temp, density_then)[0]
+        pull_density = PULL_DOWN_SHARE * tail * branch_then / branch / params.pull_down.w_um
         return gate_then - mos_bias(tables, pull_geometry, process, temp, pull_density, vsb=vdd - gate_then)[0]
 
     release = _fixed_point(

@@ -96,9 +96,14 @@ class Tables:
             line_densities.setdefault(tuple(prefix), set()).add(density)
         for *prefix, rail in self.sink:
             sink_rails.setdefault(tuple(prefix), set()).add(rail)
-        object.__setattr__(self, "mos_axes", {k: (sorted(s), sorted(d, key=str)) for k, (s, d) in mos_axes.items()})
+        object.__setattr__(self, "mos_axes", {k: (sorted(s), _drains(d)) for k, (s, d) in mos_axes.items()})
         object.__setattr__(self, "line_densities", {k: sorted(v) for k, v in line_densities.items()})
         object.__setattr__(self, "sink_rails", {k: sorted(v) for k, v in sink_rails.items()})
+
+
+def _drains(values):
+    """Drain voltages in rising order, and "diode" after them where it is one of the values."""
+    return sorted(v for v in values if v != DIODE) + [DIODE] * (DIODE in values)
 
 
 def _read(kind, path):
@@ -150,13 +155,17 @@ def read_tables(folder=DATA):
         if current <= 0:
             raise SizingError(f"sink table: {current} uA at {process} {temp} C {vds} V")
         sink.setdefault((w, l, process, temp, vgs), []).append((vds, current * 1e-6))
-    return Tables(
-        npn={k: sorted(v) for k, v in npn.items()},
-        rppd={k: sorted(v) for k, v in rppd.items()},
-        mos={k: sorted(v) for k, v in mos.items()},
-        line={k: sorted(v) for k, v in line.items()},
-        sink={k: sorted(v) for k, v in sink.items()},
-    )
+    # Interpolation needs each axis strictly rising, and the density lookup a VGS that rises with it
+    found = {}
+    for kind, table, rising in (("npn", npn, True), ("rppd", rppd, True), ("mos", mos, True), ("line", line, False), ("sink", sink, True)):
+        found[kind] = {}
+        for key, points in table.items():
+            points = sorted(points)
+            for low, high in zip(points, points[1:]):
+                if high[0] <= low[0] or (rising and high[1] <= low[1]):
+                    raise SizingError(f"{kind} table at {key}: {low[:2]} then {high[:2]}, not rising")
+            found[kind][key] = points
+    return Tables(**found)
 
 
 # Lookups
