@@ -125,7 +125,8 @@ def test_release_against_ngspice(tmp_path, figures):
     released = q1_before + share * (q1 - q1_before)
     opened = split_before + share * (split - split_before)
     hand = figures.at("ss_wcs", -20.0, 1.08)
-    print(f"release at {released * 1e6:.3f} uA and {opened * 1000:.1f} mV in ngspice, {hand.release_a * 1e6:.3f} uA and {hand.split_v * 1000:.1f} mV by hand")
+    print(f"release at {released * 1e6:.3f} uA and {opened * 1000:.1f} mV in ngspice, "
+          f"{hand.release_a * 1e6:.3f} uA and {hand.split_v * 1000:.1f} mV by hand")
     assert hand.release_a == pytest.approx(released, rel=0.15)
     assert hand.split_v == pytest.approx(opened, abs=1.5e-3)
 

@@ -185,7 +185,7 @@ def core(tables, params, corner, temp, vdd):
     mirror = params.mirror
     unit_w = mirror.w_um
     master, copy = mirror.groups["M1"], mirror.groups["M3"]
-    geometry = (mirror.device, mirror.l_um, round(mirror.finger_um(), 6))
+    geometry = _geometry(mirror)
     vsd_master = vdd - va
     density = branch / (master * unit_w)
     diode_density = _fixed_point(
@@ -210,7 +210,7 @@ def solve(tables, params, corner, temp, vdd):
     vsd_master = vdd - va
     mirror = params.mirror
     unit_w, master = mirror.w_um, mirror.groups["M1"]
-    geometry = (mirror.device, mirror.l_um, round(mirror.finger_um(), 6))
+    geometry = _geometry(mirror)
 
     # OTA1 tail: a copy of the gate line into an NMOS diode, mirrored 1:1 into the tail
     tail_bias = params.tail_bias
@@ -230,17 +230,21 @@ def solve(tables, params, corner, temp, vdd):
     # Input pair: its source sits one VGS under A, with the body effect of that voltage and its drain
     # one load VSG under the rail; the tail follows its own drain at that node
     pair = params.pair
-    pair_geometry = (pair.device, pair.l_um, round(pair.finger_um(), 6))
+    pair_geometry = _geometry(pair)
     side = pair.groups["A"] * pair.w_um
     tail_density = bias / params.tail.w_um
 
+    def tail_at(node):
+        drain_ratio = line_ratio(tables, process, temp, tail_density, node, tail_geometry)
+        return bias * drain_ratio / line_ratio(tables, process, temp, tail_density, nb, tail_geometry)
+
     def node_step(t):
-        current = bias * line_ratio(tables, process, temp, tail_density, t, tail_geometry) / line_ratio(tables, process, temp, tail_density, nb, tail_geometry)
+        current = tail_at(t)
         drain = vdd - mos_bias(tables, load_geometry, process, temp, current / 2 / params.load.w_um)[0]
         return va - mos_bias(tables, pair_geometry, process, temp, current / 2 / side, vsb=t, vds=drain - t)[0]
 
     tail_node = _fixed_point(node_step, va - 0.3, f"the OTA1 tail node at {corner}")
-    tail = bias * line_ratio(tables, process, temp, tail_density, tail_node, tail_geometry) / line_ratio(tables, process, temp, tail_density, nb, tail_geometry)
+    tail = tail_at(tail_node)
     load_vsg, vdsat_load = mos_bias(tables, load_geometry, process, temp, tail / 2 / params.load.w_um)
     d1 = vdd - load_vsg
     vdsat_pair = mos_bias(tables, pair_geometry, process, temp, tail / 2 / side, vsb=tail_node, vds=d1 - tail_node)[1]
@@ -258,10 +262,10 @@ def solve(tables, params, corner, temp, vdd):
     }
 
     # Start-up: S lets the gate line go at the pull-down's threshold under the gate line, where the sink
-    # current equals the sense copy of Q1's current. The gate line and OTA1's tail follow the branch
-    # current at that point.
-    # The schematic draws the sense diode and its copy from the one sense_mirror size
+    # current equals the sense copy of Q1's current (1:1, since the schematic draws the sense diode and
+    # its copy from one size). The gate line and OTA1's tail follow the branch current at that point.
     sense_ratio = 1.0
+    sink_size = (params.sink.w_um, params.sink.l_um)
     pull_geometry = _geometry(params.pull_down)
 
     def release_node(q1):
@@ -272,14 +276,14 @@ def solve(tables, params, corner, temp, vdd):
         return gate_then - mos_bias(tables, pull_geometry, process, temp, pull_density, vsb=vdd - gate_then)[0]
 
     release = _fixed_point(
-        lambda q1: sink_current(tables, process, temp, vdd, release_node(q1), (params.sink.w_um, params.sink.l_um)) / sense_ratio,
+        lambda q1: sink_current(tables, process, temp, vdd, release_node(q1), sink_size) / sense_ratio,
         0.5e-6,
         f"the start-up release at {corner}",
     )
     node = release_node(release)
 
     # Supply: both branches, I_T, the tail bias and tail, the sense unit, and the sink against S near the rail
-    sink_normal = sink_current(tables, process, temp, vdd, vdd, (params.sink.w_um, params.sink.l_um))
+    sink_normal = sink_current(tables, process, temp, vdd, vdd, sink_size)
     supply = 2 * branch + it + bias + tail + ptat + sink_normal
 
     return Point(
@@ -422,6 +426,7 @@ def r1_units_ideal(tables, params, low=6.0, high=10.0):
 
 
 def evaluate(tables, params):
+    """Figures of a set at every corner, temperature and rail; a set outside the tables is refused."""
     params.check()
     if params.mirror.l_um != MIRROR_L_UM:
         raise SizingError(f"{params.name}: the mirror is drawn with L = {MIRROR_L_UM:g} um, not {params.mirror.l_um:g} um")

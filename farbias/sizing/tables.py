@@ -260,7 +260,9 @@ def mos_density(tables, geometry, process, temp, vgs, vsb=0.0):
     low = sum(weight * entries[0][1] for weight, entries in points)
     high = sum(weight * entries[-1][1] for weight, entries in points)
     if not low - 1e-12 <= vgs <= high + 1e-12:
-        raise SizingError(f"{geometry[0]} {geometry[1]:g} um at {process} {temp:g} C: VGS {vgs:.4f} V is outside the table ({low:.4f} to {high:.4f} V)")
+        raise SizingError(
+            f"{geometry[0]} {geometry[1]:g} um at {process} {temp:g} C: VGS {vgs:.4f} V is outside the table ({low:.4f} to {high:.4f} V)"
+        )
     densities = [d * 1e-6 for d, _, _ in points[0][1]]
     lower, upper = math.log(densities[0]), math.log(densities[-1])
     for _ in range(60):
@@ -377,11 +379,12 @@ def _mos_deck(process, kind):
             for vsb in sources:
                 for density in densities:
                     netlist, vgs = _mos_device(kind, index, l_um, width, vsb, drain, f"{density * width:.6g}u")
+                    held = drain if drain == DIODE else f"{drain:g}"
                     lines += netlist
                     body += [
                         f"let vgs{index} = {vgs}",
                         f"let vdss{index} = @n.xm{index}.nsg13_lv_{kind}[vdss]",
-                        f'echo "point {kind} {l_um:g} {finger_um:g} {process} $t {vsb:g} {drain if drain == DIODE else f"{drain:g}"} {density:g} $&vgs{index} $&vdss{index}"',
+                        f'echo "point {kind} {l_um:g} {finger_um:g} {process} $t {vsb:g} {held} {density:g} $&vgs{index} $&vdss{index}"',
                     ]
                     index += 1
     return "\n".join(lines + _temperature_loop(body))
@@ -408,10 +411,16 @@ def _line_deck(process, kind):
                 lines += [f"I{index} vdd g{index} {current:.6g}", f"Xd{index} g{index} g{index} 0 0 sg13_lv_nmos {size}"]
             for step, vds in enumerate(voltages):
                 if kind == "pmos":
-                    lines += [f"V{index}_{step} d{index}_{step} 0 {1.2 - vds:.4f}", f"Xc{index}_{step} d{index}_{step} g{index} vdd vdd sg13_lv_pmos {size}"]
+                    lines += [
+                        f"V{index}_{step} d{index}_{step} 0 {1.2 - vds:.4f}",
+                        f"Xc{index}_{step} d{index}_{step} g{index} vdd vdd sg13_lv_pmos {size}",
+                    ]
                     ratio = f"i(v{index}_{step}) / {current:.6g}"
                 else:
-                    lines += [f"V{index}_{step} d{index}_{step} 0 {vds:.4f}", f"Xc{index}_{step} d{index}_{step} g{index} 0 0 sg13_lv_nmos {size}"]
+                    lines += [
+                        f"V{index}_{step} d{index}_{step} 0 {vds:.4f}",
+                        f"Xc{index}_{step} d{index}_{step} g{index} 0 0 sg13_lv_nmos {size}",
+                    ]
                     ratio = f"-i(v{index}_{step}) / {current:.6g}"
                 body += [f"let ratio = {ratio}", f'echo "point {kind} {l_um:g} {finger_um:g} {process} $t {density:g} {vds:g} $&ratio"']
             index += 1
@@ -498,8 +507,10 @@ def simulate(kind, corner, folder):
 DESCRIPTIONS = {
     "npn": "# npn13G2, one unit (Nx = 1), collector on base, VBE against emitter current.\n",
     "rppd": f"# rppd, one unit at each length, {RPPD_VOLTAGE:g} V across it.\n",
-    "pmos": f"# sg13_lv_pmos, {MOS_FINGERS} fingers, at a current density, bulk at 1.2 V and the source vsb under it, diode-connected or the drain held that far below the source; vdsat is PSP's vdss.\n",
-    "nmos": f"# sg13_lv_nmos, {MOS_FINGERS} fingers, at a current density, bulk at 0 V and the source vsb over it, diode-connected or the drain held that far above the source; vdsat is PSP's vdss.\n",
+    "pmos": f"# sg13_lv_pmos, {MOS_FINGERS} fingers, at a current density, bulk at 1.2 V and the source vsb under it, "
+    "diode-connected or the drain held that far below the source; vdsat is PSP's vdss.\n",
+    "nmos": f"# sg13_lv_nmos, {MOS_FINGERS} fingers, at a current density, bulk at 0 V and the source vsb over it, "
+    "diode-connected or the drain held that far above the source; vdsat is PSP's vdss.\n",
     "pmos_line": f"# sg13_lv_pmos, {MOS_FINGERS} fingers, gate held by a diode at the density; drain current at |VDS| over the diode's.\n",
     "nmos_line": f"# sg13_lv_nmos, {MOS_FINGERS} fingers, gate held by a diode at the density; drain current at |VDS| over the diode's.\n",
     "sink": "# sg13_lv_nmos start-up sink, gate at the rail, drain current against drain voltage.\n",
