@@ -64,6 +64,7 @@ def by_name(name):
 
 # Blocks built from the primitives
 from .blocks import Mos, ReferenceCore  # noqa: E402
+from .primitives import CentroidPair  # noqa: E402
 
 REFERENCE_CORE = ReferenceCore(
     name="reference_core",
