@@ -30,6 +30,8 @@ So far the library has six primitives, each drawn at three sizes (the guard ring
 
 Every npn13G2 unit is its own PCell instance with its own emitter port, and every row ends in a dummy unit whose terminals are tied to VSS. The MOS mirrors and pairs place units of several fingers in common-centroid rows that end in a dummy finger tied to the ring's supply, a well ring (VDD) round pmos and a substrate ring (VSS) round nmos. Each array sits inside a closed substrate-tap ring that carries the VSS port. A ring cell holds one small device inside a substrate ring (VSS) or an NWell closed by an ntap ring (VDD), with the device's terminals as the other ports. The layout check reads each GDS alone and flags a row without a dummy at each end, a dummy off its ring's net, a device outside one closed ring of the right kind, and like MOS fingers or npn13G2 units on the same nets whose centroid is off the array's. A ring counts as closed only where its tap and Metal1 are as wide as the ring generator's narrowest wall and its contacts lie at most 1 um apart all round it. doc/primitives.rst describes the generators, the check and their sign-off figures.
 
+The first block is the reference core, `reference_core`, a Banba-type reference of Q1 and Q2 from npn_core_1x8 with R0 and R1 of whole rppd units, the mirror M1 to M3, OTA1 with a tail copied from the gate line, and a start-up branch that senses Q1's current through one more npn13G2 unit. Its sizing code returns the one parameter set that the schematic generator reads, and it has a schematic only until the layout of Release 0.3. doc/reference.rst describes the core, its sizing and its sign-off figures.
+
 ## Commands
 
 On a fresh machine with the kit under `$PDK_ROOT`:
@@ -39,8 +41,8 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 | `make` | builds every netlist and layout into build/, extracts the primitives with klayout-pex and runs `signoff run` on each configuration |
 | `make extract` | runs klayout-pex (2.5D engine) on every cell of signoff/primitives.toml into build/kpex, three cells at a time (`CELLS="..."` builds and extracts only those) |
 | `make compare-extraction` | extracts the same cells with signoff's Magic flow into build/magic and prints both side by side (devices, wiring capacitance, series resistance of the worst port) |
-| `python -m farbias.sizing report` | prints the trim ladders' switch widths and the sizing code's range, steps and shorting paths at the sizing conditions and the primitives' corners |
-| `python -m farbias.sizing characterise` | reruns ngspice on the kit's nmos model and rewrites the switch table farbias/data/nmos_switch.csv that the sizing code reads |
+| `python -m farbias.sizing report` | prints the trim ladders' switch widths and the sizing code's range, steps and shorting paths at the sizing conditions and the primitives' corners, and the reference core's resistors, currents, drift, line term, headroom, start-up release and supply |
+| `python -m farbias.sizing characterise` | reruns ngspice on the kit's models and rewrites the tables in farbias/data that the sizing code reads (the switch table, the npn13G2 unit, the rppd unit and the MOS devices of the core) |
 | `make check-layout` | runs the layout check (`python -m farbias.checks.layout GDS ...`) on every cell in build/gds; it exits non-zero on any finding |
 | `make test` | runs pytest, the layout check, the extraction comparison and the sign-off runs, as CI does, and fails at the end if any of them failed |
 
@@ -48,11 +50,12 @@ The first call makes a venv in `.venv` on Python 3.11 with hdl21 7.0.0, ihp-hdl2
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (`signoff help` describes it) and klayout-pex, installed as above. Sign-off simulates klayout-pex's netlists of the primitives and checks each against the schematic and against Magic's extraction, which signoff runs itself. doc/primitives.rst (section Extraction) describes the flow and compares the two extractions. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock. The lock also holds the budgets of the two sub-blocks, signoff/reference_core.limits.toml and signoff/bias_source.limits.toml, each row a share of a binding row of detector_bias. No configuration includes them yet, because neither sub-block is built. `make` and `make test` run both configurations.
+The project needs the machine's `signoff` command (`signoff help` describes it) and klayout-pex, installed as above. Sign-off simulates klayout-pex's netlists of the primitives and checks each against the schematic and against Magic's extraction, which signoff runs itself. doc/primitives.rst (section Extraction) describes the flow and compares the two extractions. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock. The lock also holds the budgets of the two sub-blocks, signoff/reference_core.limits.toml and signoff/bias_source.limits.toml, each row a share of a binding row of detector_bias. signoff/reference_core.toml includes the first. The bias source is not built yet, so nothing includes the second. `make` and `make test` run every configuration.
 
 | Configuration | Cells | Checks | Verdict now |
 | --- | --- | --- | --- |
 | signoff/primitives.toml | the twenty-one primitive cells | drc, lvs, pex (klayout-pex's netlist, Magic's for the cells with a 'tool:' row in signoff/pending), spec (array ratios, string linearity, mirror ratios and 2 I/g_m, pair offsets and trim range and steps after extraction, and their mismatch), faults | PASS |
+| signoff/reference_core.toml | reference_core, on its schematic | spec (temperature drift, line, start-up state, OTA1 loop margin, supply and spread of I_T), faults | OPEN |
 | signoff/detector_bias.toml | detector_bias, with no layout or bench yet | every row of the block's specification | OPEN |
 
-The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. Its stretch rows gate nothing. One of them misses its bound: the fan-out mirror's compliance, the lowest source-drain voltage at which a tap keeps 99 % of its current, reads 294 to 371 mV against the 0.2 V that the stage taps would need at the worst corner, and no unit of sensible size meets it (Layout primitives, section MOS mirror and pair benches). The detector_bias configuration ends in SIGNOFF OPEN, and that is not signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
+The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. Its stretch rows gate nothing. One of them misses its bound: the fan-out mirror's compliance, the lowest source-drain voltage at which a tap keeps 99 % of its current, reads 294 to 371 mV against the 0.2 V that the stage taps would need at the worst corner, and no unit of sensible size meets it (Layout primitives, section MOS mirror and pair benches). The reference_core configuration ends in SIGNOFF OPEN: every row holds on the schematic (its ROW/schematic item passes), and each row's own item, which asks for the extracted netlist, stands in signoff/pending until the layout of Release 0.3. The detector_bias configuration ends in SIGNOFF OPEN too, and neither is signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
