@@ -12,7 +12,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).parent.parent
-CONFIG = ROOT / "signoff" / "primitives.toml"
+CONFIGS = [ROOT / "signoff" / "primitives.toml", ROOT / "signoff" / "reference_core.toml"]
 CELLS_ARGUMENT = re.compile(r'\bCELLS=(?:"([^"]*)"|(\S+))')
 
 
@@ -81,20 +81,24 @@ def layouts_differ(first, second):
 
 
 def changed_cells(clean, patched):
-    """Cells whose netlist text or GDS geometry and labels differ between two builds."""
-    names = {path.stem for path in (clean / "gds").glob("*.gds")}
-    assert names and names == {path.stem for path in (patched / "gds").glob("*.gds")}
+    """Cells whose netlist text or GDS geometry and labels differ between two builds. A block has a netlist
+    alone until its layout exists."""
+    netlists = {path.stem for path in (clean / "netlist").glob("*.spice")}
+    layouts = {path.stem for path in (clean / "gds").glob("*.gds")}
+    assert layouts and layouts <= netlists
+    assert netlists == {path.stem for path in (patched / "netlist").glob("*.spice")}
+    assert layouts == {path.stem for path in (patched / "gds").glob("*.gds")}
     changed = set()
-    for name in names:
+    for name in netlists:
         netlist = f"netlist/{name}.spice"
         if (clean / netlist).read_text() != (patched / netlist).read_text():
             changed.add(name)
-        elif layouts_differ(clean / "gds" / f"{name}.gds", patched / "gds" / f"{name}.gds"):
+        elif name in layouts and layouts_differ(clean / "gds" / f"{name}.gds", patched / "gds" / f"{name}.gds"):
             changed.add(name)
     return changed
 
 
-FAULTS = tomllib.loads(CONFIG.read_text())["fault"]
+FAULTS = [fault for config in CONFIGS for fault in tomllib.loads(config.read_text()).get("fault", [])]
 
 
 @pytest.fixture(scope="module")
@@ -147,6 +151,16 @@ def test_removed_shape_is_a_change(tmp_path, clean_build):
 
     copy = edited_copy(tmp_path, clean_build, "rppd_ladder_8", remove_first_metal1)
     assert changed_cells(clean_build, copy) == {"rppd_ladder_8"}
+
+
+def test_changed_block_netlist_is_a_change(tmp_path, clean_build):
+    copy = tmp_path / "copy"
+    shutil.copytree(clean_build, copy)
+    netlist = copy / "netlist" / "reference_core.spice"
+    text = netlist.read_text()
+    assert "xmpull_down" in text
+    netlist.write_text(text.replace("xmpull_down", "xmpull_down_moved"))
+    assert changed_cells(clean_build, copy) == {"reference_core"}
 
 
 def test_fault_without_cells_is_refused():

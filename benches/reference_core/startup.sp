@@ -1,0 +1,61 @@
+* reference_core: I_T after a rail ramp from zero at three speeds, against the DC operating point
+.param ramp=1u
+Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+Xdut vdd 0 it gate amp eq1 reference_core
+Vloop gate amp 0
+Veq1 eq1 0 0
+Vit it load 0
+Rload load 0 50k
+
+.control
+* The 1 us ramp stops on 'timestep too small' at the default reltol of 1e-3
+option reltol=1e-4 noinit
+op
+let it_op = i(vit)
+let q1_op = i(veq1)
+set op_plot = $curplot
+
+* Each transient starts from the unpowered state and runs 50 us past its ramp
+tran 0.2u 51u
+if time[length(time) - 1] < 50.999u
+  set stopped = 1
+end
+let error_pct = abs(i(vit)[length(time) - 1] / {$op_plot}.it_op - 1) * 100
+set fast_plot = $curplot
+
+alterparam ramp=10u
+reset
+option reltol=1e-4 noinit
+tran 0.2u 60u
+if time[length(time) - 1] < 59.999u
+  set stopped = 1
+end
+let error_pct = abs(i(vit)[length(time) - 1] / {$op_plot}.it_op - 1) * 100
+set medium_plot = $curplot
+
+alterparam ramp=100u
+reset
+option reltol=1e-4 noinit
+tran 0.2u 150u
+if time[length(time) - 1] < 149.999u
+  set stopped = 1
+end
+let error_pct = abs(i(vit)[length(time) - 1] / {$op_plot}.it_op - 1) * 100
+set slow_plot = $curplot
+
+if $?stopped
+  echo "Error: a transient stopped before its end, so no figure"
+else
+  let it_op_ua = {$op_plot}.it_op * 1e6
+  let q1_op_ua = {$op_plot}.q1_op * 1e6
+  let ramp_1us_error_pct = {$fast_plot}.error_pct
+  let ramp_10us_error_pct = {$medium_plot}.error_pct
+  let ramp_100us_error_pct = {$slow_plot}.error_pct
+  let final_error_pct = max(max(ramp_1us_error_pct, ramp_10us_error_pct), ramp_100us_error_pct)
+  if q1_op_ua < 2
+    let final_error_pct = 100
+  end
+  print it_op_ua q1_op_ua ramp_1us_error_pct ramp_10us_error_pct ramp_100us_error_pct final_error_pct
+end
+.endc
+.end
