@@ -26,11 +26,12 @@ def window(ramp_us):
     return f"(v(TR) > {ramp_us / 2!r} && v(TR) < {ramp_us * 5!r})"
 
 
-def core_standin(q1_amps=Q1_AMPS, shifts=(0, 0, 0), abort_ramp_us=None, ports=PORTS):
+def core_standin(q1_amps=Q1_AMPS, shifts=(0, 0, 0), abort_ramp_us=None, no_operating_point=False, ports=PORTS):
     """Ideal reference_core whose I_T follows the rail and ends shifts[k] (a fraction) away from its operating point
     after the k-th ramp, with Q1 fixed at q1_amps. TR integrates the time the rail spends under 99 % of its final
     value, which is zero at the operating point and tells the ramps apart. With abort_ramp_us, a node with no
-    solution appears 10 us after that ramp, so its transient stops on a time step too small."""
+    solution appears 10 us after that ramp, so its transient stops on a time step too small. With
+    no_operating_point, that node has no solution at the full rail in the operating point alone."""
     terms = " + ".join(f"{shift!r} * ({window(ramp)} ? 1 : 0)" for shift, ramp in zip(shifts, RAMPS_US))
     lines = [
         "* Ideal stand-in for reference_core",
@@ -48,6 +49,8 @@ def core_standin(q1_amps=Q1_AMPS, shifts=(0, 0, 0), abort_ramp_us=None, ports=PO
             f"BZ VSS Z I = (time > {start!r} && {window(abort_ramp_us)}) ? ((v(Z) > 0) ? -1m : 1m) : 0",
             "RZ Z VSS 1k",
         ]
+    if no_operating_point:
+        lines += ["BZ VSS Z I = (time == 0 && v(VDD) > 0.5) ? ((v(Z) > 0) ? -1m : 1m) : 0", "RZ Z VSS 1k"]
     return "\n".join(lines + [".ends"])
 
 
@@ -110,6 +113,13 @@ def test_worst_ramp_is_taken(tmp_path, shifts_pct):
 def test_stopped_transient_gives_no_figure(tmp_path, ramp_us):
     with pytest.raises(BenchError, match="Timestep too small"):
         run_startup(core_standin(abort_ramp_us=ramp_us), tmp_path)
+    assert printed_figures(tmp_path) == set()
+
+
+def test_operating_point_off_the_rail_gives_no_figure(tmp_path):
+    # Newton, gmin and source stepping fail, and ngspice's transient fallback holds the rail at zero
+    with pytest.raises(BenchError, match="not at the full rail"):
+        run_startup(core_standin(no_operating_point=True), tmp_path)
     assert printed_figures(tmp_path) == set()
 
 

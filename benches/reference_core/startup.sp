@@ -8,12 +8,18 @@ Vit it load 0
 Rload load 0 50k
 
 .control
-* The 1 us ramp stops on 'timestep too small' at the default reltol of 1e-3
-option reltol=1e-4 noinit
+* The 1 us ramp stops on 'timestep too small' at the default reltol of 1e-3. At 1e-4 some samples need more
+* than 100 Newton iterations for the operating point, and ngspice's fallback, a transient that holds the
+* rail at its time-zero value, returns the unpowered state, so the operating point must be at the full rail.
+option reltol=1e-4 itl1=1000 noinit
 op
 let it_op = i(vit)
 let q1_op = i(veq1)
+let rail_error = abs(v(vdd) - @vdd[dc])
 set op_plot = $curplot
+if rail_error > 1u
+  set off_rail = 1
+end
 
 * Each transient starts from the unpowered state and runs 50 us past its ramp
 tran 0.2u 51u
@@ -43,19 +49,23 @@ end
 let error_pct = abs(i(vit)[length(time) - 1] / {$op_plot}.it_op - 1) * 100
 set slow_plot = $curplot
 
-if $?stopped
-  echo "Error: a transient stopped before its end, so no figure"
+if $?off_rail
+  echo "Error: the operating point is not at the full rail, so no figure"
 else
-  let it_op_ua = {$op_plot}.it_op * 1e6
-  let q1_op_ua = {$op_plot}.q1_op * 1e6
-  let ramp_1us_error_pct = {$fast_plot}.error_pct
-  let ramp_10us_error_pct = {$medium_plot}.error_pct
-  let ramp_100us_error_pct = {$slow_plot}.error_pct
-  let final_error_pct = max(max(ramp_1us_error_pct, ramp_10us_error_pct), ramp_100us_error_pct)
-  if q1_op_ua < 2
-    let final_error_pct = 100
+  if $?stopped
+    echo "Error: a transient stopped before its end, so no figure"
+  else
+    let it_op_ua = {$op_plot}.it_op * 1e6
+    let q1_op_ua = {$op_plot}.q1_op * 1e6
+    let ramp_1us_error_pct = {$fast_plot}.error_pct
+    let ramp_10us_error_pct = {$medium_plot}.error_pct
+    let ramp_100us_error_pct = {$slow_plot}.error_pct
+    let final_error_pct = max(max(ramp_1us_error_pct, ramp_10us_error_pct), ramp_100us_error_pct)
+    if q1_op_ua < 2
+      let final_error_pct = 100
+    end
+    print it_op_ua q1_op_ua ramp_1us_error_pct ramp_10us_error_pct ramp_100us_error_pct final_error_pct
   end
-  print it_op_ua q1_op_ua ramp_1us_error_pct ramp_10us_error_pct ramp_100us_error_pct final_error_pct
 end
 .endc
 .end
