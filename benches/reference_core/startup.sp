@@ -8,10 +8,11 @@ Vit it load 0
 Rload load 0 50k
 
 .control
-* The 1 us ramp stops on 'timestep too small' at the default reltol of 1e-3. At 1e-4 some samples need more
+* The 1 us ramp stops on 'timestep too small' with the trapezoidal rule, in the prototype at the default
+* reltol and in one sample (85 C, 1.32 V) at any reltol, so Gear. At reltol 1e-4 some samples need more
 * than 100 Newton iterations for the operating point, and ngspice's fallback, a transient that holds the
 * rail at its time-zero value, returns the unpowered state, so the operating point must be at the full rail.
-option reltol=1e-4 itl1=1000 noinit
+option reltol=1e-4 itl1=1000 method=gear noinit
 op
 let it_op = i(vit)
 let q1_op = i(veq1)
@@ -31,7 +32,7 @@ set fast_plot = $curplot
 
 alterparam ramp=10u
 reset
-option reltol=1e-4 noinit
+option reltol=1e-4 itl1=1000 method=gear noinit
 tran 0.2u 60u
 if time[length(time) - 1] < 59.999u
   set stopped = 1
@@ -41,7 +42,7 @@ set medium_plot = $curplot
 
 alterparam ramp=100u
 reset
-option reltol=1e-4 noinit
+option reltol=1e-4 itl1=1000 method=gear noinit
 tran 0.2u 150u
 if time[length(time) - 1] < 149.999u
   set stopped = 1
