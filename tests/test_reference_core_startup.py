@@ -4,7 +4,6 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from pathlib import Path
 
 import pytest
 
@@ -55,11 +54,6 @@ def core_standin(q1_amps=Q1_AMPS, shifts=(0, 0, 0), abort_ramp_us=None, no_opera
 
 
 def run_startup(cell, folder, vdd=1.2):
-    # run_bench starts ngspice in the run folder on the deck's file name, so benches/reference_core/ needs a
-    # folder of that name that leads back to the run folder
-    link = Path(folder) / "reference_core"
-    if not link.exists():
-        link.symlink_to(".", target_is_directory=True)
     return run_bench("reference_core/startup", cell, folder, vdd=vdd)
 
 

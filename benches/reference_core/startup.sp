@@ -12,7 +12,9 @@ Rload load 0 50k
 * reltol and in one sample (85 C, 1.32 V) at any reltol, so Gear. At reltol 1e-4 some samples need more
 * than 100 Newton iterations for the operating point, and ngspice's fallback, a transient that holds the
 * rail at its time-zero value, returns the unpowered state, so the operating point must be at the full rail.
-option reltol=1e-4 itl1=1000 method=gear noinit
+* With the 1 uA OTA1 tail three samples at -20 C and 1.08 V still fell back; a shunt of 1e12 ohm on every
+* node, which the line and temperature sweeps need against a singular matrix, lets Newton converge.
+option reltol=1e-4 itl1=1000 method=gear noinit rshunt=1e12
 op
 let it_op = i(vit)
 let q1_op = i(veq1)
@@ -32,7 +34,7 @@ set fast_plot = $curplot
 
 alterparam ramp=10u
 reset
-option reltol=1e-4 itl1=1000 method=gear noinit
+option reltol=1e-4 itl1=1000 method=gear noinit rshunt=1e12
 tran 0.2u 60u
 if time[length(time) - 1] < 59.999u
   set stopped = 1
@@ -42,7 +44,7 @@ set medium_plot = $curplot
 
 alterparam ramp=100u
 reset
-option reltol=1e-4 itl1=1000 method=gear noinit
+option reltol=1e-4 itl1=1000 method=gear noinit rshunt=1e12
 tran 0.2u 150u
 if time[length(time) - 1] < 149.999u
   set stopped = 1
