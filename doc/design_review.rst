@@ -21,7 +21,7 @@ First review
      - serious
      - The start-up senses Q1's current through one more npn13G2 unit that shares Q1's base and emitter, and releases at 0.5 uA, where V_A minus V_B exceeds 20 mV at every temperature.
      - Row startup_state: rail ramps at three speeds, 20 mismatch samples, -20 and 85 C, 1.08 and 1.32 V.
-     - not built (detector_bias:spec:startup_state)
+     - core built: the start-up senses Q1's current through QS, and the core's budget row core_startup_state runs the same bench on the core alone, with the fault startup_removed (see Reference core below). The block's row is not built (detector_bias:spec:startup_state)
    * - 2
      - The OTA3 servo has two high-impedance nodes (X and VB). With 2 pF on VB the phase margin is 13 to 28 degrees for OTA3 transconductances of 7 to 30 uS.
      - serious
@@ -75,7 +75,7 @@ First review
      - minor
      - Taken as first order, about +1.3 % and -1.0 % with L = 1 um against 2 %. A longer L in M1, M2 and M_out buys margin.
      - Line bench at every corner.
-     - not built (detector_bias:spec:line)
+     - core built: M1 to M3 at L = 4 um, and the core's budget row core_line holds I_T within 0.5 % over 1.08 to 1.32 V at -20, 27 and 85 C (see Reference core below). M_out and the taps come with the bias source, and the block's row is not built (detector_bias:spec:line)
 
 Second review
 -------------
@@ -93,9 +93,9 @@ All four cases hold for the plan as written. Cases 2 and 3 follow from the plan'
      - Status
    * - 1
      - The start-up row compares the final current with the DC operating point at the same conditions. If .op itself lands in the false state (A at about 0.3 V), both agree and the row passes. A start-up branch that never releases fully passes in the same way.
-     - The start-up bench also fails a sample whose operating point is not the intended state: Q1 under 2 uA, or a detector current outside 70 uA +-10 %.
+     - The start-up bench also fails a sample whose operating point is not the intended state: Q1 under 2 uA, or a detector current outside 70 uA +-10 % (widened to +-25 % by case 4 of the third review).
      - detector_bias:spec:startup_state
-     - not built
+     - core built: the core's start-up bench reads Q1's current at the operating point through the port EQ1 and prints 100 under 2 uA, with stand-in cases at 1.9 and 2.1 uA. With the start-up branch removed, 10 of the 20 operating points at -20 C and 1.08 V were a false state, one of them at A = 0.604 V with I_T 46 % low, which only the Q1 test calls false. The detector current's band waits for the bias source
    * - 2
      - With rppd 10 % high, code 16 gives about 63.6 uA, yet VDD minus OUT_DET still reads 0.12 V because R_L is high too. A calibration that probes the emitter nets passes in simulation but has no port to work from on silicon.
      - The calibration routine reads only TAP1, into a meter at a stated voltage and scaled by 4/k, and the emitter current is checked on its own afterwards. TAP1 stays reachable for test.
@@ -111,6 +111,46 @@ All four cases hold for the plan as written. Cases 2 and 3 follow from the plan'
      - On the extracted netlist the settling bench also steps a small current into A and into X, and holds the overshoot at each loop's own node to 15 %.
      - detector_bias:spec:settling
      - not built
+
+Third review: the sub-block budgets
+-----------------------------------
+
+When the reference core and the bias source got budgets of their own, a third reviewer looked for budgets and limits that could not be met or that would pass a bad part, by reading and with short ngspice runs on the kit models. The locked budget files were corrected before they were handed over, and no limit of the specification moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 22 10
+
+   * - No.
+     - Failing case
+     - Fix
+     - Row
+     - Status
+   * - 1
+     - With the generator's bases straight on VB and the detector's fed through R_B = 10 kohm, the detector's base current set it 0.45 % low at typ and 0.89 to 1.21 % low at wcs, the whole share left for the pair. A fixed 0.6 V at X hid another +-0.3 %, since VSG spans 0.43 to 0.53 V over the corners and the tap moves 6.5 %/V.
+     - The generator's bases are fed through R_B/2, and the bias source's benches hold the taps at VDD less one VSG of a diode-connected PMOS unit.
+     - detector_current; the bias source's tap rows
+     - not built
+   * - 2
+     - Calibration with 4/k alone missed +-1.5 % at the worst corner, because TAP1 at 0.35 V carries 1.62 % less per unit than the detector tap at one VSG with L = 2 um, and half an LSB is 0.96 % at ff_bcs.
+     - The routine scales by (4/k) c, with c one number from the sizing code for every corner.
+     - bias_source calibration row, and a test of c against a DC run
+     - not built
+   * - 3
+     - Mismatch of the generator against the detector gives the detector current a sigma of 1.14 % over 40 samples (1.28 % by hand), and no row samples it.
+     - The +-2 % row holds the systematic error, and the plan and the datasheet give the spread.
+     - a stretch figure with the detector pair
+     - not built
+   * - 4
+     - A state band of +-10 % fails good parts (code 16 at ss_wcs is 63.6 uA before mismatch), and a state check split over two rows lets a planted fault pass the row it does not name.
+     - A band of +-25 % at code 16, and one figure: the bench reads 100 % for a sample in a false state.
+     - core_startup_state and the bias source's tap row
+     - core built: core_startup_state prints one figure, 100 for Q1 under 2 uA, and the fault startup_removed names that row alone. The tap row waits for the bias source
+   * - 5
+     - A step error allowance of 0.15 LSB on a 1.74 % step reaches 2.00 %, and the fast corners give 1.76 %.
+     - At most 0.13 LSB in total, unit mismatch at the carry included.
+     - trim_lsb and trim_lsb_mismatch
+     - ladder built (Repairs after Release 0.1); the block's rows are not built
 
 Repairs after Release 0.1
 -------------------------
