@@ -27,28 +27,58 @@ RPPD_LENGTHS_UM = (5.0, 10.0, 20.0)
 RPPD_VOLTAGE = 0.05
 
 # MOS of two fingers at each current density (per um of width) and source-bulk voltage, diode-connected
-# or with the drain held at each voltage over the source
+# or with the drain held at each voltage over the source. In the kit's model a device of any finger count
+# has the DC of these at the same finger width.
+PAIR_DENSITIES = (0.015, 0.03, 0.06, 0.12, 0.24, 0.48, 0.96)
+PAIR_SOURCES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+PAIR_DRAINS = (0.05, 0.1, 0.2, 0.35, 0.55, 0.8)
+PULL_DOWN_DENSITIES = (0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064, 0.128, 0.256)
+PULL_DOWN_SOURCES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
+LOAD_DENSITIES = (0.03, 0.06, 0.12, 0.24)
+TAIL_DENSITIES = (0.1, 0.2, 0.5, 1.0, 2.5, 6.0)
 MOS_GEOMETRIES = {
-    ("pmos", 4.0, 10.0): ((0.02, 0.05, 0.1, 0.2, 0.5), (0.0,), None),
-    ("pmos", 4.0, 8.0): ((0.03, 0.06, 0.12, 0.24), (0.0,), None),
-    ("pmos", 0.5, 2.0): ((0.05, 0.1, 0.2), (0.0, 0.3, 0.6), None),
-    ("nmos", 1.0, 2.0): ((0.03, 0.06, 0.12), (0.2, 0.4, 0.6), (0.1, 0.35, 0.8)),
-    ("nmos", 4.0, 4.0): ((0.1, 0.2, 0.5, 1.0), (0.0,), None),
+    # Mirror, and tail bias and load of 10 um fingers
+    ("pmos", 4.0, 10.0): ((0.02, 0.05, 0.1, 0.2, 0.5, 1.0), (0.0,), None),
+    # Tail bias and load of 8 um fingers, and the loads of 5 and 7.5 um fingers
+    ("pmos", 4.0, 8.0): (LOAD_DENSITIES, (0.0,), None),
+    ("pmos", 4.0, 7.5): (LOAD_DENSITIES, (0.0,), None),
+    ("pmos", 4.0, 5.0): (LOAD_DENSITIES, (0.0,), None),
+    # Start-up pull-downs of 2 and 10 um fingers
+    ("pmos", 0.5, 2.0): (PULL_DOWN_DENSITIES, PULL_DOWN_SOURCES, None),
+    ("pmos", 0.5, 10.0): (PULL_DOWN_DENSITIES, PULL_DOWN_SOURCES, None),
+    # OTA1 input pairs of 4/1, 2/1, 2/2 and 1/2 um units
+    ("nmos", 1.0, 2.0): (PAIR_DENSITIES, PAIR_SOURCES, PAIR_DRAINS),
+    ("nmos", 1.0, 1.0): (PAIR_DENSITIES, PAIR_SOURCES, PAIR_DRAINS),
+    ("nmos", 2.0, 1.0): (PAIR_DENSITIES, PAIR_SOURCES, PAIR_DRAINS),
+    ("nmos", 2.0, 0.5): (PAIR_DENSITIES, PAIR_SOURCES, PAIR_DRAINS),
+    # OTA1 tails of 4/4, 2/4, 1/4 and 1/8 um
+    ("nmos", 4.0, 4.0): (TAIL_DENSITIES, (0.0,), None),
+    ("nmos", 4.0, 2.0): (TAIL_DENSITIES, (0.0,), None),
+    ("nmos", 4.0, 1.0): (TAIL_DENSITIES, (0.0,), None),
+    ("nmos", 8.0, 1.0): (TAIL_DENSITIES, (0.0,), None),
 }
 MOS_FINGERS = 2
 DIODE = "diode"
 
 # Drain current of a copy against its drain-source voltage, its gate held by a diode at the density
+PMOS_LINE_VOLTAGES = (0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.65, 0.8, 0.95, 1.1, 1.25)
+NMOS_LINE_DENSITIES = (0.15, 0.4, 1.0, 2.5, 6.0)
+NMOS_LINE_VOLTAGES = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8)
 LINE_GEOMETRIES = {
-    ("pmos", 4.0, 10.0): ((0.03, 0.09, 0.3), (0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.65, 0.8, 0.95, 1.1)),
-    ("nmos", 4.0, 4.0): ((0.15, 0.4, 1.0), (0.2, 0.3, 0.4, 0.5, 0.6, 0.8)),
+    ("pmos", 4.0, 10.0): ((0.03, 0.09, 0.3, 0.9), PMOS_LINE_VOLTAGES),
+    ("pmos", 4.0, 8.0): ((0.03, 0.09, 0.3), PMOS_LINE_VOLTAGES),
+    ("nmos", 4.0, 4.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
+    ("nmos", 4.0, 2.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
+    ("nmos", 4.0, 1.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
+    ("nmos", 8.0, 1.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
 }
-LINE_GEOMETRY = ("pmos", 4.0, 10.0)
 
-# The start-up's long NMOS sink, gate at the rail
-SINK_UM = (0.15, 40.0)
+# The start-up's long NMOS sink, gate at the rail. Between these lengths its current is interpolated in
+# 1/L, within 0.05 % of ngspice at 21 to 23 um from 20 and 24 um. Gate leakage flows out of the drain: at
+# 100 um and 0.05 V it outweighed the channel at ff and 85 C.
+SINK_SIZES_UM = tuple((0.15, l_um) for l_um in (10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 50.0, 60.0, 80.0))
 SINK_VGS = (1.08, 1.2, 1.32)
-SINK_VDS = (0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.9, 1.32)
+SINK_VDS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.08, 1.2, 1.32)
 
 FILES = {
     "npn": "npn13g2_unit.csv",
@@ -85,20 +115,23 @@ class Tables:
     mos_axes: dict = field(init=False, repr=False)
     line_densities: dict = field(init=False, repr=False)
     sink_rails: dict = field(init=False, repr=False)
+    sink_lengths: dict = field(init=False, repr=False)
 
     def __post_init__(self):
-        mos_axes, line_densities, sink_rails = {}, {}, {}
+        mos_axes, line_densities, sink_rails, sink_lengths = {}, {}, {}, {}
         for *prefix, source, drain in self.mos:
             sources, drains = mos_axes.setdefault(tuple(prefix), (set(), set()))
             sources.add(source)
             drains.add(drain)
         for *prefix, density in self.line:
             line_densities.setdefault(tuple(prefix), set()).add(density)
-        for *prefix, rail in self.sink:
-            sink_rails.setdefault(tuple(prefix), set()).add(rail)
+        for w_um, l_um, process, temp, rail in self.sink:
+            sink_rails.setdefault((w_um, l_um, process, temp), set()).add(rail)
+            sink_lengths.setdefault((w_um, process, temp), set()).add(l_um)
         object.__setattr__(self, "mos_axes", {k: (sorted(s), _drains(d)) for k, (s, d) in mos_axes.items()})
         object.__setattr__(self, "line_densities", {k: sorted(v) for k, v in line_densities.items()})
         object.__setattr__(self, "sink_rails", {k: sorted(v) for k, v in sink_rails.items()})
+        object.__setattr__(self, "sink_lengths", {k: sorted(v) for k, v in sink_lengths.items()})
 
 
 def _drains(values):
@@ -255,26 +288,23 @@ def mos_bias(tables, geometry, process, temp, density, vsb=0.0, vds=None):
 
 
 def mos_density(tables, geometry, process, temp, vgs, vsb=0.0):
-    """Current density in A/um of a diode-connected device at a gate voltage: the inverse of mos_bias."""
+    """Current density in A/um of a diode-connected device at a gate voltage: the inverse of mos_bias, which
+    is linear in the logarithm of the density between the table's densities."""
     points = _mos_points(tables, geometry, process, temp, vsb, None)
-    low = sum(weight * entries[0][1] for weight, entries in points)
-    high = sum(weight * entries[-1][1] for weight, entries in points)
-    if not low - 1e-12 <= vgs <= high + 1e-12:
+    densities = [d for d, _, _ in points[0][1]]
+    if any([d for d, _, _ in entries] != densities for _, entries in points):
+        raise SizingError(f"{geometry[0]} {geometry[1]:g} um at {process} {temp:g} C: the densities differ between source voltages")
+    gates = [sum(weight * entries[k][1] for weight, entries in points) for k in range(len(densities))]
+    if not gates[0] - 1e-12 <= vgs <= gates[-1] + 1e-12:
         raise SizingError(
-            f"{geometry[0]} {geometry[1]:g} um at {process} {temp:g} C: VGS {vgs:.4f} V is outside the table ({low:.4f} to {high:.4f} V)"
+            f"{geometry[0]} {geometry[1]:g} um at {process} {temp:g} C: VGS {vgs:.4f} V is outside the table ({gates[0]:.4f} to {gates[-1]:.4f} V)"
         )
-    densities = [d * 1e-6 for d, _, _ in points[0][1]]
-    lower, upper = math.log(densities[0]), math.log(densities[-1])
-    for _ in range(60):
-        middle = (lower + upper) / 2
-        if mos_bias(tables, geometry, process, temp, math.exp(middle), vsb)[0] < vgs:
-            lower = middle
-        else:
-            upper = middle
-    return math.exp((lower + upper) / 2)
+    index, share = _bracket(gates, min(max(vgs, gates[0]), gates[-1]), f"{geometry[0]} {geometry[1]:g} um gate voltage")
+    low, high = math.log(densities[index]), math.log(densities[index + 1])
+    return math.exp(low + share * (high - low)) * 1e-6
 
 
-def line_ratio(tables, process, temp, density, vds, geometry=LINE_GEOMETRY):
+def line_ratio(tables, process, temp, density, vds, geometry):
     """Drain current at a drain-source voltage (its magnitude) over the current as a diode, same gate voltage."""
     device, l_um, finger_um = geometry
     densities = tables.line_densities.get((device, l_um, finger_um, process, temp))
@@ -291,12 +321,8 @@ def line_ratio(tables, process, temp, density, vds, geometry=LINE_GEOMETRY):
     return at(densities[index]) + share * (at(densities[index + 1]) - at(densities[index]))
 
 
-def sink_current(tables, process, temp, vgs, vds, size=SINK_UM):
-    """Drain current of the start-up sink, linear in the drain voltage between table points and in the rail."""
-    w_um, l_um = size
-    rails = tables.sink_rails.get((w_um, l_um, process, temp))
-    if not rails:
-        raise SizingError(f"the sink table has no nmos {w_um:g} by {l_um:g} um at {process} {temp:g} C")
+def _sink_at_length(tables, process, temp, vgs, vds, w_um, l_um):
+    rails = tables.sink_rails[(w_um, l_um, process, temp)]
     index, share = _bracket(rails, vgs, f"sink gate voltage at {process} {temp:g} C")
 
     def at(rail):
@@ -305,6 +331,23 @@ def sink_current(tables, process, temp, vgs, vds, size=SINK_UM):
         return points[position][1] + part * (points[position + 1][1] - points[position][1])
 
     return at(rails[index]) + share * (at(rails[index + 1]) - at(rails[index]))
+
+
+def sink_current(tables, process, temp, vgs, vds, size):
+    """Drain current of the start-up sink of (width, length), linear in the drain voltage between table
+    points, in the rail, and in 1/L between the table's lengths."""
+    w_um, l_um = size
+    lengths = tables.sink_lengths.get((w_um, process, temp))
+    if not lengths:
+        raise SizingError(f"the sink table has no nmos {w_um:g} um wide at {process} {temp:g} C")
+    if l_um in lengths:
+        return _sink_at_length(tables, process, temp, vgs, vds, w_um, l_um)
+    inverse = [1 / length for length in reversed(lengths)]
+    index, share = _bracket(inverse, 1 / l_um, f"sink 1/L in 1/um at {process} {temp:g} C")
+    short, long = lengths[len(lengths) - 1 - index], lengths[len(lengths) - 2 - index]
+    low = _sink_at_length(tables, process, temp, vgs, vds, w_um, short)
+    high = _sink_at_length(tables, process, temp, vgs, vds, w_um, long)
+    return low + share * (high - low)
 
 
 # Characterisation
@@ -341,7 +384,8 @@ def _rppd_deck(res):
 
 def _mos_device(kind, index, l_um, width, vsb, drain, current):
     """Netlist lines of one device at a current, diode-connected or with its drain held by a limited
-    feedback source on its gate, and the expression of its VGS."""
+    feedback source on its gate, and the expression of its VGS. The held drains start from a node set,
+    without which the operating point of the whole deck fell back to gmin stepping and took ten times as long."""
     name = f"Xm{index} d{index} g{index} s{index}"
     size = f"w={width:g}u l={l_um:g}u ng={MOS_FINGERS}"
     gate = f"g{index}" if drain != DIODE else f"d{index}"
@@ -352,6 +396,7 @@ def _mos_device(kind, index, l_um, width, vsb, drain, current):
             lines += [
                 f"Vr{index} r{index} 0 {source - drain:g}",
                 f"B{index} g{index} 0 V = {source - 0.6:g} + 0.6 * tanh(1000 * (v(d{index}) - v(r{index})))",
+                f".nodeset v(d{index})={source - drain:g} v(g{index})={source - 0.3:g}",
             ]
         return lines, f"{source:g} - v({gate})"
     lines = [f"Vs{index} s{index} 0 {vsb:g}", f"I{index} vdd d{index} {current}", f"{name.replace(f'g{index}', gate)} 0 sg13_lv_nmos {size}"]
@@ -359,34 +404,35 @@ def _mos_device(kind, index, l_um, width, vsb, drain, current):
         lines += [
             f"Vr{index} r{index} 0 {vsb + drain:g}",
             f"B{index} g{index} 0 V = {vsb + 0.6:g} + 0.6 * tanh(1000 * (v(d{index}) - v(r{index})))",
+            f".nodeset v(d{index})={vsb + drain:g} v(g{index})={vsb + 0.3:g}",
         ]
     return lines, f"v({gate}) - {vsb:g}"
 
 
-def _mos_deck(process, kind):
+def _mos_deck(process, geometry):
+    """One geometry a deck: the operating point of a deck of every geometry took over ten times as long."""
+    kind, l_um, finger_um = geometry
+    densities, sources, drains = MOS_GEOMETRIES[geometry]
     lines = [
-        f"* sg13_lv_{kind}, VGS and vdss against current density, mos_{process}",
+        f"* sg13_lv_{kind} {l_um:g} um with {finger_um:g} um fingers, VGS and vdss against current density, mos_{process}",
         f".lib {_models() / 'cornerMOSlv.lib'} mos_{process}",
         "Vdd vdd 0 1.2",
     ]
     body = ["op"]
     index = 0
-    for (device, l_um, finger_um), (densities, sources, drains) in MOS_GEOMETRIES.items():
-        if device != kind:
-            continue
-        width = finger_um * MOS_FINGERS
-        for drain in drains or (DIODE,):
-            for vsb in sources:
-                for density in densities:
-                    netlist, vgs = _mos_device(kind, index, l_um, width, vsb, drain, f"{density * width:.6g}u")
-                    held = drain if drain == DIODE else f"{drain:g}"
-                    lines += netlist
-                    body += [
-                        f"let vgs{index} = {vgs}",
-                        f"let vdss{index} = @n.xm{index}.nsg13_lv_{kind}[vdss]",
-                        f'echo "point {kind} {l_um:g} {finger_um:g} {process} $t {vsb:g} {held} {density:g} $&vgs{index} $&vdss{index}"',
-                    ]
-                    index += 1
+    width = finger_um * MOS_FINGERS
+    for drain in drains or (DIODE,):
+        for vsb in sources:
+            for density in densities:
+                netlist, vgs = _mos_device(kind, index, l_um, width, vsb, drain, f"{density * width:.6g}u")
+                held = drain if drain == DIODE else f"{drain:g}"
+                lines += netlist
+                body += [
+                    f"let vgs{index} = {vgs}",
+                    f"let vdss{index} = @n.xm{index}.nsg13_lv_{kind}[vdss]",
+                    f'echo "point {kind} {l_um:g} {finger_um:g} {process} $t {vsb:g} {held} {density:g} $&vgs{index} $&vdss{index}"',
+                ]
+                index += 1
     return "\n".join(lines + _temperature_loop(body))
 
 
@@ -428,61 +474,71 @@ def _line_deck(process, kind):
 
 
 def _sink_deck(process):
-    w_um, l_um = SINK_UM
     lines = [
         f"* start-up sink, drain current against drain voltage with the gate at the rail, mos_{process}",
         f".lib {_models() / 'cornerMOSlv.lib'} mos_{process}",
         f"Vg g 0 {SINK_VGS[0]}",
     ]
     body = []
-    for index, vds in enumerate(SINK_VDS):
-        lines += [f"Vd{index} d{index} 0 {vds:g}", f"Xs{index} d{index} g 0 0 sg13_lv_nmos w={w_um:g}u l={l_um:g}u ng=1"]
+    for size, (w_um, l_um) in enumerate(SINK_SIZES_UM):
+        for index, vds in enumerate(SINK_VDS):
+            lines += [f"Vd{size}_{index} d{size}_{index} 0 {vds:g}", f"Xs{size}_{index} d{size}_{index} g 0 0 sg13_lv_nmos w={w_um:g}u l={l_um:g}u ng=1"]
     for rail in SINK_VGS:
         body += [f"alter vg = {rail:g}", "op"]
-        for index, vds in enumerate(SINK_VDS):
-            body += [f"let current = -i(vd{index}) * 1e6", f'echo "point {w_um:g} {l_um:g} {process} $t {rail:g} {vds:g} $&current"']
+        for size, (w_um, l_um) in enumerate(SINK_SIZES_UM):
+            for index, vds in enumerate(SINK_VDS):
+                body += [
+                    f"let current = -i(vd{size}_{index}) * 1e6",
+                    f'echo "point {w_um:g} {l_um:g} {process} $t {rail:g} {vds:g} $&current"',
+                ]
     return "\n".join(lines + _temperature_loop(body))
+
+
+def _geometry_runs(kind):
+    return tuple((process, geometry) for process in MOS_PROCESSES for geometry in MOS_GEOMETRIES if geometry[0] == kind)
 
 
 DECKS = {
     "npn": (_npn_deck, HBT_CORNERS),
     "rppd": (_rppd_deck, RES_CORNERS),
-    "pmos": (lambda process: _mos_deck(process, "pmos"), MOS_PROCESSES),
-    "nmos": (lambda process: _mos_deck(process, "nmos"), MOS_PROCESSES),
+    "pmos": (lambda run: _mos_deck(*run), _geometry_runs("pmos")),
+    "nmos": (lambda run: _mos_deck(*run), _geometry_runs("nmos")),
     "pmos_line": (lambda process: _line_deck(process, "pmos"), MOS_PROCESSES),
     "nmos_line": (lambda process: _line_deck(process, "nmos"), MOS_PROCESSES),
     "sink": (_sink_deck, MOS_PROCESSES),
 }
 
 
-def expected_points(kind):
+def expected_points(kind, run):
     temperatures = len(TEMPERATURES)
     if kind == "npn":
         return temperatures * len(NPN_CURRENTS_UA)
     if kind == "rppd":
         return temperatures * len(RPPD_LENGTHS_UM)
     if kind in ("pmos", "nmos"):
-        return temperatures * sum(len(d) * len(s) * len(v or (DIODE,)) for (device, _, _), (d, s, v) in MOS_GEOMETRIES.items() if device == kind)
+        densities, sources, drains = MOS_GEOMETRIES[run[1]]
+        return temperatures * len(densities) * len(sources) * len(drains or (DIODE,))
     if kind.endswith("_line"):
         return temperatures * sum(len(d) * len(v) for (device, _, _), (d, v) in LINE_GEOMETRIES.items() if f"{device}_line" == kind)
-    return temperatures * len(SINK_VGS) * len(SINK_VDS)
+    return temperatures * len(SINK_SIZES_UM) * len(SINK_VGS) * len(SINK_VDS)
 
 
 def simulate(kind, corner, folder):
-    """Rows of one table at one corner, from ngspice on the kit's models."""
+    """Rows of one table at one corner (for a MOS table, a process and a geometry), from ngspice on the kit's models."""
     root = kit_root()
     osdi = sorted((root / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     if not osdi:
         raise SizingError(f"no compiled models under {root / 'libs.tech/ngspice/osdi'}")
     folder = Path(folder)
     (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
-    deck = folder / f"{kind}_{corner}.sp"
+    name = f"{corner[0]}_{corner[1][1]:g}_{corner[1][2]:g}" if isinstance(corner, tuple) else corner
+    deck = folder / f"{kind}_{name}.sp"
     deck.write_text(DECKS[kind][0](corner))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
     output = run.stdout + run.stderr
     points = [line.split()[1:] for line in output.splitlines() if line.startswith("point ")]
-    expected = expected_points(kind)
+    expected = expected_points(kind, corner)
     width = len(COLUMNS[kind])
     if run.returncode or len(points) != expected or any(len(p) != width for p in points):
         raise SizingError(f"ngspice gave {len(points)} of {expected} {kind} points for {corner}:\n{output[-1500:]}")
