@@ -3,10 +3,10 @@
 import math
 from dataclasses import dataclass, replace
 
-from ..blocks import Mos, ReferenceCore
+from ..blocks import MAX_FINGER_UM, Mos, ReferenceCore
 from ..primitives import PmosMirror
 from . import SizingError
-from .tables import LINE_GEOMETRY, RPPD_WIDTH_UM, TEMPERATURES, line_ratio, mos_bias, mos_density, rppd_ohm, sink_current, vbe
+from .tables import NMOS_LINE_VOLTAGES, RPPD_WIDTH_UM, TEMPERATURES, line_ratio, mos_bias, mos_density, rppd_ohm, sink_current, vbe
 
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
@@ -36,16 +36,26 @@ MIRROR_FINGER_UM = 10.0
 MIRROR_GROUPS = {"M1": 2, "M2": 2, "M3": 1}
 MIRROR_FINGERS = (2, 4, 6, 8, 10, 12, 14, 16)
 
-# OTA1 around pair_ota1_nmos. Its tail bias on the gate line is twice the load, so that each load
-# runs at the gate line's current density and D1 sits at AMP: OTA1 then has no systematic offset.
-LOAD = Mos("pmos", 16.0, 4.0, 2)
-TAIL_BIAS = Mos("pmos", 2 * LOAD.w_um, LOAD.l_um, 2 * LOAD.fingers)
-TAIL = Mos("nmos", 4.0, 4.0, 1)
+# OTA1's tail bias copies the gate line in whole fingers of the mirror's, tried from the most. Each load is
+# half the tail bias, so that it runs at the gate line's current density and D1 sits at AMP: OTA1 then has
+# no systematic offset.
+TAIL_BIAS_FINGERS = (4, 3, 2, 1)
+# OTA1's tail and its diode, tried from the largest W/L
+TAILS = (Mos("nmos", 4.0, 4.0, 1), Mos("nmos", 2.0, 4.0, 1), Mos("nmos", 1.0, 4.0, 1), Mos("nmos", 1.0, 8.0, 1))
+
+# OTA1 input pair units (W and L in um, two fingers), tried from the largest W/L
+PAIR_UNITS_UM = ((4.0, 1.0), (2.0, 1.0), (2.0, 2.0), (1.0, 2.0))
+PAIR_FINGERS = 2
+PAIR_NAME = "pair_ota1_core"
 
 # Start-up: the sense unit's current copied 1:1 onto S against a long sink, and a short pull-down on the gate line
 SENSE_MIRROR = Mos("pmos", 16.0, 4.0, 2)
-SINK = Mos("nmos", 0.15, 40.0, 1)
-PULL_DOWN = Mos("pmos", 2.0, 0.5, 1)
+SINK_W_UM = 0.15
+# Sink lengths on a 0.5 um grid; the longest draws the least current once the core runs
+SINK_LENGTHS_UM = tuple(length / 2 for length in range(160, 19, -1))
+# Pull-downs tried from the smallest. A wider one lets go with S higher, where the sink's current follows
+# the rail and the process less.
+PULL_DOWNS = (Mos("pmos", 2.0, 0.5, 1), Mos("pmos", 10.0, 0.5, 1), Mos("pmos", 20.0, 0.5, 2), Mos("pmos", 40.0, 0.5, 4))
 # The pull-down lets go of the gate line once it carries a tenth of OTA1's tail
 PULL_DOWN_SHARE = 0.1
 
@@ -58,8 +68,10 @@ class Limits:
     line_pct: float = 0.5
     drift_pct: float = 1.0
     split_v: float = 0.02
+    release_ua: float = 0.5
     release_share: float = 0.5
-    supply_ua: float = 40.0
+    # 5 % under the locked 40 uA budget, for what the hand estimate leaves out
+    supply_ua: float = 38.0
     # D1 against AMP, which OTA1's gain of about 20 turns into an input offset (0.5 mV, 0.4 % of I_T, at 10 mV)
     balance_v: float = 0.01
     # R0 is the whole number of units nearest to Delta VBE / 4 uA, R1 one of the two around zero TC
@@ -95,12 +107,14 @@ class Point:
     tail_node: float
     d1: float
     nb: float
+    bias_a: float
     tail_a: float
-    release_a: float
-    release_node: float
-    split_v: float
     supply_a: float
     margins: dict
+    # Start-up, once solved
+    release_a: float = None
+    release_node: float = None
+    split_v: float = None
 
     @property
     def label(self):
@@ -141,7 +155,7 @@ def split(tables, hbt, temp, r0, r1, ratio, q1_a):
     low, high = ratio * tables.npn[(hbt, temp)][0][0], branch
     if excess(low) > 0:
         raise SizingError(f"V_A - V_B at {q1_a * 1e6:.3g} uA in Q1 needs Q2 under the npn table's currents ({hbt} {temp:g} C)")
-    for _ in range(100):
+    for _ in range(50):
         middle = (low + high) / 2
         if excess(middle) < 0:
             low = middle
@@ -200,31 +214,31 @@ def core(tables, params, corner, temp, vdd):
     return Core(r0, r1, ratio, ptat, delta_vbe, va, branch, diode_density, vsg, vdsat_mirror, it)
 
 
-def solve(tables, params, corner, temp, vdd):
-    found = core(tables, params, corner, temp, vdd)
-    process, hbt, _ = CORNERS[corner]
-    r0, r1, ratio, ptat, va, branch = found.r0, found.r1, found.ratio, found.ptat_a, found.va, found.branch_a
-    vsg, vdsat_mirror, it = found.vsg, found.vdsat_mirror, found.it_a
-    emission = found.delta_vbe / (thermal_voltage(temp) * math.log(ratio))
-    gate = vdd - vsg
-    vsd_master = vdd - va
-    mirror = params.mirror
-    unit_w, master = mirror.w_um, mirror.groups["M1"]
-    geometry = _geometry(mirror)
-
-    # OTA1 tail: a copy of the gate line into an NMOS diode, mirrored 1:1 into the tail
-    tail_bias = params.tail_bias
-    bias_geometry = _geometry(tail_bias)
-    bias_density = mos_density(tables, bias_geometry, process, temp, vsg)
+def tail_bias(tables, params, process, temp, vdd, vsg):
+    """OTA1's tail bias, a copy of the gate line into the tail's NMOS diode: its current, NB and its vdsat."""
+    geometry = _geometry(params.tail_bias)
+    density = mos_density(tables, geometry, process, temp, vsg)
     tail_geometry = _geometry(params.tail)
 
-    def bias_step(current):
+    def step(current):
         nb = mos_bias(tables, tail_geometry, process, temp, current / params.tail.w_um)[0]
-        return tail_bias.w_um * bias_density * line_ratio(tables, process, temp, bias_density, vdd - nb, LINE_GEOMETRY)
+        return params.tail_bias.w_um * density * line_ratio(tables, process, temp, density, vdd - nb, geometry)
 
-    bias = _fixed_point(bias_step, 2e-6, f"the OTA1 tail bias at {corner}")
-    nb, vdsat_tail = mos_bias(tables, tail_geometry, process, temp, bias / params.tail.w_um)
-    vdsat_bias = mos_bias(tables, bias_geometry, process, temp, bias_density)[1]
+    bias = _fixed_point(step, 1e-6, f"the OTA1 tail bias at {process} {temp:g} C {vdd:g} V")
+    nb = mos_bias(tables, tail_geometry, process, temp, bias / params.tail.w_um)[0]
+    return bias, nb, mos_bias(tables, geometry, process, temp, density)[1]
+
+
+def operating(tables, params, corner, temp, vdd):
+    """The core at one condition without its start-up, which has let go of the gate line."""
+    found = core(tables, params, corner, temp, vdd)
+    process, hbt, _ = CORNERS[corner]
+    va, it, vsg, vdsat_mirror = found.va, found.it_a, found.vsg, found.vdsat_mirror
+    emission = found.delta_vbe / (thermal_voltage(temp) * math.log(found.ratio))
+    gate = vdd - vsg
+    bias, nb, vdsat_bias = tail_bias(tables, params, process, temp, vdd, vsg)
+    tail_geometry = _geometry(params.tail)
+    vdsat_tail = mos_bias(tables, tail_geometry, process, temp, bias / params.tail.w_um)[1]
     load_geometry = _geometry(params.load)
 
     # Input pair: its source sits one VGS under A, with the body effect of that voltage and its drain
@@ -250,7 +264,7 @@ def solve(tables, params, corner, temp, vdd):
     vdsat_pair = mos_bias(tables, pair_geometry, process, temp, tail / 2 / side, vsb=tail_node, vds=d1 - tail_node)[1]
 
     margins = {
-        "M1, M2": vsd_master - vdsat_mirror,
+        "M1, M2": vdd - va - vdsat_mirror,
         "M3": vdd - it * LOAD_OHM - vdsat_mirror,
         "OTA1 pair, AMP side": gate - tail_node - vdsat_pair,
         "OTA1 pair, D1 side": d1 - tail_node - vdsat_pair,
@@ -260,37 +274,58 @@ def solve(tables, params, corner, temp, vdd):
         "OTA1 tail diode": nb - vdsat_tail,
         "OTA1 tail bias": vdd - nb - vdsat_bias,
     }
-
-    # Start-up: S lets the gate line go at the pull-down's threshold under the gate line, where the sink
-    # current equals the sense copy of Q1's current (1:1, since the schematic draws the sense diode and
-    # its copy from one size). The gate line and OTA1's tail follow the branch current at that point.
-    sense_ratio = 1.0
-    sink_size = (params.sink.w_um, params.sink.l_um)
-    pull_geometry = _geometry(params.pull_down)
-
-    def release_node(q1):
-        branch_then = q1 + vbe(tables, hbt, temp, q1) / r1
-        density_then = branch_then / (master * unit_w)
-        gate_then = vdd - mos_bias(tables, geometry, process, temp, density_then)[0]
-        pull_density = PULL_DOWN_SHARE * tail * branch_then / branch / params.pull_down.w_um
-        return gate_then - mos_bias(tables, pull_geometry, process, temp, pull_density, vsb=vdd - gate_then)[0]
-
-    release = _fixed_point(
-        lambda q1: sink_current(tables, process, temp, vdd, release_node(q1), sink_size) / sense_ratio,
-        0.5e-6,
-        f"the start-up release at {corner}",
-    )
-    node = release_node(release)
-
     # Supply: both branches, I_T, the tail bias and tail, the sense unit, and the sink against S near the rail
-    sink_normal = sink_current(tables, process, temp, vdd, vdd, sink_size)
-    supply = 2 * branch + it + bias + tail + ptat + sink_normal
-
+    sink = sink_current(tables, process, temp, vdd, vdd, (params.sink.w_um, params.sink.l_um))
     return Point(
-        corner=corner, temp=temp, vdd=vdd, emission=emission, delta_vbe=found.delta_vbe, ptat_a=ptat, branch_a=branch,
-        it_a=it, va=va, gate=gate, tail_node=tail_node, d1=d1, nb=nb, tail_a=tail, release_a=release,
-        release_node=node, split_v=split(tables, hbt, temp, r0, r1, ratio, release), supply_a=supply, margins=margins,
+        corner=corner, temp=temp, vdd=vdd, emission=emission, delta_vbe=found.delta_vbe, ptat_a=found.ptat_a,
+        branch_a=found.branch_a, it_a=it, va=va, gate=gate, tail_node=tail_node, d1=d1, nb=nb, bias_a=bias, tail_a=tail,
+        supply_a=2 * found.branch_a + it + bias + tail + found.ptat_a + sink, margins=margins,
     )
+
+
+def release(tables, params, point):
+    """Q1's current where the start-up lets the gate line go, and S then.
+
+    S lets go at the pull-down's threshold under the gate line, where the sink current equals the sense copy
+    of Q1's current (1:1, since the schematic draws the sense diode and its copy from one size). The gate line
+    and OTA1's tail follow the branch current at that point.
+    """
+    process, hbt, res = CORNERS[point.corner]
+    temp, vdd = point.temp, point.vdd
+    r1 = params.r1_units * rppd_ohm(tables, res, temp, params.unit_l_um, params.unit_w_um)
+    mirror = params.mirror
+    geometry, unit_w, master = _geometry(mirror), mirror.w_um, mirror.groups["M1"]
+    pull_geometry = _geometry(params.pull_down)
+    sink_size = (params.sink.w_um, params.sink.l_um)
+
+    def node(q1):
+        branch = q1 + vbe(tables, hbt, temp, q1) / r1
+        gate = vdd - mos_bias(tables, geometry, process, temp, branch / (master * unit_w))[0]
+        pull_density = PULL_DOWN_SHARE * point.tail_a * branch / point.branch_a / params.pull_down.w_um
+        return gate - mos_bias(tables, pull_geometry, process, temp, pull_density, vsb=vdd - gate)[0]
+
+    current = _fixed_point(
+        lambda q1: sink_current(tables, process, temp, vdd, node(q1), sink_size), 0.5e-6, f"the start-up release at {point.label}"
+    )
+    return current, node(current)
+
+
+def opened(tables, params, point, q1_a):
+    """V_A - V_B at a current in Q1, at the point's condition."""
+    _, hbt, res = CORNERS[point.corner]
+    unit = rppd_ohm(tables, res, point.temp, params.unit_l_um, params.unit_w_um)
+    ratio = params.npn.groups["Q2"] / params.npn.groups["Q1"]
+    return split(tables, hbt, point.temp, params.r0_units * unit, params.r1_units * unit, ratio, q1_a)
+
+
+def solve(tables, params, corner, temp, vdd):
+    point = operating(tables, params, corner, temp, vdd)
+    current, node = release(tables, params, point)
+    return replace(point, release_a=current, release_node=node, split_v=opened(tables, params, point, current))
+
+
+def conditions():
+    return [(corner, temp, vdd) for corner in CORNERS for temp in TEMPERATURES for vdd in RAILS]
 
 
 def least(items):
@@ -350,6 +385,9 @@ class Figures:
         for device, (value, label) in self.margins.items():
             if value < limits.margin_v - slack:
                 found.append(f"{device} is {value * 1000:.1f} mV over vdsat at {label}, under {limits.margin_v * 1000:g} mV")
+        value, label = self.release_a[0]
+        if value * 1e6 < limits.release_ua - slack:
+            found.append(f"start-up releases at {value * 1e6:.3f} uA of Q1's current at {label}, under {limits.release_ua:g} uA")
         value, label = self.split_v
         if value <= limits.split_v + slack:
             found.append(f"V_A - V_B at the start-up's release is {value * 1000:.1f} mV at {label}, not over {limits.split_v * 1000:g} mV")
@@ -433,11 +471,7 @@ def evaluate(tables, params):
     if params.unit_w_um != RPPD_WIDTH_UM:
         raise SizingError(f"{params.name}: the rppd table holds units {RPPD_WIDTH_UM:g} um wide, not {params.unit_w_um:g} um")
 
-    points = {}
-    for corner in CORNERS:
-        for temp in TEMPERATURES:
-            for vdd in RAILS:
-                points[(corner, temp, vdd)] = solve(tables, params, corner, temp, vdd)
+    points = {key: solve(tables, params, *key) for key in conditions()}
 
     margins = {}
     for device in points[("tt", NOMINAL_TEMP, NOMINAL_VDD)].margins:
@@ -487,20 +521,170 @@ def _mirror(fingers):
     )
 
 
+def tail_bias_and_load(fingers):
+    bias = Mos("pmos", fingers * MIRROR_FINGER_UM, MIRROR_L_UM, fingers)
+    width = bias.w_um / 2
+    return bias, Mos("pmos", width, MIRROR_L_UM, math.ceil(width / MAX_FINGER_UM - 1e-9))
+
+
+def input_pair(template, w_um, l_um):
+    """The pair of the template's units and centroid with units of w_um by l_um; the template itself where it
+    has them."""
+    if (template.w_um, template.l_um, template.fingers) == (w_um, l_um, PAIR_FINGERS):
+        return template
+    return replace(template, name=PAIR_NAME, w_um=w_um, l_um=l_um, fingers=PAIR_FINGERS)
+
+
+def with_tail_bias(params, fingers):
+    bias, load = tail_bias_and_load(fingers)
+    return replace(params, tail_bias=bias, load=load)
+
+
+def choose_tail(tables, params, limits=LIMITS, tails=TAILS):
+    """The set with the first tail whose diode keeps its VGS over vdsat by the limit everywhere."""
+    cores = {key: core(tables, params, *key) for key in conditions()}
+    refused = []
+    for tail in tails:
+        trial = replace(params, tail=tail)
+        found = []
+        for (corner, temp, vdd), result in cores.items():
+            process = CORNERS[corner][0]
+            bias, nb, _ = tail_bias(tables, trial, process, temp, vdd, result.vsg)
+            vdsat = mos_bias(tables, _geometry(tail), process, temp, bias / tail.w_um)[1]
+            found.append((nb - vdsat, condition_label(corner, temp, vdd)))
+        value, label = least(found)
+        if value >= limits.margin_v - 1e-12:
+            return trial
+        refused.append(f"{tail.w_um:g}/{tail.l_um:g} um: diode {value * 1000:.1f} mV over vdsat at {label}")
+    raise SizingError(f"no OTA1 tail keeps its diode {limits.margin_v * 1000:g} mV over vdsat: " + "; ".join(refused))
+
+
+def supply_floor(tables, params, tails=TAILS, length=SINK_LENGTHS_UM[0]):
+    """The least supply that any tail, pair and sink leave the set, at its worst corner: (uA, corner). OTA1's
+    tail carries no less than its bias with its drain at the line table's lowest voltage, whatever the pair,
+    and the longest sink draws the least."""
+    found = []
+    for corner, (process, _, _) in CORNERS.items():
+        result = core(tables, params, corner, NOMINAL_TEMP, NOMINAL_VDD)
+        tails_least = []
+        for tail in tails:
+            trial = replace(params, tail=tail)
+            bias, nb, _ = tail_bias(tables, trial, process, NOMINAL_TEMP, NOMINAL_VDD, result.vsg)
+            density, geometry = bias / tail.w_um, _geometry(tail)
+            ratio = line_ratio(tables, process, NOMINAL_TEMP, density, NMOS_LINE_VOLTAGES[0], geometry)
+            tails_least.append(bias + bias * ratio / line_ratio(tables, process, NOMINAL_TEMP, density, nb, geometry))
+        sink = sink_current(tables, process, NOMINAL_TEMP, NOMINAL_VDD, NOMINAL_VDD, (SINK_W_UM, length))
+        supply = 2 * result.branch_a + result.it_a + result.ptat_a + sink + min(tails_least)
+        found.append((supply * 1e6, corner))
+    return greatest(found)
+
+
+def ota1_margin(points):
+    """The least margin over vdsat of OTA1's devices: (value, (device, condition))."""
+    return least((p.margins[device], (device, p.label)) for p in points for device in p.margins if device.startswith("OTA1"))
+
+
+def choose_pair(tables, params, template, limits=LIMITS, units=PAIR_UNITS_UM):
+    """The set with the first input pair whose OTA1 keeps every device over vdsat by the limit everywhere."""
+    refused = []
+    for w_um, l_um in units:
+        trial = replace(params, pair=input_pair(template, w_um, l_um))
+        try:
+            value, (device, label) = ota1_margin([operating(tables, trial, *key) for key in conditions()])
+        except SizingError as error:
+            refused.append(f"{w_um:g}/{l_um:g} um: {error}")
+            continue
+        if value >= limits.margin_v - 1e-12:
+            return trial
+        refused.append(f"{w_um:g}/{l_um:g} um: {device} {value * 1000:.1f} mV over vdsat at {label}")
+    raise SizingError(f"no OTA1 pair keeps {limits.margin_v * 1000:g} mV over vdsat: " + "; ".join(refused))
+
+
+def startup(tables, params, points):
+    """Least and greatest release, least V_A - V_B there and greatest share of Q1's current, each with its condition."""
+    found = []
+    for point in points:
+        current, _ = release(tables, params, point)
+        found.append((current, opened(tables, params, point, current), current / point.ptat_a, point.label))
+    return (
+        least((f[0], f[3]) for f in found),
+        greatest((f[0], f[3]) for f in found),
+        least((f[1], f[3]) for f in found),
+        greatest((f[2], f[3]) for f in found),
+    )
+
+
+def longest_sink(lengths, releases, floor):
+    """Index of the longest of lengths (longest first) whose least release is no less than floor, the release
+    falling as the sink grows longer. A sink's current goes nearly as 1/L, so the search starts where that puts
+    the floor and walks from there; None where even the shortest falls under it."""
+    last = len(lengths) - 1
+    if releases(last) < floor:
+        return None
+    index = min(range(len(lengths)), key=lambda k: abs(lengths[k] - lengths[last] * releases(last) / floor))
+    while index < last and releases(index) < floor:
+        index += 1
+    while index > 0 and releases(index - 1) >= floor:
+        index -= 1
+    return index
+
+
+def choose_startup(tables, params, limits=LIMITS, pull_downs=PULL_DOWNS, lengths=SINK_LENGTHS_UM):
+    """The set with the first pull-down, and the longest sink that releases at no less than the limit
+    everywhere, whose start-up also lets go under the share of Q1's current and with V_A - V_B over the limit."""
+    points = [operating(tables, params, *key) for key in conditions()]
+    refused = []
+    for pull_down in pull_downs:
+        name = f"pull-down {pull_down.w_um:g}/{pull_down.l_um:g} um"
+        found = {}
+
+        def with_sink(index):
+            return replace(params, pull_down=pull_down, sink=Mos("nmos", SINK_W_UM, lengths[index], 1))
+
+        def releases(index):
+            if index not in found:
+                found[index] = least((release(tables, with_sink(index), point)[0], point.label) for point in points)[0] * 1e6
+            return found[index]
+
+        try:
+            index = longest_sink(lengths, releases, limits.release_ua - 1e-12)
+            if index is None:
+                refused.append(f"{name}: the shortest sink releases at {releases(len(lengths) - 1):.3f} uA")
+                continue
+            trial = with_sink(index)
+            _, _, (split_v, split_label), (share, share_label) = startup(tables, trial, points)
+        except SizingError as error:
+            refused.append(f"{name}: {error}")
+            continue
+        if split_v > limits.split_v + 1e-12 and share < limits.release_share - 1e-12:
+            return trial
+        refused.append(
+            f"{name}, sink {trial.sink.w_um:g}/{trial.sink.l_um:g} um: V_A - V_B {split_v * 1000:.1f} mV at {split_label}, "
+            f"release at {share * 100:.0f} % of Q1 at {share_label}"
+        )
+    raise SizingError("no start-up lets go within the limits: " + "; ".join(refused))
+
+
 def size(tables, npn, pair, name="reference_core", limits=LIMITS, fingers=MIRROR_FINGERS):
-    """R0 and R1 in whole rppd units, the mirror's unit in 10 um fingers and the OTA1 tail bias.
+    """R0 and R1 in whole rppd units, the mirror's unit in 10 um fingers, OTA1's tail bias, tail, pair and load,
+    and the start-up's pull-down and sink.
 
     R0 takes the whole number of units nearest to Delta VBE / 4 uA with 10 um units, and the unit is then
     stretched so that R0 is exactly that. The mirror takes the fewest fingers, and R1 the one of the two
-    counts around zero TC with the smaller drift at tt, whose set meets every limit.
+    counts around zero TC with the smaller drift at tt, whose set meets every limit. For each, OTA1's tail
+    bias takes the most fingers whose set meets every limit (the supply, with the start-up's sink, is the
+    one that binds), the tail the first of TAILS whose diode keeps over vdsat, the pair the first of
+    PAIR_UNITS_UM that keeps OTA1 over vdsat, and the start-up the first pull-down with a sink that lets go
+    within the limits.
     """
     r0, unit_l = unit_length(tables, npn)
+    bias, load = tail_bias_and_load(TAIL_BIAS_FINGERS[0])
     refusals = []
     for count in fingers:
         params = ReferenceCore(
             name=name, npn=npn, mirror=_mirror(count), pair=pair, unit_w_um=RPPD_WIDTH_UM, unit_l_um=unit_l,
-            r0_units=r0, r1_units=r0, load=LOAD, tail=TAIL, tail_bias=TAIL_BIAS,
-            sense_mirror=SENSE_MIRROR, sink=SINK, pull_down=PULL_DOWN,
+            r0_units=r0, r1_units=r0, load=load, tail=TAILS[0], tail_bias=bias, sense_mirror=SENSE_MIRROR,
+            sink=Mos("nmos", SINK_W_UM, SINK_LENGTHS_UM[0], 1), pull_down=PULL_DOWNS[0],
         )
         try:
             ideal = r1_units_ideal(tables, params)
@@ -510,11 +694,17 @@ def size(tables, npn, pair, name="reference_core", limits=LIMITS, fingers=MIRROR
             refusals.append(f"{count} fingers: {error}")
             continue
         for trial in trials:
-            try:
-                check(tables, trial, limits)
-                return trial
-            except SizingError as error:
-                refusals.append(f"{count} fingers, R1 of {trial.r1_units} units: {error}")
+            for bias_fingers in TAIL_BIAS_FINGERS:
+                try:
+                    chosen = with_tail_bias(trial, bias_fingers)
+                    value, corner = supply_floor(tables, chosen)
+                    if value > limits.supply_ua + 1e-12:
+                        raise SizingError(f"supply at least {value:.2f} uA at {corner} with any tail and pair and the longest sink")
+                    chosen = choose_startup(tables, choose_pair(tables, choose_tail(tables, chosen, limits), pair, limits), limits)
+                    check(tables, chosen, limits)
+                    return chosen
+                except SizingError as error:
+                    refusals.append(f"{count} fingers, R1 of {trial.r1_units} units, tail bias of {bias_fingers} fingers: {error}")
     raise SizingError(f"{name}: no mirror of {fingers[0]} to {fingers[-1]} fingers meets the limits:\n" + "\n".join(refusals))
 
 
