@@ -62,25 +62,9 @@ def by_name(name):
     raise KeyError(f"no primitive cell named {name}")
 
 
-# Blocks built from the primitives
-from .blocks import Mos, ReferenceCore  # noqa: E402
-from .primitives import CentroidPair  # noqa: E402
+# Blocks built from the primitives, sized by hand equations on the device tables
+from .sizing.reference_core import size as size_reference_core  # noqa: E402
+from .sizing.tables import read_tables  # noqa: E402
 
-REFERENCE_CORE = ReferenceCore(
-    name="reference_core",
-    npn=by_name("npn_core_1x8"),
-    mirror=PmosMirror(name="pmos_mirror_core_l4", groups={"M1": 2, "M2": 2, "M3": 1}, w_um=80.0, l_um=4.0, fingers=8),
-    # The OTA1 pair at a quarter of pair_ota1_nmos's W/L, so that its tail node sits low enough at a 1 uA tail
-    pair=CentroidPair(name="pair_ota1_core", device="nmos", groups={"A": 4, "B": 4}, w_um=2.0, l_um=2.0, fingers=2, rows=2),
-    unit_w_um=1.0,
-    unit_l_um=10.45,
-    r0_units=5,
-    r1_units=38,
-    load=Mos("pmos", 8.0, 4.0, 1),
-    tail=Mos("nmos", 4.0, 4.0, 1),
-    tail_bias=Mos("pmos", 16.0, 4.0, 2),
-    sense_mirror=Mos("pmos", 16.0, 4.0, 2),
-    sink=Mos("nmos", 0.15, 50.0, 1),
-    pull_down=Mos("pmos", 2.0, 0.5, 1),
-)
+REFERENCE_CORE = size_reference_core(read_tables(), by_name("npn_core_1x8"), by_name("pair_ota1_nmos"))
 BLOCKS = [REFERENCE_CORE]
