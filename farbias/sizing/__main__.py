@@ -43,9 +43,14 @@ def report_core(params, device_tables):
     emission = " ".join(f"{n:.4f} at {t:g} C" for t, n in figures.emission.items())
     slopes = " and ".join(f"{slope * 1000:.3f}" for slope in figures.vbe_slope)
     print(f"  n {emission}; VBE slope at 4 uA {slopes} mV/K (typ, -20..27 and 27..85 C)")
+    def size(mos):
+        return f"{mos.w_um:g}/{mos.l_um:g} um in {mos.fingers}"
+
+    pair = params.pair
     print(f"  mirror {mirror.w_um:g}/{mirror.l_um:g} um units of {mirror.fingers} fingers, M1:M2:M3 "
-          f"{mirror.groups['M1']}:{mirror.groups['M2']}:{mirror.groups['M3']}; OTA1 load {params.load.w_um:g}/{params.load.l_um:g}, "
-          f"tail bias {params.tail_bias.w_um:g}/{params.tail_bias.l_um:g}, tail {params.tail.w_um:g}/{params.tail.l_um:g} um")
+          f"{mirror.groups['M1']}:{mirror.groups['M2']}:{mirror.groups['M3']}; OTA1 pair {pair.groups['A']} units a side of "
+          f"{pair.w_um:g}/{pair.l_um:g} um in {pair.fingers}, load {size(params.load)}, tail bias {size(params.tail_bias)}, "
+          f"tail {size(params.tail)}; start-up sink {size(params.sink)}, pull-down {size(params.pull_down)}")
     print(f"  tt 27 C 1.2 V: Q1 {nominal.ptat_a * 1e6:.3f} uA, Delta VBE {nominal.delta_vbe * 1000:.2f} mV, "
           f"branch {nominal.branch_a * 1e6:.3f} uA, I_T {nominal.it_a * 1e6:.4f} uA, OTA1 tail {nominal.tail_a * 1e6:.3f} uA")
     low, high = reference_core.RAILS[0], reference_core.RAILS[-1]

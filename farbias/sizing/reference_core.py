@@ -665,6 +665,24 @@ def choose_startup(tables, params, limits=LIMITS, pull_downs=PULL_DOWNS, lengths
     raise SizingError("no start-up lets go within the limits: " + "; ".join(refused))
 
 
+def choose_tail_bias(tables, params, template, limits=LIMITS, counts=TAIL_BIAS_FINGERS):
+    """The set with the most fingers of tail bias whose set, with its tail, pair and start-up, meets every limit.
+    The supply binds: a tail bias whose supply floor is over the limit is refused before the rest is chosen."""
+    refused = []
+    for count in counts:
+        try:
+            chosen = with_tail_bias(params, count)
+            value, corner = supply_floor(tables, chosen)
+            if value > limits.supply_ua + 1e-12:
+                raise SizingError(f"supply at least {value:.2f} uA at {corner} with any tail and pair and the longest sink")
+            chosen = choose_startup(tables, choose_pair(tables, choose_tail(tables, chosen, limits), template, limits), limits)
+            check(tables, chosen, limits)
+            return chosen
+        except SizingError as error:
+            refused.append(f"tail bias of {count} fingers: {error}")
+    raise SizingError("\n".join(refused))
+
+
 def size(tables, npn, pair, name="reference_core", limits=LIMITS, fingers=MIRROR_FINGERS):
     """R0 and R1 in whole rppd units, the mirror's unit in 10 um fingers, OTA1's tail bias, tail, pair and load,
     and the start-up's pull-down and sink.
@@ -672,10 +690,9 @@ def size(tables, npn, pair, name="reference_core", limits=LIMITS, fingers=MIRROR
     R0 takes the whole number of units nearest to Delta VBE / 4 uA with 10 um units, and the unit is then
     stretched so that R0 is exactly that. The mirror takes the fewest fingers, and R1 the one of the two
     counts around zero TC with the smaller drift at tt, whose set meets every limit. For each, OTA1's tail
-    bias takes the most fingers whose set meets every limit (the supply, with the start-up's sink, is the
-    one that binds), the tail the first of TAILS whose diode keeps over vdsat, the pair the first of
-    PAIR_UNITS_UM that keeps OTA1 over vdsat, and the start-up the first pull-down with a sink that lets go
-    within the limits.
+    bias takes the most fingers whose set meets every limit (choose_tail_bias), the tail the first of TAILS
+    whose diode keeps over vdsat, the pair the first of PAIR_UNITS_UM that keeps OTA1 over vdsat, and the
+    start-up the first pull-down with a sink that lets go within the limits.
     """
     r0, unit_l = unit_length(tables, npn)
     bias, load = tail_bias_and_load(TAIL_BIAS_FINGERS[0])
@@ -694,17 +711,10 @@ def size(tables, npn, pair, name="reference_core", limits=LIMITS, fingers=MIRROR
             refusals.append(f"{count} fingers: {error}")
             continue
         for trial in trials:
-            for bias_fingers in TAIL_BIAS_FINGERS:
-                try:
-                    chosen = with_tail_bias(trial, bias_fingers)
-                    value, corner = supply_floor(tables, chosen)
-                    if value > limits.supply_ua + 1e-12:
-                        raise SizingError(f"supply at least {value:.2f} uA at {corner} with any tail and pair and the longest sink")
-                    chosen = choose_startup(tables, choose_pair(tables, choose_tail(tables, chosen, limits), pair, limits), limits)
-                    check(tables, chosen, limits)
-                    return chosen
-                except SizingError as error:
-                    refusals.append(f"{count} fingers, R1 of {trial.r1_units} units, tail bias of {bias_fingers} fingers: {error}")
+            try:
+                return choose_tail_bias(tables, trial, pair, limits)
+            except SizingError as error:
+                refusals += [f"{count} fingers, R1 of {trial.r1_units} units, {line}" for line in str(error).splitlines()]
     raise SizingError(f"{name}: no mirror of {fingers[0]} to {fingers[-1]} fingers meets the limits:\n" + "\n".join(refusals))
 
 

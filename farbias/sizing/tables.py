@@ -74,8 +74,8 @@ LINE_GEOMETRIES = {
 }
 
 # The start-up's long NMOS sink, gate at the rail. Between these lengths its current is interpolated in
-# 1/L, within 0.05 % of ngspice at 21 to 23 um from 20 and 24 um. Gate leakage flows out of the drain: at
-# 100 um and 0.05 V it outweighed the channel at ff and 85 C.
+# 1/L, within 0.02 % of ngspice at 22.5 um. Gate leakage flows out of the drain: at 100 um and 0.05 V it
+# outweighed the channel at ff and 85 C.
 SINK_SIZES_UM = tuple((0.15, l_um) for l_um in (10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 50.0, 60.0, 80.0))
 SINK_VGS = (1.08, 1.2, 1.32)
 SINK_VDS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.08, 1.2, 1.32)
