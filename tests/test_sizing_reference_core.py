@@ -580,7 +580,7 @@ def test_pair_table_matches_a_fresh_run(tmp_path, device_tables):
     assert len(fresh) == len(tables.TEMPERATURES) * len(densities) * len(sources) * len(drains)
     for device, l_um, finger_um, process, temp, vsb, drain, density, vgs, vdsat in fresh:
         entry = dict((d, (g, s)) for d, g, s in device_tables.mos[(device, l_um, finger_um, process, temp, vsb, drain)])
-        assert entry[density * 1e-6 / 1e-6] == (pytest.approx(vgs, abs=1e-6), pytest.approx(vdsat, abs=1e-6))
+        assert entry[density] == (pytest.approx(vgs, abs=1e-6), pytest.approx(vdsat, abs=1e-6))
 
 
 def _kit_deck(folder, title, lines, control):

@@ -27,8 +27,8 @@ RPPD_LENGTHS_UM = (5.0, 10.0, 20.0)
 RPPD_VOLTAGE = 0.05
 
 # MOS of two fingers at each current density (per um of width) and source-bulk voltage, diode-connected
-# or with the drain held at each voltage over the source. In the kit's model a device of any finger count
-# has the DC of these at the same finger width.
+# or with the drain held at each voltage over the source. In the kit's model a device of one finger has the
+# DC of two of the same width, to the last digit ngspice prints.
 PAIR_DENSITIES = (0.015, 0.03, 0.06, 0.12, 0.24, 0.48, 0.96)
 PAIR_SOURCES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
 PAIR_DRAINS = (0.05, 0.1, 0.2, 0.35, 0.55, 0.8)
