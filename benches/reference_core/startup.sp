@@ -13,8 +13,10 @@ Rload load 0 50k
 * than 100 Newton iterations for the operating point, and ngspice's fallback, a transient that holds the
 * rail at its time-zero value, returns the unpowered state, so the operating point must be at the full rail.
 * With the 1 uA OTA1 tail three samples at -20 C and 1.08 V still fell back; a shunt of 1e12 ohm on every
-* node, which the line and temperature sweeps need against a singular matrix, lets Newton converge.
-option reltol=1e-4 itl1=1000 method=gear noinit rshunt=1e12
+* node, which the line and temperature sweeps need against a singular matrix, lets Newton converge. With the
+* sized start-up's larger pull-down the 1 us ramp stopped again in two samples at 85 C and 1.32 V, and
+* trtol=1, a tighter step control than the default 7, runs them through.
+option reltol=1e-4 itl1=1000 method=gear noinit rshunt=1e12 trtol=1
 op
 let it_op = i(vit)
 let q1_op = i(veq1)
@@ -34,7 +36,7 @@ set fast_plot = $curplot
 
 alterparam ramp=10u
 reset
-option reltol=1e-4 itl1=1000 method=gear noinit rshunt=1e12
+option reltol=1e-4 itl1=1000 method=gear noinit rshunt=1e12 trtol=1
 tran 0.2u 60u
 if time[length(time) - 1] < 59.999u
   set stopped = 1
@@ -44,7 +46,7 @@ set medium_plot = $curplot
 
 alterparam ramp=100u
 reset
-option reltol=1e-4 itl1=1000 method=gear noinit rshunt=1e12
+option reltol=1e-4 itl1=1000 method=gear noinit rshunt=1e12 trtol=1
 tran 0.2u 150u
 if time[length(time) - 1] < 149.999u
   set stopped = 1
