@@ -82,7 +82,63 @@ Without help the core has a second DC state near zero current. A start-up branch
 Sizing code
 -----------
 
-SIZING
+The sizing code ``farbias/sizing/reference_core.py`` works from tables that ``python -m farbias.sizing characterise`` writes from ngspice runs on the kit (``farbias/data``): one npn13G2 unit's VBE from 0.03 to 16 uA at the three hbt corners, the rppd unit over temperature at the three rppd corners, and the MOS devices of the core (VGS and PSP's vdss at a current density, and the drain current against VDS at a fixed gate) at the five MOS corners, all at −20, 27 and 85 °C. It solves the core at every locked corner, at −20, 27 and 85 °C and at 1.08, 1.2 and 1.32 V, returns one parameter set and refuses a set that misses any of its limits. ``python -m farbias.sizing report`` prints its figures, and the ones below are from that command at commit 84cee55.
+
+The PTAT branch carries ΔVBE/R0 with
+
+.. math::
+
+   \Delta V_{BE} = n V_T \ln 8, \qquad R_0 = \Delta V_{BE} / 4\ \mu A
+
+where n comes from the npn table at the operating current: 1.0172 at −20 °C, 1.0252 at 27 °C and 1.0353 at 85 °C, so ΔVBE grows a little faster than absolute temperature. At tt and 27 °C ΔVBE is 55.14 mV, which asks for 13.79 kohm. R0 and R1 are whole units of rppd 1 um wide, and the code stretches the unit on a 10 nm grid until five units give R0 exactly: 1 um by 10.46 um, 2757 ohm at tt, 146 ppm/K over −20 to 85 °C. Each branch then carries
+
+.. math::
+
+   I_B = \frac{\Delta V_{BE}}{R_0} + \frac{V_{BE}}{R_1}
+
+and M3 copies half of it. VBE at 4 uA falls by 1.252 mV/K below 27 °C and 1.310 mV/K above it at typ. The code searches R1 for a flat I_T over −20 to 85 °C at tt with the mirror in the loop, because M1 and M2 see VDD − V_A, which rises as V_A falls, while M3 sees VDD − I_T·50 kohm. Zero TC falls at 37.28 units (R1/R0 = 7.455). Of the two whole numbers round it, 37 units drifts less (−0.11 % at tt) but draws 38.01 uA at ff_bcs, over the code's own supply limit of 38 uA (5 % under the budget, for what the hand equations leave out). The core therefore has R1 = 38 units, 104.8 kohm, R1/R0 = 7.60, and drifts −0.168 % at tt by hand.
+
+The mirror units are 4 um long, as the plan asks for the line term, with fingers of 10 um. The code takes the fewest fingers that pass every check: six, 60 um a unit. M1 and M2 keep 203 mV over vdsat at the worst case (ss_wcs, −20 °C, 1.08 V), and the line term comes from the drain-current table of the unit at the two source-drain voltages, +0.410 % and −0.261 % at −20 °C for 1.08 and 1.32 V.
+
+OTA1's headroom is the tight part. At 1.08 V and −20 °C, A sits at 0.76 V and the gate line at one mirror VSG under the rail, and the pair's tail node sits one pair VGS under A. The code computes these nodes from the tables, with the pair's body effect and drain voltage, and holds every device of OTA1 at least 50 mV over vdsat at every corner, temperature and rail. It first takes the largest tail bias, in whole 10 um fingers of the mirror's, that keeps the supply at 38 uA or less: one finger, a tail of 0.95 uA at tt. It then takes the first pair unit, from the largest W/L down, that keeps 50 mV: 1 um by 2 um, four units a side, which keeps 53.6 mV on the AMP side and 50.6 mV on the D1 side at fs_wcs, −20 °C, 1.08 V. A smaller pair W/L raises its VGS and lowers the tail node. The load runs at the gate line's current density (5 um by 4 um), so D1 sits within 4.4 mV of AMP and OTA1 has no systematic offset.
+
+The start-up lets go where the sink's current equals the copy of Q1's current at the pull-down's threshold. The code finds that current at every condition and holds it at 0.5 uA or more, where V_A − V_B with the loop open must exceed 20 mV, and under half of Q1's operating current. It chooses the pull-down (20 um by 0.5 um, two fingers) and the longest sink that meets both (0.15 um by 20 um). The release lies between 0.507 uA (ss_wcs, −20 °C, 1.08 V) and 1.653 uA (ff_bcs, −20 °C, 1.32 V), V_A − V_B there is 20.2 mV at least (fs_wcs, −20 °C, 1.32 V), and the release is 44 % of Q1's current at most.
+
+.. list-table:: Sizing code at 27 °C and 1.2 V (report at commit 84cee55)
+   :header-rows: 1
+
+   * - Corner
+     - I_T (uA)
+     - drift over −20 to 85 °C (%)
+     - line at −20 °C, 1.08 / 1.32 V (%)
+     - supply (uA)
+   * - tt
+     - 5.410
+     - −0.168
+     - +0.410 / −0.261
+     - 33.84
+   * - ss_wcs
+     - 4.958
+     - −0.227
+     - +0.415 / −0.270
+     - 30.88
+   * - ff_bcs
+     - 5.971
+     - −0.152
+     - +0.394 / −0.247
+     - 37.47
+   * - sf_bcs
+     - 5.971
+     - −0.153
+     - +0.394 / −0.247
+     - 37.15
+   * - fs_wcs
+     - 4.958
+     - −0.225
+     - +0.415 / −0.270
+     - 31.19
+
+The hand drift is taken at −20, 27 and 85 °C only, and the hand line term treats OTA1 as ideal.
 
 Benches and rows
 ----------------

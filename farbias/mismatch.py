@@ -257,3 +257,68 @@ def twin_estimates():
         **mirror_estimates(),
         **pair_estimates(),
     }
+
+
+@dataclass(frozen=True)
+class CoreSpread:
+    """Hand sigma of the reference core's I_T over mismatch, each term in % of I_T."""
+
+    areas_pct: float
+    offset_pct: float
+    mirror_pct: float
+    branches_pct: float
+    resistors_pct: float
+
+    @property
+    def total_pct(self):
+        return math.sqrt(sum(term**2 for term in (self.areas_pct, self.offset_pct, self.mirror_pct, self.branches_pct, self.resistors_pct)))
+
+
+def core_spread(core):
+    """The branch current I_B = n VT ln(8)/R0 + V_A/R1 moves with Q1's and Q2's areas, OTA1's offset (which adds
+    to Delta VBE) and the mismatch of M2 against M1; M3 against M1 scales I_T on its own. A larger Q1 lowers both
+    V_A and Delta VBE, so its area enters through 1/R0 + 1/R1."""
+    from .sizing.devices import unit_ohm
+    from .sizing.loop import NMOS, PMOS, core_loop, device
+
+    loop = core_loop(core)
+    unit = unit_ohm(core.unit_w_um, core.unit_l_um)
+    r0, r1 = core.r0_units * unit, core.r1_units * unit
+    slope = NPN_NF * thermal_voltage()
+    q1, q2 = core.npn.groups["Q1"], core.npn.groups["Q2"]
+    branch = loop.branch_a
+
+    # Areas: Q1 alone, and Q2 as the mean of its units
+    q1_term = slope * NPN_AREA_SIGMA_PCT / 100 / math.sqrt(q1) * (1 / r0 + 1 / r1)
+    q2_term = slope * NPN_AREA_SIGMA_PCT / 100 / math.sqrt(q2) / r0
+    areas = math.hypot(q1_term, q2_term) / branch
+
+    # OTA1 offset: the pair, and its load referred to the input
+    nmos, pmos = kit_mos_mismatch("nmos"), kit_mos_mismatch("pmos")
+    pair, load = core.pair, core.load
+    half = loop.tail_a / 2
+    pair_gm_over_id = device(NMOS, half / pair.groups["A"], pair.w_um, pair.l_um).gm / (half / pair.groups["A"])
+    load_gm_over_id = device(PMOS, half, load.w_um, load.l_um).gm / half
+    pair_unit = mos_unit_sigma_mv(nmos, pair.w_um, pair.l_um, pair_gm_over_id)
+    load_unit = mos_unit_sigma_mv(pmos, load.w_um, load.l_um, load_gm_over_id)
+    offset_mv = math.hypot(pair_offset_sigma_mv(pair.groups["A"], pair_unit), math.sqrt(2) * load_unit * load_gm_over_id / pair_gm_over_id)
+    offset = offset_mv / 1000 / r0 / branch
+
+    # Mirror: M3 against M1 scales I_T; M2 against M1 puts a share e of I_B into Q2, which moves Delta VBE by
+    # n VT e I_B / I_PTAT
+    mirror = core.mirror
+    unit_current = branch / mirror.groups["M1"]
+    gm_over_id = device(PMOS, unit_current, mirror.w_um, mirror.l_um).gm / unit_current
+    mirror_unit = mos_unit_sigma_mv(pmos, mirror.w_um, mirror.l_um, gm_over_id)
+    m3 = mirror_ratio_sigma(1.0, mirror.groups["M3"], mirror.groups["M1"], mirror_unit, gm_over_id)
+    m2 = mirror_ratio_sigma(1.0, mirror.groups["M2"], mirror.groups["M1"], mirror_unit, gm_over_id)
+    ptat = slope * math.log(q2 / q1) / r0
+    branches = m2 * slope / (ptat * r0)
+
+    # R0 and the two R1 strings, each the sum of its units
+    unit_sigma = rppd_sigma_pct(core.unit_w_um, core.unit_l_um) / 100
+    r0_term = ptat * unit_sigma / math.sqrt(core.r0_units)
+    r1_term = (branch - ptat) * unit_sigma / math.sqrt(core.r1_units)
+    resistors = math.hypot(r0_term, r1_term) / branch
+
+    return CoreSpread(100 * areas, 100 * offset, 100 * m3, 100 * branches, 100 * resistors)

@@ -153,3 +153,38 @@ def test_margin_covers_the_sampling_error(figure):
     sigmas = values.reshape(4000, 50).std(axis=1, ddof=1) / values.std()
     low, high = np.percentile(sigmas, [0.5, 99.5])
     assert 1 - mismatch.SAMPLING_MARGIN < low and high < 1 + mismatch.SAMPLING_MARGIN
+
+
+CORE_ROWS = {row["name"]: row for row in tomllib.loads((CONFIG.parent / "reference_core.toml").read_text())["spec"]}
+
+
+def test_core_area_term_by_hand():
+    # n VT = 1.018 * 25.865 mV = 26.33 mV; R0 = 5 * 2757.4 ohm, R1 = 38 * 2757.4 ohm; I_B = 10.64 uA from the loop's
+    # hand model. Q1: 26.33 mV * 10 % * (1/13.787k + 1/104.78k) = 0.2161 uA; Q2: 26.33 mV * 10 %/sqrt(8) / 13.787k
+    # = 0.0675 uA; together 0.2264 uA, 2.128 % of I_B
+    from farbias.cells import REFERENCE_CORE
+
+    spread = mismatch.core_spread(REFERENCE_CORE)
+    assert spread.areas_pct == pytest.approx(100 * math.hypot(0.2161e-6, 0.0675e-6) / 10.64e-6, rel=3e-3)
+
+
+def test_core_offset_term_by_hand():
+    # OTA1 offset over R0: the pair's unit of 1 by 2 um has 3.9 mV um / sqrt(2 um2) = 2.758 mV of delvto and
+    # 2.766 mV with its current factor at g_m/I_D = 25.6/V, so four a side give 1.956 mV, and over 13.787 kohm
+    # that is 0.1419 uA, 1.334 % of I_B. The load adds a share in quadrature, well under the pair's.
+    from farbias.cells import REFERENCE_CORE
+
+    spread = mismatch.core_spread(REFERENCE_CORE)
+    pair_only = 100 * 0.1419e-6 / 10.64e-6
+    assert pair_only - 0.005 < spread.offset_pct < pair_only * 1.1
+    assert spread.total_pct == pytest.approx(
+        math.sqrt(sum(t**2 for t in (spread.areas_pct, spread.offset_pct, spread.mirror_pct, spread.branches_pct, spread.resistors_pct)))
+    )
+
+
+def test_core_twin_row_follows_its_estimate():
+    from farbias.cells import REFERENCE_CORE
+
+    twin = CORE_ROWS["core_spread_hand"]
+    assert twin["figure"] == "op.it_ua" and twin["samples"] == 50 and twin["statistic"] == "sigma/mean"
+    assert twin["max"] == mismatch.bound(mismatch.core_spread(REFERENCE_CORE).total_pct / 100)
