@@ -39,45 +39,45 @@ Circuit
      - eight units
      - B, B, E2
    * - R0
-     - R0_UNITS
+     - five rppd units of 1 um by 10.46 um in series
      - E2 to VSS
    * - R1 (twice)
-     - R1_UNITS
+     - 38 units each
      - A to VSS and B to VSS
    * - M1, M2
-     - two units each of MIRROR_UNIT
+     - two units each, 60 um by 4 um in six fingers
      - A and B, GATE, VDD
    * - M3
      - one unit
      - IT, GATE, VDD
    * - OTA1 pair
-     - PAIR_UNIT
+     - four units a side, 1 um by 2 um in two fingers
      - AMP (gate A) and D1 (gate B), tail T
    * - OTA1 load
-     - LOAD, diode on D1 and copy on AMP
+     - 5 um by 4 um, diode on D1 and copy on AMP
      - D1 and AMP, D1, VDD
    * - tail bias
-     - TAIL_BIAS, a copy of the gate line
+     - 10 um by 4 um, a copy of the gate line
      - NB, GATE, VDD
    * - tail and its diode
-     - TAIL, each
+     - 2 um by 4 um each
      - T and NB, NB, VSS
    * - sense unit QS
      - one npn13G2 unit
      - SC, A, VSS
    * - sense mirror
-     - SENSE, diode on SC and copy on S
+     - 16 um by 4 um in two fingers, diode on SC and copy on S
      - SC and S, SC, VDD
    * - sink
-     - SINK, gate on VDD
+     - 0.15 um by 20 um, gate on VDD
      - S, VDD, VSS
    * - pull-down
-     - PULL_DOWN
+     - 20 um by 0.5 um in two fingers
      - VSS, S, GATE
 
 OTA1 has an NMOS input pair, because A and B sit at one VBE (0.63 to 0.76 V). Its output AMP rises with V_B − V_A: B drives the half on the load's diode side. The loop is negative: a higher gate line lowers both branch currents, V_B falls faster than V_A because of R0, and AMP falls back. The tail current is a copy of the gate line (the tail bias PMOS into an NMOS diode), so it exists only while the core conducts, like everything else in the block.
 
-Without help the core has a second DC state near zero current. A start-up branch senses Q1's current through QS, one more unit with Q1's base and emitter, so QS carries what Q1 carries. The sense mirror copies QS's current onto S, where the sink pulls the other way. While Q1 carries less than the sink's current, S stays low and the PMOS pull-down drains the gate line, which turns M1 to M3 on. Once Q1 carries more, S rises to the rail and the pull-down is off. In operation QS carries about 4 uA against a sink of well under 1 uA, so S sits within a few tens of millivolts of VDD. The branch senses a current rather than the voltage of A, because below about 0.6 V on A both diodes are off and V_A − V_B is under 1 mV, where a few millivolts of OTA1 offset can hold the core at A ≈ 0.3 V (the first finding of the design review).
+Without help the core has a second DC state near zero current. A start-up branch senses Q1's current through QS, one more unit with Q1's base and emitter, so QS carries what Q1 carries. The sense mirror copies QS's current onto S, where the sink pulls the other way. While Q1 carries less than the sink's current, S stays low and the PMOS pull-down drains the gate line, which turns M1 to M3 on. Once Q1 carries more, S rises to the rail and the pull-down is off. In operation QS carries about 4 uA against a sink of 0.7 to 1.9 uA, so the sense copy holds S near VDD. The branch senses a current rather than the voltage of A, because below about 0.6 V on A both diodes are off and V_A − V_B is under 1 mV, where a few millivolts of OTA1 offset can hold the core at A ≈ 0.3 V (the first finding of the design review).
 
 Sizing code
 -----------
@@ -165,9 +165,154 @@ The configuration ``signoff/reference_core.toml`` includes the locked budget ``s
      - I_T over 0.9 to 1.1 times the rail (1.08 to 1.32 V) in 0.25 % steps against 1.2 V, at −20, 27 and 85 °C
    * - startup
      - final_error_pct
-     - the rail ramped from zero in RAMPS, I_T at the end against the operating point; 100 when Q1 carries under 2 uA at the operating point
+     - the rail ramped from zero in 1, 10 and 100 us, each run 50 us past its ramp, I_T at the end against the operating point; 100 when Q1 carries under 2 uA at the operating point
    * - loop
      - phase_margin_deg
      - OTA1's loop opened between AMP and GATE by Middlebrook's double injection on two copies of the core, at −20, 27 and 85 °C and 1.08 and 1.32 V
 
-RESULTS
+Every bench prints no figure when its sweep, transient or operating point does not finish, so signoff voids the run and the row fails. The line and temperature sweeps and the start-up runs put 1e12 ohm from every node to ground (``rshunt``): without it ngspice reported a singular matrix at joints of the R1 strings, the line sweep alternated between solutions 6 % apart, and three start-up operating points at −20 °C fell back to a transient that holds the rail at zero. The shunt moves I_T by less than 1e-6 of itself. The start-up runs use Gear integration and trtol = 1, under which the 1 us ramp runs through in every sample, and the bench also refuses an operating point that is not at the full rail.
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/reference_core.toml`` at commit 84cee55 on four cores, which ended in SIGNOFF OPEN: every row's schematic item passed, each row's own item waits for an extracted netlist and stands in signoff/pending, and the fault passed. The twin row core_spread_hand came one commit later and bounds the same figure.
+
+.. list-table:: Rows at the five corners (27 °C, 1.2 V)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_wcs
+     - ff_bcs
+     - sf_bcs
+     - fs_wcs
+   * - core_temperature, drift (%)
+     - at most 1
+     - 0.169
+     - 0.214
+     - 0.146
+     - 0.146
+     - 0.220
+   * - core_line at −20 °C (%)
+     - at most 0.5
+     - 0.412
+     - 0.422
+     - 0.400
+     - 0.393
+     - 0.429
+   * - core_line at 27 °C (%)
+     - at most 0.5
+     - 0.271
+     - 0.278
+     - 0.261
+     - 0.253
+     - 0.287
+   * - core_line at 85 °C (%)
+     - at most 0.5
+     - 0.164
+     - 0.169
+     - 0.156
+     - 0.147
+     - 0.180
+   * - core_supply (uA)
+     - at most 40
+     - 33.83
+     - 30.84
+     - 37.47
+     - 37.12
+     - 31.18
+   * - core_current, I_T (uA, stretch)
+     - none
+     - 5.410
+     - 4.955
+     - 5.972
+     - 5.969
+     - 4.959
+
+.. list-table:: Loop margin of OTA1 (degrees, at least 60), at 1.08 / 1.32 V
+   :header-rows: 1
+
+   * - Corner
+     - −20 °C
+     - 27 °C
+     - 85 °C
+   * - tt
+     - 84.84 / 84.48
+     - 85.63 / 85.25
+     - 86.44 / 86.02
+   * - ss_wcs
+     - 84.80 / 84.44
+     - 85.60 / 85.21
+     - 86.40 / 85.98
+   * - ff_bcs
+     - 84.88 / 84.52
+     - 85.68 / 85.29
+     - 86.48 / 86.08
+   * - sf_bcs
+     - 85.03 / 84.65
+     - 85.79 / 85.40
+     - 86.56 / 86.16
+   * - fs_wcs
+     - 84.63 / 84.30
+     - 85.47 / 85.10
+     - 86.31 / 85.89
+
+The start-up row ran 20 mismatch samples at tt in each of its four conditions. The largest final error was 1.37e-5 % at −20 °C and 1.08 V, 2.01e-5 % at −20 °C and 1.32 V, 1.65e-5 % at 85 °C and 1.08 V and 3.12e-5 % at 85 °C and 1.32 V, so every sample ended at its operating point and every operating point had Q1 over 2 uA. The spread over 50 mismatch samples at tt was 3.00 % sigma over mean, against 3.5 % for core_spread and 3.45 % for its twin.
+
+The fault startup_removed drops QS, the sense mirror, the sink and the pull-down from the schematic. Signoff caught it on core_startup_state, where all 80 values read 99.93 to 100. In the start-up helper's run of the same fault on the earlier set of the core, 10 of the 20 operating points at −20 °C and 1.08 V were a false state, one of them with A at 0.604 V and I_T only 46 % low, which only the Q1 test calls false. The other operating points were right, and their transients stayed off.
+
+Second calculations
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Hand
+     - Simulation
+     - Where
+   * - I_T at 27 °C
+     - 5.4103 uA (sizing code)
+     - 5.4101 uA (op bench)
+     - report and the run above
+   * - zero-TC R1
+     - 37.276 units
+     - 37.381 units (ngspice at 37 and 38 units)
+     - ``tests/test_sizing_reference_core.py``
+   * - I_T at −20 and 85 °C against 27 °C
+     - −0.168 % and +0.074 %
+     - −0.169 % and +0.037 %
+     - the same test file
+   * - line term at −20 °C, 1.08 and 1.32 V
+     - +0.410 % and −0.261 %
+     - +0.412 % and −0.264 %
+     - the same test file
+   * - start-up release, ss_wcs −20 °C 1.08 V
+     - 0.507 uA, V_A − V_B 26.59 mV
+     - 0.505 uA, 26.22 mV (gate line swept, loop open)
+     - the same test file
+   * - OTA1 loop at 27 °C, 1.2 V
+     - 85.73 degrees at 0.385 MHz, 35.04 dB
+     - 85.43 degrees at 0.409 MHz, 35.28 dB
+     - ``tests/test_reference_core_loop.py``
+   * - spread of I_T
+     - 2.55 % (areas 2.13, OTA1 offset 1.37, M3 against M1 0.29, M2 against M1 0.11, resistors 0.11)
+     - 3.00 % over 50 samples
+     - ``farbias/mismatch.py`` and the run above
+
+The numbers in the table's middle rows are printed by those tests with ``pytest -s`` at commit 6c6a592. The hand model of the loop takes OTA1's g_m from the charge-based equations with constants fitted to the kit at tt, the gain of the core from the gate line to V_B − V_A as g_m of M1 and M2 times the difference of the small-signal impedances at B and A, and the gate line as the dominant node, about 0.35 of W·L·C_ox of the mirror in moderate inversion. Its non-dominant poles are A, B and D1, where the load's diode sits. The tail copies the gate line, so it feeds the loop signal into OTA1's common mode, which the load cancels only below the D1 pole. The sampled spread is 18 % above the hand value, inside the 35 % allowed for the sampling error of 50 samples, but the hand sum may leave a term out.
+
+What the core leaves downstream
+-------------------------------
+
+I_T runs 4.95 to 5.97 uA over the corners before trim, −8.4 % and +10.4 % of tt, and mismatch adds 3.0 % sigma, which the trim's ±25 % must hold. Its temperature coefficient is within 0.22 % over −20 to 85 °C, which leaves the bias source its ±2 % and the pair the rest of the ±5 % row. The core's line term is up to 0.43 % at −20 °C, the larger part of what it may use, because M1 and M2 see VDD − V_A while M3 sees the ladder. The trim ladder's V_T then follows I_T, and the V-to-I stage and the fan-out must stay within their own 1.5 %. The core draws at most 37.5 uA at the corners and 38.4 uA by hand at 85 °C and 1.32 V, leaving 112 uA of the 150 uA reference budget for the trim, OTA2 and the fan-out master. The start-up's sink draws 0.66 to 1.92 uA of that in operation, by the sink table over the corners, temperatures and rails.
+
+Open and weak points
+--------------------
+
+- Every row waits for the layout of Release 0.3, and the ports GATE, AMP and EQ1 become wires in the block above.
+- The start-up releases at 0.51 uA at the weakest corner, and V_A − V_B there is 20.2 mV by hand at fs_wcs, −20 °C, 1.32 V, close to its 20 mV limit. The pair keeps 50.6 mV over vdsat at fs_wcs, −20 °C, 1.08 V by hand, close to its 50 mV.
+- The supply row would pass a core stuck near zero current; only the start-up row sees that state.
+- The start-up bench compares the end of each ramp with the operating point, so a shift common to both, such as a pull-down that never lets go fully, shows only in the other rows, and a slow creep still inside 1 % after 50 us passes.
+- The device tables in ``farbias/data`` hold about 26,000 rows, 1.2 MB, and the sizing takes about 5 s on import of the cell list.
