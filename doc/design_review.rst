@@ -210,6 +210,48 @@ Release 0.1 landed with SIGNOFF PASS. Plants on copies of its GDS, benches run a
      - Every fault build redraws and extracts only the cells whose views its patch changes, and CI prints the wall time of each stage. In the clean-clone run of ``bash .ci/run`` on commit f7039e7 with eight cores, the twelve faults took 71 s of the run's 901 s.
      - ``tests/test_fault_builds.py`` applies every patch to a copy, builds every cell's netlist and GDS, and holds the cells that changed equal to the CELLS of its build.
 
+Reference core
+--------------
+
+While the reference core was built and signed off on its schematic, its benches and hand models found the cases below. The design is described in the reference note (Reference core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - The first set of the core, with a 2 uA OTA1 tail and its bias branch, drew 41.59 uA at ff_bcs and 41.30 uA at sf_bcs against the 40 uA budget, because the supply follows I_T's process spread (about 6.6 I_T). The sense unit, which carries Q1's 4 uA all the time, had no share in the plan's budget. Making R0 exactly Delta VBE / 4 uA alone left 39.8 uA.
+     - The OTA1 tail went to about 1 uA, with a pair of 1 um by 2 um units whose higher VGS keeps the tail node low enough, and a load at the gate line's current density. The sizing code keeps its own supply estimate at 38 uA or less and takes the largest tail bias that does.
+     - core_supply reads 37.47 uA at ff_bcs (run of commit 84cee55), and the sizing code refuses R1 of 37 units for 38.01 uA by hand.
+   * - 2
+     - With the sink as first drawn the start-up let go at 0.19 uA of Q1's current at ss_wcs, -20 C and 1.08 V, where V_A minus V_B with the loop open is only 23.5 mV, because the sink sits in triode when the pull-down lets go.
+     - The sizing code chooses the pull-down and the longest sink that let go at 0.5 uA or more at every corner, temperature and rail, with V_A minus V_B over 20 mV and under half of Q1's operating current.
+     - The release is 0.507 to 1.653 uA by hand, 0.505 uA in ngspice at ss_wcs, -20 C, 1.08 V (``tests/test_sizing_reference_core.py``).
+   * - 3
+     - A DC sweep of the rail alternated between solutions 6 % apart from one point to the next, and ngspice reported a singular matrix at joints of the R1 strings. The line row read 6.6 % on a core whose single operating points differ by 0.4 %.
+     - The sweeps and the start-up runs put 1e12 ohm on every node, which moves I_T by less than 1e-6 of itself.
+     - ``test_line_change_against_single_points_on_the_kit`` and its twin for temperature.
+   * - 4
+     - A start-up operating point that needs more than 100 Newton iterations falls back to a transient that holds the pwl rail at its time-zero value, so the bench saw the unpowered state and read 100 for a good sample.
+     - 1000 iterations, the shunt of case 3, and no figure when the operating point is not at the full rail.
+     - ``tests/test_reference_core_startup.py`` (an operating point off the full rail gives no figure).
+   * - 5
+     - The trapezoidal rule stopped on the 1 us ramp with 'timestep too small' in one sample of the first set and two of the sized set at 85 C and 1.32 V, whatever the reltol.
+     - Gear integration and trtol = 1.
+     - core_startup_state over all 80 runs (run of commit 84cee55).
+   * - 6
+     - The supply row passes a core that stays near zero current, and the start-up row cannot see a shift that the operating point and the end of the ramp share.
+     - None in the core's rows; the start-up row reads 100 for Q1 under 2 uA at the operating point, and the other rows see a shifted I_T.
+     - Listed in the reference note (Open and weak points).
+   * - 7
+     - A hand estimate of the loop that takes the gate line as W L C_ox of the mirror is about 2.7 times too large, since the gate sees about 0.35 of it in moderate inversion. The tail's copy of the gate line feeds the loop signal into OTA1's common mode, and the mirror's drain-gate capacitance adds a right-half-plane zero near 26 MHz.
+     - The hand model uses charge-based gate capacitances and keeps the tail path and the zero.
+     - ``test_core_margin_against_the_hand_estimate`` (85.73 against 85.43 degrees at tt).
+
 Faults planted on the primitives
 --------------------------------
 
