@@ -240,7 +240,7 @@ While the reference core was built and signed off on its schematic, its benches 
      - 1000 iterations, the shunt of case 3, and no figure when the operating point is not at the full rail.
      - ``tests/test_reference_core_startup.py`` (an operating point off the full rail gives no figure).
    * - 5
-     - The trapezoidal rule stopped on the 1 us ramp with 'timestep too small' in one sample of the first set and two of the sized set at 85 C and 1.32 V, whatever the reltol.
+     - The trapezoidal rule stopped on the 1 us ramp with 'timestep too small' in one sample of the first set at 85 C and 1.32 V, whatever the reltol, and under Gear in two runs of the sized set, one of them at the same condition.
      - Gear integration and trtol = 1.
      - core_startup_state over all 80 runs (run of commit 84cee55).
    * - 6
