@@ -131,6 +131,17 @@ def _fixed_point(step, start, what, tolerance=1e-13):
     raise SizingError(f"{what} does not settle in {PASSES} passes")
 
 
+def _root(function, low, high, passes=50):
+    """Where function crosses from negative at low to positive at high, by bisection."""
+    for _ in range(passes):
+        middle = (low + high) / 2
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def _geometry(mos):
     return (mos.device, mos.l_um, round(mos.finger_um(), 6))
 
@@ -155,13 +166,7 @@ def split(tables, hbt, temp, r0, r1, ratio, q1_a):
     low, high = ratio * tables.npn[(hbt, temp)][0][0], branch
     if excess(low) > 0:
         raise SizingError(f"V_A - V_B at {q1_a * 1e6:.3g} uA in Q1 needs Q2 under the npn table's currents ({hbt} {temp:g} C)")
-    for _ in range(50):
-        middle = (low + high) / 2
-        if excess(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    q2 = (low + high) / 2
+    q2 = _root(excess, low, high)
     return vbe(tables, hbt, temp, q1_a) - vbe(tables, hbt, temp, q2 / ratio) - q2 * r0
 
 
@@ -454,13 +459,7 @@ def r1_units_ideal(tables, params, low=6.0, high=10.0):
     # More R1 takes less of the falling VBE / R1, so I_T rises with temperature
     if not tilt(low) < 0 < tilt(high):
         raise SizingError(f"no R1 between {low:g} and {high:g} units gives I_T zero TC")
-    for _ in range(50):
-        middle = (low + high) / 2
-        if tilt(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return _root(tilt, low, high)
 
 
 def evaluate(tables, params):
