@@ -251,6 +251,10 @@ While the reference core was built and signed off on its schematic, its benches 
      - A hand estimate of the loop that takes the gate line as W L C_ox of the mirror is about 2.7 times too large, since the gate sees about 0.35 of it in moderate inversion. The tail's copy of the gate line feeds the loop signal into OTA1's common mode, and the mirror's drain-gate capacitance adds a right-half-plane zero near 26 MHz.
      - The hand model uses charge-based gate capacitances and keeps the tail path and the zero.
      - ``test_core_margin_against_the_hand_estimate`` (85.73 against 85.43 degrees at tt).
+   * - 8
+     - The sink's gate sits on VDD, so it works in triode when the pull-down lets go, and the release follows the rail and the process: about 3.2 to 1 over the corners, temperatures and rails with the 20 um pull-down, against a window of about 3 to 1 between 0.5 uA and the point where V_A minus V_B falls to 20 mV. Every set that passes sits near both limits.
+     - None yet. The sized set releases at 0.507 to 1.653 uA with V_A minus V_B at least 20.22 mV by hand (20.15 mV in ngspice at fs_wcs, -20 C, 1.32 V). A sink whose current does not follow the rail would widen the window, and it is left for a later change of the start-up.
+     - ``tests/test_sizing_reference_core.py`` (the release and the split against ngspice at their worst conditions).
 
 Faults planted on the primitives
 --------------------------------
