@@ -1,7 +1,7 @@
 Reference core
 ==============
 
-The reference core makes I_T, the current that every current of detector_bias comes from. It is a Banba-type reference: one branch holds a diode-connected npn13G2 unit Q1 at node A, the other holds eight units Q2 at node B over R0, and a resistor R1 from each node to ground adds VBE/R1 to the ΔVBE/R0 of the second branch. OTA1 holds A and B equal through the PMOS mirror M1, M2, so both branches carry the same current, and a third copy M3 delivers I_T to the trim ladder. The sum of a PTAT and a CTAT part is flat over temperature when R1/R0 is right.
+The reference core makes I_T, the current that every current of detector_bias comes from. It is a Banba-type reference: one branch holds a diode-connected npn13G2 unit Q1 at node A, the other holds eight units Q2 at node B over R0, and a resistor R1 from each node to ground adds VBE/R1 to both branches, on top of the ΔVBE/R0 that R0 sets. OTA1 holds A and B equal through the PMOS mirror M1, M2, so both branches carry the same current, and a third copy M3 delivers I_T to the trim ladder. The sum of a PTAT and a CTAT part is flat over temperature when R1/R0 is right.
 
 The schematic is written by ``farbias/circuits/reference_core.py`` from one parameter set, ``ReferenceCore`` in ``farbias/blocks.py``, which the sizing code ``farbias/sizing/reference_core.py`` returns. ``python -m farbias.build netlist reference_core`` writes ``build/netlist/reference_core.spice``. Q1 and Q2 are the primitive npn_core_1x8 (Q1 in the centre of a 3 by 3 array), M1 to M3 a PmosMirror of the primitive generator, and the OTA1 input pair a CentroidPair, so the layout of Release 0.3 can place the primitives' own cells.
 
