@@ -256,6 +256,76 @@ While the reference core was built and signed off on its schematic, its benches 
      - None yet. The sized set releases at 0.507 to 1.653 uA with V_A minus V_B at least 20.22 mV by hand (20.15 mV in ngspice at fs_wcs, -20 C, 1.32 V). A sink whose current does not follow the rail would widen the window, and it is left for a later change of the start-up.
      - ``tests/test_sizing_reference_core.py`` (the release and the split against ngspice at their worst conditions).
 
+Fresh review of the reference core
+----------------------------------
+
+One reviewer who had only the task, the plan and the core as first built (commit f6a3149) tried to break it with ngspice runs on the kit models. Its numbers are for that first set unless they name the sized set. Two findings were serious, and both were mended before sign-off. The rest stand as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 36 16
+
+   * - No.
+     - Finding
+     - Severity
+     - What we did
+     - Status
+   * - 1
+     - The supply was over 40 uA at ff_bcs (41.59 uA) and sf_bcs (41.30 uA), 44.78 uA at most over 50 samples at ff_bcs.
+     - serious
+     - Case 1 of the section above: a 1 uA tail and a supply estimate of at most 38 uA in the sizing code.
+     - mended: 37.47 uA at ff_bcs
+   * - 2
+     - 13 of 60 nominal start-up transients stopped with 'timestep too small', mostly on the 1 us ramp, so the row would have no figure.
+     - serious
+     - Gear, trtol = 1, a 1e12 ohm shunt on every node and 1000 Newton iterations in the start-up bench, which prints no figure for a run that stops (cases 4 and 5 above). The reviewer's remedy, a maximum step of the ramp over 500, was not needed.
+     - mended: all 80 runs complete
+   * - 3
+     - The OTA1 pair keeps only 52 and 56 mV over vdsat at fs_wcs, -20 C, 1.08 V, and 16 of 50 mismatch samples fall under 50 mV (43.6 mV least).
+     - minor
+     - The sized set keeps 50.6 mV by hand on nominal devices. The sizing code does not include the mismatch spread.
+     - open
+   * - 4
+     - The line term is +0.42 % at fs_wcs, -20 C, nearly all of it M3 at 0.80 V source-drain against M1 at 0.32 V.
+     - minor
+     - None. The sized set reads 0.429 % there against 0.5 %. A cascode on M3 or a drain level that tracks A would remove it.
+     - open
+   * - 5
+     - A voltage-only loop probe never crosses 0 dB here, since AMP is a high-impedance output and GATE a large gate line.
+     - minor
+     - The loop bench uses double injection, and a planted edit with one injection alone misses in its tests. No test holds the margin against the overshoot of a step into A.
+     - built, the step test open
+   * - 6
+     - GATE and AMP are separate ports, so the loop closes only if the level above joins them, and the dominant node is routed outside the cell.
+     - minor
+     - Kept, so that a bench can open the loop with no element inside the cell. The reference note says the level above joins them.
+     - open until the bias source joins them
+   * - 7
+     - 1 mV at EQ1 raises I_T by 0.81 %, so a drop in the VSS wiring above turns into I_T error, and 0.6 mV that follows the rail uses the whole line budget.
+     - minor
+     - None yet. The layout of Release 0.3 must tie EQ1 to R0's ground point.
+     - open
+   * - 8
+     - The sink's current is 0.34 to 0.97 uA over the corners, not 0.5 uA, and only 0.37 to 0.8 uA pulls the gate line down between the release and the operating point. With the start-up there is one equilibrium in all 36 cases tried with +-5 mV of OTA1 offset. Without it the off state is stable in 32 of 36, but not at ff_bcs and 85 C.
+     - minor
+     - The sizing code now holds the release at 0.5 uA or more (case 2 and row 8 above). The fault is run at tt, at -20 and 85 C, where the off state holds.
+     - release window open (row 8 above)
+   * - 9
+     - Over mismatch the change of I_T from 27 C has a sigma of 0.33 % at -20 C and 0.41 % at 85 C, with extremes of +0.94 % and -0.96 %, so a part meets +-1 % at about 2.4 sigma. The spread reached 3.10 % at 85 C and 1.32 V.
+     - minor
+     - The temperature row holds nominal devices at the corners, as the budget asks. The reference note says so.
+     - open
+   * - 10
+     - I_T is 5.66 uA at tt instead of the plan's 5 uA, which puts V_T near 0.36 V at code 31 against OTA2's input limit of 0.40 V.
+     - minor
+     - The sized set gives 5.41 uA at tt. The bias source must size R_out and OTA2 for it.
+     - open for the bias source
+   * - 11
+     - A slow rail sweep puts I_T at 9.9 to 10.9 uA near 0.72 to 0.88 V, and within 1 % only above about 1.0 V.
+     - minor
+     - None in the core. The bias source's start-up bench sees it downstream.
+     - open
+
 Faults planted on the primitives
 --------------------------------
 

@@ -316,3 +316,7 @@ Open and weak points
 - The supply row would pass a core stuck near zero current; only the start-up row sees that state.
 - The start-up bench compares the end of each ramp with the operating point, so a shift common to both, such as a pull-down that never lets go fully, shows only in the other rows, and a slow creep still inside 1 % after 50 us passes.
 - The device tables in ``farbias/data`` hold about 26,000 rows, 1.2 MB, and the sizing takes about 5 s on import of the cell list.
+- The temperature row holds nominal devices. Over mismatch a part's drift had a sigma of 0.33 to 0.41 % in the fresh review of the first set, so ±1 % holds at about 2.4 sigma.
+- 1 mV between EQ1 and the ground of R0 moves I_T by 0.81 %, so the layout must tie EQ1 to R0's ground point.
+- The OTA1 pair's 50 mV over vdsat holds on nominal devices. In the fresh review 16 of 50 samples of the first set fell under it at fs_wcs, −20 °C, 1.08 V.
+- Below about 1.0 V of rail I_T is not yet settled, and it peaked near 10 uA at 0.72 to 0.88 V in a slow sweep of the first set.
