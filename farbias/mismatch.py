@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+from .sizing import thermal_voltage
 
 # npn13G2: qarea per instance, and the VBIC emission coefficient
 NPN_AREA_SIGMA_PCT = 10.0
@@ -29,10 +29,6 @@ SAMPLING_MARGIN = 0.35
 
 # Sigma of the largest |B(t)| of a Brownian bridge (the Kolmogorov distribution)
 KOLMOGOROV_SIGMA = math.sqrt(math.pi**2 / 12 - math.pi / 2 * math.log(2) ** 2)
-
-
-def thermal_voltage(temp_c=27.0):
-    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
 
 
 def rppd_body_share(w_um, l_um):

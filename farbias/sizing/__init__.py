@@ -7,3 +7,10 @@ line in __main__ reads the cell list, for its report.
 
 class SizingError(ValueError):
     pass
+
+
+BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+
+
+def thermal_voltage(temp_c=27.0):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)

@@ -4,11 +4,10 @@ import cmath
 import math
 from dataclasses import dataclass
 
-from . import SizingError
+from . import SizingError, thermal_voltage
 from .devices import unit_ohm
 
-BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
-VT_27C = BOLTZMANN_OVER_Q * 300.15
+VT_27C = thermal_voltage(27.0)
 
 
 @dataclass(frozen=True)

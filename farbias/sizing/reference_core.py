@@ -5,10 +5,8 @@ from dataclasses import dataclass, replace
 
 from ..blocks import MAX_FINGER_UM, Mos, ReferenceCore
 from ..primitives import PmosMirror
-from . import SizingError
+from . import SizingError, thermal_voltage
 from .tables import NMOS_LINE_VOLTAGES, RPPD_WIDTH_UM, TEMPERATURES, line_ratio, mos_bias, mos_density, rppd_ohm, sink_current, vbe
-
-BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 # The budget's corners (MOS process, hbt, rppd), at 27 C and 1.2 V
 CORNERS = {
@@ -80,10 +78,6 @@ class Limits:
 
 
 LIMITS = Limits()
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
 
 
 def condition_label(corner, temp, vdd):
