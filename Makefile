@@ -8,7 +8,7 @@ KPEX_VERSION := 0.6.12
 KPEX_JOBS ?= 3
 # Cells to build and extract, every primitive (and for netlists every block) when empty
 CELLS ?=
-CONFIGS := signoff/primitives.toml signoff/reference_core.toml signoff/detector_bias.toml
+CONFIGS := signoff/primitives.toml signoff/reference_core.toml signoff/bias_source.toml signoff/detector_bias.toml
 # Runs one stage and prints its wall time for CI's log, keeping the stage's exit status
 STAGE = stage() { local name=$$1 start=$$(date +%s) code; shift; "$$@"; code=$$?; echo "== $$name: $$(( $$(date +%s) - start )) s"; return $$code; }; stage
 

@@ -4,13 +4,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks import ReferenceCore
+from .blocks import BiasSource, ReferenceCore
 from .cells import BLOCKS, PRIMITIVES
 from .primitives import CentroidPair, GuardRingCell, NpnArray, PmosMirror, RppdArray, TrimLadder
 
 
 def schematic(cell):
     from .circuits import primitives as circuits
+    from .circuits.bias_source import bias_source
     from .circuits.reference_core import reference_core
 
     generator = {
@@ -21,6 +22,7 @@ def schematic(cell):
         CentroidPair: circuits.mos_array,
         TrimLadder: circuits.trim_ladder,
         ReferenceCore: reference_core,
+        BiasSource: bias_source,
     }[type(cell)]
     return generator(cell)
 

@@ -12,7 +12,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).parent.parent
-CONFIGS = [ROOT / "signoff" / "primitives.toml", ROOT / "signoff" / "reference_core.toml"]
+CONFIGS = [ROOT / "signoff" / name for name in ("primitives.toml", "reference_core.toml", "bias_source.toml")]
 CELLS_ARGUMENT = re.compile(r'\bCELLS=(?:"([^"]*)"|(\S+))')
 
 
@@ -98,7 +98,18 @@ def changed_cells(clean, patched):
     return changed
 
 
-FAULTS = [fault for config in CONFIGS for fault in tomllib.loads(config.read_text()).get("fault", [])]
+def _faults():
+    """Each fault with the cells of its configuration: a block that holds a patched cell changes too, and a
+    configuration's fault run reads only its own cells."""
+    found = []
+    for config in CONFIGS:
+        text = tomllib.loads(config.read_text())
+        for fault in text.get("fault", []):
+            found.append((set(text["library"]["cells"]), fault))
+    return found
+
+
+FAULTS = _faults()
 
 
 @pytest.fixture(scope="module")
@@ -106,11 +117,11 @@ def clean_build(tmp_path_factory):
     return build_views(tmp_path_factory.mktemp("clean"))
 
 
-@pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
-def test_fault_build_redraws_the_cells_its_patch_changes(tmp_path, clean_build, fault):
+@pytest.mark.parametrize("cells, fault", FAULTS, ids=[fault["name"] for _, fault in FAULTS])
+def test_fault_build_redraws_the_cells_its_patch_changes(tmp_path, clean_build, cells, fault):
     patched = build_views(tmp_path, fault["patch"])
-    changed = changed_cells(clean_build, patched)
-    assert changed, f"{fault['patch']} changes no view"
+    changed = changed_cells(clean_build, patched) & cells
+    assert changed, f"{fault['patch']} changes no view of its configuration's cells"
     assert named_cells(fault) == changed
 
 

@@ -196,7 +196,7 @@ def test_pair_detector_unit_moved(tmp_path, gds_dir):
 
 def test_every_patch_says_it_is_a_test_bug():
     patches = sorted(FAULTS.glob("*.patch"))
-    assert len(patches) == 16
+    assert len(patches) == 17
     for patch in patches:
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
 
