@@ -24,7 +24,7 @@ BACKSTOP_S = 900
 
 READING = re.compile(r"^tap1_(\w*)\s*=\s*(.*?)\s*$")
 DETECTOR = re.compile(r"^detector_tap\s*=\s*(.*?)\s*$")
-FAILURE = re.compile(r"^\s*error|simulation\(s\) aborted|no such vector", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*error|simulation\(s\) aborted|no such vector|is not available", re.IGNORECASE)
 
 
 class CalibrationError(RuntimeError):
