@@ -157,6 +157,58 @@ def test_time_out_is_refused(tmp_path, monkeypatch):
         run_standin(tmp_path, [tap1_source()])
 
 
+# The bench command under signoff's variables
+
+def bench_run(folder, body, monkeypatch, capsys, **changes):
+    header = folder / "header.spice"
+    header.write_text(calibration.corner_header("tt") + "\n")
+    variables = {
+        "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(standin(folder, body)),
+        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "",
+    }
+    variables.update(changes)
+    for name, value in variables.items():
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    status = calibration.main(["bench"])
+    output = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    return status, {name: float(value) for name, value in figures.items()}, output.err
+
+
+def test_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
+    # The detector tap at 4/k of TAP1, 1 % over it
+    detector = tap1_source().replace("BTAP1 VDD TAP1 I =", "BDET VDD DET I = 2.02 *")
+    status, figures, _ = bench_run(tmp_path, [tap1_source(), detector], monkeypatch, capsys)
+    assert status == 0
+    code = round((TARGET_UA / calibration.tap1_scale(BIAS_SOURCE) - BASE_UA) / STEP_UA)
+    tap1 = BASE_UA + STEP_UA * code
+    assert figures == pytest.approx(
+        {"code": code, "tap1_scaled_ua": tap1 * calibration.tap1_scale(BIAS_SOURCE), "detector_tap_ua": 2.02 * tap1},
+        rel=1e-5,
+    )
+
+
+def test_bench_fails_without_a_detector_current(tmp_path, monkeypatch, capsys):
+    status, figures, error = bench_run(tmp_path, [tap1_source()], monkeypatch, capsys)
+    assert status != 0 and figures == {}
+    assert "the detector tap" in error and "not a positive current" in error
+
+
+@pytest.mark.parametrize("name,value,match", [
+    ("SIGNOFF_HEADER", None, "SIGNOFF_HEADER is not set"),
+    ("SIGNOFF_VDD", "1.2V", "is not a voltage"),
+    ("SIGNOFF_NETLIST", "/nonexistent/cells.spice", "cells.spice is missing"),
+])
+def test_bench_refuses_a_bad_variable(tmp_path, monkeypatch, capsys, name, value, match):
+    status, figures, error = bench_run(tmp_path, [tap1_source()], monkeypatch, capsys, **{name: value})
+    assert status != 0 and figures == {}
+    assert match in error
+
+
 # On the kit's models
 
 @pytest.fixture(scope="module")
