@@ -16,11 +16,11 @@ TARGET_UA = 70.0
 CODES = 2**TRIM_BITS
 METER_V = 0.85
 
-# Newton iterations of an operating point, ngspice's default written out: a point that does not converge stops
-# by count, after ngspice's own gmin and source stepping, which are bounded by count too
-OP_OPTIONS = ".option itl1=100"
-# Against a hung ngspice only: a full run of 32 codes takes about 30 s on one core
-BACKSTOP_S = 900
+# Newton iterations of the operating point and of each sweep point, ngspice's defaults written out: a point that
+# does not converge stops by count, after ngspice's own gmin and source stepping, which are bounded by count too
+OP_OPTIONS = ".option itl1=100 itl2=50"
+# Against a hung ngspice only: a run takes under 10 s on one core
+BACKSTOP_S = 600
 
 READING = re.compile(r"^tap1_(\w*)\s*=\s*(.*?)\s*$")
 DETECTOR = re.compile(r"^detector_tap\s*=\s*(.*?)\s*$")
@@ -45,12 +45,6 @@ class Calibration:
 def tap1_scale(params):
     """(4/k) times c: TAP1 into the meter, carried to the detector tap's four units at the X level."""
     return params.fanout.groups["DET"] / params.k() * params.tap1_factor
-
-
-def trim_levels(code, vdd):
-    if not 0 <= code < CODES:
-        raise CalibrationError(f"code {code} is outside 0..{CODES - 1}")
-    return [vdd if code >> bit & 1 else 0.0 for bit in range(TRIM_BITS)]
 
 
 def corner_header(corner, temp=27.0, vdd=1.2):
@@ -84,12 +78,23 @@ def spice_init(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def load_lines(params, code, vdd):
-    """The source at one code with the loads of every bias-source bench: DET and REP into the X level, TAP1 into
-    the meter, TAP2 and TAP3 into diode-connected npn13G2 units."""
+def trim_sources(code=0):
+    """Each trim bit at the rail or at 0 V, decoded from the voltage of Vcode, which a sweep may step."""
+    if not 0 <= code < CODES:
+        raise CalibrationError(f"code {code} is outside 0..{CODES - 1}")
+    lines = [f"Vcode code 0 {code}"]
+    for bit in range(TRIM_BITS):
+        # The offset keeps floor() off its step at a whole code
+        value = f"floor(v(code) / {2**bit} + 1e-3) - 2 * floor(v(code) / {2 ** (bit + 1)} + 1e-3)"
+        lines.append(f"Btrim{bit} trim{bit} 0 V = v(vdd) * ({value})")
+    return lines
+
+
+def load_lines(params, trims):
+    """The source with the loads of every bias-source bench: DET and REP into the X level, TAP1 into the meter,
+    TAP2 and TAP3 into diode-connected npn13G2 units."""
     unit_amps = TARGET_UA / params.fanout.groups["DET"] * 1e-6
-    lines = ["Vdd vdd 0 {vdd}"]
-    lines += [f"Vtrim{bit} trim{bit} 0 {level!r}" for bit, level in enumerate(trim_levels(code, vdd))]
+    lines = ["Vdd vdd 0 {vdd}", *trims]
     ports = " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
     lines += [
         f"Xdut vdd 0 {ports} det rep tap1 tap2 tap3 {params.name}",
@@ -109,34 +114,35 @@ def load_lines(params, code, vdd):
     return lines
 
 
-def tap1_deck(params, header, netlist, vdd):
-    """One run over every code: TAP1 is the only current read."""
+def tap1_deck(params, header, netlist):
+    """One sweep over every code, each point starting from the last: TAP1 is the only current read."""
     lines = [
         "* bias_source calibration: TAP1 into the meter at every code",
         header,
         f".include {Path(netlist).resolve()}",
         OP_OPTIONS,
-        *load_lines(params, 0, vdd),
+        *load_lines(params, trim_sources()),
         "",
         ".control",
         "set num_threads=1",
         "set numdgt=12",
         "option rshunt=1e12",
+        f"dc vcode 0 {CODES - 1} 1",
+        "let tap1 = i(vtap1)",
     ]
     for code in range(CODES):
-        lines += [f"alter vtrim{bit} dc = {level!r}" for bit, level in enumerate(trim_levels(code, vdd))]
-        lines += ["op", f"let tap1_{code} = i(vtap1)", f"print tap1_{code}"]
+        lines += [f"let tap1_{code} = tap1[{code}]", f"print tap1_{code}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def detector_deck(params, header, netlist, vdd, code):
+def detector_deck(params, header, netlist, code):
     """The detector tap alone, at one code."""
     lines = [
         f"* bias_source calibration: the detector tap at code {code}",
         header,
         f".include {Path(netlist).resolve()}",
         OP_OPTIONS,
-        *load_lines(params, code, vdd),
+        *load_lines(params, trim_sources(code)),
         "",
         ".control",
         "set num_threads=1",
@@ -242,17 +248,17 @@ def nearest_code(scaled_ua, target_ua=TARGET_UA):
     return min(range(len(values)), key=lambda code: (abs(values[code] - target_ua), code))
 
 
-def calibrate(params, header, netlist, vdd, folder):
+def calibrate(params, header, netlist, folder):
     """The code for one netlist at one corner (its model lines in header), from TAP1 alone."""
-    output = run_ngspice(tap1_deck(params, header, netlist, vdd), folder, "calibration_tap1")
+    output = run_ngspice(tap1_deck(params, header, netlist), folder, "calibration_tap1")
     readings = parse_readings(output)
     scale = tap1_scale(params)
     code = nearest_code([reading * scale for reading in readings])
     return Calibration(code=code, readings_ua=readings, scale=scale)
 
 
-def detector_tap_ua(params, header, netlist, vdd, code, folder):
-    output = run_ngspice(detector_deck(params, header, netlist, vdd, code), folder, "calibration_detector")
+def detector_tap_ua(params, header, netlist, code, folder):
+    output = run_ngspice(detector_deck(params, header, netlist, code), folder, "calibration_detector")
     return parse_detector(output)
 
 
@@ -281,8 +287,8 @@ def bench():
     print(f"calibration at {corner} ({process}), {vdd:g} V, {temp} C, seed {seed or 'none'}", file=sys.stderr)
 
     lines = f".include {header.resolve()}"
-    found = calibrate(BIAS_SOURCE, lines, netlist, vdd, folder)
-    detector = detector_tap_ua(BIAS_SOURCE, lines, netlist, vdd, found.code, folder)
+    found = calibrate(BIAS_SOURCE, lines, netlist, folder)
+    detector = detector_tap_ua(BIAS_SOURCE, lines, netlist, found.code, folder)
     print(f"code = {found.code}")
     print(f"tap1_scaled_ua = {found.scaled_ua[found.code]:.5f}")
     print(f"detector_tap_ua = {detector:.5f}")
@@ -291,7 +297,7 @@ def bench():
 def code(netlist, corner, folder):
     from .cells import BIAS_SOURCE
 
-    found = calibrate(BIAS_SOURCE, corner_header(corner), netlist, 1.2, folder)
+    found = calibrate(BIAS_SOURCE, corner_header(corner), netlist, folder)
     for index, (reading, scaled) in enumerate(zip(found.readings_ua, found.scaled_ua)):
         print(f"code {index:2d}: TAP1 {reading:.5f} uA, scaled {scaled:.5f} uA")
     print(f"code = {found.code}")

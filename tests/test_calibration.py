@@ -115,7 +115,7 @@ def tap1_source(sign=1):
 
 def run_standin(folder, body):
     header = calibration.corner_header("tt")
-    return calibration.calibrate(BIAS_SOURCE, header, standin(folder, body), 1.2, folder)
+    return calibration.calibrate(BIAS_SOURCE, header, standin(folder, body), folder)
 
 
 def test_nothing_but_tap1(tmp_path):
@@ -229,7 +229,7 @@ def routine(netlist, tmp_path_factory):
     def at(corner):
         if corner not in found:
             folder = tmp_path_factory.mktemp(f"calibration_{corner}")
-            found[corner] = (calibration.calibrate(BIAS_SOURCE, calibration.corner_header(corner), netlist, 1.2, folder), folder)
+            found[corner] = (calibration.calibrate(BIAS_SOURCE, calibration.corner_header(corner), netlist, folder), folder)
         return found[corner]
 
     return at
@@ -237,7 +237,7 @@ def routine(netlist, tmp_path_factory):
 
 def test_kit_routine_at_tt(netlist, routine):
     found, folder = routine("tt")
-    detector = calibration.detector_tap_ua(BIAS_SOURCE, calibration.corner_header("tt"), netlist, 1.2, found.code, folder)
+    detector = calibration.detector_tap_ua(BIAS_SOURCE, calibration.corner_header("tt"), netlist, found.code, folder)
     assert TAP_MIN <= detector <= TAP_MAX
     assert abs(detector - found.scaled_ua[found.code]) <= abs(found.scaled_ua[found.code] - found.scaled_ua[found.code - 1]) / 2
 
