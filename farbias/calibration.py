@@ -23,6 +23,7 @@ OP_OPTIONS = ".option itl1=100 itl2=50"
 BACKSTOP_S = 600
 
 READING = re.compile(r"^tap1_(\w*)\s*=\s*(.*?)\s*$")
+POINTS = re.compile(r"^points\s*=\s*(.*?)\s*$")
 DETECTOR = re.compile(r"^detector_tap\s*=\s*(.*?)\s*$")
 FAILURE = re.compile(r"^\s*error|simulation\(s\) aborted|no such vector|is not available", re.IGNORECASE)
 
@@ -129,6 +130,8 @@ def tap1_deck(params, header, netlist):
         "option rshunt=1e12",
         f"dc vcode 0 {CODES - 1} 1",
         "let tap1 = i(vtap1)",
+        "let points = length(tap1)",
+        "print points",
     ]
     for code in range(CODES):
         lines += [f"let tap1_{code} = tap1[{code}]", f"print tap1_{code}"]
@@ -197,7 +200,17 @@ def current_ua(text, what):
 
 
 def parse_readings(output, codes=CODES):
-    """TAP1 at every code, in uA, from the lines tap1_CODE = AMPS; each code exactly once."""
+    """TAP1 at every code, in uA, from the lines tap1_CODE = AMPS, each code exactly once, after the sweep's count
+    of points. ngspice reads an index past a vector's end as its last element, so the count must be whole."""
+    counts = [match.group(1) for match in map(POINTS.match, (line.strip() for line in output.splitlines())) if match]
+    if len(counts) != 1:
+        raise CalibrationError(f"expected one count of the sweep's points, found {len(counts)}")
+    try:
+        count = float(counts[0])
+    except ValueError:
+        raise CalibrationError(f"cannot read {counts[0]!r} as the sweep's count of points") from None
+    if count != codes:
+        raise CalibrationError(f"the sweep gave {count:g} points, not {codes}")
     found = {}
     for line in output.splitlines():
         match = READING.match(line.strip())

@@ -22,8 +22,10 @@ def ramp(start, step=1.0):
     return [start + step * code for code in range(CODES)]
 
 
-def printed(values_ua, skip=()):
-    return "\n".join(f"tap1_{code} = {value * 1e-6!r}" for code, value in enumerate(values_ua) if code not in skip)
+def printed(values_ua, skip=(), points=CODES):
+    lines = [f"points = {points!r}"]
+    lines += [f"tap1_{code} = {value * 1e-6!r}" for code, value in enumerate(values_ua) if code not in skip]
+    return "\n".join(lines)
 
 
 # Choice of the code
@@ -94,6 +96,16 @@ def test_repeated_reading_is_refused():
         parse_readings(printed(ramp(30.0)) + "\ntap1_3 = 3e-05")
 
 
+@pytest.mark.parametrize("text,match", [
+    (printed(ramp(30.0), points=CODES - 1), "the sweep gave 31 points, not 32"),
+    (printed(ramp(30.0)).replace(f"points = {CODES}", "points = 3.2e+01x"), "as the sweep's count of points"),
+    (printed(ramp(30.0)).replace(f"points = {CODES}\n", ""), "found 0"),
+], ids=["short", "garbled", "missing"])
+def test_sweep_count_is_checked(text, match):
+    with pytest.raises(CalibrationError, match=match):
+        parse_readings(text)
+
+
 @pytest.mark.parametrize("value", ["0", "-3.4e-05"])
 def test_non_positive_reading_is_refused(value):
     with pytest.raises(CalibrationError, match="not a positive current"):
@@ -148,6 +160,18 @@ def test_missing_vector_is_refused(tmp_path, monkeypatch):
 
     monkeypatch.setattr(calibration, "tap1_deck", misread)
     with pytest.raises(CalibrationError, match=r"ngspice failed on .*i\(vmeter\)"):
+        run_standin(tmp_path, [tap1_source()])
+
+
+def test_short_sweep_is_refused(tmp_path, monkeypatch):
+    built = calibration.tap1_deck
+
+    def cut(*args):
+        # Deliberate test bug: the sweep stops a code short, and ngspice reads code 31 as code 30
+        return built(*args).replace(f"dc vcode 0 {CODES - 1} 1", f"dc vcode 0 {CODES - 2} 1")
+
+    monkeypatch.setattr(calibration, "tap1_deck", cut)
+    with pytest.raises(CalibrationError, match="the sweep gave 31"):
         run_standin(tmp_path, [tap1_source()])
 
 
@@ -254,11 +278,12 @@ def test_tap1_factor_against_op(netlist, routine, tmp_path):
     assert found.readings_ua[16] == pytest.approx(figures["tap1_ua"], rel=1e-5)
 
 
-# Hand code: I_M = I_T R_T(code) / R_out with R_T and R_out of one rppd unit, so from corner to corner only I_T
-# moves the tt readings, by the sizing code's ratio of I_T to that at tt. It leaves out the ladder switches and
-# the tap ratio, which moved the scaled reading at the chosen code by 0.1 to 0.4 % against the routine's
-# (signoff sim signoff/bias_source.toml calibration --schematic, commit 89ae430). A code one off is accepted
-# only where the hand figures put 70 uA that close to the midpoint of two codes.
+# Hand code: I_M = I_T R_T(code) / R_out with R_T and R_out of one rppd unit, so from corner to corner the tt
+# readings move with I_T, by the sizing code's ratio to tt, and with the tap ratios, which the hand code leaves
+# out. At commit 9c8dfa9 (signoff sim signoff/bias_source.toml calibration --schematic) the hand code equalled
+# the routine's at every corner, and its scaled reading at that code lay 0.1 to 0.4 % off the routine's, while the
+# sizing code's I_T ratios agreed with signoff/reference_core.toml's op bench within 0.05 %. A code one off is
+# accepted only where the hand figures put 70 uA that close to the midpoint of two codes.
 HAND_ERROR = 0.005
 
 
