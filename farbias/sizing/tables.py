@@ -56,6 +56,12 @@ MOS_GEOMETRIES = {
     ("nmos", 4.0, 2.0): (TAIL_DENSITIES, (0.0,), None),
     ("nmos", 4.0, 1.0): (TAIL_DENSITIES, (0.0,), None),
     ("nmos", 8.0, 1.0): (TAIL_DENSITIES, (0.0,), None),
+    # Bias source: fan-out units of 10 um fingers at L = 2 um, OTA2's second stage, its pair unit of 8/1 um in
+    # four fingers, and the follower M_n of 10 um fingers
+    ("pmos", 2.0, 10.0): ((0.15, 0.25, 0.4375, 0.7, 1.2), (0.0,), None),
+    ("nmos", 4.0, 6.0): (TAIL_DENSITIES, (0.0,), None),
+    ("pmos", 1.0, 2.0): ((0.005, 0.01, 0.02, 0.04, 0.08), (0.1, 0.3, 0.5, 0.7, 0.9), (0.1, 0.2, 0.35, 0.5, 0.7)),
+    ("nmos", 1.0, 10.0): ((0.3, 0.6, 1.2, 2.4), (0.1, 0.2, 0.3, 0.4), (0.1, 0.15, 0.25, 0.4, 0.6, 0.8)),
 }
 MOS_FINGERS = 2
 DIODE = "diode"
@@ -64,8 +70,12 @@ DIODE = "diode"
 PMOS_LINE_VOLTAGES = (0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.65, 0.8, 0.95, 1.1, 1.25)
 NMOS_LINE_DENSITIES = (0.15, 0.4, 1.0, 2.5, 6.0)
 NMOS_LINE_VOLTAGES = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8)
+# OTA2's second-stage load sits under 0.2 V source-drain at the low rail
+PMOS_LOW_VOLTAGES = (0.1, 0.15)
 LINE_GEOMETRIES = {
-    ("pmos", 4.0, 10.0): ((0.03, 0.09, 0.3, 0.9), PMOS_LINE_VOLTAGES),
+    ("pmos", 4.0, 10.0): ((0.03, 0.09, 0.3, 0.9), PMOS_LOW_VOLTAGES + PMOS_LINE_VOLTAGES),
+    # Fan-out unit: 0.4375 uA/um is 17.5 uA in 40 um
+    ("pmos", 2.0, 10.0): ((0.25, 0.4375, 0.7), PMOS_LINE_VOLTAGES),
     ("pmos", 4.0, 8.0): ((0.03, 0.09, 0.3), PMOS_LINE_VOLTAGES),
     ("nmos", 4.0, 4.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
     ("nmos", 4.0, 2.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
@@ -80,6 +90,9 @@ SINK_SIZES_UM = tuple((0.15, l_um) for l_um in (10.0, 15.0, 20.0, 25.0, 30.0, 40
 SINK_VGS = (1.08, 1.2, 1.32)
 SINK_VDS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.08, 1.2, 1.32)
 
+# Gate-to-channel capacitance (cgs + cgd) of an NMOS capacitor, source and drain joined vsb over the bulk
+CV_GEOMETRIES = {("nmos", 10.0, 8.0): (tuple(round(0.05 * step, 2) for step in range(21)), (0.0, 0.2, 0.4))}
+
 FILES = {
     "npn": "npn13g2_unit.csv",
     "rppd": "rppd_unit.csv",
@@ -88,6 +101,7 @@ FILES = {
     "pmos_line": "pmos_line.csv",
     "nmos_line": "nmos_line.csv",
     "sink": "nmos_sink.csv",
+    "cv": "nmos_cv.csv",
 }
 MOS_COLUMNS = ("device", "l_um", "finger_um", "process", "temp_c", "vsb_v", "drain", "density_ua_um", "vgs_v", "vdsat_v")
 LINE_COLUMNS = ("device", "l_um", "finger_um", "process", "temp_c", "density_ua_um", "vds_v", "ratio")
@@ -99,6 +113,7 @@ COLUMNS = {
     "pmos_line": LINE_COLUMNS,
     "nmos_line": LINE_COLUMNS,
     "sink": ("w_um", "l_um", "process", "temp_c", "vgs_v", "vds_v", "id_ua"),
+    "cv": ("device", "w_um", "l_um", "process", "temp_c", "vsb_v", "vgs_v", "cgc_ff"),
 }
 # Text columns; every other column is a number, and drain is a number or "diode"
 KEYS = {"hbt", "res", "device", "process"}
@@ -111,6 +126,7 @@ class Tables:
     mos: dict
     line: dict
     sink: dict
+    cv: dict = field(default_factory=dict)
     # The axes of each device at each corner and temperature, found once
     mos_axes: dict = field(init=False, repr=False)
     line_densities: dict = field(init=False, repr=False)
@@ -188,9 +204,14 @@ def read_tables(folder=DATA):
         if current <= 0:
             raise SizingError(f"sink table: {current} uA at {process} {temp} C {vds} V")
         sink.setdefault((w, l, process, temp, vgs), []).append((vds, current * 1e-6))
+    cv = {}
+    for device, w, l, process, temp, vsb, vgs, cgc in _read("cv", folder / FILES["cv"]):
+        if device != "nmos" or cgc <= 0:
+            raise SizingError(f"cv table: {cgc} fF of {device} {w:g}/{l:g} um at {process} {temp} C {vgs} V")
+        cv.setdefault((device, w, l, process, temp, vsb), []).append((vgs, cgc * 1e-15))
     # Interpolation needs each axis strictly rising, and the density lookup a VGS that rises with it
     found = {}
-    for kind, table, rising in (("npn", npn, True), ("rppd", rppd, True), ("mos", mos, True), ("line", line, False), ("sink", sink, True)):
+    for kind, table, rising in (("npn", npn, True), ("rppd", rppd, True), ("mos", mos, True), ("line", line, False), ("sink", sink, True), ("cv", cv, False)):
         found[kind] = {}
         for key, points in table.items():
             points = sorted(points)
@@ -350,6 +371,22 @@ def sink_current(tables, process, temp, vgs, vds, size):
     return low + share * (high - low)
 
 
+def gate_capacitance(tables, device, w_um, l_um, process, temp, vgs, vsb=0.0):
+    """Gate-to-channel capacitance in F of an NMOS capacitor at a gate-channel voltage and its channel vsb over
+    the bulk, linear in both between table points and scaled from the table's geometry by gate area."""
+    keys = sorted(key for key in tables.cv if (key[0], key[3], key[4]) == (device, process, temp))
+    if not keys:
+        raise SizingError(f"the cv table has no {device} at {process} {temp:g} C")
+    _, w_table, l_table, _, _, _ = keys[0]
+    sources = [key[5] for key in keys if key[1:3] == (w_table, l_table)]
+    value = 0.0
+    for weight, source in _spread(sources, vsb, f"{device} capacitor source-bulk voltage at {process} {temp:g} C"):
+        points = tables.cv[(device, w_table, l_table, process, temp, source)]
+        index, share = _bracket([v for v, _ in points], vgs, f"{device} capacitor gate voltage at {process} {temp:g} C")
+        value += weight * (points[index][1] + share * (points[index + 1][1] - points[index][1]))
+    return value * (w_um * l_um) / (w_table * l_table)
+
+
 # Characterisation
 
 HEADER = "# Generated by python -m farbias.sizing characterise from ngspice runs on the kit's models; do not edit.\n"
@@ -494,6 +531,30 @@ def _sink_deck(process):
     return "\n".join(lines + _temperature_loop(body))
 
 
+def _cv_deck(process):
+    lines = [
+        f"* sg13_lv_nmos capacitor, gate-to-channel capacitance against gate voltage, mos_{process}",
+        f".lib {_models() / 'cornerMOSlv.lib'} mos_{process}",
+    ]
+    body = ["op"]
+    index = 0
+    for (device, w_um, l_um), (voltages, sources) in CV_GEOMETRIES.items():
+        for vsb in sources:
+            for vgs in voltages:
+                lines += [
+                    f"Vs{index} s{index} 0 {vsb:g}",
+                    f"Vg{index} g{index} 0 {vsb + vgs:g}",
+                    f"Xc{index} s{index} g{index} s{index} 0 sg13_lv_{device} w={w_um:g}u l={l_um:g}u ng=1",
+                ]
+                cap = f"@n.xc{index}.nsg13_lv_{device}"
+                body += [
+                    f"let cgc = ({cap}[cgs] + {cap}[cgd]) * 1e15",
+                    f'echo "point {device} {w_um:g} {l_um:g} {process} $t {vsb:g} {vgs:g} $&cgc"',
+                ]
+                index += 1
+    return "\n".join(lines + _temperature_loop(body))
+
+
 def _geometry_runs(kind):
     return tuple((process, geometry) for process in MOS_PROCESSES for geometry in MOS_GEOMETRIES if geometry[0] == kind)
 
@@ -506,6 +567,7 @@ DECKS = {
     "pmos_line": (lambda process: _line_deck(process, "pmos"), MOS_PROCESSES),
     "nmos_line": (lambda process: _line_deck(process, "nmos"), MOS_PROCESSES),
     "sink": (_sink_deck, MOS_PROCESSES),
+    "cv": (_cv_deck, MOS_PROCESSES),
 }
 
 
@@ -520,6 +582,8 @@ def expected_points(kind, run):
         return temperatures * len(densities) * len(sources) * len(drains or (DIODE,))
     if kind.endswith("_line"):
         return temperatures * sum(len(d) * len(v) for (device, _, _), (d, v) in LINE_GEOMETRIES.items() if f"{device}_line" == kind)
+    if kind == "cv":
+        return temperatures * sum(len(v) * len(s) for v, s in CV_GEOMETRIES.values())
     return temperatures * len(SINK_SIZES_UM) * len(SINK_VGS) * len(SINK_VDS)
 
 
@@ -570,6 +634,7 @@ DESCRIPTIONS = {
     "pmos_line": f"# sg13_lv_pmos, {MOS_FINGERS} fingers, gate held by a diode at the density; drain current at |VDS| over the diode's.\n",
     "nmos_line": f"# sg13_lv_nmos, {MOS_FINGERS} fingers, gate held by a diode at the density; drain current at |VDS| over the diode's.\n",
     "sink": "# sg13_lv_nmos start-up sink, gate at the rail, drain current against drain voltage.\n",
+    "cv": "# sg13_lv_nmos capacitor, one finger, source and drain joined vsb over the bulk; cgs + cgd against gate-source voltage.\n",
 }
 
 
