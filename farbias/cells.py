@@ -66,40 +66,15 @@ def by_name(name):
 from .sizing.reference_core import size as size_reference_core  # noqa: E402
 from .sizing.tables import read_tables  # noqa: E402
 
-REFERENCE_CORE = size_reference_core(read_tables(), by_name("npn_core_1x8"), by_name("pair_ota1_nmos"))
+_DEVICES = read_tables()
+REFERENCE_CORE = size_reference_core(_DEVICES, by_name("npn_core_1x8"), by_name("pair_ota1_nmos"))
 BLOCKS = [REFERENCE_CORE]
 
-from .blocks import BiasSource, Mos, VToI  # noqa: E402
+from .blocks import Mos  # noqa: E402
+from .sizing.bias_source import size as size_bias_source  # noqa: E402
 
-# Sizes of the prototype decks, until the sizing code sets them
-BIAS_SOURCE = BiasSource(
-    name="bias_source",
-    core=REFERENCE_CORE,
-    ladder=by_name("trim_ladder_5b"),
-    v_to_i=VToI(
-        name="v_to_i",
-        pair=by_name("pair_ota2_pmos"),
-        tail=Mos("pmos", 10.0, 4.0, 1),
-        load=Mos("nmos", 1.0, 4.0, 1),
-        second=Mos("nmos", 12.0, 4.0, 2),
-        second_load=Mos("pmos", 60.0, 4.0, 6),
-        capacitor=Mos("nmos", 10.0, 8.0, 1),
-        zero_units=6,
-        follower=Mos("nmos", 20.0, 1.0, 2),
-        unit_w_um=LADDER_W_UM,
-        unit_l_um=LADDER_L_UM,
-        out_units=35,
-        out_strings=2,
-    ),
-    fanout=PmosMirror(
-        name="pmos_mirror_fanout_l2",
-        groups={"OUT": 1, "DET": 4, "REP": 4, "TAP1": 2, "TAP2": 2, "TAP3": 2},
-        w_um=40.0,
-        l_um=2.0,
-        fingers=4,
-    ),
-    inverter_p=Mos("pmos", 1.0, 0.13, 1),
-    inverter_n=Mos("nmos", 0.5, 0.13, 1),
-    tap1_factor=1.0097,
+BIAS_SOURCE = size_bias_source(
+    _DEVICES, _TABLE, REFERENCE_CORE, by_name("trim_ladder_5b"), by_name("pair_ota2_pmos"),
+    inverter_p=Mos("pmos", 1.0, 0.13, 1), inverter_n=Mos("nmos", 0.5, 0.13, 1),
 )
 BLOCKS.append(BIAS_SOURCE)

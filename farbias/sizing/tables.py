@@ -70,10 +70,8 @@ DIODE = "diode"
 PMOS_LINE_VOLTAGES = (0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.65, 0.8, 0.95, 1.1, 1.25)
 NMOS_LINE_DENSITIES = (0.15, 0.4, 1.0, 2.5, 6.0)
 NMOS_LINE_VOLTAGES = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8)
-# OTA2's second-stage load sits under 0.2 V source-drain at the low rail
-PMOS_LOW_VOLTAGES = (0.1, 0.15)
 LINE_GEOMETRIES = {
-    ("pmos", 4.0, 10.0): ((0.03, 0.09, 0.3, 0.9), PMOS_LOW_VOLTAGES + PMOS_LINE_VOLTAGES),
+    ("pmos", 4.0, 10.0): ((0.03, 0.09, 0.3, 0.9), PMOS_LINE_VOLTAGES),
     # Fan-out unit: 0.4375 uA/um is 17.5 uA in 40 um
     ("pmos", 2.0, 10.0): ((0.25, 0.4375, 0.7), PMOS_LINE_VOLTAGES),
     ("pmos", 4.0, 8.0): ((0.03, 0.09, 0.3), PMOS_LINE_VOLTAGES),
