@@ -7,7 +7,7 @@ import math
 import sys
 from dataclasses import replace
 
-from . import devices, reference_core, tables, trim_ladder
+from . import bias_source, devices, reference_core, tables, trim_ladder
 
 
 def report(ladders):
@@ -75,6 +75,43 @@ def report_core(params, device_tables):
           f"D1 - AMP at most {figures.balance_v[0] * 1000:+.1f} mV ({figures.balance_v[1]})")
 
 
+def report_bias_source(params, device_tables, switch_table):
+    figures = bias_source.check(device_tables, switch_table, params)
+    stage, fanout = params.v_to_i, params.fanout
+
+    def size(mos):
+        return f"{mos.w_um:g}/{mos.l_um:g} um in {mos.fingers}"
+
+    print(f"{params.name}: I_T {figures.it_a * 1e6:.4f} uA into R_T(16) {figures.ladder_ohm / 1e3:.3f} kohm "
+          f"({figures.ladder_ohm / figures.unit_ohm:.3f} units of {figures.unit_ohm:.1f} ohm) at tt 27 C 1.2 V")
+    print(f"  R_out {stage.out_units} units in {stage.out_strings} strings ({stage.out_share():g} units, "
+          f"{stage.out_share() * figures.unit_ohm / 1e3:.3f} kohm; {figures.out_units_ideal:.3f} units for "
+          f"{bias_source.MASTER_A * 1e6:g} uA): I_M {figures.master_a * 1e6:.3f} uA ({figures.master_off * 100:+.2f} %, "
+          f"half a step {figures.master_tolerance * 50:.2f} %)")
+    spread = figures.tap_factors.values()
+    factors = " ".join(f"{corner} {value:.5f}" for corner, value in figures.tap_factors.items())
+    print(f"  fan-out unit {size(fanout)}, groups {fanout.groups}; c {params.tap1_factor:.5f} at tt "
+          f"({factors}; spread {(max(spread) / min(spread) - 1) * 100:.2f} %)")
+    print(f"  OTA2 pair {stage.pair.groups['A']} units a side of {stage.pair.w_um:g}/{stage.pair.l_um:g} um in {stage.pair.fingers}, "
+          f"tail {size(stage.tail)}, load {size(stage.load)}, second stage {size(stage.second)}, its load {size(stage.second_load)}; "
+          f"M_n {size(stage.follower)}")
+    nominal = figures.loops[("tt", reference_core.NOMINAL_TEMP, reference_core.NOMINAL_VDD)]
+    value, label = figures.phase_margin
+    print(f"  Miller capacitor {size(stage.capacitor)} ({nominal.capacitor_farad * 1e12:.3f} pF at tt), Rz {stage.zero_units} units "
+          f"({nominal.zero_ohm / 1e3:.2f} kohm); hand phase margin {nominal.degrees:.1f} deg at {nominal.crossover_hz / 1e6:.2f} MHz "
+          f"at tt, least {value:.1f} deg at {label}")
+    vgs, vgs_label = figures.capacitor_vgs
+    (low, low_label), (high, high_label) = figures.offset_v
+    print(f"  capacitor AMP - N1 at least {vgs * 1000:.0f} mV ({vgs_label}); FB - V_T {low * 1000:+.2f} mV ({low_label}) "
+          f"to {high * 1000:+.2f} mV ({high_label})")
+    for device, (value, label) in figures.margins.items():
+        print(f"  {device:>26}: {value * 1000:6.1f} mV over vdsat at worst, {label}")
+    for device, (value, label) in figures.fanout_warm.items():
+        print(f"  {device:>26}: {value * 1000:6.1f} mV over vdsat at 27 and 85 C (not held), {label}")
+    worst = max(figures.line_pct.items(), key=lambda item: abs(item[1][0]))
+    print(f"  line term at most {worst[1][0]:+.3f} % at {reference_core.condition_label(*worst[0], worst[1][1])}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m farbias.sizing")
     parser.add_argument("command", choices=["characterise", "report"])
@@ -85,10 +122,12 @@ def main(argv=None):
             print(f"wrote {path}")
     else:
         # Imported here because the cell list reads the tables on import, and characterise must run without them
-        from ..cells import REFERENCE_CORE, TRIM_LADDERS
+        from ..cells import BIAS_SOURCE, REFERENCE_CORE, TRIM_LADDERS
 
         report(TRIM_LADDERS)
-        report_core(REFERENCE_CORE, tables.read_tables())
+        device_tables = tables.read_tables()
+        report_core(REFERENCE_CORE, device_tables)
+        report_bias_source(BIAS_SOURCE, device_tables, devices.read_table())
     return 0
 
 

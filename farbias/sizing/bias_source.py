@@ -34,7 +34,8 @@ FANOUT_GROUPS = {"OUT": 1, "DET": 4, "REP": 4, "TAP1": 2, "TAP2": 2, "TAP3": 2}
 # currents are I_T / 6 and I_T
 TAIL_FINGERS = 1
 SECOND_LOAD_FINGERS = 6
-LOAD = Mos("nmos", 1.0, 4.0, 1)
+# First-stage loads, tried from the shortest; a longer one puts N1 higher over its vdsat
+LOADS = tuple(Mos("nmos", 1.0, l_um, 1) for l_um in (4.0, 5.0, 6.0, 8.0))
 FOLLOWER = Mos("nmos", 20.0, 1.0, 2)
 # Miller capacitors 10 um wide, tried from the shortest, and zero resistors of 1 to 12 ladder units
 CAPACITOR_W_UM = 10.0
@@ -193,9 +194,13 @@ def operating(tables, switch_table, params, corner, temp, vdd, code):
     tail = tail_at(source)
     dn, vdsat_load = mos_bias(tables, load_geometry, process, temp, tail / 2 / stage.load.w_um)
 
-    # Second stage: its load copies the gate line with AMP on its drain; N1 is the VGS that carries it
+    # Second stage: its load copies the gate line with AMP on its drain; N1 is the VGS that carries it there
     second = stage.second_load.w_um * density * line_ratio(tables, process, temp, density, vdd - amp, bias_geometry)
-    n1, vdsat_second = mos_bias(tables, _geometry(stage.second), process, temp, second / stage.second.w_um)
+    second_geometry = _geometry(stage.second)
+    wanted = second / stage.second.w_um
+    diode = _fixed_point(lambda d: wanted / line_ratio(tables, process, temp, d, amp, second_geometry), wanted,
+                         f"OTA2's second stage at {condition_label(corner, temp, vdd)} code {code}")
+    n1, vdsat_second = mos_bias(tables, second_geometry, process, temp, diode)
 
     def pair_margin(drain):
         vdsat = mos_bias(tables, pair_geometry, process, temp, tail / 2 / side, vsb=vdd - source, vds=source - drain)[1]
@@ -547,6 +552,38 @@ def choose_fanout(tables, switch_table, params, limits=LIMITS, fingers=FANOUT_FI
     raise SizingError(f"no fan-out unit keeps {limits.margin_v * 1000:g} mV over vdsat: " + "; ".join(refused))
 
 
+OTA2_FIRST_STAGE = ("OTA2 pair, DN side", "OTA2 pair, N1 side", "OTA2 load diode", "OTA2 load on N1")
+
+
+def with_load(params, load):
+    stage = params.v_to_i
+    second = second_stage(load, TAIL_FINGERS, SECOND_LOAD_FINGERS)
+    return replace(params, v_to_i=replace(stage, load=load, second=second))
+
+
+def first_stage_margin(tables, switch_table, params):
+    """The least margin of OTA2's pair and load over every headroom condition: (value, (device, label))."""
+    points = [operating(tables, switch_table, params, *key) for key in headroom_conditions()]
+    return least((value, (device, label)) for device, (value, label) in worst_margins(points, OTA2_FIRST_STAGE).items())
+
+
+def choose_load(tables, switch_table, params, limits=LIMITS, loads=LOADS):
+    """The set with the first first-stage load, and the second stage in ratio to it, that keeps OTA2's pair and
+    load over vdsat by the limit. A longer load raises DN and N1, which the load gains and the pair loses."""
+    refused = []
+    for load in loads:
+        trial = with_load(params, load)
+        try:
+            value, (device, label) = first_stage_margin(tables, switch_table, trial)
+        except SizingError as error:
+            refused.append(f"{load.w_um:g}/{load.l_um:g} um: {error}")
+            continue
+        if value >= limits.margin_v - 1e-12:
+            return trial
+        refused.append(f"{load.w_um:g}/{load.l_um:g} um: {device} {value * 1000:.1f} mV over vdsat at {label}")
+    raise SizingError(f"no OTA2 load keeps its first stage {limits.margin_v * 1000:g} mV over vdsat: " + "; ".join(refused))
+
+
 def zero_units(tables, switch_table, params):
     """Rz in whole units nearest 1/gm2 at tt, 27 C, 1.2 V, which moves the zero far out."""
     point = operating(tables, switch_table, params, "tt", NOMINAL_TEMP, NOMINAL_VDD, CENTRE_CODE)
@@ -596,10 +633,10 @@ def copy_of_mirror(mirror, fingers):
 def size(tables, switch_table, core_params, ladder, pair, inverter_p, inverter_n, name="bias_source", limits=LIMITS):
     """R_out (out_resistor), the fan-out unit (choose_fanout), c from it (tap_factor), OTA2's tail and
     second-stage load as copies of the core's mirror unit with the second stage in ratio, and its Miller
-    capacitor and Rz (choose_compensation); the set is then refused if it misses a limit."""
+    capacitor and Rz (choose_compensation), its first-stage load (choose_load); the set is then refused if it misses a limit."""
     stage = VToI(
-        name="v_to_i", pair=pair, tail=copy_of_mirror(core_params.mirror, TAIL_FINGERS), load=LOAD,
-        second=second_stage(LOAD, TAIL_FINGERS, SECOND_LOAD_FINGERS),
+        name="v_to_i", pair=pair, tail=copy_of_mirror(core_params.mirror, TAIL_FINGERS), load=LOADS[0],
+        second=second_stage(LOADS[0], TAIL_FINGERS, SECOND_LOAD_FINGERS),
         second_load=copy_of_mirror(core_params.mirror, SECOND_LOAD_FINGERS),
         capacitor=capacitor(CAPACITOR_L_UM[0]), zero_units=1, follower=FOLLOWER,
         unit_w_um=ladder.unit_w_um, unit_l_um=ladder.unit_l_um, out_units=1, out_strings=1,
@@ -611,6 +648,7 @@ def size(tables, switch_table, core_params, ladder, pair, inverter_p, inverter_n
     params = with_out(params, *out_resistor(tables, switch_table, params, limits))
     params = choose_fanout(tables, switch_table, params, limits)
     params = replace(params, tap1_factor=round(tap_factor(tables, params.fanout, "tt"), 5))
+    params = choose_load(tables, switch_table, params, limits)
     params = choose_compensation(tables, switch_table, params, limits)
     check(tables, switch_table, params, limits)
     return params
