@@ -37,10 +37,11 @@ SECOND_LOAD_FINGERS = 6
 # First-stage loads, tried from the shortest; a longer one puts N1 higher over its vdsat
 LOADS = tuple(Mos("nmos", 1.0, l_um, 1) for l_um in (4.0, 5.0, 6.0, 8.0))
 FOLLOWER = Mos("nmos", 20.0, 1.0, 2)
-# Miller capacitors 10 um wide, tried from the shortest, and zero resistors of 1 to 12 ladder units
+# Miller capacitors 10 um wide, tried from the shortest. The first whose hand phase margin clears the limit by
+# DESIGN_MARGIN_DEG is taken, for the junction, overlap and wiring capacitance that the estimate leaves out.
 CAPACITOR_W_UM = 10.0
 CAPACITOR_L_UM = (2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 16.0)
-ZERO_UNITS = tuple(range(1, 13))
+DESIGN_MARGIN_DEG = 10.0
 # Saturated gate-source capacitance as a share of the gate's full capacitance
 SATURATED_SHARE = 2 / 3
 # Full gate capacitance read from the cv table at this gate voltage
@@ -493,11 +494,6 @@ def check(tables, switch_table, params, limits=LIMITS):
     return figures
 
 
-# The shortest capacitor is taken whose hand phase margin clears the limit by this much, for the junction,
-# overlap and wiring capacitance that the estimate leaves out
-DESIGN_MARGIN_DEG = 10.0
-
-
 def out_resistor(tables, switch_table, params, limits=LIMITS, strings=OUT_STRINGS):
     """R_out of the fewest units, then the nearer I_M, whose I_M at tt lies within the limit's share of a ladder
     step of MASTER_A: (units, strings)."""
@@ -520,7 +516,7 @@ def with_out(params, units, strings):
     return replace(params, v_to_i=replace(params.v_to_i, out_units=units, out_strings=strings))
 
 
-def fanout_mirror(fingers, template=None):
+def fanout_mirror(fingers):
     return PmosMirror(
         name=FANOUT_NAME, groups=dict(FANOUT_GROUPS), w_um=fingers * FANOUT_FINGER_UM, l_um=FANOUT_L_UM, fingers=fingers
     )
@@ -631,9 +627,10 @@ def copy_of_mirror(mirror, fingers):
 
 
 def size(tables, switch_table, core_params, ladder, pair, inverter_p, inverter_n, name="bias_source", limits=LIMITS):
-    """R_out (out_resistor), the fan-out unit (choose_fanout), c from it (tap_factor), OTA2's tail and
-    second-stage load as copies of the core's mirror unit with the second stage in ratio, and its Miller
-    capacitor and Rz (choose_compensation), its first-stage load (choose_load); the set is then refused if it misses a limit."""
+    """R_out of the fewest units near MASTER_A (out_resistor), the fan-out unit of the fewest fingers that keeps
+    its headroom (choose_fanout) and c from it (tap_factor), OTA2's tail and second-stage load as copies of the
+    core's mirror unit, its first-stage load with the second stage in ratio (choose_load), then its Miller
+    capacitor and Rz (choose_compensation). The set is then refused if it misses a limit."""
     stage = VToI(
         name="v_to_i", pair=pair, tail=copy_of_mirror(core_params.mirror, TAIL_FINGERS), load=LOADS[0],
         second=second_stage(LOADS[0], TAIL_FINGERS, SECOND_LOAD_FINGERS),
