@@ -59,7 +59,7 @@ MOS_GEOMETRIES = {
     # Bias source: fan-out units of 10 um fingers at L = 2 um, OTA2's first-stage loads of 1 um at L = 5 and
     # 6 um and second stages of 6 um fingers at L = 4 to 8 um, its pair unit of 8/1 um in four fingers, and the
     # follower M_n of 10 um fingers
-    ("pmos", 2.0, 10.0): ((0.15, 0.25, 0.4375, 0.7, 1.2), (0.0,), None),
+    ("pmos", 2.0, 10.0): ((0.1, 0.15, 0.25, 0.4375, 0.7, 1.2, 1.6), (0.0,), None),
     ("nmos", 5.0, 1.0): (TAIL_DENSITIES, (0.0,), None),
     ("nmos", 6.0, 1.0): (TAIL_DENSITIES, (0.0,), None),
     ("nmos", 4.0, 6.0): (TAIL_DENSITIES, (0.0,), None),
