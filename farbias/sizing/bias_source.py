@@ -23,10 +23,10 @@ LOW_RAIL = RAILS[0]
 OUT_STRINGS = (1, 2, 3, 4)
 MAX_OUT_UNITS = 200
 
-# Fan-out units of 10 um fingers at L = 2 um, tried from the fewest fingers
+# Fan-out units of 10 um fingers at L = 2 um, tried from the fewest fingers (the mirror's units take an even number)
 FANOUT_L_UM = FANOUT_MIN_L_UM
 FANOUT_FINGER_UM = MAX_FINGER_UM
-FANOUT_FINGERS = (2, 3, 4, 6, 8)
+FANOUT_FINGERS = (2, 4, 6, 8)
 FANOUT_NAME = "pmos_mirror_fanout_l2"
 FANOUT_GROUPS = {"OUT": 1, "DET": 4, "REP": 4, "TAP1": 2, "TAP2": 2, "TAP3": 2}
 
@@ -108,9 +108,15 @@ class Master:
     core_vsg: float
 
 
+def _corner(corner):
+    if corner not in CORNERS:
+        raise SizingError(f"unknown corner {corner!r}, use {', '.join(CORNERS)}")
+    return CORNERS[corner]
+
+
 def master(tables, switch_table, params, corner, temp, vdd, code):
     """M3 copies the core's branch into R_T(code), with its source-drain voltage VDD - V_T."""
-    process, _, res = CORNERS[corner]
+    process, _, res = _corner(corner)
     found = core(tables, params.core, corner, temp, vdd)
     mirror = params.core.mirror
     geometry = _geometry(mirror)
@@ -159,7 +165,7 @@ def fanout_unit(params):
 
 
 def operating(tables, switch_table, params, corner, temp, vdd, code):
-    process = CORNERS[corner][0]
+    process = _corner(corner)[0]
     found = master(tables, switch_table, params, corner, temp, vdd, code)
     stage = params.v_to_i
     vt, current = found.vt, found.master_a

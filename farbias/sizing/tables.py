@@ -79,7 +79,7 @@ NMOS_LINE_VOLTAGES = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8)
 LINE_GEOMETRIES = {
     ("pmos", 4.0, 10.0): ((0.03, 0.09, 0.3, 0.9), PMOS_LINE_VOLTAGES),
     # Fan-out unit: 0.4375 uA/um is 17.5 uA in 40 um
-    ("pmos", 2.0, 10.0): ((0.25, 0.4375, 0.7), PMOS_LINE_VOLTAGES),
+    ("pmos", 2.0, 10.0): ((0.2, 0.4375, 0.9), PMOS_LINE_VOLTAGES),
     ("pmos", 4.0, 8.0): ((0.03, 0.09, 0.3), PMOS_LINE_VOLTAGES),
     ("nmos", 4.0, 4.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
     ("nmos", 4.0, 2.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
