@@ -324,6 +324,15 @@ def test_unknown_corner_is_refused(device_tables, switch_table):
         bias_source.operating(device_tables, switch_table, BIAS_SOURCE, "typical", 27.0, 1.2, 16)
 
 
+def test_op_bench_loads_match_the_sizing_code():
+    # The X level is one VSG of the fan-out's own unit at MASTER_A, and TAP1 sits on the meter voltage that c assumes
+    deck = (ROOT / "benches" / "bias_source" / "op.sp").read_text()
+    fanout = BIAS_SOURCE.fanout
+    assert f"Ix xref 0 {bias_source.MASTER_A * 1e6:g}u" in deck
+    assert f"XMx xref xref vdd vdd sg13_lv_pmos w={fanout.w_um:g}u l={fanout.l_um:g}u ng={fanout.fingers}" in deck
+    assert f"Vtap1 tap1 0 {bias_source.METER_V:g}" in deck
+
+
 # Phase margin by hand
 
 
@@ -546,6 +555,72 @@ def test_operating_point_against_ngspice(tmp_path, device_tables, switch_table, 
     assert hand_offset == pytest.approx(sim["xxv2i.fb"] - sim["vt"], abs=0.15e-3)
     detector = 4 * point.master_a * (1 + hand_offset / point.vt)
     assert detector == pytest.approx(sim["det"], rel=3e-3)
+
+
+def _loop_deck(folder, corner, temp, vdd):
+    """OTA2's loop gain at code 16 from a voltage injected in series between AMP and GATE, opened in a copy of
+    the netlist: (crossover in Hz, phase margin in degrees, DC loop gain in dB). M_n's gate, which GATE drives,
+    is a small capacitance, so the single injection reads the loop gain within about 1 % near the crossover."""
+    from bench_running import kit_models, run_ngspice
+
+    from farbias.build import schematic
+    from farbias.circuits.primitives import write
+    from farbias.kit import kit_root
+
+    process, hbt, res = reference_core.CORNERS[corner]
+    netlist = Path(folder).resolve() / "bias_source.spice"
+    write(schematic(BIAS_SOURCE), netlist)
+    text = netlist.read_text()
+    closed = "+ VDD VSS VT GC AMP AMP GL \n+ v_to_i"
+    assert text.count(closed) == 1
+    opened = Path(folder).resolve() / "opened.spice"
+    opened.write_text(text.replace(closed, "+ VDD VSS VT GC AMP GATE GL \n+ v_to_i\nVinject GATE AMP dc 0 ac 1"))
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    lines = [
+        "* OTA2 loop gain by a series voltage between AMP and GATE", kit_models(folder, process)[0],
+        f".lib {models / 'cornerHBT.lib'} hbt_{hbt}", f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".temp {temp:g}", f".include {opened}", f"Vdd vdd 0 {vdd:g}",
+        *[f"Vtrim{bit} trim{bit} 0 {vdd * (16 >> bit & 1):g}" for bit in range(5)],
+        "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 det rep tap1 tap2 tap3 bias_source",
+        "Ix xref 0 17.5u", "XMx xref xref vdd vdd sg13_lv_pmos w=40u l=2u ng=4", "Ex xlevel 0 xref 0 1",
+        "Vdet det xlevel 0", "Vrep rep xlevel 0", "Vtap1 tap1 0 0.85", "Vtap2 tap2 0 0.85", "Vtap3 tap3 0 0.85",
+        ".control", "option rshunt=1e12", "ac dec 100 1k 1g",
+        "let loop = -v(xdut.amp) / v(xdut.gate)", "let gain = db(loop)", "let phase = 180 / pi * cph(loop)",
+        "meas ac crossing when gain=0", "meas ac margin find phase at=crossing", "meas ac low find gain at=1e3",
+        'echo "loop $&crossing $&margin $&low"', ".endc", ".end", "",
+    ]
+    path = Path(folder) / "loop.sp"
+    path.write_text("\n".join(lines))
+    found = re.findall(r"^loop (\S+) (\S+) (\S+)$", run_ngspice(path), re.MULTILINE)
+    assert len(found) == 1
+    crossing, phase, low = (float(value) for value in found[0])
+    return crossing, 180 + phase, low
+
+
+@pytest.mark.parametrize("corner,temp,vdd", [("tt", 27.0, 1.2), ("ss_wcs", -20.0, 1.32)], ids=["tt", "least"])
+def test_phase_margin_against_ngspice(tmp_path, figures, corner, temp, vdd):
+    # At commit 421ecea ngspice gave 78.8 deg at 1.91 MHz at tt and 75.5 deg at 2.83 MHz at ss_wcs, -20 C, 1.32 V,
+    # with 63 and 66 dB at 1 kHz, against 75.9 deg at 2.17 MHz and 70.4 deg at 3.27 MHz by hand: the estimate
+    # sits 3 to 5 deg under and crosses 15 % higher. Half or twice the Miller capacitor would move the crossover
+    # by a factor of 2 and the margin by 8 deg or more.
+    crossing, margin, low = _loop_deck(tmp_path, corner, temp, vdd)
+    hand = figures.loops[(corner, temp, vdd)]
+    print(f"{corner}: {margin:.1f} deg at {crossing / 1e6:.2f} MHz and {low:.1f} dB in ngspice, "
+          f"{hand.degrees:.1f} deg at {hand.crossover_hz / 1e6:.2f} MHz by hand")
+    assert hand.crossover_hz == pytest.approx(crossing, rel=0.25)
+    assert 0 < margin - hand.degrees < 6
+    assert low > 50
+
+
+def test_line_term_against_ngspice(tmp_path, device_tables, switch_table, figures):
+    # The detector tap at tt, -20 C, code 16 at 1.08 V against 1.2 V. At commit 421ecea ngspice gave +0.466 %
+    # against +0.464 % by hand; a swapped sign or a factor of 2 would be 0.2 % or more off.
+    cold = {vdd: _operating_deck(tmp_path, "tt", -20.0, vdd, 16)["det"] for vdd in (1.08, 1.2)}
+    simulated = (cold[1.08] / cold[1.2] - 1) * 100
+    value, vdd = figures.line_pct[("tt", -20.0)]
+    print(f"line at tt -20 C: {value:+.3f} % by hand at {vdd:g} V, {simulated:+.3f} % in ngspice at 1.08 V")
+    assert vdd == 1.08
+    assert value == pytest.approx(simulated, abs=0.1)
 
 
 # The command
