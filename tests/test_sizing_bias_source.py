@@ -41,6 +41,17 @@ def figures(device_tables, switch_table):
     return bias_source.evaluate(device_tables, switch_table, BIAS_SOURCE)
 
 
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    """The bias source's schematic, written once for the decks below."""
+    from farbias.build import schematic
+    from farbias.circuits.primitives import write
+
+    path = tmp_path_factory.mktemp("netlist") / "bias_source.spice"
+    write(schematic(BIAS_SOURCE), path)
+    return path
+
+
 def _size(device_tables, switch_table, limits=LIMITS):
     return bias_source.size(
         device_tables, switch_table, REFERENCE_CORE, by_name("trim_ladder_5b"), by_name("pair_ota2_pmos"),
@@ -487,19 +498,14 @@ def test_switches_over_the_table_are_taken_at_its_top():
 # Against ngspice on the generated netlist
 
 
-def _operating_deck(folder, corner, temp, vdd, code):
+def _operating_deck(folder, netlist, corner, temp, vdd, code):
     """Node voltages, vdss of the devices the sizing code holds, and the detector tap, from the bias source's
     schematic with the op bench's loads."""
     from bench_running import kit_models, run_ngspice
 
-    from farbias.build import schematic
-    from farbias.circuits.primitives import write
     from farbias.kit import kit_root
 
     process, hbt, res = reference_core.CORNERS[corner]
-    netlist = Path(folder).resolve() / "bias_source.spice"
-    if not netlist.exists():
-        write(schematic(BIAS_SOURCE), netlist)
     models = kit_root() / "libs.tech" / "ngspice" / "models"
     devices_held = {
         "follower": "xxv2i.xmfollower.nsg13_lv_nmos", "tap": "xxfanout.xmtap10.nsg13_lv_pmos",
@@ -531,11 +537,11 @@ def _operating_deck(folder, corner, temp, vdd, code):
 @pytest.mark.parametrize(
     "corner,temp,vdd,code", [("tt", 27.0, 1.2, 16), ("ff_bcs", 85.0, 1.08, 31), ("sf_bcs", 85.0, 1.08, 0)], ids=["tt", "load", "pair"]
 )
-def test_operating_point_against_ngspice(tmp_path, device_tables, switch_table, corner, temp, vdd, code):
+def test_operating_point_against_ngspice(tmp_path, netlist, device_tables, switch_table, corner, temp, vdd, code):
     # At commit bad136c the nodes agreed within 1.6 mV, the margins within 1.3 mV and FB - V_T within 0.06 mV
     # at these points; M_n's margin at ss_wcs 85 C code 31 was 3.4 mV over the hand figure (57.3 against 53.9).
     # Twice or half a vdsat, or a margin taken against the wrong node, would be 50 mV or more off.
-    sim = _operating_deck(tmp_path, corner, temp, vdd, code)
+    sim = _operating_deck(tmp_path, netlist, corner, temp, vdd, code)
     point = bias_source.operating(device_tables, switch_table, BIAS_SOURCE, corner, temp, vdd, code)
     hand_nodes = {"vt": point.vt, "gl": point.gl, "amp": point.amp, "xxv2i.s": point.source, "xxv2i.dn": point.dn, "xxv2i.n1": point.n1}
     for node, value in hand_nodes.items():
@@ -557,19 +563,15 @@ def test_operating_point_against_ngspice(tmp_path, device_tables, switch_table, 
     assert detector == pytest.approx(sim["det"], rel=3e-3)
 
 
-def _loop_deck(folder, corner, temp, vdd):
+def _loop_deck(folder, netlist, corner, temp, vdd):
     """OTA2's loop gain at code 16 from a voltage injected in series between AMP and GATE, opened in a copy of
     the netlist: (crossover in Hz, phase margin in degrees, DC loop gain in dB). M_n's gate, which GATE drives,
     is a small capacitance, so the single injection reads the loop gain within about 1 % near the crossover."""
     from bench_running import kit_models, run_ngspice
 
-    from farbias.build import schematic
-    from farbias.circuits.primitives import write
     from farbias.kit import kit_root
 
     process, hbt, res = reference_core.CORNERS[corner]
-    netlist = Path(folder).resolve() / "bias_source.spice"
-    write(schematic(BIAS_SOURCE), netlist)
     text = netlist.read_text()
     closed = "+ VDD VSS VT GC AMP AMP GL \n+ v_to_i"
     assert text.count(closed) == 1
@@ -598,12 +600,12 @@ def _loop_deck(folder, corner, temp, vdd):
 
 
 @pytest.mark.parametrize("corner,temp,vdd", [("tt", 27.0, 1.2), ("ss_wcs", -20.0, 1.32)], ids=["tt", "least"])
-def test_phase_margin_against_ngspice(tmp_path, figures, corner, temp, vdd):
+def test_phase_margin_against_ngspice(tmp_path, netlist, figures, corner, temp, vdd):
     # At commit 421ecea ngspice gave 78.8 deg at 1.91 MHz at tt and 75.5 deg at 2.83 MHz at ss_wcs, -20 C, 1.32 V,
     # with 63 and 66 dB at 1 kHz, against 75.9 deg at 2.17 MHz and 70.4 deg at 3.27 MHz by hand: the estimate
     # sits 3 to 5 deg under and crosses 15 % higher. Half or twice the Miller capacitor would move the crossover
     # by a factor of 2 and the margin by 8 deg or more.
-    crossing, margin, low = _loop_deck(tmp_path, corner, temp, vdd)
+    crossing, margin, low = _loop_deck(tmp_path, netlist, corner, temp, vdd)
     hand = figures.loops[(corner, temp, vdd)]
     print(f"{corner}: {margin:.1f} deg at {crossing / 1e6:.2f} MHz and {low:.1f} dB in ngspice, "
           f"{hand.degrees:.1f} deg at {hand.crossover_hz / 1e6:.2f} MHz by hand")
@@ -612,10 +614,10 @@ def test_phase_margin_against_ngspice(tmp_path, figures, corner, temp, vdd):
     assert low > 50
 
 
-def test_line_term_against_ngspice(tmp_path, device_tables, switch_table, figures):
+def test_line_term_against_ngspice(tmp_path, netlist, figures):
     # The detector tap at tt, -20 C, code 16 at 1.08 V against 1.2 V. At commit 421ecea ngspice gave +0.466 %
     # against +0.464 % by hand; a swapped sign or a factor of 2 would be 0.2 % or more off.
-    cold = {vdd: _operating_deck(tmp_path, "tt", -20.0, vdd, 16)["det"] for vdd in (1.08, 1.2)}
+    cold = {vdd: _operating_deck(tmp_path, netlist, "tt", -20.0, vdd, 16)["det"] for vdd in (1.08, 1.2)}
     simulated = (cold[1.08] / cold[1.2] - 1) * 100
     value, vdd = figures.line_pct[("tt", -20.0)]
     print(f"line at tt -20 C: {value:+.3f} % by hand at {vdd:g} V, {simulated:+.3f} % in ngspice at 1.08 V")
