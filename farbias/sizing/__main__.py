@@ -101,8 +101,10 @@ def report_bias_source(params, device_tables, switch_table):
           f"({nominal.zero_ohm / 1e3:.2f} kohm); hand phase margin {nominal.degrees:.1f} deg at {nominal.crossover_hz / 1e6:.2f} MHz "
           f"at tt, least {value:.1f} deg at {label}")
     vgs, vgs_label = figures.capacitor_vgs
+    (least_share, least_label), (most_share, _) = figures.capacitor_share
     (low, low_label), (high, high_label) = figures.offset_v
-    print(f"  capacitor AMP - N1 at least {vgs * 1000:.0f} mV ({vgs_label}); FB - V_T {low * 1000:+.2f} mV ({low_label}) "
+    print(f"  capacitor AMP - N1 at least {vgs * 1000:.0f} mV ({vgs_label}), {least_share * 100:.0f} to {most_share * 100:.0f} % "
+          f"of its full gate capacitance (least at {least_label}); FB - V_T {low * 1000:+.2f} mV ({low_label}) "
           f"to {high * 1000:+.2f} mV ({high_label})")
     for device, (value, label) in figures.margins.items():
         print(f"  {device:>26}: {value * 1000:6.1f} mV over vdsat at worst, {label}")

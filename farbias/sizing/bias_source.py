@@ -88,7 +88,9 @@ def rppd_scale(tables, res, temp):
 
 
 def ladder_ohm(switch_table, ladder, code, corner, temp_scale, vdd, it_a):
-    process, _, res = CORNERS[corner]
+    """R_T(code) with its switches at 27 C (the switch table's), the whole string scaled by the rppd's
+    temperature ratio."""
+    process, _, res = _corner(corner)
     return resistance(switch_table, ladder, code, process, res, switch_gate(vdd), current=it_a) * temp_scale
 
 
@@ -426,6 +428,7 @@ class Figures:
     loops: dict
     phase_margin: tuple
     capacitor_vgs: tuple
+    capacitor_share: tuple
     offset_v: tuple
     line_pct: dict
 
@@ -452,7 +455,9 @@ class Figures:
 
 
 def line_term(points, found_offsets, corner, temp):
-    """The larger change of FB / R_out at the rail's ends against 1.2 V: (percent, rail)."""
+    """The larger change of FB / R_out at the rail's ends against 1.2 V: (percent, rail). It holds the core's
+    I_T into the ladder, the ladder's switches and OTA2's offset. The detector tap adds nothing against the
+    master, since both sit one VSG of a unit under the rail, and TAP1 is not read once the code is set."""
     def master_at(vdd):
         point = points[(corner, temp, vdd)]
         return point.master_a * (1 + found_offsets[(corner, temp, vdd)] / point.vt)
@@ -487,6 +492,8 @@ def evaluate(tables, switch_table, params):
         points=points, margins=margins, fanout_warm=warm, loops=found_margins,
         phase_margin=least((m.degrees, loops[key][1].label) for key, m in found_margins.items()),
         capacitor_vgs=least((found.capacitor_vgs, found.label) for _, found in loops.values()),
+        capacitor_share=(least((found.capacitor_share, found.label) for _, found in loops.values()),
+                         greatest((found.capacitor_share, found.label) for _, found in loops.values())),
         offset_v=(least((v, loops[k][1].label) for k, v in offsets.items()), greatest((v, loops[k][1].label) for k, v in offsets.items())),
         line_pct={(c, t): line_term(line_points, offsets, c, t) for c in CORNERS for t in TEMPERATURES},
     )
