@@ -117,7 +117,8 @@ def test_fanout_unit_by_hand(device_tables, switch_table):
 
 def test_fanout_is_the_fewest_fingers_over_the_margin(device_tables, switch_table):
     # M_n binds: 0.1 mV with 20/2 um units and 66.9 mV with 40/2 um at ss_wcs, -20 C, 1.08 V, code 31
-    found = [bias_source.fanout_margin(device_tables, switch_table, replace(BIAS_SOURCE, fanout=bias_source.fanout_mirror(n))) for n in (2, 4)]
+    trials = [replace(BIAS_SOURCE, fanout=bias_source.fanout_mirror(fingers)) for fingers in (2, 4)]
+    found = [bias_source.fanout_margin(device_tables, switch_table, trial) for trial in trials]
     assert [round(value * 1000, 1) for value, _ in found] == [0.1, 66.9]
     assert all(where == ("M_n", "ss_wcs -20 C 1.08 V code 31") for _, where in found)
     assert (BIAS_SOURCE.fanout.w_um, BIAS_SOURCE.fanout.l_um, BIAS_SOURCE.fanout.fingers) == (40.0, 2.0, 4)
@@ -212,7 +213,10 @@ def test_prototype_set_is_refused_for_its_load(device_tables, switch_table):
 def test_load_is_the_first_over_the_margin(device_tables, switch_table, offset, l_um):
     # The first stage's least margin is 49.1 mV with the 1/4 um load (on N1), 56.4 mV with 1/5 um (on N1),
     # 50.4 mV with 1/6 um and 28.5 mV with 1/8 um (the pair, DN side, at sf_bcs 85 C code 0)
-    margins = [bias_source.first_stage_margin(device_tables, switch_table, bias_source.with_load(BIAS_SOURCE, load)) for load in bias_source.LOADS]
+    margins = [
+        bias_source.first_stage_margin(device_tables, switch_table, bias_source.with_load(BIAS_SOURCE, load))
+        for load in bias_source.LOADS
+    ]
     assert [round(value * 1000, 1) for value, _ in margins] == [49.1, 56.4, 50.4, 28.5]
     limits = replace(LIMITS, margin_v=margins[0][0] + offset)
     assert bias_source.choose_load(device_tables, switch_table, BIAS_SOURCE, limits).v_to_i.load.l_um == l_um
@@ -423,7 +427,11 @@ def test_line_term_takes_the_offset():
 
 @pytest.mark.parametrize("first", [True, False], ids=["first", "last"])
 def test_worst_phase_margin_in_both_orders(first):
-    made = [_signals(label="wide"), _signals(label="narrow", gm2=30e-6, n1_farad=1e-12, amp_farad=1e-12), _signals(label="mid", gm2=300e-6, n1_farad=1e-12, amp_farad=1e-12)]
+    made = [
+        _signals(label="wide"),
+        _signals(label="narrow", gm2=30e-6, n1_farad=1e-12, amp_farad=1e-12),
+        _signals(label="mid", gm2=300e-6, n1_farad=1e-12, amp_farad=1e-12),
+    ]
     if not first:
         made.reverse()
     value, label = bias_source.worst_phase_margin(made, Mos("nmos", 10.0, 10.0, 1), 10)
