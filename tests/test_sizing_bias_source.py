@@ -211,13 +211,12 @@ def test_prototype_set_is_refused_for_its_load(device_tables, switch_table):
 
 @pytest.mark.parametrize("offset,l_um", [(-1e-6, 4.0), (1e-6, 5.0)], ids=["inside", "past"])
 def test_load_is_the_first_over_the_margin(device_tables, switch_table, offset, l_um):
-    # The first stage's least margin is 49.1 mV with the 1/4 um load (on N1), 56.4 mV with 1/5 um (on N1),
-    # 50.4 mV with 1/6 um and 28.5 mV with 1/8 um (the pair, DN side, at sf_bcs 85 C code 0)
+    # The first stage's least margin is 49.1 mV with the 1/4 um load and 56.4 mV with 1/5 um, each on N1
     margins = [
         bias_source.first_stage_margin(device_tables, switch_table, bias_source.with_load(BIAS_SOURCE, load))
         for load in bias_source.LOADS
     ]
-    assert [round(value * 1000, 1) for value, _ in margins] == [49.1, 56.4, 50.4, 28.5]
+    assert [round(value * 1000, 1) for value, _ in margins] == [49.1, 56.4]
     limits = replace(LIMITS, margin_v=margins[0][0] + offset)
     assert bias_source.choose_load(device_tables, switch_table, BIAS_SOURCE, limits).v_to_i.load.l_um == l_um
 

@@ -34,8 +34,10 @@ FANOUT_GROUPS = {"OUT": 1, "DET": 4, "REP": 4, "TAP1": 2, "TAP2": 2, "TAP3": 2}
 # currents are I_T / 6 and I_T
 TAIL_FINGERS = 1
 SECOND_LOAD_FINGERS = 6
-# First-stage loads, tried from the shortest; a longer one puts N1 higher over its vdsat
-LOADS = tuple(Mos("nmos", 1.0, l_um, 1) for l_um in (4.0, 5.0, 6.0, 8.0))
+# First-stage loads, tried from the shortest. A longer one puts N1 higher over its vdsat and takes that from the
+# pair: at commit 421ecea the pair kept 50.4 mV with 1/6 um and 28.5 mV with 1/8 um (sf_bcs, 85 C, code 0), so the
+# tables stop at 1/5 um.
+LOADS = tuple(Mos("nmos", 1.0, l_um, 1) for l_um in (4.0, 5.0))
 FOLLOWER = Mos("nmos", 20.0, 1.0, 2)
 # Miller capacitors 10 um wide, tried from the shortest. The first whose hand phase margin clears the limit by
 # DESIGN_MARGIN_DEG is taken, for the junction, overlap and wiring capacitance that the estimate leaves out.

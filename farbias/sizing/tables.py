@@ -56,16 +56,13 @@ MOS_GEOMETRIES = {
     ("nmos", 4.0, 2.0): (TAIL_DENSITIES, (0.0,), None),
     ("nmos", 4.0, 1.0): (TAIL_DENSITIES, (0.0,), None),
     ("nmos", 8.0, 1.0): (TAIL_DENSITIES, (0.0,), None),
-    # Bias source: fan-out units of 10 um fingers at L = 2 um, OTA2's first-stage loads of 1 um at L = 5 and
-    # 6 um and second stages of 6 um fingers at L = 4 to 8 um, its pair unit of 8/1 um in four fingers, and the
-    # follower M_n of 10 um fingers
+    # Bias source: fan-out units of 10 um fingers at L = 2 um, OTA2's first-stage load of 1/5 um and second
+    # stages of 6 um fingers at L = 4 and 5 um, its pair unit of 8/1 um in four fingers, and the follower M_n
+    # of 10 um fingers
     ("pmos", 2.0, 10.0): ((0.1, 0.15, 0.25, 0.4375, 0.7, 1.2, 1.6), (0.0,), None),
     ("nmos", 5.0, 1.0): (TAIL_DENSITIES, (0.0,), None),
-    ("nmos", 6.0, 1.0): (TAIL_DENSITIES, (0.0,), None),
     ("nmos", 4.0, 6.0): (TAIL_DENSITIES, (0.0,), None),
     ("nmos", 5.0, 6.0): (TAIL_DENSITIES, (0.0,), None),
-    ("nmos", 6.0, 6.0): (TAIL_DENSITIES, (0.0,), None),
-    ("nmos", 8.0, 6.0): (TAIL_DENSITIES, (0.0,), None),
     ("pmos", 1.0, 2.0): ((0.005, 0.01, 0.02, 0.04, 0.08), (0.1, 0.3, 0.5, 0.7, 0.9), (0.1, 0.2, 0.35, 0.5, 0.7)),
     ("nmos", 1.0, 10.0): ((0.3, 0.6, 1.2, 2.4), (0.1, 0.2, 0.3, 0.4), (0.1, 0.15, 0.25, 0.4, 0.6, 0.8)),
 }
@@ -88,11 +85,8 @@ LINE_GEOMETRIES = {
     # OTA2's second stages, their drains on AMP
     ("nmos", 4.0, 6.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
     ("nmos", 5.0, 6.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
-    ("nmos", 6.0, 6.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
-    ("nmos", 8.0, 6.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
-    # OTA2's first-stage loads of 1 um at L = 5 and 6 um
+    # OTA2's first-stage load of 1 um at L = 5 um
     ("nmos", 5.0, 1.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
-    ("nmos", 6.0, 1.0): (NMOS_LINE_DENSITIES, NMOS_LINE_VOLTAGES),
 }
 
 # The start-up's long NMOS sink, gate at the rail. Between these lengths its current is interpolated in
