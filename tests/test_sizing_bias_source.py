@@ -259,6 +259,13 @@ def test_out_resistor_just_past_and_inside(device_tables, switch_table, figures,
     assert bias_source.out_resistor(device_tables, switch_table, BIAS_SOURCE, limits) == chosen
 
 
+@pytest.mark.parametrize("strings", [(1, 2, 3), (3, 2, 1)], ids=["rising", "falling"])
+def test_out_resistor_takes_the_fewest_units_in_either_order(device_tables, switch_table, figures, strings):
+    # Within 3 % both 17 units (+2.17 %) and 35 x 2 (-0.75 %) fit, and 17 is the fewer whatever the order tried
+    limits = replace(LIMITS, master_steps=0.03 / figures.master_tolerance)
+    assert bias_source.out_resistor(device_tables, switch_table, BIAS_SOURCE, limits, strings) == (17, 1)
+
+
 def test_no_out_resistor_is_refused(device_tables, switch_table):
     with pytest.raises(SizingError, match=r"no R_out of up to 200 units in 1 strings gives 17.5 uA within 0.00 % \(ideal 17.368 units\)"):
         bias_source.out_resistor(device_tables, switch_table, BIAS_SOURCE, replace(LIMITS, master_steps=1e-6), strings=(1,))
