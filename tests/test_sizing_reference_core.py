@@ -523,8 +523,8 @@ def test_lookups_outside_the_tables_fail(device_tables):
         tables.vbe(device_tables, "typ", 0.0, 4e-6)
     with pytest.raises(SizingError, match="rppd length in um at typ 27 C: 25 is outside the table"):
         tables.rppd_ohm(device_tables, "typ", 27.0, 25.0)
-    with pytest.raises(SizingError, match="the mos table has no pmos of 2 um with 10 um fingers"):
-        tables.mos_bias(device_tables, ("pmos", 2.0, 10.0), "tt", 27.0, 0.1e-6)
+    with pytest.raises(SizingError, match="the mos table has no pmos of 3 um with 10 um fingers"):
+        tables.mos_bias(device_tables, ("pmos", 3.0, 10.0), "tt", 27.0, 0.1e-6)
     with pytest.raises(SizingError, match="holds the diode-connected device only"):
         tables.mos_bias(device_tables, ("pmos", 4.0, 10.0), "tt", 27.0, 0.1e-6, vds=0.3)
     with pytest.raises(SizingError, match="a drain voltage, which must be given"):

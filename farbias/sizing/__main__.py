@@ -95,7 +95,7 @@ def report_bias_source(params, device_tables, switch_table):
     print(f"  OTA2 pair {stage.pair.groups['A']} units a side of {stage.pair.w_um:g}/{stage.pair.l_um:g} um in {stage.pair.fingers}, "
           f"tail {size(stage.tail)}, load {size(stage.load)}, second stage {size(stage.second)}, its load {size(stage.second_load)}; "
           f"M_n {size(stage.follower)}")
-    nominal = figures.loops[("tt", reference_core.NOMINAL_TEMP, reference_core.NOMINAL_VDD)]
+    nominal = figures.loops[("tt", reference_core.NOMINAL_TEMP, reference_core.NOMINAL_VDD, bias_source.CENTRE_CODE)]
     value, label = figures.phase_margin
     print(f"  Miller capacitor {size(stage.capacitor)} ({nominal.capacitor_farad * 1e12:.3f} pF at tt), Rz {stage.zero_units} units "
           f"({nominal.zero_ohm / 1e3:.2f} kohm); hand phase margin {nominal.degrees:.1f} deg at {nominal.crossover_hz / 1e6:.2f} MHz "

@@ -8,7 +8,7 @@ from ..primitives import PmosMirror
 from . import SizingError
 from .devices import TABLE_VG, unit_ohm
 from .reference_core import CORNERS, NOMINAL_TEMP, NOMINAL_VDD, RAILS, condition_label, core, greatest, least
-from .tables import TEMPERATURES, gate_capacitance, line_ratio, mos_bias, rppd_ohm
+from .tables import CV_CAPACITORS_UM, CV_GEOMETRIES, TEMPERATURES, gate_bulk_capacitance, gate_capacitance, line_ratio, mos_bias, rppd_ohm
 from .trim_ladder import resistance
 
 # Master current at code 16, tt, 27 C, 1.2 V
@@ -39,10 +39,11 @@ SECOND_LOAD_FINGERS = 6
 # tables stop at 1/5 um.
 LOADS = tuple(Mos("nmos", 1.0, l_um, 1) for l_um in (4.0, 5.0))
 FOLLOWER = Mos("nmos", 20.0, 1.0, 2)
-# Miller capacitors 10 um wide, tried from the shortest. The first whose hand phase margin clears the limit by
-# DESIGN_MARGIN_DEG is taken, for the junction, overlap and wiring capacitance that the estimate leaves out.
-CAPACITOR_W_UM = 10.0
-CAPACITOR_L_UM = (2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 16.0)
+# Miller capacitors of 40 um in four fingers, the lengths of the cv table, tried from the shortest. The first whose
+# hand phase margin clears the limit by DESIGN_MARGIN_DEG at every code is taken, for the junction, overlap and
+# wiring capacitance that the estimate leaves out. At code 0 its gate sits about V_T over its channel, near its
+# threshold on the slow corners in the cold, where a 10/10 um capacitor kept 5 % of its gate capacitance.
+CAPACITOR_SIZES_UM = CV_CAPACITORS_UM
 DESIGN_MARGIN_DEG = 10.0
 # Saturated gate-source capacitance as a share of the gate's full capacitance
 SATURATED_SHARE = 2 / 3
@@ -260,6 +261,10 @@ class Signals:
     cox: float
     capacitor_share: float
     capacitor_vgs: float
+    # Gate-to-channel and gate-to-bulk capacitance of each capacitor of the cv table at this point's bias, by
+    # (w, l) in um. The gate-to-bulk part loads AMP.
+    capacitances: dict
+    bulk_capacitances: dict
     n1_farad: float
     amp_farad: float
     dn_farad: float
@@ -289,10 +294,22 @@ def signals(tables, params, point):
     r_out = out_ohm(stage, res, scale)
     follower_gain = gm_n * r_out / (1 + (gm_n + gmb_n) * r_out)
 
-    # Gate capacitance per um2 at full inversion, and the Miller capacitor's share of it at its own bias
-    cox = gate_capacitance(tables, "nmos", 1.0, 1.0, process, temp, FULL_VGS)
+    # Gate capacitance per um2 at full inversion; each capacitor of the table at the Miller capacitor's bias, and
+    # the set's own capacitor as a share of its full gate capacitance
+    first = next(iter(CV_GEOMETRIES))
+    cox = gate_capacitance(tables, *first, process, temp, FULL_VGS) / (first[1] * first[2])
     vgs = point.amp - point.n1
-    share = gate_capacitance(tables, "nmos", 1.0, 1.0, process, temp, vgs, vsb=point.n1) / cox
+    capacitances = {
+        (w_um, l_um): gate_capacitance(tables, device, w_um, l_um, process, temp, vgs, vsb=point.n1)
+        for device, w_um, l_um in CV_GEOMETRIES
+    }
+    bulk_capacitances = {
+        (w_um, l_um): gate_bulk_capacitance(tables, device, w_um, l_um, process, temp, vgs, vsb=point.n1)
+        for device, w_um, l_um in CV_GEOMETRIES
+    }
+    own = (stage.capacitor.w_um, stage.capacitor.l_um)
+    full = gate_capacitance(tables, "nmos", *own, process, temp, FULL_VGS) if own in capacitances else math.nan
+    share = capacitances.get(own, math.nan) / full
 
     def saturated(mos):
         return SATURATED_SHARE * cox * mos.w_um * mos.l_um
@@ -300,7 +317,7 @@ def signals(tables, params, point):
     return Signals(
         label=point.label, gm1=gm1, gm2=gm2, gm_load=gm_load, gm_n=gm_n, gmb_n=gmb_n, follower_gain=follower_gain,
         out_ohm=r_out, unit_ohm=unit_ohm(stage.unit_w_um, stage.unit_l_um, res) * scale, cox=cox, capacitor_share=share,
-        capacitor_vgs=vgs,
+        capacitor_vgs=vgs, capacitances=capacitances, bulk_capacitances=bulk_capacitances,
         n1_farad=saturated(stage.second),
         amp_farad=saturated(stage.follower) * (1 - follower_gain),
         dn_farad=2 * saturated(stage.load),
@@ -320,9 +337,12 @@ def phase_margin(found, capacitor, zero_units):
     """Phase margin of OTA2's loop: an integrator at gm1 A3 / Cc (the first stage's pole lies far below), the
     second stage's pole after Miller splitting, the pole of Rz on N1, the mirror's pole-zero pair at DN, the
     pole of FB, and the zero of Rz against 1/gm2."""
-    cc = found.capacitor_share * found.cox * capacitor.w_um * capacitor.l_um
+    geometry = (capacitor.w_um, capacitor.l_um)
+    if geometry not in found.capacitances or capacitor.fingers != math.ceil(capacitor.w_um / MAX_FINGER_UM - 1e-9):
+        raise SizingError(f"Miller capacitor {capacitor.w_um:g}/{capacitor.l_um:g} um in {capacitor.fingers} is not in the cv table")
+    cc = found.capacitances[geometry]
     rz = zero_units * found.unit_ohm
-    c1, c2 = found.n1_farad, found.amp_farad
+    c1, c2 = found.n1_farad, found.amp_farad + found.bulk_capacitances[geometry]
     unity = found.follower_gain * found.gm1 / cc
     second = found.gm2 * cc / (c1 * c2 + cc * (c1 + c2))
     third = 1 / (rz * c1)
@@ -382,7 +402,7 @@ def headroom_conditions():
 
 
 def loop_conditions():
-    return [(corner, temp, vdd, CENTRE_CODE) for corner in CORNERS for temp in TEMPERATURES for vdd in RAILS]
+    return [(corner, temp, vdd, code) for corner in CORNERS for temp in TEMPERATURES for vdd in RAILS for code in CODES]
 
 
 # The fan-out's devices; the taps are held at -20 C only, and their figures at 27 and 85 C are reported
@@ -480,12 +500,14 @@ def evaluate(tables, switch_table, params):
     loops, offsets = {}, {}
     for key in loop_conditions():
         point = points.get(key) or operating(tables, switch_table, params, *key)
-        loops[key[:3]] = (point, signals(tables, params, point))
-        offsets[key[:3]] = offset(tables, params, point)
+        loops[key] = (point, signals(tables, params, point))
+        offsets[key] = offset(tables, params, point)
     margins = worst_margins(points.values())
     warm = worst_margins(points.values(), FANOUT_DEVICES, lambda device, p: p.temp != FANOUT_TEMP)
     found_margins = {key: phase_margin(found, stage.capacitor, stage.zero_units) for key, (_, found) in loops.items()}
-    line_points = {key: point for key, (point, _) in loops.items()}
+    # The line row holds the centre code
+    line_points = {key[:3]: point for key, (point, _) in loops.items() if key[3] == CENTRE_CODE}
+    line_offsets = {key[:3]: value for key, value in offsets.items() if key[3] == CENTRE_CODE}
     return Figures(
         it_a=it, ladder_ohm=r_t, unit_ohm=unit, out_units_ideal=ideal, master_a=nominal.master_a,
         master_tolerance=unit / r_t,
@@ -497,7 +519,7 @@ def evaluate(tables, switch_table, params):
         capacitor_share=(least((found.capacitor_share, found.label) for _, found in loops.values()),
                          greatest((found.capacitor_share, found.label) for _, found in loops.values())),
         offset_v=(least((v, loops[k][1].label) for k, v in offsets.items()), greatest((v, loops[k][1].label) for k, v in offsets.items())),
-        line_pct={(c, t): line_term(line_points, offsets, c, t) for c in CORNERS for t in TEMPERATURES},
+        line_pct={(c, t): line_term(line_points, line_offsets, c, t) for c in CORNERS for t in TEMPERATURES},
     )
 
 
@@ -602,8 +624,8 @@ def zero_units(tables, switch_table, params):
     return max(1, round(1 / found.gm2 / found.unit_ohm))
 
 
-def capacitor(l_um):
-    return Mos("nmos", CAPACITOR_W_UM, l_um, 1)
+def capacitor(w_um, l_um):
+    return Mos("nmos", w_um, l_um, math.ceil(w_um / MAX_FINGER_UM - 1e-9))
 
 
 def loop_signals(tables, switch_table, params):
@@ -614,17 +636,17 @@ def worst_phase_margin(found, mos, units):
     return least((phase_margin(item, mos, units).degrees, item.label) for item in found)
 
 
-def choose_compensation(tables, switch_table, params, limits=LIMITS, lengths=CAPACITOR_L_UM, design_margin=DESIGN_MARGIN_DEG):
-    """The set with Rz nearest 1/gm2 and the shortest Miller capacitor whose hand phase margin is at least the
-    limit and the design margin everywhere."""
+def choose_compensation(tables, switch_table, params, limits=LIMITS, sizes=CAPACITOR_SIZES_UM, design_margin=DESIGN_MARGIN_DEG):
+    """The set with Rz nearest 1/gm2 and the Miller capacitor of the smallest gate whose hand phase margin is at
+    least the limit and the design margin everywhere."""
     units = zero_units(tables, switch_table, params)
     found = loop_signals(tables, switch_table, params)
     refused = []
-    for l_um in lengths:
-        value, label = worst_phase_margin(found, capacitor(l_um), units)
+    for w_um, l_um in sizes:
+        value, label = worst_phase_margin(found, capacitor(w_um, l_um), units)
         if value >= limits.phase_margin_deg + design_margin - 1e-12:
-            return replace(params, v_to_i=replace(params.v_to_i, capacitor=capacitor(l_um), zero_units=units))
-        refused.append(f"{CAPACITOR_W_UM:g}/{l_um:g} um: {value:.1f} deg at {label}")
+            return replace(params, v_to_i=replace(params.v_to_i, capacitor=capacitor(w_um, l_um), zero_units=units))
+        refused.append(f"{w_um:g}/{l_um:g} um: {value:.1f} deg at {label}")
     raise SizingError(f"no Miller capacitor with {units} units of Rz gives {limits.phase_margin_deg + design_margin:g} deg: "
                       + "; ".join(refused))
 
@@ -650,7 +672,7 @@ def size(tables, switch_table, core_params, ladder, pair, inverter_p, inverter_n
         name="v_to_i", pair=pair, tail=copy_of_mirror(core_params.mirror, TAIL_FINGERS), load=LOADS[0],
         second=second_stage(LOADS[0], TAIL_FINGERS, SECOND_LOAD_FINGERS),
         second_load=copy_of_mirror(core_params.mirror, SECOND_LOAD_FINGERS),
-        capacitor=capacitor(CAPACITOR_L_UM[0]), zero_units=1, follower=FOLLOWER,
+        capacitor=capacitor(*CAPACITOR_SIZES_UM[0]), zero_units=1, follower=FOLLOWER,
         unit_w_um=ladder.unit_w_um, unit_l_um=ladder.unit_l_um, out_units=1, out_strings=1,
     )
     params = BiasSource(

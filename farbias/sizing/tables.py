@@ -97,7 +97,16 @@ SINK_VGS = (1.08, 1.2, 1.32)
 SINK_VDS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.08, 1.2, 1.32)
 
 # Gate-to-channel capacitance (cgs + cgd) of an NMOS capacitor, source and drain joined vsb over the bulk
-CV_GEOMETRIES = {("nmos", 10.0, 8.0): (tuple(round(0.05 * step, 2) for step in range(21)), (0.0, 0.2, 0.4))}
+# The Miller capacitor's candidates, 40 um in four fingers of 10 um: near threshold the capacitance per area
+# grows with L and with the fingers (40/25 um holds 2.4 times 10/8 um's per area in ngspice at ss, -20 C,
+# 0.19 V on the gate), so
+# each candidate has its own rows. The prototype's 10/8 um is kept beside them, for the tests that compare it.
+CV_FINGER_UM = 10.0
+CV_CAPACITORS_UM = tuple((40.0, l_um) for l_um in (10.0, 15.0, 20.0, 25.0, 30.0))
+CV_GEOMETRIES = {
+    ("nmos", w_um, l_um): (tuple(round(0.05 * step, 2) for step in range(21)), (0.0, 0.2, 0.4, 0.6))
+    for w_um, l_um in CV_CAPACITORS_UM + ((10.0, 8.0),)
+}
 
 FILES = {
     "npn": "npn13g2_unit.csv",
@@ -119,7 +128,7 @@ COLUMNS = {
     "pmos_line": LINE_COLUMNS,
     "nmos_line": LINE_COLUMNS,
     "sink": ("w_um", "l_um", "process", "temp_c", "vgs_v", "vds_v", "id_ua"),
-    "cv": ("device", "w_um", "l_um", "process", "temp_c", "vsb_v", "vgs_v", "cgc_ff"),
+    "cv": ("device", "w_um", "l_um", "process", "temp_c", "vsb_v", "vgs_v", "cgc_ff", "cgb_ff"),
 }
 # Text columns; every other column is a number, and drain is a number or "diode"
 KEYS = {"hbt", "res", "device", "process"}
@@ -211,10 +220,10 @@ def read_tables(folder=DATA):
             raise SizingError(f"sink table: {current} uA at {process} {temp} C {vds} V")
         sink.setdefault((w, l, process, temp, vgs), []).append((vds, current * 1e-6))
     cv = {}
-    for device, w, l, process, temp, vsb, vgs, cgc in _read("cv", folder / FILES["cv"]):
-        if device != "nmos" or cgc <= 0:
-            raise SizingError(f"cv table: {cgc} fF of {device} {w:g}/{l:g} um at {process} {temp} C {vgs} V")
-        cv.setdefault((device, w, l, process, temp, vsb), []).append((vgs, cgc * 1e-15))
+    for device, w, l, process, temp, vsb, vgs, cgc, cgb in _read("cv", folder / FILES["cv"]):
+        if device != "nmos" or cgc <= 0 or cgb < 0:
+            raise SizingError(f"cv table: {cgc} and {cgb} fF of {device} {w:g}/{l:g} um at {process} {temp} C {vgs} V")
+        cv.setdefault((device, w, l, process, temp, vsb), []).append((vgs, cgc * 1e-15, cgb * 1e-15))
     # Interpolation needs each axis strictly rising, and the density lookup a VGS that rises with it
     found = {}
     for kind, table, rising in (("npn", npn, True), ("rppd", rppd, True), ("mos", mos, True), ("line", line, False), ("sink", sink, True), ("cv", cv, False)):
@@ -377,20 +386,23 @@ def sink_current(tables, process, temp, vgs, vds, size):
     return low + share * (high - low)
 
 
-def gate_capacitance(tables, device, w_um, l_um, process, temp, vgs, vsb=0.0):
-    """Gate-to-channel capacitance in F of an NMOS capacitor at a gate-channel voltage and its channel vsb over
-    the bulk, linear in both between table points and scaled from the table's geometry by gate area."""
-    keys = sorted(key for key in tables.cv if (key[0], key[3], key[4]) == (device, process, temp))
-    if not keys:
-        raise SizingError(f"the cv table has no {device} at {process} {temp:g} C")
-    _, w_table, l_table, _, _, _ = keys[0]
-    sources = [key[5] for key in keys if key[1:3] == (w_table, l_table)]
+def gate_capacitance(tables, device, w_um, l_um, process, temp, vgs, vsb=0.0, column=1):
+    """Gate-to-channel capacitance in F of an NMOS capacitor of the table's own geometry (fingers of
+    CV_FINGER_UM) at a gate-channel voltage and its channel vsb over the bulk, linear in both between points;
+    with column 2 its gate-to-bulk capacitance."""
+    sources = sorted(key[5] for key in tables.cv if key[:5] == (device, w_um, l_um, process, temp))
+    if not sources:
+        raise SizingError(f"the cv table has no {device} {w_um:g}/{l_um:g} um at {process} {temp:g} C")
     value = 0.0
     for weight, source in _spread(sources, vsb, f"{device} capacitor source-bulk voltage at {process} {temp:g} C"):
-        points = tables.cv[(device, w_table, l_table, process, temp, source)]
-        index, share = _bracket([v for v, _ in points], vgs, f"{device} capacitor gate voltage at {process} {temp:g} C")
-        value += weight * (points[index][1] + share * (points[index + 1][1] - points[index][1]))
-    return value * (w_um * l_um) / (w_table * l_table)
+        points = tables.cv[(device, w_um, l_um, process, temp, source)]
+        index, share = _bracket([point[0] for point in points], vgs, f"{device} capacitor gate voltage at {process} {temp:g} C")
+        value += weight * (points[index][column] + share * (points[index + 1][column] - points[index][column]))
+    return value
+
+
+def gate_bulk_capacitance(tables, device, w_um, l_um, process, temp, vgs, vsb=0.0):
+    return gate_capacitance(tables, device, w_um, l_um, process, temp, vgs, vsb, column=2)
 
 
 # Characterisation
@@ -550,12 +562,13 @@ def _cv_deck(process):
                 lines += [
                     f"Vs{index} s{index} 0 {vsb:g}",
                     f"Vg{index} g{index} 0 {vsb + vgs:g}",
-                    f"Xc{index} s{index} g{index} s{index} 0 sg13_lv_{device} w={w_um:g}u l={l_um:g}u ng=1",
+                    f"Xc{index} s{index} g{index} s{index} 0 sg13_lv_{device} w={w_um:g}u l={l_um:g}u ng={math.ceil(w_um / CV_FINGER_UM - 1e-9)}",
                 ]
                 cap = f"@n.xc{index}.nsg13_lv_{device}"
                 body += [
                     f"let cgc = ({cap}[cgs] + {cap}[cgd]) * 1e15",
-                    f'echo "point {device} {w_um:g} {l_um:g} {process} $t {vsb:g} {vgs:g} $&cgc"',
+                    f"let cgb = {cap}[cgg] * 1e15 - cgc",
+                    f'echo "point {device} {w_um:g} {l_um:g} {process} $t {vsb:g} {vgs:g} $&cgc $&cgb"',
                 ]
                 index += 1
     return "\n".join(lines + _temperature_loop(body))
@@ -640,7 +653,7 @@ DESCRIPTIONS = {
     "pmos_line": f"# sg13_lv_pmos, {MOS_FINGERS} fingers, gate held by a diode at the density; drain current at |VDS| over the diode's.\n",
     "nmos_line": f"# sg13_lv_nmos, {MOS_FINGERS} fingers, gate held by a diode at the density; drain current at |VDS| over the diode's.\n",
     "sink": "# sg13_lv_nmos start-up sink, gate at the rail, drain current against drain voltage.\n",
-    "cv": "# sg13_lv_nmos capacitor, one finger, source and drain joined vsb over the bulk; cgs + cgd against gate-source voltage.\n",
+    "cv": f"# sg13_lv_nmos capacitor in fingers of {CV_FINGER_UM:g} um, source and drain joined vsb over the bulk; cgs + cgd, and cgg less that, against gate-source voltage.\n",
 }
 
 
