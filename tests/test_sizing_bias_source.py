@@ -643,8 +643,10 @@ def test_phase_margin_against_ngspice(tmp_path, netlist, figures, corner, temp, 
     # At commit c3edad5, with the 10/10 um capacitor sized at code 16 alone, ngspice gave 78.8 deg at 1.91 MHz at
     # tt and 75.5 deg at 2.83 MHz at ss_wcs, -20 C, 1.32 V, against 75.9 and 70.4 deg by hand. At code 0 the
     # capacitor's gate sits about V_T over its channel, near its threshold, and that set read 0.7 deg in
-    # ngspice and -6.1 deg by hand at ss_wcs, -20 C, 1.32 V. Half or twice the Miller capacitor would move the
-    # crossover by a factor of 2 and the margin by 8 deg or more.
+    # ngspice and -6.1 deg by hand at ss_wcs, -20 C, 1.32 V. With the 40/25 um capacitor (commit 670d47e) ngspice
+    # gives 87.8 deg at 0.187 MHz at tt and 72.8 deg at 1.57 MHz at ss_wcs, code 0, against 88.5 and 73.7 deg by
+    # hand. Half or twice the Miller capacitor would move the crossover by a factor of 2 and the margin by 8 deg
+    # or more.
     crossing, margin, low = _loop_deck(tmp_path, netlist, corner, temp, vdd, code)
     hand = figures.loops[(corner, temp, vdd, code)]
     print(f"{corner} code {code}: {margin:.1f} deg at {crossing / 1e6:.3f} MHz and {low:.1f} dB in ngspice, "
