@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from bench_running import ROOT, BenchError, run_bench
-from test_bias_source_benches import LOAD_STANDINS, source_on_kit
+from test_bias_source_benches import LOAD_STANDINS, printed_figures, source_on_kit
 from test_reference_core_loop import first_pole_for_start, second_pole_for, two_pole
 
 LIMITS = tomllib.loads((ROOT / "signoff" / "bias_source.limits.toml").read_text())
@@ -16,6 +16,12 @@ STAGE_AMPS = 35e-6
 
 def run_loop(cell, folder, vdd=1.2, edits=()):
     return run_bench("bias_source/loop", cell, folder, vdd=vdd, edits=edits)
+
+
+def assert_refused(cell, folder, match, edits=()):
+    with pytest.raises(BenchError, match=match):
+        run_loop(cell, folder, edits=edits)
+    assert printed_figures(folder, "loop") == set()
 
 
 # Stand-in OTA2 loop: GATE drives an inverting transconductor into R2 || C2 (the second pole), whose voltage drives
@@ -116,28 +122,23 @@ def test_one_injection_alone_misses(tmp_path, low):
     bug = "* Deliberate test bug: the loop gain from one injection alone\n" + SINGLE[low]
     edit = ("let loop = (tv * ti - 1) / (tv + ti + 2)", bug)
     cell = chain_standin(v_to_i_standin(GAIN, FIRST_HZ, second_hz, low))
-    with pytest.raises(BenchError, match="crosses unity 0 times"):
-        run_loop(cell, tmp_path, edits=[edit])
+    assert_refused(cell, tmp_path, "crosses unity 0 times", edits=[edit])
     assert run_loop(cell, tmp_path)["phase_margin_deg"] == pytest.approx(61, abs=0.05)
 
 
 def test_positive_feedback_gives_no_margin(tmp_path):
-    cell = chain_standin(v_to_i_standin(GAIN, FIRST_HZ, 1e5, positive=True))
-    with pytest.raises(BenchError, match="not near 0"):
-        run_loop(cell, tmp_path)
+    assert_refused(chain_standin(v_to_i_standin(GAIN, FIRST_HZ, 1e5, positive=True)), tmp_path, "not near 0")
 
 
 @pytest.mark.parametrize("gain,first_hz", [(0.5, 1e3), (1e6, 1e4)], ids=["below_unity", "above_unity_to_1ghz"])
 def test_no_crossing_gives_no_margin(tmp_path, gain, first_hz):
-    with pytest.raises(BenchError, match="crosses unity 0 times"):
-        run_loop(chain_standin(v_to_i_standin(gain, first_hz, 1e12)), tmp_path)
+    assert_refused(chain_standin(v_to_i_standin(gain, first_hz, 1e12)), tmp_path, "crosses unity 0 times")
 
 
 def test_two_crossings_give_no_margin(tmp_path):
     # Under unity at DC, 50 from 10 kHz up, falling through unity near 5 MHz
     cell = chain_standin(v_to_i_standin(0.5, 1e5, 1e12, bump=(50.0, 1e4)))
-    with pytest.raises(BenchError, match="crosses unity 2 times"):
-        run_loop(cell, tmp_path)
+    assert_refused(cell, tmp_path, "crosses unity 2 times")
 
 
 @pytest.mark.parametrize("start", [29.0, 31.0], ids=["inside", "past"])
@@ -146,8 +147,7 @@ def test_start_phase_limit(tmp_path, start):
     first_hz = first_pole_for_start(start, second_hz)
     cell = chain_standin(v_to_i_standin(gain, first_hz, second_hz))
     if start > 30:
-        with pytest.raises(BenchError, match="not near 0"):
-            run_loop(cell, tmp_path)
+        assert_refused(cell, tmp_path, "not near 0")
         return
     figures = run_loop(cell, tmp_path)
     crossing, hand = two_pole(gain, first_hz, second_hz)
@@ -167,8 +167,7 @@ def test_cell_at_the_false_state_band(tmp_path, tap_ua, refused):
     # The copies follow the cell, so that only the band can refuse
     cell = chain_standin(v_to_i_standin(**GOOD_LOOP), cell_amps=tap_ua * 1e-6, copy_amps=tap_ua * 1e-6)
     if refused:
-        with pytest.raises(BenchError, match="outside 70 uA"):
-            run_loop(cell, tmp_path)
+        assert_refused(cell, tmp_path, "outside 70 uA")
         return
     figures = run_loop(cell, tmp_path)
     assert figures["tap_ua"] == pytest.approx(tap_ua, rel=1e-6)
@@ -183,8 +182,7 @@ def test_copy_away_from_the_cell(tmp_path, copy, step, refused):
     edit = (f"Xladder{copy} vt{copy} g0 ", f"* Deliberate test bug: copy {copy} on code 17\nXladder{copy} vt{copy} 0 ")
     cell = chain_standin(v_to_i_standin(**GOOD_LOOP), step=step)
     if refused:
-        with pytest.raises(BenchError, match="are not that of the cell"):
-            run_loop(cell, tmp_path, edits=[edit])
+        assert_refused(cell, tmp_path, "are not that of the cell", edits=[edit])
         return
     figures = run_loop(cell, tmp_path, edits=[edit])
     assert figures[f"copy{copy}_ua"] == pytest.approx(TAP_AMPS * 1e6 * (1 + step), rel=1e-6)
@@ -211,8 +209,7 @@ def test_failed_operating_point_fails(tmp_path):
     cell = chain_standin(v_to_i_standin(**GOOD_LOOP)).replace(
         'BIT VDD IT I = 1e-6', 'BIT VDD IT I = 1e-6\nBZ VSS Z I = (v(Z) > 0) ? -1m : 1m\nRZ Z VSS 1k'
     )
-    with pytest.raises(BenchError):
-        run_loop(cell, tmp_path)
+    assert_refused(cell, tmp_path, "operating point")
 
 
 def test_margin_against_the_voltage_injection_alone_on_the_kit(tmp_path):

@@ -38,7 +38,7 @@ if (least > 0) & (drawn > taps)
   let taps_ua = taps * 1e6
   print reference_ua drawn_ua taps_ua
 else
-  echo Error: no operating point that draws more from the rail than its taps deliver, each tap flowing out
+  echo Error: no operating point that draws more from the rail than its taps deliver with each tap flowing out
 end
 .endc
 .end
