@@ -109,11 +109,11 @@ let tap_ua = {$op_plot}.tap_ua
 let copy1_ua = {$op_plot}.copy1_ua
 let copy2_ua = {$op_plot}.copy2_ua
 if $?false_state
-  echo Error: the detector tap of the cell is $&tap_ua uA at the operating point, outside 70 uA +-25 %
+  echo Error: the detector tap of the cell is $&tap_ua uA at the operating point and outside 70 uA +-25 %
   set refused = 1
 end
 if $?apart
-  echo Error: the detector taps of the copies, $&copy1_ua and $&copy2_ua uA, are not that of the cell, $&tap_ua uA
+  echo Error: the detector taps of the copies at $&copy1_ua and $&copy2_ua uA are not that of the cell at $&tap_ua uA
   set refused = 1
 end
 if abs(start_deg) > 30
