@@ -17,8 +17,10 @@ CODES = 2**TRIM_BITS
 METER_V = 0.85
 
 # Newton iterations of the operating point and of each sweep point, ngspice's defaults written out: a point that
-# does not converge stops by count, after ngspice's own gmin and source stepping, which are bounded by count too
-OP_OPTIONS = ".option itl1=100 itl2=50"
+# does not converge stops by count, after ngspice's own gmin and source stepping, which are bounded by count too.
+# Each point of the code sweep starts from the one before and stops within reltol of it, so reltol is 1e-5
+# (0.001 % of the reading) rather than ngspice's 1e-3.
+OP_OPTIONS = ".option itl1=100 itl2=50 reltol=1e-5"
 # Against a hung ngspice only: a run takes under 10 s on one core
 BACKSTOP_S = 600
 
