@@ -24,7 +24,9 @@ Xq3 c3 c3 0 0 npn13G2 Nx=1 Ny=1 m=1
 .control
 * The reference core's start-up bench options: Gear against 'timestep too small' on the 1 us ramp, a shunt on
 * every node and 1000 iterations so that the operating point converges at the full rail, and trtol=1.
-option reltol=1e-4 itl1=1000 method=gear noinit rshunt=1e12 trtol=1
+* The operating point runs at reltol 1e-6, because at 1e-4 and 1e-5 one mismatch sample (tt, 85 C, 1.32 V,
+* seed 2) stopped with the tap 0.23 % from the state that every transient and an op at 1e-6 reach.
+option reltol=1e-6 itl1=1000 method=gear noinit rshunt=1e12 trtol=1
 op
 let tap_op = 0
 let tap_op = i(vdet)
@@ -35,6 +37,7 @@ if rail_error > 1u
 end
 
 * Each transient starts from the unpowered state and runs 50 us past its ramp
+option reltol=1e-4
 tran 0.2u 51u
 if time[length(time) - 1] < 50.999u
   set stopped = 1
