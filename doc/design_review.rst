@@ -33,7 +33,7 @@ First review
      - serious
      - Base of 40 units and every shorting path at most 2 % of a unit on ss_wcs and sf_bcs (26.1 % up, 27.9 % down, 1.74 % step). The sizing code refuses a set below 25.5 % or above a 1.8 % step.
      - Trim bench on the schematic and after extraction at every corner. Sizing tests where x = 0.05 gives a range up below 25 % and x = 0.02 above it.
-     - ladder built: the sizing code refuses a 5 % path (25.11 % up on a base of 40, under its 25.5 %; 24.7 % on 41), and trim_ladder_5b holds 26.31 % up or more after extraction at the three primitive corners (clean-clone run of commit c1fc62d). The block's rows are not built (detector_bias:spec:trim_range_up)
+     - ladder built: the sizing code refuses a 5 % path (25.11 % up on a base of 40, under its 25.5 %; 24.7 % on 41), and trim_ladder_5b holds 26.31 % up or more after extraction at the three primitive corners (clean-clone run of commit c1fc62d). Bias source built: on the detector tap the range up is 25.949 % at least (ff_bcs) and down 27.890 % at least, on the schematic (tap_trim_range_up and tap_trim_range_down, run of FIXME). The chain takes 0.2 to 0.3 points off the ladder's own range. The block's rows are not built (detector_bias:spec:trim_range_up)
    * - 4
      - A responsivity bench that takes OUT_DET minus OUT_REP reads -2.40 kV/W, because rectification raises the detector current.
      - serious
@@ -69,7 +69,7 @@ First review
      - minor
      - Ladder unit of about 2 um by 6.7 um (0.43 % sigma).
      - Rows trim_lsb_mismatch and trim_monotonic_mismatch over 50 samples. The unit is drawn in rppd_ladder_8 and rppd_ladder_16.
-     - unit drawn in the trim ladders, whose twins trim5_step_max_mismatch and trim5_step_min_mismatch hold every sample (steps of 1.61 to 1.82 % in the clean-clone run of commit c1fc62d). The block's rows are not built (detector_bias:spec:trim_lsb_mismatch)
+     - unit drawn in the trim ladders, whose twins trim5_step_max_mismatch and trim5_step_min_mismatch hold every sample (steps of 1.61 to 1.82 % in the clean-clone run of commit c1fc62d). Bias source built: on the detector tap over 50 samples at tt the steps run from 1.6074 to 1.8474 % (tap_trim_lsb_mismatch and tap_trim_monotonic_mismatch, run of FIXME). The block's rows are not built (detector_bias:spec:trim_lsb_mismatch)
    * - 10
      - The line sensitivity is first order, not second, since M_out and M1, M2 follow the rail while the taps do not.
      - minor
@@ -100,7 +100,7 @@ All four cases hold for the plan as written. Cases 2 and 3 follow from the plan'
      - With rppd 10 % high, code 16 gives about 63.6 uA, yet VDD minus OUT_DET still reads 0.12 V because R_L is high too. A calibration that probes the emitter nets passes in simulation but has no port to work from on silicon.
      - The calibration routine reads only TAP1, into a meter at a stated voltage and scaled by 4/k, and the emitter current is checked on its own afterwards. TAP1 stays reachable for test.
      - detector_bias:spec:detector_current, calibration:trim_code
-     - not built
+     - bias source built: ``farbias/calibration.py`` reads TAP1 alone into 0.85 V, and its test with DET and REP carrying no current still picks the right code. On the bias source the detector tap lands at 69.915 to 70.574 uA at the five corners (tap_after_calibration, run of FIXME). The run on the whole block waits for the detector pair (calibration:trim_code)
    * - 3
      - OTA3 sources up to 0.6 uA of base current at 85 C. At 3 uS that needs 0.2 V at X, so R_x = 10 kohm would carry 20 uA of the 140 uA tap current, and this error follows the HBT current gain over temperature.
      - No DC path such as R_x loads X. The base current over the OTA3 transconductance is budgeted as an offset at X, and the current-buffer compensation with a higher transconductance is used if 50 degrees is then missed.
@@ -130,12 +130,12 @@ When the reference core and the bias source got budgets of their own, a third re
      - With the generator's bases straight on VB and the detector's fed through R_B = 10 kohm, the detector's base current set it 0.45 % low at typ and 0.89 to 1.21 % low at wcs, the whole share left for the pair. A fixed 0.6 V at X hid another +-0.3 %, since VSG spans 0.43 to 0.53 V over the corners and the tap moves 6.5 %/V.
      - The generator's bases are fed through R_B/2, and the bias source's benches hold the taps at VDD less one VSG of a diode-connected PMOS unit.
      - detector_current; the bias source's tap rows
-     - not built
+     - bias source built: every bench loads DET and REP at VDD less the VSG of a diode-connected 40/2 um unit at 17.5 uA, and a test holds that unit to the fan-out's. The base current at X is finding 3 of the fresh review of the bias source. The detector pair is not built
    * - 2
      - Calibration with 4/k alone missed +-1.5 % at the worst corner, because TAP1 at 0.35 V carries 1.62 % less per unit than the detector tap at one VSG with L = 2 um, and half an LSB is 0.96 % at ff_bcs.
      - The routine scales by (4/k) c, with c one number from the sizing code for every corner.
      - bias_source calibration row, and a test of c against a DC run
-     - not built
+     - built: c = 1.00979 at tt from the sizing code, 1.00974 from the op bench, and the calibration row holds at every corner (69.915 to 70.574 uA). c spreads 0.59 % over the corners, not 0.01 % (Bias source, case 6)
    * - 3
      - Mismatch of the generator against the detector gives the detector current a sigma of 1.14 % over 40 samples (1.28 % by hand), and no row samples it.
      - The +-2 % row holds the systematic error, and the plan and the datasheet give the spread.
@@ -150,7 +150,7 @@ When the reference core and the bias source got budgets of their own, a third re
      - A step error allowance of 0.15 LSB on a 1.74 % step reaches 2.00 %, and the fast corners give 1.76 %.
      - At most 0.13 LSB in total, unit mismatch at the carry included.
      - trim_lsb and trim_lsb_mismatch
-     - ladder built (Repairs after Release 0.1); the block's rows are not built
+     - ladder built (Repairs after Release 0.1); bias source built: the largest step on the detector tap is 1.7603 % nominal (ss_wcs) and 1.8474 % over 50 samples at tt (run of FIXME); the block's rows are not built
 
 Repairs after Release 0.1
 -------------------------
@@ -299,7 +299,7 @@ One reviewer who had only the task, the plan and the core as first built (commit
      - GATE and AMP are separate ports, so the loop closes only if the level above joins them, and the dominant node is routed outside the cell.
      - minor
      - Kept, so that a bench can open the loop with no element inside the cell. The reference note says the level above joins them.
-     - open until the bias source joins them
+     - joined in bias_source (net GC), and EQ1 tied to VSS there
    * - 7
      - 1 mV at EQ1 raises I_T by 0.81 %, so a drop in the VSS wiring above turns into I_T error, and 0.6 mV that follows the rail uses the whole line budget.
      - minor
@@ -319,12 +319,102 @@ One reviewer who had only the task, the plan and the core as first built (commit
      - I_T is 5.66 uA at tt instead of the plan's 5 uA, which puts V_T near 0.36 V at code 31 against OTA2's input limit of 0.40 V.
      - minor
      - The sized set gives 5.41 uA at tt. The bias source must size R_out and OTA2 for it.
-     - open for the bias source
+     - mended in the bias source: R_out of 17.5 units gives 17.368 uA (sizing report at d0be329), V_T at code 31 reached 0.346 V in the prototype decks (ss_wcs and fs_wcs, -20 C, 1.08 V), and there OTA2's tail keeps 200.3 mV over vdsat by hand
    * - 11
      - A slow rail sweep puts I_T at 9.9 to 10.9 uA near 0.72 to 0.88 V, and within 1 % only above about 1.0 V.
      - minor
      - None in the core. The bias source's start-up bench sees it downstream.
      - open
+
+Bias source
+-----------
+
+While the bias source was built and signed off on its schematic, its prototype decks, benches and sizing code found the cases below. The design is described in the bias source note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - With OTA2 driving the master's gate as planned, its loop holds the whole fan-out gate line (about 9 pF) and a second gain gm_out R_out of about 3.3, and its Miller capacitor must be a MOS capacitor between nodes 0.1 to 0.75 V apart. In the prototype decks the margin fell to 21 to 50 degrees at ss, -20 C, 1.08 V, and the capacitor's gate leakage (39 nA for 40 by 14 um at 0.62 V, ff, 85 C) gave 3.8 to 11.7 mV of input offset, 1.1 % of I_M over the rail, with the DC loop gain at 33 to 45 dB. The offset is (j/c) A_3 / w_u for any sizing.
+     - OTA2 drives an NMOS follower M_n whose source holds the top of R_out and whose drain is the gate line, and the master is the fan-out's diode-connected OUT unit. The loop then holds OTA2, M_n and R_out alone, and the master sits at one VSG like the detector and replica taps, so the plan's first-order line term (+1.3 % and -1.0 % with L = 1 um) is gone. The plan's text still describes OTA2 on the master's gate.
+     - v_to_i_loop_margin at -20, 27 and 85 C and 1.08 and 1.32 V (least FIXME deg), tap_line (at most FIXME %), and the fresh review below
+   * - 2
+     - With the follower, the Miller capacitor's gate sits about V_T over its channel, near its threshold at code 0 on the slow corners in the cold. The first sized set (10/10 um, sized at code 16 alone) kept 5 % of its gate capacitance there and read 0.7 deg in ngspice at ss_wcs, -20 C, 1.32 V, code 0, though every row passed at code 16.
+     - The sizing code holds the margin at codes 0, 16 and 31, each candidate capacitor with its own C-V rows (near threshold 40/25 um holds 2.4 times the capacitance per area of 10/8 um) and its gate-to-bulk part on AMP. It chose 40/25 um in four fingers.
+     - ``test_phase_margin_against_ngspice`` at ss_wcs, -20 C, 1.32 V, code 0: 72.8 deg in ngspice against 73.7 deg by hand (commit 670d47e)
+   * - 3
+     - The 40/25 um capacitor's gate leakage into N1 puts FB - V_T at -0.92 mV at ff_bcs, 85 C, code 31 in ngspice, against -0.33 mV by hand, which leaves the leakage out.
+     - None in the sizing code. The offset is 0.27 % of V_T there, and it hardly moves with the rail, since the capacitor's voltage follows V_T.
+     - ``test_operating_point_against_ngspice`` (its ff_bcs case is a listed miss)
+   * - 4
+     - A unit of the primitives' fan-out (80 by 1 um, 20 um fingers) loses about 2.7 % against the master at 0.23 V, where a stage tap at 0.85 V sits on a 1.08 V rail.
+     - Units of 40 by 2 um in fingers of 10 um, which M_n's headroom sets; the stage taps keep 69.9 mV over vdsat at -20 C. The primitive cell pmos_mirror_fanout keeps its 80 by 1 um units, and its compliance row stays a missed stretch row until the layout of Release 0.3 draws the new unit.
+     - ``tests/test_sizing_bias_source.py`` (headroom against ngspice)
+   * - 5
+     - A loop probe whose two copies share one reference core read 3 deg, because the copies couple through the core's gate line, which carries OTA2's tail and second-stage load.
+     - Each copy has its own core and ladder.
+     - the loop bench and ``tests/test_bias_source_loop.py``
+   * - 6
+     - c spreads 0.59 % over the corners (1.00657 at ff_bcs to 1.01253 at ss_wcs), not 0.01 %, because the detector tap sits at its corner's own VSG while TAP1 sits at a fixed 0.35 V.
+     - c is taken at tt, near the middle of the spread, so the calibration keeps half a step plus 0.30 % against 1.5 %.
+     - tap_after_calibration at every corner, and the c test against a DC run
+
+Fresh review of the bias source
+-------------------------------
+
+One reviewer who had only the task, the plan and the bias source as prototyped (the hand decks, before the benches) tried to break it with ngspice runs on the kit models, with two processes at a time. Its figures are for the prototype set unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 36 16
+
+   * - No.
+     - Finding
+     - Severity
+     - What we did
+     - Status
+   * - 1
+     - OTA2's margin collapses at low codes in the cold: 2.6 deg at code 0 and 51.4 deg at code 8 at ss_wcs, -20 C, 1.32 V (7.1 and 55.3 deg at sf_bcs), 26 deg at code 0 at tt, because the NMOS Miller capacitor sees about V_T (0.196 V against its 0.264 V threshold). A 0.5 uA step into FB rang at 14.7 MHz. The prototype's loop deck ran at code 16 only.
+     - serious
+     - Case 2 of the section above: the sizing code holds codes 0, 16 and 31 and chose 40/25 um.
+     - mended: 72.8 deg at code 0 in ngspice at the worst point
+   * - 2
+     - With the gate line a diode node, the taps' drain-gate capacitance at X is multiplied by the tap-to-master ratio: 1.25 pF at X to 100 kHz against 0.19 pF with the gate line held. With an ideal 3 uS OTA3 and 10 pF on VB, the servo's margin is 51.8 to 76.6 deg against 59.6 to 89.2 deg, 51.8 deg at ss_wcs, -20 C, before OTA3's own poles.
+     - serious
+     - None in the bias source. The servo must be designed with the real fan-out; a cascode on DET and REP (about 0.41 V of source-drain against about 0.39 V needed at ss, -20 C, 1.08 V) or more master current would remove it.
+     - open for the detector pair (detector_bias:spec:settling)
+   * - 3
+     - OTA3 must source the base current, so X sits I_B/gm3 over the level the bias source's benches use, and the calibration never sees it: -0.51 to -1.48 % on the detector tap with a 3 uS OTA3 (119 mV at tt, 193 mV at wcs), about -1.0 % net at the wcs corners after the pair's +0.21 to +0.46 %. This was in the plan before the change of topology.
+     - serious
+     - None in the bias source, whose rows hold the taps at the X level as the budget asks.
+     - open for the detector pair (detector_bias:spec:detector_current)
+   * - 4
+     - c is not one number over the corners (1.0065 to 1.0125), and with mismatch the calibration reached -1.45 % over 30 samples at ff_bcs (TAP1 against DET sigma 0.28 %).
+     - minor
+     - Case 6 above. The row holds nominal devices; the bias source note gives the budget with mismatch.
+     - open (mismatch)
+   * - 5
+     - At 85 C, TAP1 at the 0.85 V meter on a 1.08 V rail keeps 28 to 48 mV over vdss, and the prototype's first-stage load 45 to 48 mV at ff_bcs, code 31.
+     - minor
+     - The sizing code holds the first stage and M_n at 85 C and both code ends (1/5 um load, 56.4 mV). The stage taps are held at -20 C, as the rule says, and print 27.5 mV at 85 C.
+     - load mended; stage taps at 85 C open
+   * - 6
+     - A step taken against the lower code's own current is 2.44 % from code 0 to 1, over the 2 % row.
+     - minor
+     - The trim bench takes every step against the code-16 current, as the plan's 1.74 % does.
+     - built
+   * - 7
+     - The prototype's loop deck used an ideal R_out and code 16 only, and its mismatch runs set rndseed in .spiceinit, which ngspice did not honour.
+     - minor
+     - The benches instantiate the project's netlist, and signoff supplies the seeds.
+     - mended
+
+The reviewer found these sound on the prototype: trim range down 27.9 to 28.0 % and up 26.0 to 26.1 %, steps of 1.70 to 1.76 % and 1.61 to 1.85 % over 49 samples at tt; drift with the code held -0.24 to +0.16 %; line at most 0.64 % at -20 C; supply at most 69.4 uA; 60 nominal and 20 mismatch start-up ramps ending at the operating point, with no false state from the follower; OTA1's margin 85 to 87 deg with OTA2 on its gate line; the calibration's nominal error within +0.81 %. It did not sweep the trim and calibration over 50 samples at every corner, ran the start-up with mismatch at two conditions only, used an ideal OTA3, and did not check noise on the gate line.
 
 Faults planted on the primitives
 --------------------------------

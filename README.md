@@ -32,6 +32,8 @@ Every npn13G2 unit is its own PCell instance with its own emitter port, and ever
 
 The first block is the reference core, `reference_core`, a Banba-type reference of Q1 and Q2 from npn_core_1x8 with R0 and R1 of whole rppd units, the mirror M1 to M3, OTA1 with a tail copied from the gate line, and a start-up branch that senses Q1's current through one more npn13G2 unit. Its sizing code returns the one parameter set that the schematic generator reads, and it has a schematic only until the layout of Release 0.3. doc/reference.rst describes the core, its sizing and its sign-off figures.
 
+The second block is the bias source, `bias_source`: the reference core, the trim ladder trim_ladder_5b on I_T with an inverter on each trim bit, the V-to-I stage (OTA2, a two-stage Miller amplifier with a PMOS pair, driving an NMOS follower over R_out) and the fan-out mirror of 40/2 um units whose diode-connected master carries I_M = I_T·R_T(code)/R_out. Its ports are TRIM0 to TRIM4, the detector and replica taps DET and REP, the stage taps TAP1 to TAP3, VDD and VSS. The calibration routine, `farbias/calibration.py`, picks the trim code from TAP1 alone. doc/bias_source.rst describes the block, its sizing, the calibration and its sign-off figures, and why OTA2 drives a follower rather than the master's gate.
+
 ## Commands
 
 On a fresh machine with the kit under `$PDK_ROOT`:
@@ -41,8 +43,9 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 | `make` | builds every netlist and layout into build/, extracts the primitives with klayout-pex and runs `signoff run` on each configuration |
 | `make extract` | runs klayout-pex (2.5D engine) on every cell of signoff/primitives.toml into build/kpex, three cells at a time (`CELLS="..."` builds and extracts only those) |
 | `make compare-extraction` | extracts the same cells with signoff's Magic flow into build/magic and prints both side by side (devices, wiring capacitance, series resistance of the worst port) |
-| `python -m farbias.sizing report` | prints the trim ladders' switch widths and the sizing code's range, steps and shorting paths at the sizing conditions and the primitives' corners, and the reference core's resistors, currents, drift, line term, headroom, start-up release and supply |
-| `python -m farbias.sizing characterise` | reruns ngspice on the kit's models and rewrites the tables in farbias/data that the sizing code reads (the switch table, the npn13G2 unit, the rppd unit and the MOS devices of the core) |
+| `python -m farbias.sizing report` | prints the trim ladders' switch widths and the sizing code's range, steps and shorting paths at the sizing conditions and the primitives' corners, the reference core's resistors, currents, drift, line term, headroom, start-up release and supply, and the bias source's R_out, fan-out unit and c, OTA2's devices, hand phase margin, headroom and line term |
+| `python -m farbias.calibration code NETLIST --corner C` | runs the calibration routine on a bias-source netlist at a budget corner and prints the chosen code and the scaled TAP1 readings |
+| `python -m farbias.sizing characterise` | reruns ngspice on the kit's models and rewrites the tables in farbias/data that the sizing code reads (the switch table, the npn13G2 unit, the rppd unit, the MOS devices of the core and the bias source, and the C-V rows of the Miller capacitors) |
 | `make check-layout` | runs the layout check (`python -m farbias.checks.layout GDS ...`) on every cell in build/gds; it exits non-zero on any finding |
 | `make test` | runs pytest, the layout check, the extraction comparison and the sign-off runs, as CI does, and fails at the end if any of them failed |
 
@@ -50,12 +53,13 @@ The first call makes a venv in `.venv` on Python 3.11 with hdl21 7.0.0, ihp-hdl2
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (`signoff help` describes it) and klayout-pex, installed as above. Sign-off simulates klayout-pex's netlists of the primitives and checks each against the schematic and against Magic's extraction, which signoff runs itself. doc/primitives.rst (section Extraction) describes the flow and compares the two extractions. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock. The lock also holds the budgets of the two sub-blocks, signoff/reference_core.limits.toml and signoff/bias_source.limits.toml, each row a share of a binding row of detector_bias. signoff/reference_core.toml includes the first. The bias source is not built yet, so nothing includes the second. `make` and `make test` run every configuration.
+The project needs the machine's `signoff` command (`signoff help` describes it) and klayout-pex, installed as above. Sign-off simulates klayout-pex's netlists of the primitives and checks each against the schematic and against Magic's extraction, which signoff runs itself. doc/primitives.rst (section Extraction) describes the flow and compares the two extractions. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of rows, cells, views and faults of the specification that are not met or not built yet. The specification's limits are the locked files signoff/detector_bias.limits.toml and signoff/primitives.limits.toml, copied unchanged from the project's lock. The lock also holds the budgets of the two sub-blocks, signoff/reference_core.limits.toml and signoff/bias_source.limits.toml, each row a share of a binding row of detector_bias. signoff/reference_core.toml includes the first and signoff/bias_source.toml the second. `make` and `make test` run every configuration.
 
 | Configuration | Cells | Checks | Verdict now |
 | --- | --- | --- | --- |
 | signoff/primitives.toml | the twenty-one primitive cells | drc, lvs, pex (klayout-pex's netlist, Magic's for the cells with a 'tool:' row in signoff/pending), spec (array ratios, string linearity, mirror ratios and 2 I/g_m, pair offsets and trim range and steps after extraction, and their mismatch), faults | PASS |
 | signoff/reference_core.toml | reference_core, on its schematic | spec (temperature drift, line, start-up state, OTA1 loop margin, supply and spread of I_T), faults | OPEN |
+| signoff/bias_source.toml | bias_source, on its schematic | spec (calibrated detector tap, trim range and steps nominal and over mismatch, temperature drift, line, start-up state, OTA2 loop margin, supply), faults | OPEN |
 | signoff/detector_bias.toml | detector_bias, with no layout or bench yet | every row of the block's specification | OPEN |
 
-The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. Its stretch rows gate nothing. One of them misses its bound: the fan-out mirror's compliance, the lowest source-drain voltage at which a tap keeps 99 % of its current, reads 294 to 371 mV against the 0.2 V that the stage taps would need at the worst corner, and no unit of sensible size meets it (Layout primitives, section MOS mirror and pair benches). The reference_core configuration ends in SIGNOFF OPEN: every row holds on the schematic (its ROW/schematic item passes), and each row's own item, which asks for the extracted netlist, stands in signoff/pending until the layout of Release 0.3. The detector_bias configuration ends in SIGNOFF OPEN too, and neither is signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
+The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. Its stretch rows gate nothing. One of them misses its bound: the fan-out mirror's compliance, the lowest source-drain voltage at which a tap keeps 99 % of its current, reads 294 to 371 mV against the 0.2 V that the stage taps would need at the worst corner, and no unit of sensible size meets it (Layout primitives, section MOS mirror and pair benches). The bias source does not use that cell: its fan-out units are 40/2 um, which keep 69.9 mV over vdsat at a stage tap's 0.23 V at −20 °C, and the primitive keeps its row until the layout of Release 0.3 draws the new unit. The reference_core and bias_source configurations end in SIGNOFF OPEN: every row holds on the schematic (its ROW/schematic item passes), and each row's own item, which asks for the extracted netlist, stands in signoff/pending until the layout of Release 0.3. The detector_bias configuration ends in SIGNOFF OPEN too, and none of the three is signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
