@@ -117,19 +117,25 @@ def load_lines(params, trims):
     return lines
 
 
-def tap1_deck(params, header, netlist):
-    """One sweep over every code, each point starting from the last: TAP1 is the only current read."""
-    lines = [
-        "* bias_source calibration: TAP1 into the meter at every code",
+def _opening(title, params, header, netlist, code=0):
+    """Title, models, netlist and loads of a calibration deck, up to its first analysis."""
+    return [
+        f"* bias_source calibration: {title}",
         header,
         f".include {Path(netlist).resolve()}",
         OP_OPTIONS,
-        *load_lines(params, trim_sources()),
+        *load_lines(params, trim_sources(code)),
         "",
         ".control",
         "set num_threads=1",
         "set numdgt=12",
         "option rshunt=1e12",
+    ]
+
+
+def tap1_deck(params, header, netlist):
+    """One sweep over every code, each point starting from the last: TAP1 is the only current read."""
+    lines = _opening("TAP1 into the meter at every code", params, header, netlist) + [
         f"dc vcode 0 {CODES - 1} 1",
         "let tap1 = i(vtap1)",
         "let points = length(tap1)",
@@ -142,17 +148,7 @@ def tap1_deck(params, header, netlist):
 
 def detector_deck(params, header, netlist, code):
     """The detector tap alone, at one code."""
-    lines = [
-        f"* bias_source calibration: the detector tap at code {code}",
-        header,
-        f".include {Path(netlist).resolve()}",
-        OP_OPTIONS,
-        *load_lines(params, trim_sources(code)),
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        "option rshunt=1e12",
+    lines = _opening(f"the detector tap at code {code}", params, header, netlist, code) + [
         "op",
         "let detector_tap = i(vdet)",
         "print detector_tap",
