@@ -151,7 +151,7 @@ The calibration bench (``.venv/bin/python -m farbias.calibration bench``, a comm
      - Source
    * - the code's step
      - half a step, 0.87 to 0.88 % of the tap
-     - largest trim step 1.7603 % (trim row at commit FIXME)
+     - largest trim step 1.7603 % (the trim row in the run of 80f4254)
    * - TAP1 against the detector tap
      - ±0.30 % about the tt value of c
      - c from 1.00657 (ff_bcs) to 1.01253 (ss_wcs), sizing report at d0be329
@@ -206,9 +206,92 @@ A DC sweep over the codes would run the trim bench about thirteen times faster t
 Results
 -------
 
-The figures below are from ``signoff run signoff/bias_source.toml`` at commit FIXME, which ended in SIGNOFF OPEN: every row's schematic item passed, each row's own item waits for an extracted netlist and stands in signoff/pending, and the fault trim_bits_reversed was caught.
+The figures below are from ``signoff run signoff/bias_source.toml`` at commit 80f4254 on eight cores (13 min 22 s), which ended in SIGNOFF OPEN: every row's schematic item passed, each row's own item waits for an extracted netlist and stands in signoff/pending, and the fault trim_bits_reversed was caught.
 
-FIXME_TABLE
+.. list-table:: Rows at the five corners (27 °C, 1.2 V unless the row names its own conditions)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_wcs
+     - ff_bcs
+     - sf_bcs
+     - fs_wcs
+   * - tap_after_calibration, detector tap (uA)
+     - 68.95 to 71.05
+     - 70.574
+     - 70.157
+     - 69.944
+     - 69.915
+     - 70.207
+   * - calibrated code (by hand from tt)
+     -
+     - 17 (17)
+     - 22 (22)
+     - 11 (11)
+     - 11 (11)
+     - 22 (22)
+   * - tap_trim_range_down (%)
+     - at least 25
+     - 27.960
+     - 27.997
+     - 27.890
+     - 27.904
+     - 27.998
+   * - tap_trim_range_up (%)
+     - at least 25
+     - 26.062
+     - 26.116
+     - 25.949
+     - 26.014
+     - 26.081
+   * - tap_trim_lsb, largest step (%)
+     - at most 2
+     - 1.7576
+     - 1.7603
+     - 1.7541
+     - 1.7552
+     - 1.7596
+   * - tap_trim_monotonic, smallest step (%)
+     - at least 0
+     - 1.7094
+     - 1.7004
+     - 1.7169
+     - 1.6945
+     - 1.7213
+   * - tap_temperature, drift over −20 to 85 °C (%)
+     - at most 2
+     - 0.171
+     - 0.224
+     - 0.128
+     - 0.140
+     - 0.224
+   * - tap_line at −20 / 27 / 85 °C (%)
+     - at most 1.5
+     - 0.466 / 0.323 / 0.215
+     - 0.477 / 0.331 / 0.223
+     - 0.455 / 0.311 / 0.203
+     - 0.470 / 0.326 / 0.218
+     - 0.464 / 0.321 / 0.214
+   * - v_to_i_loop_margin, least of −20, 27, 85 °C at 1.08, 1.32 V (deg)
+     - at least 60
+     - 86.81
+     - 86.88
+     - 86.80
+     - 86.33
+     - 87.27
+   * - source_supply, taps excluded (uA)
+     - at most 150
+     - 57.44
+     - 52.44
+     - 63.58
+     - 63.19
+     - 52.81
+
+The mismatch rows run 50 samples at tt: the largest step is 1.8474 % (sample 9) and the smallest 1.6074 % (sample 26), against 2 % and 0. The start-up row runs 20 samples at tt at each of −20 and 85 °C and 1.08 and 1.32 V, three ramps each: the largest final error is 2.34e-5 % at −20 °C and 1.08 V, 3.53e-5 % at −20 °C and 1.32 V, 2.61e-5 % at 85 °C and 1.08 V and 2.68e-5 % at 85 °C and 1.32 V, against 1 %, and no operating point lies outside 70 uA ± 25 %. The loop's margin is greatest in the cold (89.35 deg at fs_wcs, −20 °C, 1.08 V). The fault trim_bits_reversed, the trim bits reversed into the ladder, was caught on tap_trim_monotonic. On a patched copy at tt its smallest step reads −68.5 % and its largest 37.9 % (plain ngspice on the trim deck, run of 911ce60 on the prototype's sizes).
+
+The calibrated code comes out the same by hand at every corner. The hand code takes the tt TAP1 readings at every code, scales them by (4/k)·c and by the sizing code's ratio of I_T at the corner to I_T at tt, and picks the nearest to 70 uA; its reading at the chosen code lies 0.1 to 0.4 % from the routine's, because it leaves out the corner's own tap ratio and switches.
 
 Second calculations
 -------------------
@@ -223,9 +306,9 @@ Each kind of figure that signoff takes as printed is held once against a hand ca
      - Second calculation
      - Test
    * - trim range and steps
-     - 27.968 / 26.082 / 1.7579 / 1.7102 % at tt
-     - the ladder's sizing code: 28.155 / 26.385 / 1.7646 / 1.7291 %, within 2 % of each (the chain's M_n, OTA2 offset and tap ratio are not in it)
-     - ``test_trim_against_the_ladder_sizing_code`` (run at 911ce60)
+     - 27.960 / 26.062 / 1.7576 / 1.7094 % at tt (run of 80f4254)
+     - the ladder's sizing code: 28.155 / 26.385 / 1.7646 / 1.7291 %, each within 2 % (the chain's M_n, OTA2 offset and tap ratio are not in it)
+     - ``tests/test_bias_source_benches.py``
    * - calibrated code
      - 17, 22, 11, 11, 22 at tt, ss_wcs, ff_bcs, sf_bcs, fs_wcs
      - by hand from the tt TAP1 readings at every code, times (4/k) c and the sizing code's I_T ratio to tt (ss and fs 0.9163, ff and sf 1.1037): 17, 22, 11, 11, 22
@@ -240,8 +323,8 @@ Each kind of figure that signoff takes as printed is held once against a hand ca
      - ``test_phase_margin_against_ngspice`` (commit 670d47e)
    * - loop probe
      - the double injection
-     - the series voltage injection alone at tt: 75.34 against 76.13 deg and 2.336 against 2.309 MHz on the 10/10 um set
-     - ``tests/test_bias_source_loop.py`` (run at 911ce60)
+     - the series voltage injection alone at tt: 75.34 against 76.13 deg and 2.336 against 2.309 MHz on the prototype's sizes (10/8 um capacitor, run at 911ce60)
+     - ``tests/test_bias_source_loop.py``
    * - supply
      - 57.4341 uA at tt
      - the sum of the PMOS branch currents on the rail, 57.4316 uA

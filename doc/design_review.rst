@@ -33,7 +33,7 @@ First review
      - serious
      - Base of 40 units and every shorting path at most 2 % of a unit on ss_wcs and sf_bcs (26.1 % up, 27.9 % down, 1.74 % step). The sizing code refuses a set below 25.5 % or above a 1.8 % step.
      - Trim bench on the schematic and after extraction at every corner. Sizing tests where x = 0.05 gives a range up below 25 % and x = 0.02 above it.
-     - ladder built: the sizing code refuses a 5 % path (25.11 % up on a base of 40, under its 25.5 %; 24.7 % on 41), and trim_ladder_5b holds 26.31 % up or more after extraction at the three primitive corners (clean-clone run of commit c1fc62d). Bias source built: on the detector tap the range up is 25.949 % at least (ff_bcs) and down 27.890 % at least, on the schematic (tap_trim_range_up and tap_trim_range_down, run of FIXME). The chain takes 0.2 to 0.3 points off the ladder's own range. The block's rows are not built (detector_bias:spec:trim_range_up)
+     - ladder built: the sizing code refuses a 5 % path (25.11 % up on a base of 40, under its 25.5 %; 24.7 % on 41), and trim_ladder_5b holds 26.31 % up or more after extraction at the three primitive corners (clean-clone run of commit c1fc62d). Bias source built: on the detector tap the range up is 25.949 % at least (ff_bcs) and down 27.890 % at least, on the schematic (tap_trim_range_up and tap_trim_range_down, run of 80f4254). The chain takes 0.2 to 0.3 points off the ladder's own range. The block's rows are not built (detector_bias:spec:trim_range_up)
    * - 4
      - A responsivity bench that takes OUT_DET minus OUT_REP reads -2.40 kV/W, because rectification raises the detector current.
      - serious
@@ -69,7 +69,7 @@ First review
      - minor
      - Ladder unit of about 2 um by 6.7 um (0.43 % sigma).
      - Rows trim_lsb_mismatch and trim_monotonic_mismatch over 50 samples. The unit is drawn in rppd_ladder_8 and rppd_ladder_16.
-     - unit drawn in the trim ladders, whose twins trim5_step_max_mismatch and trim5_step_min_mismatch hold every sample (steps of 1.61 to 1.82 % in the clean-clone run of commit c1fc62d). Bias source built: on the detector tap over 50 samples at tt the steps run from 1.6074 to 1.8474 % (tap_trim_lsb_mismatch and tap_trim_monotonic_mismatch, run of FIXME). The block's rows are not built (detector_bias:spec:trim_lsb_mismatch)
+     - unit drawn in the trim ladders, whose twins trim5_step_max_mismatch and trim5_step_min_mismatch hold every sample (steps of 1.61 to 1.82 % in the clean-clone run of commit c1fc62d). Bias source built: on the detector tap over 50 samples at tt the steps run from 1.6074 to 1.8474 % (tap_trim_lsb_mismatch and tap_trim_monotonic_mismatch, run of 80f4254). The block's rows are not built (detector_bias:spec:trim_lsb_mismatch)
    * - 10
      - The line sensitivity is first order, not second, since M_out and M1, M2 follow the rail while the taps do not.
      - minor
@@ -100,7 +100,7 @@ All four cases hold for the plan as written. Cases 2 and 3 follow from the plan'
      - With rppd 10 % high, code 16 gives about 63.6 uA, yet VDD minus OUT_DET still reads 0.12 V because R_L is high too. A calibration that probes the emitter nets passes in simulation but has no port to work from on silicon.
      - The calibration routine reads only TAP1, into a meter at a stated voltage and scaled by 4/k, and the emitter current is checked on its own afterwards. TAP1 stays reachable for test.
      - detector_bias:spec:detector_current, calibration:trim_code
-     - bias source built: ``farbias/calibration.py`` reads TAP1 alone into 0.85 V, and its test with DET and REP carrying no current still picks the right code. On the bias source the detector tap lands at 69.915 to 70.574 uA at the five corners (tap_after_calibration, run of FIXME). The run on the whole block waits for the detector pair (calibration:trim_code)
+     - bias source built: ``farbias/calibration.py`` reads TAP1 alone into 0.85 V, and its test with DET and REP carrying no current still picks the right code. On the bias source the detector tap lands at 69.915 to 70.574 uA at the five corners (tap_after_calibration, run of 80f4254). The run on the whole block waits for the detector pair (calibration:trim_code)
    * - 3
      - OTA3 sources up to 0.6 uA of base current at 85 C. At 3 uS that needs 0.2 V at X, so R_x = 10 kohm would carry 20 uA of the 140 uA tap current, and this error follows the HBT current gain over temperature.
      - No DC path such as R_x loads X. The base current over the OTA3 transconductance is budgeted as an offset at X, and the current-buffer compensation with a higher transconductance is used if 50 degrees is then missed.
@@ -150,7 +150,7 @@ When the reference core and the bias source got budgets of their own, a third re
      - A step error allowance of 0.15 LSB on a 1.74 % step reaches 2.00 %, and the fast corners give 1.76 %.
      - At most 0.13 LSB in total, unit mismatch at the carry included.
      - trim_lsb and trim_lsb_mismatch
-     - ladder built (Repairs after Release 0.1); bias source built: the largest step on the detector tap is 1.7603 % nominal (ss_wcs) and 1.8474 % over 50 samples at tt (run of FIXME); the block's rows are not built
+     - ladder built (Repairs after Release 0.1); bias source built: the largest step on the detector tap is 1.7603 % nominal (ss_wcs) and 1.8474 % over 50 samples at tt (run of 80f4254); the block's rows are not built
 
 Repairs after Release 0.1
 -------------------------
@@ -342,7 +342,7 @@ While the bias source was built and signed off on its schematic, its prototype d
    * - 1
      - With OTA2 driving the master's gate as planned, its loop holds the whole fan-out gate line (about 9 pF) and a second gain gm_out R_out of about 3.3, and its Miller capacitor must be a MOS capacitor between nodes 0.1 to 0.75 V apart. In the prototype decks the margin fell to 21 to 50 degrees at ss, -20 C, 1.08 V, and the capacitor's gate leakage (39 nA for 40 by 14 um at 0.62 V, ff, 85 C) gave 3.8 to 11.7 mV of input offset, 1.1 % of I_M over the rail, with the DC loop gain at 33 to 45 dB. The offset is (j/c) A_3 / w_u for any sizing.
      - OTA2 drives an NMOS follower M_n whose source holds the top of R_out and whose drain is the gate line, and the master is the fan-out's diode-connected OUT unit. The loop then holds OTA2, M_n and R_out alone, and the master sits at one VSG like the detector and replica taps, so the plan's first-order line term (+1.3 % and -1.0 % with L = 1 um) is gone. The plan's text still describes OTA2 on the master's gate.
-     - v_to_i_loop_margin at -20, 27 and 85 C and 1.08 and 1.32 V (least FIXME deg), tap_line (at most FIXME %), and the fresh review below
+     - v_to_i_loop_margin at -20, 27 and 85 C and 1.08 and 1.32 V (least 86.33 deg), tap_line (at most 0.477 %), in the run of 80f4254, and the fresh review below
    * - 2
      - With the follower, the Miller capacitor's gate sits about V_T over its channel, near its threshold at code 0 on the slow corners in the cold. The first sized set (10/10 um, sized at code 16 alone) kept 5 % of its gate capacitance there and read 0.7 deg in ngspice at ss_wcs, -20 C, 1.32 V, code 0, though every row passed at code 16.
      - The sizing code holds the margin at codes 0, 16 and 31, each candidate capacitor with its own C-V rows (near threshold 40/25 um holds 2.4 times the capacitance per area of 10/8 um) and its gate-to-bulk part on AMP. It chose 40/25 um in four fingers.

@@ -5,6 +5,10 @@ import re
 import subprocess
 from pathlib import Path
 
+# Against a hung ngspice only, and a time-out fails the test: the bias source's start-up deck takes about 30 s
+# alone and ran past 120 s beside a sign-off run on every core
+BACKSTOP_S = 600
+
 ROOT = Path(__file__).parent.parent
 STANDINS = Path(__file__).parent / "cases" / "standins"
 FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
@@ -58,7 +62,7 @@ def run_bench(bench, cell, folder, params=None, vdd=1.2, edits=()):
 
     env = dict(os.environ, OMP_NUM_THREADS="1")
     run = subprocess.run(
-        ["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True, timeout=120
+        ["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True, timeout=BACKSTOP_S
     )
     output = run.stdout + run.stderr
     if run.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE):
@@ -144,7 +148,7 @@ def kit_models(folder, process="tt", mismatch=False):
 def run_ngspice(path):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     run = subprocess.run(
-        ["ngspice", "-b", path.name], cwd=path.parent, env=env, capture_output=True, text=True, timeout=120
+        ["ngspice", "-b", path.name], cwd=path.parent, env=env, capture_output=True, text=True, timeout=BACKSTOP_S
     )
     output = run.stdout + run.stderr
     if run.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE):
