@@ -207,6 +207,28 @@ def unit_compliance(folder, process, w_um, l_um, fingers, current, vdd=1.2, step
     raise BenchError(f"{sweep.name}: no 99 % crossing")
 
 
+def block_on_kit(block, folder, temp=27):
+    """Header lines for a block's benches: the kit's MOS, resistor and npn models at tt, the temperature and the
+    block's schematic as its generator builds it today, with the sweeps' reltol for the single points too."""
+    from farbias.build import schematic
+    from farbias.circuits.primitives import write
+    from farbias.kit import kit_root
+
+    netlist = Path(folder).resolve() / f"{block.name}.spice"
+    if not netlist.exists():
+        write(schematic(block), netlist)
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    lines = [line for line in kit_models(folder, "tt") if not line.startswith(".temp")]
+    lines += [
+        ".options reltol=1e-5",
+        f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerHBT.lib'} hbt_typ",
+        f".temp {temp}",
+        f".include {netlist}",
+    ]
+    return "\n".join(lines)
+
+
 def kit_cell(cell, process, folder, seed=None, netlist=None, options=()):
     """The cell on the kit's MOS models at a process corner, with the mismatch models and their seed when seed
     is given, as header lines for run_bench. The netlist is the cell's schematic, written into folder, unless

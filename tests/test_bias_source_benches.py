@@ -1,11 +1,10 @@
 import os
 import subprocess
 import tomllib
-from pathlib import Path
 
 import pytest
 
-from bench_running import FIGURE, ROOT, BenchError, kit_models, run_bench
+from bench_running import FIGURE, ROOT, BenchError, block_on_kit, run_bench
 
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "bias_source.limits.toml").read_text())["spec"]}
 RANGE_DOWN_MIN = ROWS["tap_trim_range_down"]["min"]
@@ -406,26 +405,10 @@ def test_supply_failed_operating_point_prints_nothing(tmp_path):
 # branch currents
 
 def source_on_kit(folder, temp=27):
-    """Header lines for run_source_bench: the kit's MOS, resistor and npn models at tt, the temperature and the
-    bias source's schematic as the generator builds it today, with the sweeps' reltol for the single points too."""
-    from farbias.build import schematic
+    """Header lines for run_source_bench: the models and the schematic of block_on_kit."""
     from farbias.cells import BIAS_SOURCE
-    from farbias.circuits.primitives import write
-    from farbias.kit import kit_root
 
-    netlist = Path(folder).resolve() / "bias_source.spice"
-    if not netlist.exists():
-        write(schematic(BIAS_SOURCE), netlist)
-    models = kit_root() / "libs.tech" / "ngspice" / "models"
-    lines = [line for line in kit_models(folder, "tt") if not line.startswith(".temp")]
-    lines += [
-        ".options reltol=1e-5",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerHBT.lib'} hbt_typ",
-        f".temp {temp}",
-        f".include {netlist}",
-    ]
-    return "\n".join(lines)
+    return block_on_kit(BIAS_SOURCE, folder, temp)
 
 
 def test_trim_against_the_ladder_sizing_code(tmp_path):

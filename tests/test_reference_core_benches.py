@@ -1,11 +1,10 @@
 import os
 import subprocess
 import tomllib
-from pathlib import Path
 
 import pytest
 
-from bench_running import FIGURE, ROOT, BenchError, kit_models, run_bench
+from bench_running import FIGURE, ROOT, BenchError, block_on_kit, run_bench
 
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "reference_core.limits.toml").read_text())["spec"]}
 DRIFT_MAX = ROWS["core_temperature"]["max"]
@@ -264,26 +263,10 @@ def test_op_of_a_reversed_current_prints_nothing(tmp_path):
 # The schematic on the kit's models at tt, against single operating points and its own branch currents
 
 def core_on_kit(folder, temp=27):
-    """Header lines for run_core_bench: the kit's MOS, resistor and npn models at tt, the temperature and the core's
-    schematic as the sizing code builds it today, with the sweeps' reltol for the single operating points too."""
-    from farbias.build import schematic
+    """Header lines for run_core_bench: the models and the schematic of block_on_kit."""
     from farbias.cells import REFERENCE_CORE
-    from farbias.circuits.primitives import write
-    from farbias.kit import kit_root
 
-    netlist = Path(folder).resolve() / "reference_core.spice"
-    if not netlist.exists():
-        write(schematic(REFERENCE_CORE), netlist)
-    models = kit_root() / "libs.tech" / "ngspice" / "models"
-    lines = [line for line in kit_models(folder, "tt") if not line.startswith(".temp")]
-    lines += [
-        ".options reltol=1e-5",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerHBT.lib'} hbt_typ",
-        f".temp {temp}",
-        f".include {netlist}",
-    ]
-    return "\n".join(lines)
+    return block_on_kit(REFERENCE_CORE, folder, temp)
 
 
 def changes(points, reference):

@@ -521,15 +521,32 @@ def test_switches_over_the_table_are_taken_at_its_top():
 # Against ngspice on the generated netlist
 
 
-def _operating_deck(folder, netlist, corner, temp, vdd, code):
-    """Node voltages, vdss of the devices the sizing code holds, and the detector tap, from the bias source's
-    schematic with the op bench's loads."""
-    from bench_running import kit_models, run_ngspice
+def _kit_opening(title, folder, netlist, corner, temp, vdd, code):
+    """Deck lines up to the analysis: the kit's models at the corner, the netlist, the bias source at a code with
+    the op bench's loads (every stage tap into 0.85 V), and the node shunt."""
+    from bench_running import kit_models
 
     from farbias.kit import kit_root
 
     process, hbt, res = reference_core.CORNERS[corner]
     models = kit_root() / "libs.tech" / "ngspice" / "models"
+    return [
+        f"* bias_source {title}", kit_models(folder, process)[0],
+        f".lib {models / 'cornerHBT.lib'} hbt_{hbt}", f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".temp {temp:g}", f".include {netlist}", f"Vdd vdd 0 {vdd:g}",
+        *[f"Vtrim{bit} trim{bit} 0 {vdd * (code >> bit & 1):g}" for bit in range(5)],
+        "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 det rep tap1 tap2 tap3 bias_source",
+        "Ix xref 0 17.5u", "XMx xref xref vdd vdd sg13_lv_pmos w=40u l=2u ng=4", "Ex xlevel 0 xref 0 1",
+        "Vdet det xlevel 0", "Vrep rep xlevel 0", "Vtap1 tap1 0 0.85", "Vtap2 tap2 0 0.85", "Vtap3 tap3 0 0.85",
+        ".control", "option rshunt=1e12",
+    ]
+
+
+def _operating_deck(folder, netlist, corner, temp, vdd, code):
+    """Node voltages, vdss of the devices the sizing code holds, and the detector tap, from the bias source's
+    schematic with the op bench's loads."""
+    from bench_running import run_ngspice
+
     devices_held = {
         "follower": "xxv2i.xmfollower.nsg13_lv_nmos", "tap": "xxfanout.xmtap10.nsg13_lv_pmos",
         "pair_n1": "xxv2i.xxpair.xma0.nsg13_lv_pmos", "pair_dn": "xxv2i.xxpair.xmb0.nsg13_lv_pmos",
@@ -537,14 +554,7 @@ def _operating_deck(folder, netlist, corner, temp, vdd, code):
     }
     nodes = ("vt", "xxv2i.fb", "gl", "amp", "xxv2i.s", "xxv2i.dn", "xxv2i.n1")
     lines = [
-        "* bias_source operating point against the sizing code", kit_models(folder, process)[0],
-        f".lib {models / 'cornerHBT.lib'} hbt_{hbt}", f".lib {models / 'cornerRES.lib'} res_{res}",
-        f".temp {temp:g}", f".include {netlist}", f"Vdd vdd 0 {vdd:g}",
-        *[f"Vtrim{bit} trim{bit} 0 {vdd * (code >> bit & 1):g}" for bit in range(5)],
-        "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 det rep tap1 tap2 tap3 bias_source",
-        "Ix xref 0 17.5u", "XMx xref xref vdd vdd sg13_lv_pmos w=40u l=2u ng=4", "Ex xlevel 0 xref 0 1",
-        "Vdet det xlevel 0", "Vrep rep xlevel 0", "Vtap1 tap1 0 0.85", "Vtap2 tap2 0 0.85", "Vtap3 tap3 0 0.85",
-        ".control", "option rshunt=1e12", "op",
+        *_kit_opening("operating point against the sizing code", folder, netlist, corner, temp, vdd, code), "op",
         *[f'echo "node {node} $&v(xdut.{node})"' for node in nodes],
         *[f'echo "vdss {name} $&@n.xdut.{path}[vdss]"' for name, path in devices_held.items()],
         'echo "node det $&i(vdet)"', ".endc", ".end", "",
@@ -604,26 +614,16 @@ def _loop_deck(folder, netlist, corner, temp, vdd, code):
     """OTA2's loop gain at a code from a voltage injected in series between AMP and GATE, opened in a copy of
     the netlist: (crossover in Hz, phase margin in degrees, DC loop gain in dB). M_n's gate, which GATE drives,
     is a small capacitance, so the single injection reads the loop gain within about 1 % near the crossover."""
-    from bench_running import kit_models, run_ngspice
+    from bench_running import run_ngspice
 
-    from farbias.kit import kit_root
-
-    process, hbt, res = reference_core.CORNERS[corner]
     text = netlist.read_text()
     closed = "+ VDD VSS VT GC AMP AMP GL \n+ v_to_i"
     assert text.count(closed) == 1
     opened = Path(folder).resolve() / "opened.spice"
     opened.write_text(text.replace(closed, "+ VDD VSS VT GC AMP GATE GL \n+ v_to_i\nVinject GATE AMP dc 0 ac 1"))
-    models = kit_root() / "libs.tech" / "ngspice" / "models"
     lines = [
-        "* OTA2 loop gain by a series voltage between AMP and GATE", kit_models(folder, process)[0],
-        f".lib {models / 'cornerHBT.lib'} hbt_{hbt}", f".lib {models / 'cornerRES.lib'} res_{res}",
-        f".temp {temp:g}", f".include {opened}", f"Vdd vdd 0 {vdd:g}",
-        *[f"Vtrim{bit} trim{bit} 0 {vdd * (code >> bit & 1):g}" for bit in range(5)],
-        "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 det rep tap1 tap2 tap3 bias_source",
-        "Ix xref 0 17.5u", "XMx xref xref vdd vdd sg13_lv_pmos w=40u l=2u ng=4", "Ex xlevel 0 xref 0 1",
-        "Vdet det xlevel 0", "Vrep rep xlevel 0", "Vtap1 tap1 0 0.85", "Vtap2 tap2 0 0.85", "Vtap3 tap3 0 0.85",
-        ".control", "option rshunt=1e12", "ac dec 100 10 1g",
+        *_kit_opening("OTA2 loop gain by a series voltage between AMP and GATE", folder, opened, corner, temp, vdd, code),
+        "ac dec 100 10 1g",
         "let loop = -v(xdut.amp) / v(xdut.gate)", "let gain = db(loop)", "let phase = 180 / pi * cph(loop)",
         "meas ac crossing when gain=0", "meas ac margin find phase at=crossing", "meas ac low find gain at=10",
         'echo "loop $&crossing $&margin $&low"', ".endc", ".end", "",
