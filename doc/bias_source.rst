@@ -157,7 +157,7 @@ The calibration bench (``.venv/bin/python -m farbias.calibration bench``, a comm
      - c from 1.00657 (ff_bcs) to 1.01253 (ss_wcs), sizing report at d0be329
    * - the meter's voltage
      - 0.06 % for 10 mV
-     - a unit moves 5.6 %/V near 0.35 V (40/2 um at tt)
+     - a unit moves 5.6 %/V between 0.35 and 0.75 V (40/2 um at tt, a one-unit deck of the prototype runs)
    * - TAP1 against DET over mismatch
      - σ = 0.26 % at tt, 0.28 % at ff_bcs
      - fresh review, 49 and 30 samples; the row has no samples
