@@ -139,11 +139,11 @@ The code refuses a set that misses 50 mV of headroom anywhere it is held, 60 deg
 Calibration routine
 -------------------
 
-No port shows the detector current, so the routine ``farbias/calibration.py`` works from TAP1 alone (design review, second review, case 2). For a netlist and a corner it runs one ngspice deck that sweeps a code source over all 32 codes, decoded into the five trim inputs, and reads TAP1 into a meter held at 0.85 V, with DET and REP loaded at the X level and never read. It scales each reading by (4/k)·c and returns the code whose scaled reading lies nearest 70 uA. Of two codes at equal distance it takes the lower. It refuses, with a message, an ngspice error or a missing vector, a reading it cannot parse, a repeated or missing reading, a current of zero or below, a sweep of other than 32 points, and a target out of reach. The target is in reach when it lies no further beyond the end codes' scaled readings than half the step to the next code.
+No port shows the detector current, so the routine ``farbias/calibration.py`` works from TAP1 alone (design review, second review, case 2). For a netlist and a corner it runs one ngspice deck that sweeps a code source over all 32 codes, decoded into the five trim inputs, and reads TAP1 into a meter held at 0.85 V, with DET and REP loaded at the X level and never read. It scales each reading by (4/k)·c and returns the code whose scaled reading lies nearest 70 uA. Of two codes at equal distance it takes the lower. The code is picked on the 1.2 V rail at 27 °C and then held over the rail. c and the meter are set for that rail, and a code picked on a 1.08 V rail puts the detector tap above 70 uA + 2 % at ss_wcs and fs_wcs. It refuses, with a message, an ngspice error or a missing vector, a reading it cannot parse, a repeated or missing reading, a current of zero or below, a sweep of other than 32 points, and a target out of reach. The target is in reach when it lies no further beyond the end codes' scaled readings than half the step to the next code.
 
 The calibration bench (``.venv/bin/python -m farbias.calibration bench``, a command bench of signoff) runs the routine at the corner, then a second deck at the chosen code that reads only the detector tap into the X level, and prints code, tap1_scaled_ua and detector_tap_ua. ``python -m farbias.calibration code NETLIST --corner C`` runs the routine alone.
 
-.. list-table:: Error budget of the calibration against 70 uA ± 1.5 %
+.. list-table:: Error budget of the calibration against 70 uA ± 1.5 % (code picked on the 1.2 V rail)
    :header-rows: 1
 
    * - Term
@@ -341,7 +341,7 @@ Each kind of figure that signoff takes as printed is held once against a hand ca
 What the chain leaves for the detector pair
 -------------------------------------------
 
-The detector tap holds 70 uA within −0.12 % and +0.82 % after calibration at the five corners, which leaves 0.68 % of the detector_current row's ±2 % beside the pair's own 0.5 % share. Its drift is 0.224 % at most against the ±2 % budget of temperature_drift's ±5 %, and its line change 0.477 % at most against 1.5 % of line's 2 %. The pair receives two taps of four units each at the X level, a gate line that is a diode node (1.25 pF at X by the fresh review's run), and a stage tap TAP1 whose current at the LNA's own diode differs from the meter's by the LNA's VBE against 0.85 V. Two findings of the fresh review fall on the pair: the servo's margin with that capacitance at X (51.8 deg with an ideal OTA3), and the base current's offset at X, −0.5 to −1.5 % on the detector tap with a 3 uS OTA3, which the calibration never sees.
+The detector tap holds 70 uA within −0.12 % and +0.82 % after calibration on the 1.2 V rail at the five corners, which leaves 0.68 % of the detector_current row's ±2 % beside the pair's own 0.5 % share. Its drift is 0.224 % at most against the ±2 % budget of temperature_drift's ±5 %, and its line change 0.477 % at most against 1.5 % of line's 2 %. The pair receives two taps of four units each at the X level, a gate line that is a diode node (1.25 pF at X by the fresh review's run), and a stage tap TAP1 whose current at the LNA's own diode differs from the meter's by the LNA's VBE against 0.85 V. Two findings of the fresh review fall on the pair: the servo's margin with that capacitance at X (51.8 deg with an ideal OTA3), and the base current's offset at X, −0.5 to −1.5 % on the detector tap with a 3 uS OTA3, which the calibration never sees.
 
 Open and weak points
 --------------------

@@ -329,7 +329,7 @@ One reviewer who had only the task, the plan and the core as first built (commit
 Bias source
 -----------
 
-While the bias source was built and signed off on its schematic, its prototype decks, benches and sizing code found the cases below. The design is described in the bias source note.
+While the bias source was built and signed off on its schematic, its prototype decks, benches and sizing code found cases 1 to 6 below, and runs of the calibration routine outside the benches found case 7. The design is described in the bias source note.
 
 .. list-table::
    :header-rows: 1
@@ -363,6 +363,10 @@ While the bias source was built and signed off on its schematic, its prototype d
      - c spreads 0.59 % over the corners (1.00657 at ff_bcs to 1.01253 at ss_wcs), not 0.01 %, because the detector tap sits at its corner's own VSG while TAP1 sits at a fixed 0.35 V.
      - c is taken at tt, near the middle of the spread, so the calibration keeps half a step plus 0.30 % against 1.5 %.
      - tap_after_calibration at every corner, and the c test against a DC run
+   * - 7
+     - On a 1.08 V rail the routine picks one code high, and the detector tap lies over 70 uA + 2 % at ss_wcs and fs_wcs.
+     - The note says the code is picked on 1.2 V at 27 C and held.
+     - none; documents only
 
 Fresh review of the bias source
 -------------------------------
