@@ -365,7 +365,7 @@ While the bias source was built and signed off on its schematic, its prototype d
      - tap_after_calibration at every corner, and the c test against a DC run
    * - 7
      - On a 1.08 V rail the routine picks one code high, and the detector tap lies over 70 uA + 2 % at ss_wcs and fs_wcs.
-     - The note says the code is picked on 1.2 V at 27 C and held.
+     - The bias source note, Calibration routine, names the rail.
      - none; documents only
 
 Fresh review of the bias source
