@@ -248,6 +248,8 @@ Layout
 
 The switches stand in one row below the first row, their Activ tops level. Each joint along the first row gets Metal1 and Metal2 pads under its jumper with a field of Via1, and a Metal2 spine 1.2 um wide runs down from the pads between switch k−1 and switch k. Switch k's drain columns carry Via1 over most of their height to a Metal2 strap that runs on to the spine of J(k+1), and its source strap runs to the spine of J(k) over a Metal1 and Metal2 pad with a field of Via1. The finger columns are widened to 0.29 um in Metal1. The LSB's sources run along their strap to the ring. The top joint lies in a later row, so it comes down in Metal3 over the rows and along the space above the switches to a Metal2 riser from the top switch's drain. The gate strap of each switch carries its G<k> label.
 
+The spines, the source pads and the drain straps are all wider than 0.39 um and run beside each other for several um, so their Metal2 keeps the kit's 0.24 um space beside a wide line (M2.e) and not the plain 0.21 um (M2.b). Switch k stands with its first drain column 0.24 um clear of the spine of J(k), and the Via1 field up its drains starts high enough that the drain strap's Metal2 lies 0.24 um above the source strap. The kit's DRC deck, which drc runs, reports no M1.e or Mn.e error between two lines that are both wider than the rule's width (two Metal2 lines 1.2 um wide and 0.21 um apart over 3 um pass its metaln table, and the same pair in Metal1 at 0.20 um passes its metal1 table). ``tests/test_layout_readback.py`` therefore reads back the space beside wide lines (M1.e, M1.f, Mn.e and Mn.f) on Metal1, Metal2 and Metal3 of every primitive cell.
+
 The switches are not matched devices, and each bit's finger is a different width, so the layout check reads each switch as a group of its own. It finds no dummy missing at the ends of the switch row and compares no centroids there. The rppd rows are checked like every other rppd row.
 
 Bench and rows

@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 
 from . import guard_ring, mos_strap
-from .draw import VIA_PITCH, VIA_SIZE, Canvas, snap
+from .draw import GRID, VIA_PITCH, VIA_SIZE, Canvas, snap
 from .mos_array import ACTIV_PAST_LAST, COLUMN_X, LayoutError, _place, pitch_of
 from .rppd_array import BLOCK_MARGIN_X, BLOCK_MARGIN_Y, GAP, HEAD_FAR, HEAD_INSET, HEAD_NEAR
 
@@ -18,8 +18,9 @@ INNER_PAD = 0.5
 SPINE = 1.2
 # Space from a switch's Activ to the spine of the joint on its other side
 SWITCH_TO_SPINE = 0.25
-# Metal2 space of the kit (M2.b)
-METAL2_SPACE = 0.21
+# Metal2 space beside a line wider than 0.39 um over a run of more than 1 um (M2.e). The spines are
+# 1.2 um wide and the drain and source straps run beside them and beside each other for several um.
+METAL2_SPACE = 0.24
 # Metal1 of the gate straps keeps this space to the joint pads above them
 STRAP_TO_PAD = 0.25
 ROUTE = 1.0
@@ -130,11 +131,15 @@ def _switch(canvas, params, bit, x, top):
         centre = column.center().x
         canvas.rect("Metal1", centre - half, column.bottom, centre + half, column.top)
 
-    # Via1 up every drain column over most of its height
-    count = max(1, math.floor((width - 2 * VIA_END - VIA_SIZE) / VIA_PITCH + 1e-9) + 1)
+    # Via1 up every drain column over most of its height. The drain's Metal2 keeps METAL2_SPACE above
+    # the source strap below the Activ, whose Metal2 pad is a wide line in the higher bits.
+    floor = fingers.activ.bottom + mos_strap.SOURCE_STRAP[1] + METAL2_SPACE
+    height = fingers.activ.top - floor
+    count = max(1, math.floor((height - 2 * VIA_END - VIA_SIZE) / VIA_PITCH + 1e-9) + 1)
     span = (count - 1) * VIA_PITCH
-    middle = fingers.activ.center().y
-    ys = [middle - span / 2 + i * VIA_PITCH for i in range(count)]
+    # The lowest cut is centred in what is left and then rounded up to the grid, so that no snap lowers it
+    first = math.ceil(round(((floor + fingers.activ.top) / 2 - span / 2) / GRID, 6)) * GRID
+    ys = [snap(first + i * VIA_PITCH) for i in range(count)]
     low, high = ys[0] - VIA_SIZE / 2 - VIA_END, ys[-1] + VIA_SIZE / 2 + VIA_END
     for column in fingers.drains:
         centre = column.center().x

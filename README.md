@@ -63,3 +63,9 @@ The project needs the machine's `signoff` command (`signoff help` describes it) 
 | signoff/detector_bias.toml | detector_bias, with no layout or bench yet | every row of the block's specification | OPEN |
 
 The primitives configuration ends in SIGNOFF PASS because every cell it lists is drawn and meets its rows. Its stretch rows gate nothing. One of them misses its bound: the fan-out mirror's compliance, the lowest source-drain voltage at which a tap keeps 99 % of its current, reads 294 to 371 mV against the 0.2 V that the stage taps would need at the worst corner, and no unit of sensible size meets it (Layout primitives, section MOS mirror and pair benches). The bias source does not use that cell: its fan-out units are 40/2 um, which keep 69.9 mV over vdsat at a stage tap's 0.23 V at −20 °C, and the primitive keeps its row until the layout of Release 0.3 draws the new unit. The reference_core and bias_source configurations end in SIGNOFF OPEN: every row holds on the schematic (its ROW/schematic item passes), and each row's own item, which asks for the extracted netlist, stands in signoff/pending until the layout of Release 0.3. The detector_bias configuration ends in SIGNOFF OPEN too, and none of the three is signed off. It names the block with no layout, so drc, lvs, pex and lef have nothing to judge, and every row of the specification fails on its missing bench. Each of those rows stands in signoff/pending with its reason, and CI prints the list. The block's four stretch rows (reference current, output noise, start-up time, area) gate nothing and are printed as not measured, and signoff refuses a pending row under which nothing fails, so they and the block's drc, lvs, pex, lef and faults items have no row in the list until the block's layout and benches exist.
+
+## Known issues
+
+| Where | What |
+| --- | --- |
+| the kit's DRC deck (`ihp-sg13g2.drc`, which drc runs) | M1.e and Mn.e, the spaces beside a line wider than 0.3 um (Metal1) or 0.39 um (Metal2 to Metal5), give no error where both facing lines are wider than that. Two Metal2 lines 1.2 um wide and 0.21 um apart over 3 um pass, and so does the same pair in Metal1 at 0.20 um. M1.f and Mn.f are written the same way in the deck. The generators keep these spaces, and `tests/test_layout_readback.py` reads them back on Metal1 to Metal3 of every primitive cell (Layout primitives, section Trim ladder). |
