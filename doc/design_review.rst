@@ -33,7 +33,7 @@ First review
      - serious
      - Base of 40 units and every shorting path at most 2 % of a unit on ss_wcs and sf_bcs (26.1 % up, 27.9 % down, 1.74 % step). The sizing code refuses a set below 25.5 % or above a 1.8 % step.
      - Trim bench on the schematic and after extraction at every corner. Sizing tests where x = 0.05 gives a range up below 25 % and x = 0.02 above it.
-     - ladder built: the sizing code refuses a 5 % path (25.11 % up on a base of 40, under its 25.5 %; 24.7 % on 41), and trim_ladder_5b holds 26.31 % up or more after extraction at the three primitive corners (clean-clone run of commit c1fc62d). Bias source built: on the detector tap the range up is 25.949 % at least (ff_bcs) and down 27.890 % at least, on the schematic (tap_trim_range_up and tap_trim_range_down, run of 80f4254). The chain takes 0.2 to 0.3 points off the ladder's own range. The block's rows are not built (detector_bias:spec:trim_range_up)
+     - ladder built: the sizing code refuses a 5 % path (25.11 % up on a base of 40, under its 25.5 %; 24.7 % on 41), and trim_ladder_5b holds 26.31 % up or more after extraction at the three primitive corners (clean-clone run of commit c40a382). Bias source built: on the detector tap the range up is 25.949 % at least (ff_bcs) and down 27.890 % at least, on the schematic (tap_trim_range_up and tap_trim_range_down, run of 80f4254). The chain takes 0.2 to 0.3 points off the ladder's own range. The block's rows are not built (detector_bias:spec:trim_range_up)
    * - 4
      - A responsivity bench that takes OUT_DET minus OUT_REP reads -2.40 kV/W, because rectification raises the detector current.
      - serious
@@ -69,7 +69,7 @@ First review
      - minor
      - Ladder unit of about 2 um by 6.7 um (0.43 % sigma).
      - Rows trim_lsb_mismatch and trim_monotonic_mismatch over 50 samples. The unit is drawn in rppd_ladder_8 and rppd_ladder_16.
-     - unit drawn in the trim ladders, whose twins trim5_step_max_mismatch and trim5_step_min_mismatch hold every sample (steps of 1.61 to 1.82 % in the clean-clone run of commit c1fc62d). Bias source built: on the detector tap over 50 samples at tt the steps run from 1.6074 to 1.8474 % (tap_trim_lsb_mismatch and tap_trim_monotonic_mismatch, run of 80f4254). The block's rows are not built (detector_bias:spec:trim_lsb_mismatch)
+     - unit drawn in the trim ladders, whose twins trim5_step_max_mismatch and trim5_step_min_mismatch hold every sample (steps of 1.61 to 1.82 % in the clean-clone run of commit c40a382). Bias source built: on the detector tap over 50 samples at tt the steps run from 1.6074 to 1.8474 % (tap_trim_lsb_mismatch and tap_trim_monotonic_mismatch, run of 80f4254). The block's rows are not built (detector_bias:spec:trim_lsb_mismatch)
    * - 10
      - The line sensitivity is first order, not second, since M_out and M1, M2 follow the rail while the taps do not.
      - minor
@@ -473,5 +473,5 @@ The trim ladder's segment short is planted twice, because a short drawn in the l
      - lvs on trim_ladder_5b (one net fewer than the schematic)
    * - the same short in the schematic too, as a wrong joint in the plan both generators read
      - drc and lvs
-     - spec:trim5_step_min (−5.29 % at ss_wcs against at least 0, clean-clone run of commit c1fc62d)
+     - spec:trim5_step_min (−5.29 % at ss_wcs against at least 0, clean-clone run of commit c40a382)
 

@@ -257,7 +257,7 @@ Bench and rows
 
 The benches trim5, trim4 and trim3 drive 5 uA into TOP and each gate from its own source at 0 V or VDD, and solve the operating point at every code. Besides range, steps and R_T at the centre, they print the path of each bit, x_k = 1 − (R(top) − R(top − 2^k)) / (2^k u), with u = R(top)/(base + 2^bits − 1). That is bit k shorted with every lower segment in, where its switch has the least drive. Each ladder has nominal rows at the three corners for range down and up (at least its target), the largest step (at most its target), the smallest step (at least 0) and the largest x (at most 2 %), and a stretch row for R_T at the centre. Two twins over 50 mismatch samples at tt hold the smallest step at or above 0 and the largest at most 2 % (4 % and 8 % for the smaller ladders) in every sample. The bench's own arithmetic is tested in ``tests/test_benches.py`` on ideal stand-ins with switch elements.
 
-.. list-table:: Sizing code against the bench on the extracted netlist, trim_ladder_5b. The sizing code's figures come from ``python -m farbias.sizing report``, the bench's from the sign-off run of ``bash .ci/run`` on a clean clone of commit c1fc62d on 2026-12-20.
+.. list-table:: Sizing code against the bench on the extracted netlist, trim_ladder_5b. The sizing code's figures come from ``python -m farbias.sizing report``, the bench's from the sign-off run of ``bash .ci/run`` on a clean clone of commit c40a382 on 2026-12-24.
    :header-rows: 1
 
    * - Corner
@@ -273,7 +273,7 @@ The benches trim5, trim4 and trim3 drive 5 uA into TOP and each gate from its ow
    * - tt, bench
      - 28.11, 26.35
      - 1.715 to 1.764
-     - 1.298, 1.372, 1.344, 1.346, 1.428
+     - 1.298, 1.371, 1.344, 1.346, 1.428
      - 50.82
    * - ss_wcs, sizing code
      - 28.16, 26.39
@@ -308,18 +308,18 @@ The extracted paths are 5 to 13 % longer than the sizing code's, which is 0.6 oh
    * - trim_ladder_4b
      - 28.06 to 28.12, 24.56 to 24.62
      - 3.477 to 3.525
-     - 1.369 to 1.536
+     - 1.369 to 1.540
    * - trim_ladder_3b
      - 28.04 to 28.11, 21.06 to 21.11
      - 6.964 to 7.048
      - 1.401 to 1.627
 
-Over the 50 mismatch samples of the same run the steps of trim_ladder_5b lie between 1.607 % and 1.820 %, those of trim_ladder_4b between 3.350 % and 3.646 %, and those of trim_ladder_3b between 6.784 % and 7.158 %. The kit's rppd mismatch draws each unit with one sigma of offset (see The mean of the kit's rppd draws), which is common to every unit and cancels in the steps.
+Over the 50 mismatch samples of the same run the steps of trim_ladder_5b lie between 1.607 % and 1.820 %, those of trim_ladder_4b between 3.350 % and 3.646 %, and those of trim_ladder_3b between 6.785 % and 7.159 %. The kit's rppd mismatch draws each unit with one sigma of offset (see The mean of the kit's rppd draws), which is common to every unit and cancels in the steps.
 
 Planted segment short
 ~~~~~~~~~~~~~~~~~~~~~
 
-The segment of weight 4 of trim_ladder_5b is shorted on a copy of the project in two ways. Code 4 then reads three units less than code 3. Drawn in the layout alone (``tests/faults/trim_segment_short.patch``, a Metal2 bar between the pads of J2 and J3), lvs finds one net too few and fails. Drawn in the schematic as well (``tests/faults/trim_segment_short_both_views.patch``, which also names J3 as J2 in the plan that both generators read), lvs passes, and the smallest-step row fails on the extracted netlist at −5.29 % at ss_wcs (clean-clone run of commit c1fc62d). A shorted LSB segment is not planted, because it gives zero steps and no negative one.
+The segment of weight 4 of trim_ladder_5b is shorted on a copy of the project in two ways. Code 4 then reads three units less than code 3. Drawn in the layout alone (``tests/faults/trim_segment_short.patch``, a Metal2 bar between the pads of J2 and J3), lvs finds one net too few and fails. Drawn in the schematic as well (``tests/faults/trim_segment_short_both_views.patch``, which also names J3 as J2 in the plan that both generators read), lvs passes, and the smallest-step row fails on the extracted netlist at −5.29 % at ss_wcs (clean-clone run of commit c40a382). A shorted LSB segment is not planted, because it gives zero steps and no negative one.
 
 Guard ring
 ----------
@@ -551,7 +551,7 @@ The cells of signoff/primitives.toml are listed in the README. Each array has it
      - 103.7 uA
      - 91.3 to 117.4 uA
 
-.. list-table:: Cell areas from the same run, and the trim ladders' from the clean-clone run of commit c1fc62d
+.. list-table:: Cell areas from the same run, and the trim ladders' from the clean-clone run of commit c40a382
    :header-rows: 1
 
    * - Cell
@@ -581,11 +581,11 @@ The cells of signoff/primitives.toml are listed in the README. Each array has it
    * - pair_ota2_pmos
      - 728
    * - trim_ladder_5b
-     - 3127
+     - 3129
    * - trim_ladder_4b
      - 1803
    * - trim_ladder_3b
-     - 1258
+     - 1257
 
 .. list-table:: Ring cell areas, from the sign-off run of ``bash .ci/run`` (``make test``) on a clean clone of commit f7039e7, in which every ring cell passed drc and lvs
    :header-rows: 1
@@ -1347,29 +1347,29 @@ Comparison
      - klayout-pex
    * - trim_ladder_5b
      - 130, 130
-     - 279.82 (183.47)
-     - 145.90
+     - 279.44 (183.47)
+     - 145.74
      - TOP 2.5, G0 to G4 2.0, VSS 9.1
      - TOP 1.3, G0 213.8, G1 113.1, G2 64.9, G3 41.0, G4 28.6, VSS 10.4
      - klayout-pex
    * - trim_ladder_4b
      - 80, 80
-     - 166.73 (101.54)
-     - 93.43
+     - 165.78 (101.54)
+     - 92.94
      - TOP 2.5, G0 to G3 2.0, VSS 10.2
      - TOP 1.3, G0 213.8, G1 112.9, G2 64.7, G3 40.7, VSS 8.2
      - klayout-pex
    * - trim_ladder_3b
      - 56, 56
-     - 121.13 (74.04)
-     - 72.45
+     - 120.24 (74.04)
+     - 71.98
      - TOP 2.5, G0 to G2 2.0, VSS 10.2
      - TOP 1.3, G0 213.8, G1 112.9, G2 64.7, VSS 7.3
      - klayout-pex
 
 Both extractions find the same number of devices in every cell, and drain, source and tail agree within 0.2 ohm. The drains of the pairs' two halves differ by 0.1 ohm in both, and so do their gates. On the npn cells, the ring cells, the mirrors and the pmos pair Magic finds 17 to 69 % more capacitance than klayout-pex, while on the two nmos pairs the two come within 6 % of each other. On the rppd cells, leaving the body nets aside, klayout-pex finds 1.2 to 2.6 times as much (13.45 against 5.65 fF on rppd_ladder_8). We have not found out which of the two is closer there. The gates differ because Magic joins every finger at one node behind the contacts in parallel and draws no GatPoly resistance, while klayout-pex runs each finger through its own 15 ohm contact and the GatPoly strap. The supply figures cannot be compared. Magic puts each device's substrate or well terminal at a point of the ring, up to 84.6 ohm from the label, while klayout-pex ties those terminals straight to the port's node. Its supply figures are therefore 0 in the ring cells and reach only the dummies' heads in the rppd arrays. On the mirrors the supply is also the sources' net, and there klayout-pex gives 1.7 to 3.7 times Magic's figure. We have not traced which terminal sets it.
 
-The trim ladders' rows come from the extraction comparison of the clean-clone run of commit c1fc62d (``--ports`` run on that build afterwards). Most of Magic's capacitance there sits on the floating rppd body nets, so klayout-pex's netlists hold only 52 to 60 % of Magic's total, just over the half that signoff asks before it takes them (52 % on trim_ladder_5b). Each switch gate runs through the GatPoly strap of its eight fingers, 214 ohm on the LSB's 7.43 um fingers in klayout-pex's netlist, which matters only to the settling of a trim step.
+The trim ladders' rows come from the extraction comparison of the clean-clone run of commit c40a382 (``--ports`` run on that build afterwards). Most of Magic's capacitance there sits on the floating rppd body nets, so klayout-pex's netlists hold only 52 to 60 % of Magic's total, just over the half that signoff asks before it takes them (52 % on trim_ladder_5b). Each switch gate runs through the GatPoly strap of its eight fingers, 214 ohm on the LSB's 7.43 um fingers in klayout-pex's netlist, which matters only to the settling of a trim step.
 
 Notes for the sizing code
 -------------------------
