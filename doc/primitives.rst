@@ -328,7 +328,7 @@ Every primitive draws its ring with one generator (``farbias/layout/guard_ring.p
 
 Contacts sit at a pitch of 0.4 um. The horizontal sides carry the corner contacts, and each vertical side starts one pitch clear of the corner squares. The ring is drawn as plain shapes because a ring built from four ntap1 or ptap1 PCells left Metal1 notches at the corners (M1.b). Inside a cell, LVS sees the ring only as its net, so it shows up as the VSS or VDD port and not as a device.
 
-The rule values are read once from the technology data of the kit's PCells (``libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json``, the ``techParams`` that the PCells themselves read). The code also keeps each value that the rings were checked with in DRC, and a kit that states another value stops the generator with an error instead of drawing an unchecked ring.
+The rule values are read once from the technology data of the kit's PCells (``libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json``, the ``techParams`` that the PCells themselves read). The code also keeps each value that the layouts were checked with in DRC, the ring's rules below and the spaces beside wide lines among them, and a kit that states another value stops the generator with an error instead of drawing an unchecked layout.
 
 .. list-table:: Rules the ring is drawn with
    :header-rows: 1

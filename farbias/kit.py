@@ -53,7 +53,7 @@ def load_pcells(name=KIT):
     return library
 
 
-# Rule values the rings were checked with in DRC. The kit's own value is read and must agree.
+# Rule values the layouts were checked with in DRC. The kit's own value is read and must agree.
 CHECKED_RULES = {
     "Act_b": 0.21,
     "Cnt_a": 0.16,
@@ -72,6 +72,19 @@ CHECKED_RULES = {
     "pmos_minL": 0.13,
     "rppd_minW": 0.5,
     "rppd_minL": 0.5,
+    # Spaces beside wide lines: space, width and parallel run
+    "M1_e": 0.22,
+    "M1_e_w": 0.3,
+    "M1_e_cr": 1.0,
+    "M1_f": 0.6,
+    "M1_f_w": 10.0,
+    "M1_f_cr": 10.0,
+    "Mn_e": 0.24,
+    "Mn_e_w": 0.39,
+    "Mn_e_cr": 1.0,
+    "Mn_f": 0.6,
+    "Mn_f_w": 10.0,
+    "Mn_f_cr": 10.0,
 }
 _rules = {}
 
@@ -107,7 +120,7 @@ def read_rules(path):
         except ValueError:
             raise KitError(f"{path} gives rule {key} as {params[key]!r}, not a length") from None
         if abs(value - expected) > 1e-9:
-            raise KitError(f"{path} gives {key} = {value} um, the rings were checked with {expected} um")
+            raise KitError(f"{path} gives {key} = {value} um, the layouts were checked with {expected} um")
         rules[key] = value
     return rules
 

@@ -8,6 +8,9 @@ ACTIV = (1, 0)
 GATE_POLY = (5, 0)
 EMITTER_WINDOW = (33, 0)
 POLY_RESISTOR = (128, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
 METAL1_TEXT = (8, 25)
 METAL2_TEXT = (10, 25)
 
@@ -151,25 +154,25 @@ def ring_loop(layout, top, layer):
     return db.Region(outer), hole.bbox().to_dtype(layout.dbu)
 
 
-def wide_line_spaces(path, layer, space, width, run):
+def wide_line_spaces(layout, top, layer, space, width, run):
     """Spaces under `space` beside a part of a line wider than `width`, over a parallel run longer than `run`.
 
     Returns (space, box of the two facing edges) in um, closest first. The part of either facing edge
     that bounds a wide part of its line must itself be longer than the run.
     """
-    layout, top = load(path)
     metal = region(layout, top, layer)
     if metal.is_empty():
-        raise LayoutReadError(f"{path} has no shapes on layer {layer}")
+        raise LayoutReadError(f"no shapes on layer {layer}")
     dbu = layout.dbu
     half = round(width / dbu) // 2
+    run_dbu = round(run / dbu)
     wide_edges = metal.sized(-half).sized(half).edges()
-    pairs = metal.space_check(round(space / dbu), False, db.Metrics.Projection, None, round(run / dbu) + 1, None)
+    pairs = metal.space_check(round(space / dbu), False, db.Metrics.Projection, None, run_dbu + 1, None)
     found = []
     for pair in pairs.each():
         for edge in (pair.first, pair.second):
             beside = db.Edges([edge]) & wide_edges
-            if sum(part.length() for part in beside.each()) > round(run / dbu):
+            if sum(part.length() for part in beside.each()) > run_dbu:
                 found.append((round(pair.distance() * dbu, 4), pair.bbox().to_dtype(dbu)))
                 break
     return sorted(found, key=lambda f: f[0])

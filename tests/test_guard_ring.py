@@ -277,7 +277,7 @@ def test_kit_rules_read_from_the_kit():
 
 def test_kit_rule_that_differs_fails(tmp_path):
     path = tech_copy(tmp_path, lambda params: params.update(Cnt_b=0.2))
-    with pytest.raises(kit.KitError, match="Cnt_b = 0.2 um, the rings were checked with 0.18 um"):
+    with pytest.raises(kit.KitError, match="Cnt_b = 0.2 um, the layouts were checked with 0.18 um"):
         kit.read_rules(path)
 
 

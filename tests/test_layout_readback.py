@@ -1,4 +1,3 @@
-import json
 from collections import Counter
 
 import klayout.db as db
@@ -6,9 +5,11 @@ import numpy as np
 import pytest
 
 from farbias.cells import PRIMITIVES, by_name
-from farbias.kit import tech_file
+from farbias.kit import rules
 from farbias.primitives import NpnArray, RppdArray, TrimLadder
-from layout_reading import METAL1_TEXT, LayoutReadError, labels, load, npn_units, region, rows, rppd_units, wide_line_spaces
+from layout_reading import (
+    METAL1, METAL1_TEXT, METAL2, METAL3, LayoutReadError, labels, load, npn_units, region, rows, rppd_units, wide_line_spaces,
+)
 
 NPN_CELLS = [c for c in PRIMITIVES if isinstance(c, NpnArray)]
 RPPD_CELLS = [c for c in PRIMITIVES if isinstance(c, RppdArray)]
@@ -113,53 +114,51 @@ def test_trim_rows_and_ports(gds_dir, cell):
     assert names == sorted(cell.ports())
 
 
-# Spaces beside wide lines, as the kit's layout rules state them: (layer, rule, space, width, run) in um.
-# The kit's DRC deck reports no error where both facing lines are wider than the rule's width, so these
-# are read back here.
-WIDE_LINE_RULES = [
-    ((8, 0), "M1_e", 0.22, 0.30, 1.0),
-    ((8, 0), "M1_f", 0.60, 10.0, 10.0),
-    ((10, 0), "Mn_e", 0.24, 0.39, 1.0),
-    ((10, 0), "Mn_f", 0.60, 10.0, 10.0),
-    ((30, 0), "Mn_e", 0.24, 0.39, 1.0),
-    ((30, 0), "Mn_f", 0.60, 10.0, 10.0),
-]
+# The kit's DRC deck reports no M1.e or Mn.e error where both facing lines are wider than the rule's
+# width, so the spaces beside wide lines are read back here
+WIDE_LINE_RULES = [(METAL1, "M1_e"), (METAL1, "M1_f"), (METAL2, "Mn_e"), (METAL2, "Mn_f"), (METAL3, "Mn_e"), (METAL3, "Mn_f")]
 
 
-def test_wide_line_rules_are_the_kits():
-    params = json.loads(tech_file().read_text())["techParams"]
-    for _, rule, space, width, run in WIDE_LINE_RULES:
-        assert (params[rule], params[f"{rule}_w"], params[f"{rule}_cr"]) == (space, width, run)
+def wide_line_rule(rule):
+    return rules()[rule], rules()[f"{rule}_w"], rules()[f"{rule}_cr"]
 
 
 @pytest.mark.parametrize("cell", PRIMITIVES, ids=lambda c: c.name)
 def test_space_beside_wide_lines(gds_dir, cell):
-    path = gds_dir / f"{cell.name}.gds"
-    layout, top = load(path)
-    drawn = {layer for layer, *_ in WIDE_LINE_RULES if not region(layout, top, layer).is_empty()}
-    assert (8, 0) in drawn, f"{cell.name} has no Metal1"
-    for layer, rule, space, width, run in WIDE_LINE_RULES:
+    layout, top = load(gds_dir / f"{cell.name}.gds")
+    drawn = {layer for layer, _ in WIDE_LINE_RULES if not region(layout, top, layer).is_empty()}
+    assert METAL1 in drawn, f"{cell.name} has no Metal1"
+    for layer, rule in WIDE_LINE_RULES:
         if layer in drawn:
-            assert wide_line_spaces(path, layer, space, width, run) == [], f"{rule} on layer {layer[0]}"
+            assert wide_line_spaces(layout, top, layer, *wide_line_rule(rule)) == [], f"{rule} on layer {layer[0]}"
+
+
+def metal2_spaces(path, boxes):
+    """Mn.e spaces of Metal2 boxes (x1, y1, x2, y2) written to a layout of their own."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lines")
+    layer = layout.layer(*METAL2)
+    for box in boxes:
+        top.shapes(layer).insert(db.DBox(*box))
+    layout.write(str(path))
+    return wide_line_spaces(*load(path), METAL2, 0.24, 0.39, 1.0)
 
 
 def two_lines(path, left_width, right_width, space, run, height=3.0):
     """Two Metal2 lines side by side on a common run of `run` um, the right one offset upwards."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("lines")
-    layer = layout.layer(10, 0)
-    top.shapes(layer).insert(db.DBox(0, 0, left_width, height))
+    right = left_width + space
     bottom = height - run
-    top.shapes(layer).insert(db.DBox(left_width + space, bottom, left_width + space + right_width, bottom + height))
-    layout.write(str(path))
-    return path
+    return metal2_spaces(path, [(0, 0, left_width, height), (right, bottom, right + right_width, bottom + height)])
+
+
+def test_wide_line_rule_is_the_kits():
+    assert wide_line_rule("Mn_e") == (0.24, 0.39, 1.0)
 
 
 @pytest.mark.parametrize("widths", [(0.395, 0.29), (0.29, 0.395), (1.2, 1.2)], ids=["wide_left", "wide_right", "both_wide"])
 def test_wide_line_space_just_under(tmp_path, widths):
-    path = two_lines(tmp_path / "lines.gds", *widths, space=0.235, run=1.1)
-    found = wide_line_spaces(path, (10, 0), 0.24, 0.39, 1.0)
+    found = two_lines(tmp_path / "lines.gds", *widths, space=0.235, run=1.1)
     assert [space for space, _ in found] == [0.235]
 
 
@@ -170,37 +169,28 @@ def test_wide_line_space_just_under(tmp_path, widths):
     ((0.395, 0.29), 0.235, 1.0),
 ], ids=["space_at_rule", "left_at_width", "right_at_width", "run_at_rule"])
 def test_wide_line_space_at_each_limit(tmp_path, widths, space, run):
-    path = two_lines(tmp_path / "lines.gds", *widths, space=space, run=run)
-    assert wide_line_spaces(path, (10, 0), 0.24, 0.39, 1.0) == []
+    assert two_lines(tmp_path / "lines.gds", *widths, space=space, run=run) == []
 
 
 def test_wide_line_space_run_just_over(tmp_path):
-    path = two_lines(tmp_path / "lines.gds", 0.395, 0.29, space=0.235, run=1.005)
-    assert len(wide_line_spaces(path, (10, 0), 0.24, 0.39, 1.0)) == 1
+    assert len(two_lines(tmp_path / "lines.gds", 0.395, 0.29, space=0.235, run=1.005)) == 1
 
 
 def test_wide_line_spaces_closest_first(tmp_path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("lines")
-    layer = layout.layer(10, 0)
-    for x, width in ((0, 1.2), (1.43, 0.29), (5, 1.2), (6.41, 0.29)):
-        top.shapes(layer).insert(db.DBox(x, 0, x + width, 3))
-    layout.write(str(tmp_path / "lines.gds"))
-    found = wide_line_spaces(tmp_path / "lines.gds", (10, 0), 0.24, 0.39, 1.0)
+    found = metal2_spaces(tmp_path / "lines.gds", [(0, 0, 1.2, 3), (1.43, 0, 1.72, 3), (5, 0, 6.2, 3), (6.41, 0, 6.7, 3)])
     assert [space for space, _ in found] == [0.21, 0.23]
 
 
 def test_wide_line_spaces_of_an_empty_layer_fail(tmp_path):
-    path = two_lines(tmp_path / "lines.gds", 0.395, 0.29, space=0.235, run=1.1)
+    two_lines(tmp_path / "lines.gds", 0.395, 0.29, space=0.235, run=1.1)
     with pytest.raises(LayoutReadError, match="no shapes on layer"):
-        wide_line_spaces(path, (30, 0), 0.24, 0.39, 1.0)
+        wide_line_spaces(*load(tmp_path / "lines.gds"), METAL3, 0.24, 0.39, 1.0)
 
 
 def test_wide_line_spaces_of_a_missing_or_garbled_layout_fail(tmp_path):
     with pytest.raises(LayoutReadError, match="no layout"):
-        wide_line_spaces(tmp_path / "absent.gds", (10, 0), 0.24, 0.39, 1.0)
+        wide_line_spaces(*load(tmp_path / "absent.gds"), METAL2, 0.24, 0.39, 1.0)
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02garbage that is no stream format")
     with pytest.raises(LayoutReadError):
-        wide_line_spaces(path, (10, 0), 0.24, 0.39, 1.0)
+        wide_line_spaces(*load(path), METAL2, 0.24, 0.39, 1.0)

@@ -4,6 +4,7 @@ import math
 
 import klayout.db as db
 
+from ..kit import rules
 from . import guard_ring, mos_strap
 from .draw import GRID, VIA_PITCH, VIA_SIZE, Canvas, snap
 from .mos_array import ACTIV_PAST_LAST, COLUMN_X, LayoutError, _place, pitch_of
@@ -18,9 +19,6 @@ INNER_PAD = 0.5
 SPINE = 1.2
 # Space from a switch's Activ to the spine of the joint on its other side
 SWITCH_TO_SPINE = 0.25
-# Metal2 space beside a line wider than 0.39 um over a run of more than 1 um (M2.e). The spines are
-# 1.2 um wide and the drain and source straps run beside them and beside each other for several um.
-METAL2_SPACE = 0.24
 # Metal1 of the gate straps keeps this space to the joint pads above them
 STRAP_TO_PAD = 0.25
 ROUTE = 1.0
@@ -131,9 +129,9 @@ def _switch(canvas, params, bit, x, top):
         centre = column.center().x
         canvas.rect("Metal1", centre - half, column.bottom, centre + half, column.top)
 
-    # Via1 up every drain column over most of its height. The drain's Metal2 keeps METAL2_SPACE above
-    # the source strap below the Activ, whose Metal2 pad is a wide line in the higher bits.
-    floor = fingers.activ.bottom + mos_strap.SOURCE_STRAP[1] + METAL2_SPACE
+    # Via1 up every drain column over most of its height. The drain's Metal2 keeps the wide-line space
+    # (M2.e) above the source strap below the Activ, whose Metal2 pad is wide in the higher bits.
+    floor = fingers.activ.bottom + mos_strap.SOURCE_STRAP[1] + rules()["Mn_e"]
     height = fingers.activ.top - floor
     count = max(1, math.floor((height - 2 * VIA_END - VIA_SIZE) / VIA_PITCH + 1e-9) + 1)
     span = (count - 1) * VIA_PITCH
@@ -180,8 +178,8 @@ def draw(params, path):
         if bit == 0:
             positions[0] = snap(spine_x[1] - SPINE / 2 - SWITCH_TO_SPINE - switch_width)
         else:
-            # The first drain strap keeps the Metal2 space to the spine of the switch's own source
-            positions[bit] = snap(spine_x[bit] + SPINE / 2 + METAL2_SPACE - (COLUMN_X + switch_pitch - COLUMN_METAL / 2))
+            # The first drain strap keeps the wide-line space (M2.e) to the 1.2 um spine of the switch's own source
+            positions[bit] = snap(spine_x[bit] + SPINE / 2 + rules()["Mn_e"] - (COLUMN_X + switch_pitch - COLUMN_METAL / 2))
         if bit + 1 in spine_x and positions[bit] + switch_width > spine_x[bit + 1] - SPINE / 2 - SWITCH_TO_SPINE + 1e-6:
             raise LayoutError(f"{params.name}: switch {bit} does not fit between joints J{bit} and J{bit + 1}")
 
